@@ -1,0 +1,44 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+RUN := env PYTHONPATH=python $(PY)
+CORNER ?= tt
+
+.PHONY: all venv test lane lane-behavioural bench signoff plots clean
+
+all: venv
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# TESTS
+test: venv
+	$(RUN) -m pytest -q tests
+
+# LANE AND BENCHES
+lane: venv
+	signoff sim signoff/rx.toml lane --corner $(CORNER)
+
+# the lane on ideal blocks, at tt, outside signoff
+lane-behavioural: venv
+	mkdir -p build/lane-behavioural
+	env SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 SIGNOFF_VCC=2.5 SIGNOFF_DIR=build/lane-behavioural \
+	    SIGNOFF_HEADER=/dev/null SIGNOFF_NETLIST=/dev/null sh benches/lane/run.sh --behavioural
+
+bench:
+	signoff sim signoff/rx.toml $(BENCH) --corner $(CORNER)
+
+signoff: venv
+	signoff run signoff/rx.toml
+
+# PLOTS
+plots: venv
+	$(VENV)/bin/pip install -q -r requirements-plots.txt
+	$(RUN) -m alster.plot_channel
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,281 @@
+Clock path
+==========
+
+The clock path turns the four quadrature 8 GHz phases from the bench into the sampling clock
+of both slicer banks and the clock of the first divider. It is three cells:
+
+- ``qbuf`` terminates the four phases and buffers I (ck0 - ck180) and Q (ck90 - ck270).
+- ``pi_core`` selects the quadrant, interpolates between I and Q with sixteen type II unit
+  cells, and restores the swing with a gain stage and a limiter, all biased by a replica loop.
+  It is the leaf cell that will be drawn.
+- ``clkbuf`` drives the slicers' 16 latch clock pairs and the first divider at level B.
+
+Phase, INL and swing are taken at the limiter output (``op``/``on``). Every figure below comes
+from ``benches/pi.sp`` (pi) or ``benches/clock.sp`` (clock) on the schematic with estimated wire
+loads, and names its bench and corner.
+
+Ports
+-----
+
+================================  ====  ===========================================================
+Port                              Dir   Level and use
+================================  ====  ===========================================================
+qbuf ck0 ck90 ck180 ck270         in    clock phases, ac-coupled; terminated 49 ohm to a centre tap
+                                        one Vbe and 0.2 V under vcc
+qbuf ip in qp qn                  out   I and Q, level B (high at vcc less one Vbe), 0.24 V swing
+qbuf vbn vcc vss                  --    tail bias, supplies
+pi_core ip in qp qn               in    from qbuf
+pi_core w0 .. w15                 in    unit k on Q when high; 1.2 V CMOS, static
+pi_core qi qq                     in    qi high selects -I, qq high selects -Q; 1.2 V CMOS, static
+pi_core op on                     out   limiter output, level A, swing set by the replica (0.3 V)
+pi_core ibpi                      in    100 uA sink of ``bias``; the reference resistor sits in
+                                        pi_core between vcc and this pin
+pi_core vbn vcc vdd vss           --    tail bias, supplies
+clkbuf ip in                      in    from pi_core op/on
+clkbuf ckp ckn                    out   slicer clock, level B, 0.25 to 0.3 V single-ended;
+                                        bank A samples on ckp - ckn rising, bank B on falling
+clkbuf cdp cdn                    out   first divider clock, level B, same swing
+clkbuf vbn vcc vss                --    tail bias, supplies
+================================  ====  ===========================================================
+
+Code map
+--------
+
+Code c = 0 to 63 gives quadrant q = c div 16 and k = c mod 16. Units 0 to n-1 sit on Q.
+
+========  ====  ====  =======================
+Quadrant  qi    qq    Units on Q
+========  ====  ====  =======================
+0         0     0     k
+1         1     0     16 - k
+2         1     1     k
+3         0     1     16 - k
+========  ====  ====  =======================
+
+A quadrant bit only changes while the input it flips carries no weight. The output phase
+rises by 5.625 degrees (1.95 ps) a code.
+
+qbuf
+----
+
+The four phases come in ac-coupled and meet 49 ohm rppd legs tied to a decoupled centre tap,
+so qbuf sets its own common mode. Each of the I and Q pairs runs at 0.4 mA into 590 ohm loads
+hung one Vbe under vcc from a shared diode, so the outputs sit at level B. With about 30 fF of
+select-stage input and 100 um of wire, the edge out of qbuf is 28 ps (0 to 100 %, taken as the
+20 to 80 % time over 0.6, clock, tt).
+
+pi_core
+-------
+
+Quadrant select
+~~~~~~~~~~~~~~~
+
+Each of I and Q passes a select stage: a straight and a crossed pair with their own 1.2 mA
+tails, of which the code turns one on by switching its base between vbn and ground (thin-oxide
+pass gates from the 1.2 V code). A swap at the unit collectors would need a second set of output
+cascodes and double the sum-node capacitance, and a pass-gate crossbar in the signal path is too
+slow for 8 GHz, so the select is its own stage.
+
+The select stage's loads form two poles of about 25 ps (300 ohm with 75 fF, then 300 ohm into
+the 140 fF line along the unit array). They make the I and Q currents near-sinusoidal at the
+unit pairs, 87 mV peak differential with a 53 ps edge (clock, tt). The plan asked for a 25 to 31 ps
+edge at the pairs; see `Edges at the unit pairs`_ for why the pairs see a slower one.
+
+Unit cells
+~~~~~~~~~~
+
+Every unit has its own tail for the I pair and for the Q pair, and four cascodes on each pair:
+two to the sum node and two dump cascodes to vcc (Pagiamtzis, "Phase Interpolating Circuits",
+section 3.3, type II). The weight switch is the choice of cascode, so a deselected pair's
+collectors never touch the sum node (the seamless boundary of section 2.1), and the deselected
+pair keeps its current. The lines therefore see the same load at every code, which keeps the
+shaping poles, and with them the I and Q delays, independent of the code. The price is twice the
+tail current of a unit that switches its tail off.
+
+One switched line ``s`` a unit steers both pairs. The I output cascodes and the Q dump cascodes
+have their bases on ``s``, the other two on ``vmid`` (vcc - 0.35 V). With w low, a thick-oxide
+NMOS is off and ``s`` rests near vcc, so I goes out and Q is dumped; with w high, the NMOS pulls
+``s`` to vcc - 0.7 V through an rhigh divider (17 uA) and the roles swap. vmid is a drop across
+an rppd and ``s`` a resistor ratio, so the two margins move apart over the corners. The margins are
+0.31 V with w low and 0.36 V with w high (clock, tt). vmid also sags under the base current of
+the cascodes that hang on it, most at 105 C, so the margin with w high is least at ss_hot, at
+0.22 V (clock, ss_hot), where the boundary shift is 0.20 degree (pi, ss_hot). With margins of
+0.18 to 0.19 V a deselected pair leaked into the sum node
+(``doc/failures/clock-pi-boundary.rst``). A 150 fF cap keeps ``s`` an ac ground.
+
+The unit currents are not equal. With near-sinusoidal I and Q, equal units give the familiar
+arctangent phase error (steps from 3.6 to 8.1 degrees within a quadrant at tt). The tail
+resistors set the units from 1.68 times the 0.2 mA replica unit (units 0 and 15) down to 0.66
+times (units 7 and 8), which straightens the steps to 4.5 to 6.7 degrees (pi, tt). The set is symmetric
+because quadrants 1 and 3 walk the thermometer backwards. What remains is a slow tilt of the steps
+across a quadrant, which no symmetric set can remove.
+
+Sum node, gain stage and limiter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sum node carries 32 output cascode collectors, 80 um of wire and the gain stage's input.
+Its load is 46 ohm, which gives a node time constant of 4.0 ps (clock, tt). The bench drives the node
+through its loads from the core supply, so the gain stage's input is bootstrapped there; its
+differential input adds about 10 fF, another 0.5 ps. The bench also prints the line-to-sum time
+constant, which includes the unit pairs' own response (6.4 ps, clock, tt). The gain stage and the
+limiter each run five replica units (1.0 mA) into a load of one fifth of the
+replica load, so both swing 0.3 V. The limiter's output swing therefore equals the reference
+drop whenever it switches fully.
+
+Replica bias
+~~~~~~~~~~~~
+
+A replica of one unit in its on state (tail, pair device at the line high level, output cascode)
+drives a 1.5 kohm load. The reference is the 100 uA ``ibpi`` sink through a 3 kohm rppd, so both
+drops are 0.3 V and track each other over the rppd corner (section 3.2.1). An NMOS pair compares
+the two nodes, its PMOS mirror sources into a 0.94 pF node ``m``, and an emitter follower from
+``m`` drives ``vbpi``, the base line of every unit tail, the gain stage, the limiter and the
+replica. The follower carries the tails' base current so the amplifier sees only its own load.
+
+The amplifier is also the start-up path. While the replica carries less than its target, the
+NMOS on the replica side takes more of the tail current and the mirror pushes it into ``m``, and
+with no replica current it pushes all of it. There is no state with the tails off that the loop
+can rest in. A ramp of vcc from 0 V for every block, with vdd and the reference current
+present, and a 50 mV step of the core supply are run at every corner in ``benches/clock.sp``
+(``doc/failures/clock-power-up.rst``).
+
+clkbuf
+------
+
+A 1.6 mA predriver with 178 ohm loads (0.275 V, so 0.25 to 0.3 V over the rppd corners) drives
+two pairs of emitter followers. The slicer followers sink 2 mA each, enough to pull 16 latch
+clock pairs and 300 um of wire a side through a 17 ps edge (20 to 80 %, clock, tt); the divider
+followers sink 0.5 mA. Each sink has a collector resistor so that its Vce stays under 1.6 V at
+ff_cold, where the output sits at vcc less one Vbe.
+
+Edges at the unit pairs
+-----------------------
+
+The plan set a 25 to 31 ps edge (0 to 100 %) at the interpolator pairs so that neighbouring
+phases overlap without a deep dip in amplitude at mid-quadrant codes (Pagiamtzis, "Phase
+Interpolating Circuits", section 3.3). qbuf delivers that edge into the select stage (28 ps,
+clock, tt). At the unit pairs themselves we chose a slower, near-sinusoidal waveform (53 ps,
+clock, tt),
+for two reasons taken from transistor runs of a first cut with a 12 ps pole at the pairs
+(``doc/failures/clock-pi-edges.rst``):
+
+- With trapezoid-like currents the S-shaped phase error depends on the edge rate, which moves by
+  about 20 % over the corners. One weight set left 5 degrees at ss_hot and 14 degrees at
+  ff_cold within a quadrant.
+- RC edges are asymmetric, which adds a tilt that symmetric weights cannot correct.
+
+The price is the amplitude dip the plan wanted to avoid: the sum node falls to about 0.75 of its
+end value at mid-quadrant codes. A single limiter could not restore it at ss_hot (swing error
+22 %, ``doc/failures/clock-pi-limiter.rst``), so a gain stage precedes the limiter. The core
+therefore ends in one limiting stage as planned, with one more CML stage ahead of it.
+
+Delay for the sampling-instant table
+------------------------------------
+
+``benches/clock.sp`` times the path from the bench's ck0 crossing (the source EMF crossing its
+mid level rising) to the rising crossing of ckp - ckn at the slicer load, stage by stage so that
+no period is lost. The path delay is the total less the code's own phase (31.25 ps per 16 codes).
+
+==========  ==========  ==========  ==========  ==========  ================
+Corner      Code 0, ps  Code 16     Code 32     Code 48     Path delay, ps
+==========  ==========  ==========  ==========  ==========  ================
+DELAYROWS
+==========  ==========  ==========  ==========  ==========  ================
+
+The path delay is about 75 ps at tt, well above the 15 to 40 ps the plan assumed, and it moves
+by DELAYSPREAD ps between corners. The sampling-instant table must take it from this bench or
+from the slicer run, not from the plan.
+
+Bench sources and loads
+-----------------------
+
+- Clock phases: trapezoids of 500 mVpp EMF with 20 ps edges (0 to 100 %) behind 50 ohm,
+  ac-coupled through 9.6 pF (cap_cmim, 80 by 80 um). The coupling caps start at the sources' mean
+  value. ck0 crosses rising at 15 ps plus whole periods.
+- Runs settle for three periods and measure the fourth; the phase then agrees with a 1 ns run
+  within 0.5 degree.
+- Slicer load in ``clock.sp``: 16 HBT pairs (Nx=1 a side, 0.8 mA tails) with collectors on
+  vcc-domain resistors, half of them swapped for bank B, plus two pairs for the divider. The
+  300 um of wire a side is in clkbuf. ``pi.sp`` replaces the pairs by 210 fF a side to keep its
+  68 transients short; the limiter sees clkbuf itself in both.
+- clkbuf alone is driven from level-A pulses of 0.3 V with 20 ps edges behind 300 ohm.
+- Both benches start every run from top-level operating-point guesses. The select-stage
+  guesses follow the quadrant bits, the values are refitted from the first operating point of
+  the corner, and the circuit is reparsed before every run
+  (``doc/failures/clock-pi-guesses.rst``). Both benches use KLU.
+- On a machine shared with other runs, the pi bench took 451 s of CPU at tt, 577 s at ss_cold,
+  612 s at ff_cold and 838 s at ss_hot, where every operating point needs gmin stepping.
+
+Power and size
+--------------
+
+=========  ==========  ==========  ======================================================
+Cell       vcc, mA     vdd         Devices
+=========  ==========  ==========  ======================================================
+qbuf       IQTT        none        9 HBT, 12 rppd, 1 cap_cmim
+pi_core    IPTT        leakage     251 HBT, 20 thick-oxide and 12 thin-oxide MOS,
+                                   95 resistors, 27 cap_cmim
+clkbuf     IKTT        none        11 HBT, 11 rppd
+=========  ==========  ==========  ======================================================
+
+qbuf and pi_core together draw PQPI mW at tt against their 35 mW share. clkbuf takes PKTT mW
+of the 35 mW shared with the dividers. The sixteen units are 224 of the core's HBTs.
+
+Notes for the lane
+------------------
+
+- pi_core carries no operating-point guesses, and neither will its extracted netlist. From zero,
+  Newton does not reach its operating point at tt, and the other corners need gmin stepping. A
+  deck that holds pi_core must give top-level guesses (``.nodeset``) at least for the select
+  stages' line and tail nodes (``ao``, ``bo``, ``tse``) and for the loop's ``vbpi`` and ``m``.
+  The select nodes follow the quadrant bits, and the off pair's common emitter floats about
+  0.5 V above the on pair's, so ``benches/pi.sp`` sets them from ``qi`` and ``qq`` and reparses
+  the circuit for every code. qbuf needs no guesses.
+- At 105 C every npn13G2 operating point needs gmin stepping in this kit, even that of a single
+  device over its emitter resistor, with or without self-heating. A single device needs it from
+about 80 C, and not at 60 C.
+- The select stage passes vbn to its tail bases through thin-oxide PMOS whose well is vdd. While
+  vdd is down and vcc is up, that well diode clamps vbn to about 0.7 V; the lane then runs with
+  low tail currents until vdd rises. No terminal pair exceeds 1.32 V in any state.
+- The code inputs must be static; a unit's switch line settles with a time constant of about
+  4.3 ns (29 kohm and 150 fF).
+
+Results
+-------
+
+Bench ``pi`` (64 codes, limiter output loaded by clkbuf; INL against the least-squares line,
+rising and falling edges both counted):
+
+==========================  ======  =======  =======  =======  ===========
+Figure                      tt      ss_cold  ff_cold  ss_hot   Limit
+==========================  ======  =======  =======  =======  ===========
+nonmonotonic_steps          0       PISC_NM  PIFC_NM  PISH_NM  0
+inl_deg                     2.46    PISC_IN  PIFC_IN  PISH_IN  14 (aim 7)
+swing_error_pct             3.8     PISC_SW  PIFC_SW  PISH_SW  10
+boundary_shift_deg          0.19    PISC_BS  PIFC_BS  PISH_BS  1
+==========================  ======  =======  =======  =======  ===========
+
+Bench ``clock``:
+
+==============================  ======  =======  =======  =======
+Figure                          tt      ss_cold  ff_cold  ss_hot
+==============================  ======  =======  =======  =======
+qbuf edge, ps (0 to 100 %)      CK_TT_QE
+edge at unit pairs, ps          CK_TT_LE
+sum node time constant, ps      CK_TT_TAU
+clkbuf swing, V                 CK_TT_SW
+clkbuf edge, ps (20 to 80 %)    CK_TT_ED
+clkbuf delay, ps                CK_TT_DL
+delay, code 0, ps               CK_TT_D0
+delay, code 16, ps              CK_TT_D16
+delay, code 32, ps              CK_TT_D32
+delay, code 48, ps              CK_TT_D48
+qbuf vcc, mA                    CK_TT_IQ
+pi_core vcc, mA                 CK_TT_IP
+clkbuf vcc, mA                  CK_TT_IK
+smallest tail Vce, V            CK_TT_VT
+largest HBT Vce, V              CK_TT_VX
+loop step peak error, mV        CK_TT_SP
+loop step settling, ns          CK_TT_SS
+loop error after power-up, %    CK_TT_PU
+==============================  ======  =======  =======  =======

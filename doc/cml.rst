@@ -1,0 +1,292 @@
+Current-mode logic
+==================
+
+The logic between the slicers and the converters is HBT current-mode logic on vcc, built from
+one latch cell. Each bank's three thermometer bits pass a Gray decoder, dmx1 splits the four
+8 Gb/s data streams and the two error streams at 4 GHz, and dmx2 splits them again at 2 GHz.
+Two dividers make the 4 GHz and 2 GHz clocks from clkbuf's 8 GHz divider output. All signals
+between blocks are at level A (0.28 V swing under vcc) and all clocks into latch clock pairs are
+at level B, as set in ``doc/blocks.rst``.
+
+Latch
+-----
+
+``cml_latch`` is the usual two-level latch: data and regeneration pairs on top, driven at level
+A, and the clock pair below, driven at level B. It is transparent while ckp - ckn is high. The
+tail is ``units`` copies of the bias unit (100 uA each), and each load is 2.8 kohm divided by
+``units``, so the swing is 0.28 V at any size. There are seven HBTs and three resistors.
+
+=====  =====================================================
+Port   Description
+=====  =====================================================
+dp dn  data in, level A
+ckp    clock, level B; transparent while ckp - ckn is high
+ckn
+qp qn  output, level A
+vbn    tail bias from ``bias``
+=====  =====================================================
+
+The latch is used at three sizes: 6 units in the dividers and dmx1, 2 units for the inner latches
+of dmx2, and 3 units for the dmx2 latches that drive the converters.
+
+Dividers
+--------
+
+``cmldiv ckp ckn ip in qp qn vbn vcc vss`` is two latches in a loop, the second fed back crossed.
+I changes just after each rising edge of ckp - ckn and Q just after each falling edge, so Q lags
+I by a quarter of the output period. Both come out at level B through emitter followers. Every
+follower sink has 0.2 V across a collector resistor, because a plain sink reaches 1.6 V at
+ff_cold (``doc/failures/cml-follower-sink.rst``). There is no reset.
+
+==========  ======================================================================
+Parameter   Use
+==========  ======================================================================
+units       latch tail units
+ifollow     sink units of each I follower
+qfollow     sink units of each Q follower
+==========  ======================================================================
+
+===============  =======================  ============  =====  =======  =======
+Instance         Clock in                 Out           units  ifollow  qfollow
+===============  =======================  ============  =====  =======  =======
+8 to 4 GHz       clkbuf cdp, cdn          I4, Q4        6      6        6
+4 to 2 GHz       Q4 inverted (ckp = qn)   I2 (Q2 idle)  4      7        1
+===============  =======================  ============  =====  =======  =======
+
+I4 and Q4 each drive the eight dmx1 latches of one bank, and Q4 also clocks the second divider.
+I2 drives the 44 latches of dmx2 and its ck2 buffer. Q2 is not used, so its followers carry one
+unit only. The clock wires are counted in dmx1 and dmx2 (250 um for each 4 GHz phase, 400 um for
+the 2 GHz clock).
+
+Gray decoder
+------------
+
+``gray`` forms MSB = t2 with one buffer pair and LSB = t1 xor t3 with a Gilbert cell. t3 drives
+the lower pair through its own followers at level B, and t1 drives both upper pairs at level A.
+The MSB pair has a 0.2 V emitter resistor above its tail, so that the tail stays under 1.6 V with
+its pair driven at level A. The XOR runs at 0.9 mA and the buffer at 0.6 mA, because 0.5 mA missed
+the 15 ps budget (``doc/failures/cml-gray-delay.rst``). Each output carries 150 um of wire to
+dmx1.
+
+==========  ==============================================
+Port        Description
+==========  ==============================================
+t1p t1n     thermometer bits from the slave latches of one bank, level A
+t2p t2n
+t3p t3n
+msbp msbn   MSB = t2, level A
+lsbp lsbn   LSB = t1 xor t3, level A
+vbn         tail bias
+==========  ==============================================
+
+Demultiplexers
+--------------
+
+dmx1 holds four 1:2 at 4 GHz and two error flip-flops, 16 latches of 6 units. Each 1:2 is a
+flip-flop on the rising clock edge (phase 0) and a single latch that closes on the falling edge
+(phase 1). The phase-1 output follows its input for part of the next half period, which dmx2
+does not see because it samples in the middle of the window. Bank A runs on I4 and bank B on Q4.
+The error flip-flops take the other phase (bank A's error on Q4, bank B's on I4), because the
+error streams skip the decoder and arrive 15 ps earlier than the data. Every output carries
+150 um of wire to dmx2.
+
+dmx2 holds eight 1:2 at 2 GHz and two error flip-flops, 44 latches. Each 1:2 is a flip-flop on
+the rising edge and a latch plus flip-flop on the falling edge, so all eighteen outputs change
+together just after the rising edge of I2. A single latch on the falling edge, as in dmx1, left
+the bits too short and too late for one ck2 edge (``doc/failures/cml-dmx2-output-alignment.rst``).
+ck2 comes from one pair on the inverted I2, loaded like the data outputs, and rises about 10 ps
+before the middle of the output bits. Every output and ck2 carry 200 um of wire to its converter.
+
+dmx1 ports, in order:
+
+========================================================  =====  ==========================================
+Port                                                      Level  Description
+========================================================  =====  ==========================================
+a_msbp a_msbn a_lsbp a_lsbn                               A      bank A decoder outputs, 8 Gb/s
+b_msbp b_msbn b_lsbp b_lsbn                               A      bank B decoder outputs, 8 Gb/s
+a_errp a_errn b_errp b_errn                               A      error slicer slave latches, 8 Gb/s
+ckip ckin                                                 B      I4 from the 8 to 4 GHz divider
+ckqp ckqn                                                 B      Q4 from the same divider
+a_msb0p a_msb0n a_msb1p a_msb1n a_lsb0p ... a_lsb1n       A      bank A, phase 0 and phase 1, 4 Gb/s
+b_msb0p b_msb0n b_msb1p b_msb1n b_lsb0p ... b_lsb1n       A      bank B, phase 0 and phase 1, 4 Gb/s
+a_err0p a_err0n b_err0p b_err0n                           A      error samples, 4 Gb/s
+vbn vcc vss                                                      bias and supplies
+========================================================  =====  ==========================================
+
+dmx2 ports, in order:
+
+========================================================  =====  ==========================================
+Port                                                      Level  Description
+========================================================  =====  ==========================================
+a_msb0p ... b_lsb1n                                       A      the 16 dmx1 data outputs, same order
+a_err0p a_err0n b_err0p b_err0n                           A      the dmx1 error outputs
+ckp ckn                                                   B      I2 from the 4 to 2 GHz divider
+msb0p msb0n ... msb7p msb7n                               A      MSB of symbol phases 0 to 7, 2 Gb/s
+lsb0p lsb0n ... lsb7p lsb7n                               A      LSB of symbol phases 0 to 7, 2 Gb/s
+a_errp a_errn b_errp b_errn                               A      error samples, 2 Gb/s
+ck2p ck2n                                                 A      2 GHz clock for the converters
+vbn vcc vss                                                      bias and supplies
+========================================================  =====  ==========================================
+
+Clocking and timing
+-------------------
+
+Times are from the rising crossing of the 8 GHz clock at the divider input, which stands for
+the slicer clock. The benches set bank A data to change 49 ps after it (slicer clock-to-Q 35 ps
+and decoder 15 ps), bank B data 112 ps after it, and the error streams 15 ps earlier than their
+bank's data.
+
+- The 8 to 4 GHz divider puts I4 17 to 27 ps after the 8 GHz edge and Q4 62.5 ps later. The
+  dmx1 latches capture data that crosses 9 to 14 ps before their clock crossing, so bank A,
+  sampled on I4, is read 21 to 27 ps after the middle of its eye. On Q4 it would be read about
+  40 ps before the middle, and a mix of I and Q did not give a usable edge
+  (``doc/failures/cml-dmx1-clock-mixer.rst``). The hold side is therefore the smaller margin.
+- The 4 to 2 GHz divider toggles on the falling edges of Q4, which puts the edges of I2 where
+  the dmx1 outputs of both banks overlap. Bank B's streams are 62.5 ps later than bank A's, so
+  neither bank is read in the middle of its own 250 ps window.
+- ck2 rises on the falling edge of I2 plus one gate delay, near the middle of the output bits.
+
+Slack is measured in the dmx bench between crossings at the latch pins (data crossing to the
+sampling clock crossing for setup, clock crossing to the next data crossing for hold), over
+every transition of the run. Margin adds the latch's capture point from the cml bench at the
+same corner: setup margin = setup slack - latch setup, hold margin = hold slack + latch setup.
+
+============================  ========  ========  ========  ========
+Figure (ps)                   tt        ss_cold   ss_hot    ff_cold
+============================  ========  ========  ========  ========
+dmx1 data setup slack         97.1      99.5      102.7     91.9
+dmx1 data hold slack          27.3      24.7      21.2      32.4
+latch setup, 6 units, 4 GHz   11.5      14.1      13.3      9.1
+dmx1 data setup margin        85.6      85.4      89.4      82.8
+dmx1 data hold margin         38.8      38.8      34.5      41.5
+dmx1 error setup slack        50.6      53.2      56.4      45.2
+dmx1 error hold slack         73.6      71.1      67.6      78.9
+dmx1 error setup margin       39.1      39.1      43.1      36.1
+dmx1 error hold margin        85.1      85.2      80.9      88.0
+dmx2 setup slack              127.1     133.1     144.0     114.2
+dmx2 hold slack               32.4      29.6      24.1      39.9
+latch setup, 2 units, 2 GHz   13.2      17.0      16.0      10.5
+dmx2 setup margin             113.9     116.1     128.0     103.7
+dmx2 hold margin              45.6      46.6      40.1      50.4
+ck2 from middle of bits       -9.3      -11.6     -11.4     -8.4
+============================  ========  ========  ========  ========
+
+The dmx1 rows are the smaller of the two banks, and the dmx2 rows take every crossing of the ten
+dmx1 outputs against both edges of I2. The latch setup for dmx2 was measured with a clock from a
+bench buffer, not from the loaded divider. At every corner the data may arrive up to 34 ps earlier or 82 ps later
+than planned, and the error streams up to 80 ps earlier or 36 ps later.
+
+Stream plan
+-----------
+
+Bank A samples on the rising edges of the slicer clock and carries even symbols, bank B on the
+falling edges and carries odd ones. Symbol 2k is bank A's sample at 8 GHz edge k and symbol
+2k+1 is bank B's sample half a period later. The converters read all eighteen outputs at each
+rising edge of ck2, and that word holds bank samples i to i+3 of both banks, which are the eight
+consecutive symbols 2i to 2i+7. The output that carries each phase of the word is the same in
+every divider state:
+
+=====  ============  ==============  =========================================
+Phase  dmx2 output   Bank sample     Path
+=====  ============  ==============  =========================================
+0      msb0, lsb0    A, i            dmx1 phase 0, dmx2 falling edge
+1      msb1, lsb1    B, i            dmx1 phase 0, dmx2 falling edge
+2      msb2, lsb2    A, i+1          dmx1 phase 1, dmx2 falling edge
+3      msb3, lsb3    B, i+1          dmx1 phase 1, dmx2 falling edge
+4      msb4, lsb4    A, i+2          dmx1 phase 0, dmx2 rising edge
+5      msb5, lsb5    B, i+2          dmx1 phase 0, dmx2 rising edge
+6      msb6, lsb6    A, i+3          dmx1 phase 1, dmx2 rising edge
+7      msb7, lsb7    B, i+3          dmx1 phase 1, dmx2 rising edge
+=====  ============  ==============  =========================================
+
+a_err carries bank A's error sample of phase 6 (symbol 2i+6) and b_err bank B's error sample of
+phase 5 (symbol 2i+5).
+
+The divider states only choose where the word starts. With T0 a rising crossing of the 8 GHz
+clock, the states are read as follows:
+
+- div8_state is the parity of the 8 GHz edge on which I4 rises: k = round((t_I4 - 19.5 ps -
+  T0)/125 ps), div8_state = k mod 2.
+- div4_state follows from the edge that starts a rising edge of I2: k2 = round((t_I2 - 118 ps -
+  T0)/125 ps), div4_state = ((k2 - div8_state - 1) mod 4)/2.
+- The word then starts at i = div8_state + 1 + 2 div4_state (mod 4), so its first symbol is
+  2i mod 8, one of 0, 2, 4 and 6.
+
+The constants are the tt delays, and the corners move them by less than 30 ps, well inside the
+62.5 ps that rounding allows. A deck that does not probe the dividers can instead try the four
+word starts on the data, as the aligner does. The ck2 edge that reads a word comes 885 to 931 ps
+after the slicer edge of its first symbol.
+
+Power and devices
+-----------------
+
+=====================  =========  =======  ==========  ====  ==========  ============
+Block                  vcc (mA)   mW       Budget mW   HBT   Resistors   Wire loads
+=====================  =========  =======  ==========  ====  ==========  ============
+gray (each of two)     1.89       4.7      5           14    11          4
+cmldiv 8 to 4 GHz      3.60       9.0      15 (both)   22    14          0
+cmldiv 4 to 2 GHz      2.40       6.0                  22    14          0
+dmx1                   9.52       23.8     40          112   48          24
+dmx2                   10.81      27.0     30          311   135         40
+=====================  =========  =======  ==========  ====  ==========  ============
+
+The currents are at tt from the gray, cml and dmx benches, and they stay within 1% at the other
+corners because every tail copies the bias unit. No block draws from vdd. With two decoders the
+blocks take 75.3 mW.
+
+Testbenches
+-----------
+
+All three decks drive their blocks from HBT CML buffers fed through 50 ohm by PWL or pulse
+sources (with followers for clocks) and run at tt, ss_cold, ss_hot and ff_cold.
+
+- ``benches/gray.sp`` steps through all eight thermometer codes (000, 100, 110 and 111, then
+  the invalid ones) into two dmx1 latch loads per output and checks both outputs 150 ps into
+  each of eleven codes. Wrong outputs are 0 of 22 at every corner. The worst delay is 11.2 ps at
+  tt, 12.8 at ss_cold, 14.6 at ss_hot and 8.7 at ff_cold, always from t3 to the LSB.
+- ``benches/cml.sp`` measures a 6-unit latch at 4 GHz and a 2-unit latch at 2 GHz (clock-to-Q
+  and the capture point by bisection), and both dividers from an 8 GHz level-B clock. The divider
+  loads are clock pairs of the same current density as the dmx1 and dmx2 latches, with the same
+  wire.
+- ``benches/dmx.sp`` chains both dividers, dmx1 and dmx2 with c2c cells on all nineteen outputs,
+  from six PRBS7 segments at 8 Gb/s. The divider start state is picked from the corner, so the
+  four corners cover the four states. It reads the outputs at six ck2 edges (96 data bits and 12
+  error bits), finds the word start, and prints the errors, the error phases, the states and the
+  slack.
+
+======================  =======  =======  =======  =======
+cml figure              tt       ss_cold  ss_hot   ff_cold
+======================  =======  =======  =======  =======
+latch4_c2q_ps           14.1     16.2     18.2     11.0
+latch2_c2q_ps           23.9     27.3     31.0     18.7
+d8_delay_ps             20.2     23.3     25.7     15.5
+d8_duty                 0.498    0.497    0.498    0.500
+d8_iq_skew_ps           0.25     0.23     0.38     0.36
+d8_swing_mv             279      307      296      251
+d8_high_v               1.62     1.45     1.54     1.72
+d4_delay_ps             38.8     45.1     49.8     30.1
+d4_duty                 0.499    0.499    0.499    0.499
+d4_iq_skew_ps           -1.5     -1.7     -2.2     -1.1
+d4_swing_mv             262      286      277      238
+tail_vce_min_v          0.56     0.32     0.51     0.65
+vce_max_v               1.33     1.24     1.22     1.45
+======================  =======  =======  =======  =======
+
+Output frequencies are 4.000 and 2.000 GHz at every corner. The 2 GHz divider's quadrature is
+read at its latch outputs, because Q2 drives nothing. The dmx bench finds 0 bit errors in 96 and
+0 error-stream errors in 12 at every corner, error phases 6 and 5, and the word start that the
+state rule predicts. Its smallest tail Vce is 0.32 V at ss_cold.
+
+Open points
+-----------
+
+- The operating point of any deck with held latches needs gmin stepping (about 10 s on the dmx
+  chain), and at ff_cold the dmx deck fell through to source stepping before it converged
+  (``doc/failures/cml-latch-operating-point.rst``).
+- The slicer clock-to-Q and decoder delay are the plan's figures in these benches. A slicer
+  that is faster by more than the hold margin above would need the dmx1 clock moved.
+- The 2 GHz clock swing falls to 238 mV at ff_cold, under the 0.25 V of level B, with 44 latch
+  clock pairs on it. It still switches the clock pairs fully.
+- The dmx bench takes 268 to 355 s of CPU a corner, about half of it in the nineteen c2c cells
+  (the same deck with one-pair estimates took 132 s at tt). The cml bench takes 55 to 90 s and
+  the gray bench 4 to 6 s.

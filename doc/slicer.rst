@@ -1,0 +1,167 @@
+Slicer
+======
+
+Each bank has three data slicers and one error slicer. A slicer is a degenerated HBT
+preamplifier that also adds the threshold and offset-trim currents, a CML master latch and
+a CML slave latch. Three cells make it up: ``slicer``, ``thdac`` (instantiated twice in each
+slicer, for the threshold and for the trim) and ``dacbias`` (one per lane). Every figure
+below is from the schematic with estimated wire loads.
+
+Design
+------
+
+Preamplifier and threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input pair (two Nx=1 devices a side) has its emitters joined by two 406 ohm rppd halves
+with a 0.3 mA HBT tail at their midpoint, and 600 ohm rppd loads. The DACs sink their current
+at the emitters rather than at the loads. At the decision point both sides of the pair then
+carry the same current, so their Vbe cancel and the input-referred threshold is exactly the
+DAC current times one degeneration half:
+
+  threshold = I_DAC x 406 ohm (2.00 mV for one 4.93 uA unit at tt)
+
+The threshold does not depend on re, beta or the linearity of the pair, so it holds over the
+whole +-254 mV range with no correction. The ratio of DAC unit to reference current is set by
+device ratios. With the bench's fixed 100 uA reference the step follows the rppd sheet
+resistance (about +-8 % over the corners). With a reference made as a bandgap voltage over an
+rppd resistor the step would be fixed in millivolts. The calibration measures each outer
+level with the slicer's own DAC, so the code-to-millivolt factor of each corner is what the
+model needs (see the results).
+
+The sign convention:
+
+- ``ths = 1`` sinks the threshold current from the ``inn`` side, which gives a positive
+  threshold. ``qp`` is high when inp - inn exceeds +2 mV x (th6..th0).
+- ``ths = 0`` gives a negative threshold of the same magnitude.
+- ``ofs`` and of5..of0 work the same way with 0.5 mV steps and add to the threshold.
+
+So the slicer decides ``qp`` high when inp - inn > 2 mV x T + 0.5 mV x O - offset, with T and O
+the signed codes. Code 0 with either sign is 0 mV.
+
+The DAC current is not steered back to the other side when a bit is off, so the preamplifier
+carries the threshold current and its output common mode falls by up to 0.2 V at full scale
+(from vcc - 0.1 V to vcc - 0.3 V). The master latch data pair takes that (largest forward
+Vbc of the clock pair 0.45 V). Steering each bit between the two sides would need a
+complementary gate signal per bit, which the 1.2 V codes cannot give at the 0.8 to 1.6 V of
+the emitters without a level shifter per bit.
+
+DAC cascodes
+~~~~~~~~~~~~
+
+A thick-oxide NMOS cascode (36 um, gate on ``vbcas``) sits between each emitter and the DACs,
+with a 2.5 uA keep-alive current under it. Both emitters see the same small drain
+capacitance at every code, and the DAC node behind the cascode (about 0.3 to 0.9 V) can carry
+the capacitance of large, well-matched units (``doc/failures/slicer-dac-capacitance.rst``).
+The cascode source stays under 1 V at every corner and code, which keeps the thin-oxide bit
+switches within 1.32 V.
+
+thdac
+~~~~~
+
+- Binary thick-oxide units, W/L = 8/4 um per 4.93 uA, as one device per bit with m = 2^k.
+  The units copy ``vbdac`` at the same density as the diode in ``dacbias``.
+- A thin-oxide switch in each unit drain, gate on the 1.2 V code bit. An off unit pulls its
+  own drain to vss, so no node floats.
+- A sign switch pair of thick-oxide NMOS steers the summed current to ``outp`` or ``outn``.
+  Their gates come from a vcc-level shifter (a pull-down against a weak always-on load, then
+  an inverter), because a 1.2 V gate cannot turn a thick-oxide switch on at the 0.3 to
+  0.8 V of the DAC node. The shifter draws under 1 uA when ``bs`` is high.
+- ``unit`` scales every width (5 for the threshold DAC, 1.31 for the trim, whose narrower
+  units run 5 % under their width ratio). ``bits = 6`` leaves out the MSB for the trim DAC.
+  Sign changes take up to about 150 ns to settle through the weak shifter load, which is
+  no concern for static codes.
+
+dacbias
+~~~~~~~
+
+A thick-oxide PMOS mirror turns the 100 uA ``ibdac`` sink of ``bias`` into 100 uA into a
+diode of twenty threshold units (``vbdac``) and 25 uA into a replica of the cascode at
+full-scale density over an 18 kohm rppd (``vbcas``, about 0.45 V above the cascode threshold
+plus overdrive). A 1.4 pF capacitor holds ``vbcas``. One ``dacbias`` feeds all eight slicers.
+
+Latches
+~~~~~~~
+
+- The master latch tracks while ckn is high and holds from the rising edge of ckp - ckn. It
+  runs at 0.8 mA with 200 ohm loads, so its swing is only 0.16 V. It drives nothing but the
+  slave, and the low load lets it forget the previous decision in the 60 ps of tracking.
+- The slave latch tracks while ckp is high. It runs at 1 mA with 280 ohm loads and restores
+  the level-A swing for the decoder.
+- Neutralizing HBTs (emitter tied to base, so only their Cbc counts) couple each preamplifier
+  output to the master output of the same side, and each master output to the slave output of
+  the same side. They cancel the Miller kicks that otherwise made the slicer keep its previous
+  decision by 4 mV (``doc/failures/slicer-memory.rst``).
+
+All slicer HBTs run with ``selft=0``. No device dissipates 1 mW, both preamplifier devices
+carry equal current at the decision point, and with self-heating on the operating point
+failed at the cold corners (``doc/failures/slicer-convergence.rst``).
+
+Offset and matching
+~~~~~~~~~~~~~~~~~~~
+
+The kit draws each HBT's emitter area with 10 % sigma per instance, whatever its Nx, which
+is 2.6 mV of Vbe per device. A larger device does not help, so the input pair and the master
+data pair each use two Nx=1 instances a side. With one instance a side, 20 fixed-seed
+samples at tt gave offsets of -11.4 to +20.9 mV (one sample with a 3.3 sigma device), too
+close to the 31.5 mV trim range. The DAC units (32 um2 each) match to about 1 % and the
+preamplifier resistors to about 1.3 %, so the DAC gain differs between slicers by about
+1.3 %, which the per-slicer level measurement removes.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports in order
+   * - slicer
+     - inp, inn, ckp, ckn, qp, qn, th0 to th6, ths, of0 to of5, ofs, vbn, vbdac, vbcas, vcc, vss
+   * - thdac
+     - outp, outn, b0 to b6, bs, vbdac, vcc, vss (parameters ``unit``, ``bits``)
+   * - dacbias
+     - ibdac, vbdac, vbcas, vcc, vss
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Level
+     - Load assumed in the bench
+   * - inp, inn
+     - vcc - 0.35 V from CTLE2 (tested at vcc - 0.5 and vcc - 0.25 V), outer level about
+       +-150 mV
+     - driven by the real ``ctle2`` at eq = 6 from a 50 ohm source, with 30 fF a side for the
+       other three preamplifiers and wire
+   * - ckp, ckn
+     - level B, 0.27 to 0.32 V swing, 13 to 14 ps 20-80 % edges
+     - an HBT CML buffer and emitter followers from a 50 ohm source, with 40 fF a side for
+       the other slicers, the first divider and 200 um of wire
+   * - qp, qn
+     - level A, high near vcc, 0.28 to 0.32 V swing
+     - three HBT bases on 0.5 mA pairs (decoder input and one flip-flop input) and 15 fF
+       (100 um of wire)
+   * - th*, of*, ths, ofs
+     - 1.2 V CMOS, static
+     - gates only
+   * - vbn
+     - from ``bias``
+     - 17 tail units a slicer
+   * - vbdac, vbcas
+     - from ``dacbias``
+     - gates only
+
+The slicer has no vdd pin: the codes drive gates directly and the level shifters run from
+vcc. ``ibdac`` of ``bias`` connects to ``dacbias``.
+
+Results
+-------
+
+RESULTS
+
+Simulation notes
+----------------
+
+- The benches set ``.nodeset v(iref)=1.7 v(vbn)=0.93`` for the bias block.
+- NOTES
