@@ -16,7 +16,7 @@ XMsp outp hn sum vss sg13_hv_nmos w={6u*unit} l=0.45u ng=6
 
 * KEEP-ALIVE
 * At code 0 every bit is off and nothing else holds sum, so a trickle keeps
-* the sign switch on. 75 nA shifts the threshold by 0.03 mV, inside calibration.
+* the sign switch on. About 75 nA by its size ratio, 0.03 mV of threshold.
 XMka sum vbdac vss vss sg13_hv_nmos w=0.3u l=10u
 
 * BINARY UNITS

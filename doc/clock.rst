@@ -78,8 +78,8 @@ slow for 8 GHz, so the select is its own stage.
 
 The select stage's loads form two poles of about 25 ps (300 ohm with 75 fF, then 300 ohm into
 the 140 fF line along the unit array). They make the I and Q currents near-sinusoidal at the
-unit pairs, 87 mV peak differential with a 53 ps edge (clock, tt). The plan asked for a 25 to 31 ps
-edge at the pairs; see `Edges at the unit pairs`_ for why the pairs see a slower one.
+unit pairs, 87 mV peak differential with a 53 ps edge (clock, tt). The plan asked for a 25 to 31
+ps edge at the pairs; see `Edges at the unit pairs`_ for why the pairs see a slower one.
 
 Unit cells
 ~~~~~~~~~~
@@ -96,9 +96,9 @@ One switched line ``s`` a unit steers both pairs. The I output cascodes and the 
 have their bases on ``s``, the other two on ``vmid`` (vcc - 0.35 V). With w low, a thick-oxide
 NMOS is off and ``s`` rests near vcc, so I goes out and Q is dumped; with w high, the NMOS pulls
 ``s`` to vcc - 0.7 V through an rhigh divider (17 uA) and the roles swap. vmid is a drop across
-an rppd and ``s`` a resistor ratio, so the two margins move apart over the corners. The margins are
-0.31 V with w low and 0.36 V with w high (clock, tt). vmid also sags under the base current of
-the cascodes that hang on it, most at 105 C, so the margin with w high is least at ss_hot, at
+an rppd and ``s`` a resistor ratio, so the two margins move apart over the corners. The margins
+are 0.31 V with w low and 0.36 V with w high (clock, tt). vmid also sags under the base current
+of the cascodes that hang on it, most at 105 C, so the margin with w high is least at ss_hot, at
 0.22 V (clock, ss_hot), where the boundary shift is 0.20 degree (pi, ss_hot). With margins of
 0.18 to 0.19 V a deselected pair leaked into the sum node
 (``doc/failures/clock-pi-boundary.rst``). A 150 fF cap keeps ``s`` an ac ground.
@@ -106,21 +106,21 @@ the cascodes that hang on it, most at 105 C, so the margin with w high is least 
 The unit currents are not equal. With near-sinusoidal I and Q, equal units give the familiar
 arctangent phase error (steps from 3.6 to 8.1 degrees within a quadrant at tt). The tail
 resistors set the units from 1.68 times the 0.2 mA replica unit (units 0 and 15) down to 0.66
-times (units 7 and 8), which straightens the steps to 4.5 to 6.7 degrees (pi, tt). The set is symmetric
-because quadrants 1 and 3 walk the thermometer backwards. What remains is a slow tilt of the steps
-across a quadrant, which no symmetric set can remove.
+times (units 7 and 8), which straightens the steps to 4.5 to 6.7 degrees (pi, tt). The set is
+symmetric because quadrants 1 and 3 walk the thermometer backwards. What remains is a slow tilt
+of the steps across a quadrant, which no symmetric set can remove.
 
 Sum node, gain stage and limiter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sum node carries 32 output cascode collectors, 80 um of wire and the gain stage's input.
-Its load is 46 ohm, which gives a node time constant of 4.0 ps (clock, tt). The bench drives the node
-through its loads from the core supply, so the gain stage's input is bootstrapped there; its
-differential input adds about 10 fF, another 0.5 ps. The bench also prints the line-to-sum time
-constant, which includes the unit pairs' own response (6.4 ps, clock, tt). The gain stage and the
-limiter each run five replica units (1.0 mA) into a load of one fifth of the
-replica load, so both swing 0.3 V. The limiter's output swing therefore equals the reference
-drop whenever it switches fully.
+The sum node carries 32 output cascode collectors, 80 um of wire and the gain stage's input. Its
+load is 46 ohm, which gives a node time constant of 4.0 ps (clock, tt). The bench drives the
+node through its loads from the core supply, so the gain stage's input is bootstrapped there;
+its differential input adds about 10 fF, another 0.5 ps. The bench also prints the line-to-sum
+time constant, which includes the unit pairs' own response (6.4 ps, clock, tt). The gain stage
+and the limiter each run five replica units (1.0 mA) into a load of one fifth of the replica
+load, so both swing 0.3 V. The limiter's output swing therefore equals the reference drop
+whenever it switches fully.
 
 Replica bias
 ~~~~~~~~~~~~
@@ -155,9 +155,8 @@ The plan set a 25 to 31 ps edge (0 to 100 %) at the interpolator pairs so that n
 phases overlap without a deep dip in amplitude at mid-quadrant codes (Pagiamtzis, "Phase
 Interpolating Circuits", section 3.3). qbuf delivers that edge into the select stage (28 ps,
 clock, tt). At the unit pairs themselves we chose a slower, near-sinusoidal waveform (53 ps,
-clock, tt),
-for two reasons taken from transistor runs of a first cut with a 12 ps pole at the pairs
-(``doc/failures/clock-pi-edges.rst``):
+clock, tt), for two reasons taken from transistor runs of a first cut with a 12 ps pole at the
+pairs (``doc/failures/clock-pi-edges.rst``):
 
 - With trapezoid-like currents the S-shaped phase error depends on the edge rate, which moves by
   about 20 % over the corners. One weight set left 5 degrees at ss_hot and 14 degrees at
@@ -179,12 +178,15 @@ no period is lost. The path delay is the total less the code's own phase (31.25 
 ==========  ==========  ==========  ==========  ==========  ================
 Corner      Code 0, ps  Code 16     Code 32     Code 48     Path delay, ps
 ==========  ==========  ==========  ==========  ==========  ================
-DELAYROWS
+tt          75.2        105.9       137.6       168.5       74.7 to 75.2
+ss_cold     81.9        113.6       144.8       175.0       81.3 to 82.4
+ff_cold     64.0        94.6        125.9       157.5       63.3 to 64.0
+ss_hot      89.8        121.5       152.5       183.0       89.2 to 90.2
 ==========  ==========  ==========  ==========  ==========  ================
 
-The path delay is about 75 ps at tt, well above the 15 to 40 ps the plan assumed, and it moves
-by DELAYSPREAD ps between corners. The sampling-instant table must take it from this bench or
-from the slicer run, not from the plan.
+The path delay is about 75 ps (clock, tt), well above the 15 to 40 ps the plan assumed, and it
+moves by 27 ps between corners, from ff_cold to ss_hot (clock). The sampling-instant table must
+take it from this bench or from the slicer run, not from the plan.
 
 Bench sources and loads
 -----------------------
@@ -203,8 +205,9 @@ Bench sources and loads
   guesses follow the quadrant bits, the values are refitted from the first operating point of
   the corner, and the circuit is reparsed before every run
   (``doc/failures/clock-pi-guesses.rst``). Both benches use KLU.
-- On a machine shared with other runs, the pi bench took 451 s of CPU at tt, 577 s at ss_cold,
-  612 s at ff_cold and 838 s at ss_hot, where every operating point needs gmin stepping.
+- The pi bench took 373 s of CPU at tt, 383 s at ss_cold, 509 s at ff_cold and 552 s at
+  ss_hot, where every operating point needs gmin stepping. On a machine busy with other runs
+  the same runs took up to half as long again.
 
 Power and size
 --------------
@@ -212,14 +215,14 @@ Power and size
 =========  ==========  ==========  ======================================================
 Cell       vcc, mA     vdd         Devices
 =========  ==========  ==========  ======================================================
-qbuf       IQTT        none        9 HBT, 12 rppd, 1 cap_cmim
-pi_core    IPTT        leakage     251 HBT, 20 thick-oxide and 12 thin-oxide MOS,
+qbuf       0.90        none        9 HBT, 12 rppd, 1 cap_cmim
+pi_core    11.4        leakage     251 HBT, 20 thick-oxide and 12 thin-oxide MOS,
                                    95 resistors, 27 cap_cmim
-clkbuf     IKTT        none        11 HBT, 11 rppd
+clkbuf     6.60        none        11 HBT, 11 rppd
 =========  ==========  ==========  ======================================================
 
-qbuf and pi_core together draw PQPI mW at tt against their 35 mW share. clkbuf takes PKTT mW
-of the 35 mW shared with the dividers. The sixteen units are 224 of the core's HBTs.
+qbuf and pi_core together draw 30.8 mW (clock, tt) against their 35 mW share. clkbuf takes
+16.5 mW of the 35 mW shared with the dividers. The sixteen units are 224 of the core's HBTs.
 
 Notes for the lane
 ------------------
@@ -229,11 +232,11 @@ Notes for the lane
   deck that holds pi_core must give top-level guesses (``.nodeset``) at least for the select
   stages' line and tail nodes (``ao``, ``bo``, ``tse``) and for the loop's ``vbpi`` and ``m``.
   The select nodes follow the quadrant bits, and the off pair's common emitter floats about
-  0.5 V above the on pair's, so ``benches/pi.sp`` sets them from ``qi`` and ``qq`` and reparses
+  0.5 V above the on pair's, so ``benches/pi.sp`` sets them from the quadrant bits and reparses
   the circuit for every code. qbuf needs no guesses.
 - At 105 C every npn13G2 operating point needs gmin stepping in this kit, even that of a single
   device over its emitter resistor, with or without self-heating. A single device needs it from
-about 80 C, and not at 60 C.
+  about 80 C, and not at 60 C.
 - The select stage passes vbn to its tail bases through thin-oxide PMOS whose well is vdd. While
   vdd is down and vcc is up, that well diode clamps vbn to about 0.7 V; the lane then runs with
   low tail currents until vdd rises. No terminal pair exceeds 1.32 V in any state.
@@ -246,36 +249,45 @@ Results
 Bench ``pi`` (64 codes, limiter output loaded by clkbuf; INL against the least-squares line,
 rising and falling edges both counted):
 
-==========================  ======  =======  =======  =======  ===========
-Figure                      tt      ss_cold  ff_cold  ss_hot   Limit
-==========================  ======  =======  =======  =======  ===========
-nonmonotonic_steps          0       PISC_NM  PIFC_NM  PISH_NM  0
-inl_deg                     2.46    PISC_IN  PIFC_IN  PISH_IN  14 (aim 7)
-swing_error_pct             3.8     PISC_SW  PIFC_SW  PISH_SW  10
-boundary_shift_deg          0.19    PISC_BS  PIFC_BS  PISH_BS  1
-==========================  ======  =======  =======  =======  ===========
+==========================  =======  =======  =======  =======  ===========
+Figure                      tt       ss_cold  ff_cold  ss_hot   Limit
+==========================  =======  =======  =======  =======  ===========
+nonmonotonic_steps          0        0        0        0        0
+inl_deg                     2.35     2.59     3.86     2.88     14 (aim 7)
+swing_error_pct             3.73     2.63     4.92     5.22     10
+boundary_shift_deg          0.015    0.016    0.005    0.198    1
+==========================  =======  =======  =======  =======  ===========
 
-Bench ``clock``:
+Bench ``clock``, with the smallest Vce over every tail and the largest over the devices nearest
+the 1.6 V limit:
 
-==============================  ======  =======  =======  =======
-Figure                          tt      ss_cold  ff_cold  ss_hot
-==============================  ======  =======  =======  =======
-qbuf edge, ps (0 to 100 %)      CK_TT_QE
-edge at unit pairs, ps          CK_TT_LE
-sum node time constant, ps      CK_TT_TAU
-clkbuf swing, V                 CK_TT_SW
-clkbuf edge, ps (20 to 80 %)    CK_TT_ED
-clkbuf delay, ps                CK_TT_DL
-delay, code 0, ps               CK_TT_D0
-delay, code 16, ps              CK_TT_D16
-delay, code 32, ps              CK_TT_D32
-delay, code 48, ps              CK_TT_D48
-qbuf vcc, mA                    CK_TT_IQ
-pi_core vcc, mA                 CK_TT_IP
-clkbuf vcc, mA                  CK_TT_IK
-smallest tail Vce, V            CK_TT_VT
-largest HBT Vce, V              CK_TT_VX
-loop step peak error, mV        CK_TT_SP
-loop step settling, ns          CK_TT_SS
-loop error after power-up, %    CK_TT_PU
-==============================  ======  =======  =======  =======
+==============================  =======  =======  =======  =======
+Figure                          tt       ss_cold  ff_cold  ss_hot
+==============================  =======  =======  =======  =======
+qbuf edge, ps (0 to 100 %)      28.5     31.0     22.5     31.9
+edge at unit pairs, ps          52.6     51.4     55.2     49.2
+amplitude at unit pairs, mV     87       76       106      67
+sum node time constant, ps      4.0      4.6      3.3      4.9
+line to sum, ps                 6.4      7.2      5.0      8.1
+clkbuf swing, V                 0.276    0.297    0.251    0.286
+clkbuf edge, ps (20 to 80 %)    17.4     19.6     14.4     20.0
+clkbuf delay, ps                9.2      10.7     7.2      12.0
+delay, code 0, ps               75.2     81.9     64.0     89.8
+delay, code 16, ps              105.9    113.6    94.6     121.5
+delay, code 32, ps              137.6    144.8    125.9    152.5
+delay, code 48, ps              168.5    175.0    157.5    183.0
+qbuf vcc, mA                    0.90     0.89     0.90     0.90
+pi_core vcc, mA                 11.43    11.21    11.51    11.36
+clkbuf vcc, mA                  6.60     6.58     6.61     6.60
+smallest tail Vce, V            0.48     0.23     0.57     0.45
+largest HBT Vce, V              1.40     1.29     1.52     1.28
+switch margin, w low, V         0.31     0.32     0.30     0.28
+switch margin, w high, V        0.36     0.29     0.45     0.22
+loop error before the step, %   -0.98    -2.41    -2.04    -1.78
+loop step peak error, mV        13.5     8.5      8.5      10.1
+loop step settling, ns          5.3      6.0      4.4      2.7
+loop error after power-up, %    -0.96    -2.83    -0.04    -1.55
+==============================  =======  =======  =======  =======
+
+At ss_cold the unit tails reach 0.23 V at the bottom of the line swing, under the 0.3 V that
+``doc/blocks.rst`` allows a tail. The pi rows still hold there.

@@ -63,6 +63,9 @@ thdac
   The units copy ``vbdac`` at the same density as the diode in ``dacbias``.
 - A thin-oxide switch in each unit drain, gate on the 1.2 V code bit. An off unit pulls its
   own drain to vss, so no node floats.
+- A keep-alive sink on the summing node (about 75 nA by its size ratio to a unit) holds the
+  on sign switch in conduction at code 0, where every bit is off and nothing else holds that
+  node. It shifts the threshold by about 0.03 mV, inside calibration.
 - A sign switch pair of thick-oxide NMOS steers the summed current to ``outp`` or ``outn``.
   Their gates come from a vcc-level shifter (a pull-down against a weak always-on load, then
   an inverter), because a 1.2 V gate cannot turn a thick-oxide switch on at the 0.3 to
@@ -158,10 +161,56 @@ vcc. ``ibdac`` of ``bias`` connects to ``dacbias``.
 Results
 -------
 
-RESULTS
+From ``benches/slicer.sp`` at tt (the slicer driven by a CTLE2 output stage, schematic, no
+mismatch) and ``benches/thdac.sp`` at tt. The other corners were not run for this note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - threshold step (mV a code)
+     - 1.993
+   * - threshold at code 0 (mV)
+     - -0.16
+   * - threshold error at +-50 and +-100 codes (mV)
+     - +0.23 / -0.28 and +0.31 / -0.36
+   * - threshold at full scale +127 / -127 (mV)
+     - 253.0 / -253.3
+   * - threshold INL (mV)
+     - 0.70
+   * - trim at +63 (mV)
+     - 32.0
+   * - hysteresis (mV)
+     - 0.72
+   * - smallest input resolved (mV)
+     - 0.51
+   * - clock to output (ps)
+     - 12.0
+   * - output swing (V)
+     - 0.31
+   * - input capacitance (fF)
+     - 8.6
+   * - vcc current at code 0 / full scale (mA)
+     - 2.07 / 2.70
+   * - smallest tail Vce, preamplifier / master / slave (V)
+     - 0.98 / 0.60 / 0.59
+   * - largest Vce / forward Vbc (V)
+     - 1.34 / 0.57
+   * - DAC node, highest (V)
+     - 0.79
+   * - wrong decisions at +-100 mV
+     - 0
+   * - threshold DAC step / full scale (uA)
+     - 4.93 / 625.8
+   * - threshold DAC INL / DNL (LSB)
+     - 0.069 / 0.029
+   * - trim DAC step / full scale (uA)
+     - 1.24 / 77.9
+   * - trim DAC INL / DNL (LSB)
+     - 0.053 / 0.105
 
 Simulation notes
 ----------------
 
 - The benches set ``.nodeset v(iref)=1.7 v(vbn)=0.93`` for the bias block.
-- NOTES

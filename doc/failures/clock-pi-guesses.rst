@@ -19,6 +19,6 @@ Fix
     quadrant bits, refit them from the first operating point of the corner and reparse the
     circuit before every run. Both benches use KLU, which gives the same phases to seven digits
     in about two thirds of the time. Every operating point now converges in about 20 Newton
-    iterations at tt, ss_cold and ff_cold, and the pi bench takes 451 s of CPU at tt. At ss_hot
+    iterations at tt, ss_cold and ff_cold, and the pi bench takes 373 s of CPU at tt. At ss_hot
     gmin stepping remains, because above about 80 C even a single npn13G2 over its emitter
-    resistor needs it in this kit, with or without self-heating. The pi bench takes 838 s there.
+    resistor needs it in this kit, with or without self-heating. The pi bench takes 552 s there.

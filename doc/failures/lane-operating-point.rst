@@ -5,19 +5,20 @@ What failed
 -----------
 
 The whole transistor lane has not yet been simulated past its start-up, so ``lane`` prints no
-symbol errors, eye or energy. Every attempt below ran at tt on the schematic, after the fix in
-``lane-nested-supply-nodes.rst``.
+symbol errors, eye or energy. Every attempt below ran at tt on the schematic. The first two rows and all power-up runs
+were made after the fix in ``lane-nested-supply-nodes.rst``.
 
 ==========================================================  ===================================================
 Attempt                                                      Outcome
 ==========================================================  ===================================================
 operating point, kit models, interpolator guesses            Newton, gmin and source stepping run past 20 min
-(``.nodeset`` from ``benches/clock.sp``)                     CPU without converging
+(``.nodeset`` from ``benches/clock.sp`` as it then was)      CPU without converging
 the same without HBT self-heating, 100 Mohm at every node    gmin stepping runs past 20 min CPU
-transient operating point (``optran``, 10 ps steps,          timestep too small in an 8-slicer deck; not tried
-supply ramp)                                                 on the lane after that
-power-up transient from zero (``uic``), supplies ramped      NaN from the VBIC thermal node at the first time
-together over 2 ns                                           point, reported at the bias reference HBT
+transient operating point (``optran``, 10 ps steps,          timestep too small in an 8-slicer deck; on the
+supply ramp)                                                 nested lane, stopped after 10 min without result
+power-up transient from zero (``uic``), supplies ramped      NaN at the first time point with an earlier pi_core,
+together over 2 ns                                           and at 1.49 ns at the clock converter with the
+                                                             present one
 vdd ramped first, then vcc and the reference                 NaN at 3.46 ns, with vcc at 1.82 V, reported at
                                                              the clock converter's 8 uA bias HBT
 the same with self-heating off in the converters             NaN at the same instant, at a dmx2 tail

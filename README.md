@@ -79,8 +79,8 @@ configuration in `signoff/`.
 State of the transistor lane
 ----------------------------
 
-Every block of the data and clock path exists as first-cut transistors and passes its own
-bench, and the lane bench (`benches/lane/`) wires them from the pads to the eighteen CMOS
+Every block of the data and clock path exists as first-cut transistors with a bench of its
+own, whose figures are in the block's note under `doc/`, and the lane bench (`benches/lane/`) wires them from the pads to the eighteen CMOS
 streams. The whole lane does not simulate yet: its power-up run stops with a NaN in ngspice
 at 3.46 ns at tt, so the lane prints no symbol errors, eye or energy, and its rows stay in
 `signoff/pending`. `doc/failures/lane-operating-point.rst` lists what was tried. On ideal blocks
