@@ -58,7 +58,7 @@ xk op on ckp ckn cdp cdn vbn vcc 0 clkbuf
 * point without a solution. The common mode is a line through the fe bench's figures
 * (vcc - 0.348 V at 2.5 V, vcc - 0.377 V at 2.375 V, vcc - 0.318 V at 2.625 V). The control
 * section moves the step; here it lies beyond every run.
-vstep d 0 pulse(-0.02 0.02 2n 25p 25p 10n 20n)
+vstep d 0 pulse(-0.02 0.02 1 25p 25p 1 2)
 vcm cm 0 {vcc - 0.348 + 0.236*(vcc - 2.5)}
 esp srcp cm d 0 0.5
 esn srcn cm d 0 -0.5

@@ -29,7 +29,9 @@ First review
      - The table is the slicer's sampling instant against code, measured through qbuf, the
        interpolator, clkbuf and one slicer on the time origin of the pulse response.
      - ``sampling`` bench at every corner; the lane error-free at the chosen code
-     - see below
+     - ``sampling`` run at tt and ss_hot (path delay 60.1 to 60.5 ps and 71.5 to 71.9 ps over
+       codes 0 to 48); its operating point fails at ss_cold and ff_cold, and the lane has not
+       run at a chosen code, so open
    * - R2
      - An emitter follower between CTLE2 and the preamplifiers leaves 0.22 V for a tail that
        needs 0.3 V at ss_cold, and an undegenerated tail reaches 1.6 V Vce at ff_cold.
@@ -55,7 +57,8 @@ First review
      - 25 to 31 ps edges at the interpolator pairs, an output time constant of 5 ps or less, and a
        limiting stage biased by the replica loop, with phase, INL and swing taken at its output.
      - ``pi`` bench over 64 codes
-     - see below
+     - met: ``pi`` at four corners, swing error 2.6 to 5.2 %, INL 2.35 to 3.86 degrees, no
+       backward step
    * - R5
      - With LSB = t1 xor t3, the offset search of t1 runs the wrong way whenever t3 reads 1.
      - slicer_threshold, prbs

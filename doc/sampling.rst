@@ -2,8 +2,9 @@ Sampling instant
 ================
 
 The calibration trains the interpolator code against the instant at which a bank A slicer
-really samples its input. That instant is not the phase at the interpolator output: qbuf,
-pi_core, clkbuf and the slicer's own aperture add a delay that moves between corners. The
+really samples its input. That instant differs from the phase at the interpolator output,
+because qbuf, pi_core, clkbuf and the slicer's own aperture add a delay that moves between
+corners. The
 ``sampling`` bench (``benches/sampling.sp``) measures it on the schematic at codes 0, 16, 32
 and 48, against the time origin of the clock phases.
 
@@ -27,8 +28,9 @@ The bench holds the clock path and one slicer as the lane connects them:
 - The input is a differential step from -20 mV to +20 mV (or back) behind 140 ohm a side, the
   CTLE2 load that drives the slicers in the lane, with 30 fF a side for the other three
   preamplifiers of bank A and 100 um of wire. The source ramps linearly in 25 ps (15 ps from
-  20 to 80 %). Its common mode follows the CTLE2 output of the ``fe`` bench, vcc - 0.348 V at
-  2.5 V, vcc - 0.377 V at 2.375 V and vcc - 0.318 V at 2.625 V, as a line in vcc.
+  20 to 80 %). Its common mode is a line in vcc through the slicer common modes that
+  ``doc/frontend.rst`` gives (vcc - 0.348 V at 2.5 V, vcc - 0.377 V at 2.375 V and
+  vcc - 0.318 V at 2.625 V).
 
 Measurement
 -----------
@@ -74,9 +76,48 @@ bisection_failures           bisections that never saw both decisions (must be 0
 Results
 -------
 
-RESULTS
+Figures from ``signoff sim signoff/rx.toml sampling --corner CORNER`` on the schematic, with
+estimated wire loads in the cells. Instants are modulo 125 ps from the ck0 crossing.
+
+============================  ======  ======  =======  =======
+Figure                        tt      ss_hot  ss_cold  ff_cold
+============================  ======  ======  =======  =======
+sampling_code0_ps             60.4    71.5    --       --
+sampling_code16_ps            91.7    103.1   --       --
+sampling_code32_ps            122.6   9.0     --       --
+sampling_code48_ps            29.2    40.6    --       --
+ps_per_code                   1.953   1.958   --       --
+path_delay_code0_ps           60.4    71.5    --       --
+path_delay_code16_ps          60.4    71.9    --       --
+path_delay_code32_ps          60.1    71.5    --       --
+path_delay_code48_ps          60.4    71.9    --       --
+sampling_before_clock_ps      14.4    17.7    --       --
+source_to_pin_ps              5.1     5.6     --       --
+input_edge_ps                 16.1    16.3    --       --
+step_direction_spread_ps      0.51    0.09    --       --
+clock_drift_ps                0.09    0.31    --       --
+bisection_failures            0       0       --       --
+CPU time, s                   987     948     --       --
+============================  ======  ======  =======  =======
+
+The bench finds no operating point at ss_cold and ff_cold, so it has no figures there yet
+(``doc/failures/sampling-operating-point.rst``). Those runs give up after 38 and 31 s.
+
+The path delay from the ck0 crossing to the instant at the slicer pins is 60 ps at tt and
+72 ps at ss_hot, so it moves by 11 to 11.5 ps between these two corners alone, about six
+codes. Within a corner it holds to 0.4 ps over the four codes, and the slope of 1.953 to
+1.958 ps a code agrees with the ideal 125/64 ps. The instant lies 14 to 18 ps ahead of the
+clock crossing at the slicer, because the step reaches the master latch through the
+preamplifier. The clock crossing itself comes to 74.7 ps at tt and code 0, close to the path
+delay that ``doc/clock.rst`` gives.
 
 Notes
 -----
 
-- NOTES
+- The lane deck still drives the clock phases at DC, which this bench cannot do
+  (``doc/failures/sampling-clock-coupling.rst``).
+- The 0.5 ps of the bisection is the resolution. Rising and falling steps agree within it.
+- clock_drift_ps is the largest movement of the slicer's clock crossing over the 16 trials of
+  one code. At ss_hot the crossing still creeps by 0.3 ps over a code, so the instants there
+  are good to about 0.3 ps.
+- The other seven slicers are the clock bench's stand-in pairs, not slicer cells.

@@ -23,6 +23,8 @@ vdd ramped first, then vcc and the reference                 NaN at 3.46 ns, wit
                                                              the clock converter's 8 uA bias HBT
 the same with self-heating off in the converters             NaN at the same instant, at a dmx2 tail
 the same with self-heating off in every HBT                  NaN at the same instant, at the bias reference
+clock phases ac-coupled through 9.6 pF, as in the clock      NaN at the same instant, at the clock converter
+bench, instead of fed at DC through 50 ohm
 ==========================================================  ===================================================
 
 Every block converges in its own bench. The slicer bench needs guesses for the bias nodes and
@@ -43,7 +45,8 @@ What is known of the cause
 Fix
 ---
 
-None yet. The lane bench keeps its two steps (a power-up run of the receiver alone, whose end
+The clock phases now reach qbuf through 9.6 pF, as qbuf's port is specified, although
+that did not move the failure. Otherwise none yet. The lane bench keeps its two steps (a power-up run of the receiver alone, whose end
 state starts the PRBS run), fails with the ngspice message when the power-up stops, and the
 lane's rows stay in ``signoff/pending``. The next step is to find the device that first returns
 NaN, by writing the node voltages at the last good time point and stepping a copy of that state

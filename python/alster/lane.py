@@ -19,6 +19,7 @@ BIT_RATE = 32e9
 STEP = 0.5e-12
 STREAM_LOAD = "45f"
 CLOCK_SWING = 0.5
+CLOCK_COUPLING = "9.6p"
 RAMP = 2e-9
 START_TIME = 40e-9
 START_STEP = 10e-12
@@ -146,7 +147,10 @@ def inline_lane(pins):
 
 
 def clock_sources(period=125e-12, edge=20e-12, swing=CLOCK_SWING):
-    """Four quadrature phases, each through 50 ohm, crossing their mid level at t = phase."""
+    """Four quadrature phases, each through 50 ohm and 9.6 pF, crossing their mid level at t = phase.
+
+    qbuf sets its own common mode, so the phases reach it ac-coupled, as in the clock bench.
+    """
     lines = []
     for phase in (0, 90, 180, 270):
         delay = phase / 360 * period - edge / 2
@@ -155,7 +159,8 @@ def clock_sources(period=125e-12, edge=20e-12, swing=CLOCK_SWING):
             f"vck{phase} ck{phase}_src 0 pulse(0 {swing} {delay:.4e} {edge:.3e} {edge:.3e} "
             f"{period / 2 - edge:.4e} {period:.4e})"
         )
-        lines.append(f"rck{phase} ck{phase}_src ck{phase} 50")
+        lines.append(f"rck{phase} ck{phase}_src ck{phase}_ac 50")
+        lines.append(f"cck{phase} ck{phase}_ac ck{phase} {CLOCK_COUPLING}")
     return "\n".join(lines)
 
 
@@ -238,7 +243,8 @@ def start_deck(found, corner_values):
     ]
     for phase in (0, 90, 180, 270):
         parts.append(f"vck{phase} ck{phase}_src 0 pwl(0 0 {RAMP:.3e} 0 {2 * RAMP:.3e} {CLOCK_SWING / 2})")
-        parts.append(f"rck{phase} ck{phase}_src ck{phase} 50")
+        parts.append(f"rck{phase} ck{phase}_src ck{phase}_ac 50")
+        parts.append(f"cck{phase} ck{phase}_ac ck{phase} {CLOCK_COUPLING}")
     parts.append(inline_lane(code_pins(found)))
     for name in DATA + list(ERRORS) + ["ck2"]:
         parts.append(f"cload_{name} {name} 0 {STREAM_LOAD}")

@@ -96,7 +96,9 @@ held in `benches/lane/codes.toml`, which says how each was found: the terminatio
 CTLE code from the front-end runs, and the slicer thresholds from the outer level that the
 `fe` bench measures at the slicer inputs (2 mV a DAC step). The interpolator code is to come
 from the slicer's sampling instant, which the `sampling` bench measures through qbuf,
-pi_core, clkbuf and one slicer; code 0 stands in until the lane runs. None of these codes is
+pi_core, clkbuf and one slicer (60.4 ps after the ck0 crossing at code 0 and 1.953 ps a
+code at tt, schematic), and from the eye centre at the slicer inputs, which only the lane
+can measure; code 0 stands in until the lane runs. None of these codes is
 trained, and `signoff/pending` says so.
 
 Layout of the repository
