@@ -4,9 +4,8 @@ Sampling instant
 The calibration trains the interpolator code against the instant at which a bank A slicer
 really samples its input. That instant differs from the phase at the interpolator output,
 because qbuf, pi_core, clkbuf and the slicer's own aperture add a delay that moves between
-corners. The
-``sampling`` bench (``benches/sampling.sp``) measures it on the schematic at codes 0, 16, 32
-and 48, against the time origin of the clock phases.
+corners. The ``sampling`` bench (``benches/sampling.sp``) measures it on the schematic at
+codes 0, 16, 32 and 48, against the time origin of the clock phases.
 
 Bench
 -----
@@ -114,8 +113,8 @@ delay that ``doc/clock.rst`` gives.
 Notes
 -----
 
-- The lane deck still drives the clock phases at DC, which this bench cannot do
-  (``doc/failures/sampling-clock-coupling.rst``).
+- The clock phases reach qbuf through 9.6 pF here and in the lane deck; fed at DC this bench
+  stops at its first time point (``doc/failures/sampling-clock-coupling.rst``).
 - The 0.5 ps of the bisection is the resolution. Rising and falling steps agree within it.
 - clock_drift_ps is the largest movement of the slicer's clock crossing over the 16 trials of
   one code. At ss_hot the crossing still creeps by 0.3 ps over a code, so the instants there

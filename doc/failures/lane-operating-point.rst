@@ -5,8 +5,8 @@ What failed
 -----------
 
 The whole transistor lane has not yet been simulated past its start-up, so ``lane`` prints no
-symbol errors, eye or energy. Every attempt below ran at tt on the schematic. The first two rows and all power-up runs
-were made after the fix in ``lane-nested-supply-nodes.rst``.
+symbol errors, eye or energy. Every attempt below ran at tt on the schematic. The first two
+rows and all power-up runs were made after the fix in ``lane-nested-supply-nodes.rst``.
 
 ==========================================================  ===================================================
 Attempt                                                      Outcome
@@ -45,9 +45,9 @@ What is known of the cause
 Fix
 ---
 
-The clock phases now reach qbuf through 9.6 pF, as qbuf's port is specified, although
-that did not move the failure. Otherwise none yet. The lane bench keeps its two steps (a power-up run of the receiver alone, whose end
-state starts the PRBS run), fails with the ngspice message when the power-up stops, and the
+The clock phases now reach qbuf through 9.6 pF, as qbuf's port is specified, although that did
+not move the failure. Otherwise none yet. The lane bench keeps its two steps (a power-up run of
+the receiver alone, whose end state starts the PRBS run), fails with the ngspice message when the power-up stops, and the
 lane's rows stay in ``signoff/pending``. The next step is to find the device that first returns
 NaN, by writing the node voltages at the last good time point and stepping a copy of that state
 block by block.

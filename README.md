@@ -80,8 +80,8 @@ State of the transistor lane
 ----------------------------
 
 Every block of the data and clock path exists as first-cut transistors with a bench of its
-own, whose figures are in the block's note under `doc/`, and the lane bench (`benches/lane/`) wires them from the pads to the eighteen CMOS
-streams. The whole lane does not simulate yet: its power-up run stops with a NaN in ngspice
+own, whose figures are in the block's note under `doc/`, and the lane bench
+(`benches/lane/`) wires them from the pads to the eighteen CMOS streams. The whole lane does not simulate yet: its power-up run stops with a NaN in ngspice
 at 3.46 ns at tt, so the lane prints no symbol errors, eye or energy, and its rows stay in
 `signoff/pending`. `doc/failures/lane-operating-point.rst` lists what was tried. On ideal blocks
 (`make lane-behavioural`) the same bench carries 200 PRBS7 symbols with no symbol error, which
@@ -98,8 +98,8 @@ CTLE code from the front-end runs, and the slicer thresholds from the outer leve
 from the slicer's sampling instant, which the `sampling` bench measures through qbuf,
 pi_core, clkbuf and one slicer (60.4 ps after the ck0 crossing at code 0 and 1.953 ps a
 code at tt, schematic), and from the eye centre at the slicer inputs, which only the lane
-can measure; code 0 stands in until the lane runs. None of these codes is
-trained, and `signoff/pending` says so.
+can measure; code 0 stands in until the lane runs. None of these codes is trained, and
+`signoff/pending` says so.
 
 Layout of the repository
 ------------------------
