@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 RUN := env PYTHONPATH=python $(PY)
 CORNER ?= tt
 
-.PHONY: all venv test lane lane-behavioural bench signoff plots clean
+.PHONY: all venv test lane lane-behavioural lane-eye bench signoff plots clean
 
 all: venv
 
@@ -39,6 +39,14 @@ signoff: venv
 plots: venv
 	$(VENV)/bin/pip install -q -r requirements-plots.txt
 	$(RUN) -m alster.plot_channel
+
+# the transistor lane's eye at the slicer inputs, from its own run at tt; LANE_RUN may name
+# the folder of a finished `signoff sim ... lane --corner tt --out` run
+LANE_RUN ?= build/lane-eye
+lane-eye: venv
+	test -f $(LANE_RUN)/spec/lane/tt/lane.txt || signoff sim signoff/rx.toml lane --corner tt --out $(LANE_RUN)
+	$(VENV)/bin/pip install -q -r requirements-plots.txt
+	$(RUN) -m alster.plot_eye $(LANE_RUN)/spec/lane/tt --run "schematic, tt, lane bench"
 
 clean:
 	rm -rf build spec

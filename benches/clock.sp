@@ -4,21 +4,27 @@
 .options klu
 
 * BIAS
-* vramp is flat except in the power-up run, where it brings vcc of every block up from 0 V.
+* vramp is flat except in the power-up run, where it brings vcc of every block up from 0 V, and
+* iref is flat except in the start-up run.
 vcc vcc0 0 {vcc}
 vramp vcc vcc0 pwl(0 0 1 0)
 vdd vdd 0 {vdd}
-iref vcc iref 100u
+iref vcc iref dc 100u pwl(0 100u 1 100u)
 xb iref vbn ibdac ibpi vcc 0 bias
 rdac vcc ibdac 2k
 
 * CLOCK SOURCES
 * As in benches/pi.sp: 500 mVpp EMF, 20 ps edges, 50 ohm, 9.6 pF coupling; ck0 crosses
 * rising at 15 ps + n * 125 ps. The ac entries drive I differentially for the core time constant.
-vs0 s0 0 dc 0 ac 0.5 pulse(-0.25 0.25 5p 20p 20p 42.5p 125p)
-vs90 s90 0 pulse(-0.25 0.25 36.25p 20p 20p 42.5p 125p)
-vs180 s180 0 dc 0 ac 0.5 180 pulse(0.25 -0.25 5p 20p 20p 42.5p 125p)
-vs270 s270 0 pulse(0.25 -0.25 36.25p 20p 20p 42.5p 125p)
+* The level sources are zero except in the start-up run, where they carry qbuf's centre tap.
+vs0 s0 l0 dc 0 ac 0.5 pulse(-0.25 0.25 5p 20p 20p 42.5p 125p)
+vs90 s90 l90 pulse(-0.25 0.25 36.25p 20p 20p 42.5p 125p)
+vs180 s180 l180 dc 0 ac 0.5 180 pulse(0.25 -0.25 5p 20p 20p 42.5p 125p)
+vs270 s270 l270 pulse(0.25 -0.25 36.25p 20p 20p 42.5p 125p)
+vl0 l0 0 dc 0 pwl(0 0 1 0)
+vl90 l90 0 dc 0 pwl(0 0 1 0)
+vl180 l180 0 dc 0 pwl(0 0 1 0)
+vl270 l270 0 dc 0 pwl(0 0 1 0)
 rs0 s0 a0 50
 rs90 s90 a90 50
 rs180 s180 a180 50
@@ -27,7 +33,8 @@ xc0 a0 ck0 cap_cmim w=80u l=80u
 xc90 a90 ck90 cap_cmim w=80u l=80u
 xc180 a180 ck180 cap_cmim w=80u l=80u
 xc270 a270 ck270 cap_cmim w=80u l=80u
-.ic v(a0)=0 v(a90)=0 v(a180)=0 v(a270)=0
+.param cml=0
+.ic v(a0)={cml} v(a90)={cml} v(a180)={cml} v(a270)={cml}
 
 * CODE PINS
 vw0 w0 0 0
@@ -54,6 +61,7 @@ vqq qq 0 {selqq*vdd}
 vcq vccq vcc 0
 vstep vccpi vccpi0 pwl(0 0 1 0)
 vccpi vccpi0 vcc dc 0 ac 0
+iyp 0 xp.yp dc 0 ac 0
 vck vcck vcc 0
 xq ck0 ck90 ck180 ck270 ip in qp qn vbn vccq 0 qbuf
 xp ip in qp qn w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 qi qq op on ibpi vbn vccpi vdd 0 pi_core
@@ -168,6 +176,8 @@ set vccval = "$&tmp"
 let iq = -1000*i(vcq)
 let ip = -1000*i(vccpi)
 let ik = -1000*i(vck)
+let tmp = v(xq.vt)
+set vtap = "$&tmp"
 set iqs = "$&iq"
 set ips = "$&ip"
 set iks = "$&ik"
@@ -195,19 +205,20 @@ set val = "$&tmp"
 alterparam gline = $val
 
 * CORE TIME CONSTANT
-* The core supply drives the sum node through its load resistors while every current into
-* the node stays put, so the -3 dB point of yp over vcc is the node's own RC. The ratio of
-* the sum node to the I line is printed beside it; it adds the unit pairs' own response.
+* A test current into yp sees the node's own impedance, so the -3 dB point of yp is the node's
+* RC. The core supply no longer serves as the drive, because the cascode bases now follow it
+* through their capacitors. The ratio of the sum node to the I line is printed beside it; it
+* adds the unit pairs' own response.
 alter @vs0[acmag] = 0
 alter @vs180[acmag] = 0
-alter @vccpi[acmag] = 1
+alter @iyp[acmag] = 1
 ac dec 50 1e9 1e12
-let h = mag(v(xp.yp)/v(vccpi))
+let h = mag(v(xp.yp))
 let h0 = h[0]
 meas ac f3 when h = h0/sqrt(2) fall=1
 let tmp = 1e12/(2*pi*f3)
 set taus = "$&tmp"
-alter @vccpi[acmag] = 0
+alter @iyp[acmag] = 0
 alter @vs0[acmag] = 0.5
 alter @vs180[acmag] = 0.5
 ac dec 50 1e9 1e12
@@ -233,6 +244,12 @@ let cdedge = 0
 let settle = 0
 let epkmv = 0
 let eupct = 0
+let suns = 0
+let surns = 0
+let supk = 0
+let sutap = 0
+let suswing = 0
+let suok = 0
 let eoff = 0
 let vtq = 10
 let vtp = 10
@@ -463,11 +480,13 @@ let p32 = d32 - 62.5
 let p48 = d48 - 93.75
 
 * REPLICA LOOP: SUPPLY STEP
-* Clocks held still; the core supply steps up by 50 mV in 50 ps at 2 ns.
-alter @vs0[pulse] = [ -0.25 -0.25 5p 20p 20p 42.5p 125p ]
-alter @vs90[pulse] = [ -0.25 -0.25 36.25p 20p 20p 42.5p 125p ]
-alter @vs180[pulse] = [ 0.25 0.25 5p 20p 20p 42.5p 125p ]
-alter @vs270[pulse] = [ 0.25 0.25 36.25p 20p 20p 42.5p 125p ]
+* Clocks held still at their mean, which is the charge the coupling caps start with; held at
+* one polarity, they would move the inputs through a slow edge in the first 2 ns that the loop
+* follows. The core supply steps up by 50 mV in 50 ps at 2 ns.
+alter @vs0[pulse] = [ 0 0 5p 20p 20p 42.5p 125p ]
+alter @vs90[pulse] = [ 0 0 36.25p 20p 20p 42.5p 125p ]
+alter @vs180[pulse] = [ 0 0 5p 20p 20p 42.5p 125p ]
+alter @vs270[pulse] = [ 0 0 36.25p 20p 20p 42.5p 125p ]
 alter @vbs1[pulse] = [ $vccval $vccval 5p 20p 20p 42.5p 125p ]
 alter @vbs2[pulse] = [ $vccval $vccval 5p 20p 20p 42.5p 125p ]
 alter @vstep[pwl] = [ 0 0 2n 0 2.05n 0.05 ]
@@ -499,6 +518,102 @@ let eumv = eu*1000
 let tmp = (v(vccpi) - v(ibpi))
 meas tran tgu avg tmp from=55n to=60n
 let const.eupct = 100*eu/tgu
+setplot const
+
+* INTERPOLATOR START-UP
+* vcc and vdd are up and iref steps from 0 to 100 uA between 1 and 1.1 ns, from the operating
+* point without the reference. qbuf's centre tap drops from its unbiased level to its biased one
+* as vbn comes up. The clock sources' level moves with it, from one operating point to the other,
+* so the coupling caps carry the same charge before and after, and the clocks start toggling only
+* once the tap has arrived: a clock that toggles off the tap is rectified by qbuf's input pairs and
+* leaves the caps charged. Each source's level also carries its own first half swing until its
+* first edge, so the clock starts from its mean.
+alterparam selqi = 0
+alterparam selqq = 0
+reset
+alter iref dc = 0
+op
+let tmp = v(xq.vt)
+set vtoff = "$&tmp"
+alterparam cml = $vtoff
+reset
+let vt0 = $vtoff
+let vt1 = $vtap
+let lo0 = vt0 + 0.25
+let hi0 = vt0 - 0.25
+let lo1 = vt1 + 0.25
+let hi1 = vt1 - 0.25
+let ti = 1.1n
+let tc = 1.255n
+let tq = 1.28625n
+let tce = tc + 20p
+let tqe = tq + 20p
+let tend = 15.1n
+alter @iref[pwl] = [ 0 0 1n 0 $&ti 100u ]
+alter @vl0[pwl] = [ 0 $&lo0 1n $&lo0 1.2n $&lo1 $&tc $&lo1 $&tce $&vt1 ]
+alter @vl180[pwl] = [ 0 $&hi0 1n $&hi0 1.2n $&hi1 $&tc $&hi1 $&tce $&vt1 ]
+alter @vl90[pwl] = [ 0 $&lo0 1n $&lo0 1.2n $&lo1 $&tq $&lo1 $&tqe $&vt1 ]
+alter @vl270[pwl] = [ 0 $&hi0 1n $&hi0 1.2n $&hi1 $&tq $&hi1 $&tqe $&vt1 ]
+alter @vs0[pulse] = [ -0.25 0.25 $&tc 20p 20p 42.5p 125p ]
+alter @vs180[pulse] = [ 0.25 -0.25 $&tc 20p 20p 42.5p 125p ]
+alter @vs90[pulse] = [ -0.25 0.25 $&tq 20p 20p 42.5p 125p ]
+alter @vs270[pulse] = [ 0.25 -0.25 $&tq 20p 20p 42.5p 125p ]
+save op on vccpi ibpi xq.vt
+tran 5p $&tend 0 5p
+
+* Swing and reference drop period by period from the first clock edge. The swing is settled from
+* the first period after which every period stays within 10 % of the mean of the last eight.
+let ti = 1.1n
+let tc = 1.255n
+let tend = 15.1n
+let vt1 = $vtap
+let d = v(op) - v(on)
+let r = v(vccpi) - v(ibpi)
+let np = floor((tend - tc)/125p)
+let sw = vector(np)
+let rf = vector(np)
+let k = 0
+while k < np
+  let ta = tc + 125p*k
+  let tb = ta + 125p
+  meas tran dmax max d from=$&ta to=$&tb
+  meas tran dmin min d from=$&ta to=$&tb
+  meas tran ravg avg r from=$&ta to=$&tb
+  let sw[k] = dmax - dmin
+  let rf[k] = ravg
+  let k = k + 1
+end
+let i1 = np - 8
+let i2 = np - 1
+let swf = mean(sw[i1,i2])
+let rff = mean(rf[i1,i2])
+let ks = 0
+let kr = 0
+let k = 0
+while k < np
+  if abs(sw[k]/swf - 1) > 0.1
+    let ks = k + 1
+  end
+  if abs(rf[k]/rff - 1) > 0.1
+    let kr = k + 1
+  end
+  let k = k + 1
+end
+meas tran vte avg v(xq.vt) from=14.1n to=$&tend
+let const.suns = (tc + 125p*ks - ti)*1e9
+let const.surns = (tc + 125p*kr - ti)*1e9
+let const.supk = 100*(vecmax(sw)/swf - 1)
+let const.sutap = 1000*(vte - vt1)
+let const.suswing = swf
+* The limiter's swing is twice the reference drop; a final swing far from it or a settling
+* in the last 4 ns means the run ended before the loop did.
+let const.suok = 1
+if abs(swf/(2*rff) - 1) > 0.2
+  let const.suok = 0
+end
+if ks > np - 32
+  let const.suok = 0
+end
 setplot const
 
 echo "qbuf_edge_ps = $&qedge"
@@ -534,5 +649,14 @@ echo "loop_offset_pct = $&eoff"
 echo "loop_step_peak_mv = $&epkmv"
 echo "loop_step_settle_ns = $&settle"
 echo "loop_startup_error_pct = $&eupct"
+if suok = 1
+  echo "pi_startup_ns = $&suns"
+else
+  echo "pi_startup: the limiter swing did not settle within the run"
+end
+echo "pi_startup_reference_ns = $&surns"
+echo "pi_startup_overshoot_pct = $&supk"
+echo "pi_startup_swing_v = $&suswing"
+echo "pi_startup_tap_error_mv = $&sutap"
 .endc
 .end

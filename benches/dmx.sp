@@ -53,102 +53,103 @@ xdiv4 q4n q4p i2p i2n q2p q2n vbn vccd4 0 cmldiv units=4 ifollow=7 qfollow=1
 + v(xdiv4.li_p)={vcc-0.28*state4} v(xdiv4.li_n)={vcc-0.28*(1-state4)}
 
 * STREAMS
-* bit k of every stream is the sample of the slicer clock edge k; bank A data changes 50 ps after
-* that edge, bank B data 112.5 ps, and the error streams, which skip the decoder, 15 ps earlier
-va_msbp a_msbxp 0 pwl(0p 1.6 775p 1.6 795p 1.9 1025p 1.9 1045p 1.6 1525p 1.6 1545p 1.9 1650p 1.9 1670p 1.6
-+ 1775p 1.6 1795p 1.9 1900p 1.9 1920p 1.6 2275p 1.6 2295p 1.9 2775p 1.9 2795p 1.6 3025p 1.6
-+ 3045p 1.9 3150p 1.9 3170p 1.6 3525p 1.6 3545p 1.9 3650p 1.9 3670p 1.6 3775p 1.6 3795p 1.9
-+ 4025p 1.9 4045p 1.6 4275p 1.6 4295p 1.9 4650p 1.9 4670p 1.6 4775p 1.6 4795p 1.9 4900p 1.9
-+ 4920p 1.6 5025p 1.6 5045p 1.9
+* Bit k of every stream is the sample of slicer clock edge k. Bank A data reaches dmx1 24 ps after
+* that edge (slicer clock-to-Q and decoder at tt), bank B data 62.5 ps later, and the error
+* streams, which skip the decoder, 11 ps earlier than their bank's data.
+va_msbp a_msbxp 0 pwl(0p 1.6 750p 1.6 770p 1.9 1000p 1.9 1020p 1.6 1500p 1.6 1520p 1.9 1625p 1.9 1645p 1.6
++ 1750p 1.6 1770p 1.9 1875p 1.9 1895p 1.6 2250p 1.6 2270p 1.9 2750p 1.9 2770p 1.6 3000p 1.6
++ 3020p 1.9 3125p 1.9 3145p 1.6 3500p 1.6 3520p 1.9 3625p 1.9 3645p 1.6 3750p 1.6 3770p 1.9
++ 4000p 1.9 4020p 1.6 4250p 1.6 4270p 1.9 4625p 1.9 4645p 1.6 4750p 1.6 4770p 1.9 4875p 1.9
++ 4895p 1.6 5000p 1.6 5020p 1.9
 + )
-va_msbn a_msbxn 0 pwl(0p 1.9 775p 1.9 795p 1.6 1025p 1.6 1045p 1.9 1525p 1.9 1545p 1.6 1650p 1.6 1670p 1.9
-+ 1775p 1.9 1795p 1.6 1900p 1.6 1920p 1.9 2275p 1.9 2295p 1.6 2775p 1.6 2795p 1.9 3025p 1.9
-+ 3045p 1.6 3150p 1.6 3170p 1.9 3525p 1.9 3545p 1.6 3650p 1.6 3670p 1.9 3775p 1.9 3795p 1.6
-+ 4025p 1.6 4045p 1.9 4275p 1.9 4295p 1.6 4650p 1.6 4670p 1.9 4775p 1.9 4795p 1.6 4900p 1.6
-+ 4920p 1.9 5025p 1.9 5045p 1.6
+va_msbn a_msbxn 0 pwl(0p 1.9 750p 1.9 770p 1.6 1000p 1.6 1020p 1.9 1500p 1.9 1520p 1.6 1625p 1.6 1645p 1.9
++ 1750p 1.9 1770p 1.6 1875p 1.6 1895p 1.9 2250p 1.9 2270p 1.6 2750p 1.6 2770p 1.9 3000p 1.9
++ 3020p 1.6 3125p 1.6 3145p 1.9 3500p 1.9 3520p 1.6 3625p 1.6 3645p 1.9 3750p 1.9 3770p 1.6
++ 4000p 1.6 4020p 1.9 4250p 1.9 4270p 1.6 4625p 1.6 4645p 1.9 4750p 1.9 4770p 1.6 4875p 1.6
++ 4895p 1.9 5000p 1.9 5020p 1.6
 + )
 ra_msbp a_msbxp a_msbgp 50
 ra_msbn a_msbxn a_msbgn 50
 xsa_msb a_msbgp a_msbgn in_a_msbp in_a_msbn vbn vcc 0 source_a
-va_lsbp a_lsbxp 0 pwl(0p 1.6 275p 1.6 295p 1.9 775p 1.9 795p 1.6 1025p 1.6 1045p 1.9 1150p 1.9 1170p 1.6
-+ 1525p 1.6 1545p 1.9 1650p 1.9 1670p 1.6 1775p 1.6 1795p 1.9 2025p 1.9 2045p 1.6 2275p 1.6
-+ 2295p 1.9 2650p 1.9 2670p 1.6 2775p 1.6 2795p 1.9 2900p 1.9 2920p 1.6 3025p 1.6 3045p 1.9
-+ 3150p 1.9 3170p 1.6 3400p 1.6 3420p 1.9 4025p 1.9 4045p 1.6 4150p 1.6 4170p 1.9 4275p 1.9
-+ 4295p 1.6 4775p 1.6 4795p 1.9
+va_lsbp a_lsbxp 0 pwl(0p 1.6 250p 1.6 270p 1.9 750p 1.9 770p 1.6 1000p 1.6 1020p 1.9 1125p 1.9 1145p 1.6
++ 1500p 1.6 1520p 1.9 1625p 1.9 1645p 1.6 1750p 1.6 1770p 1.9 2000p 1.9 2020p 1.6 2250p 1.6
++ 2270p 1.9 2625p 1.9 2645p 1.6 2750p 1.6 2770p 1.9 2875p 1.9 2895p 1.6 3000p 1.6 3020p 1.9
++ 3125p 1.9 3145p 1.6 3375p 1.6 3395p 1.9 4000p 1.9 4020p 1.6 4125p 1.6 4145p 1.9 4250p 1.9
++ 4270p 1.6 4750p 1.6 4770p 1.9
 + )
-va_lsbn a_lsbxn 0 pwl(0p 1.9 275p 1.9 295p 1.6 775p 1.6 795p 1.9 1025p 1.9 1045p 1.6 1150p 1.6 1170p 1.9
-+ 1525p 1.9 1545p 1.6 1650p 1.6 1670p 1.9 1775p 1.9 1795p 1.6 2025p 1.6 2045p 1.9 2275p 1.9
-+ 2295p 1.6 2650p 1.6 2670p 1.9 2775p 1.9 2795p 1.6 2900p 1.6 2920p 1.9 3025p 1.9 3045p 1.6
-+ 3150p 1.6 3170p 1.9 3400p 1.9 3420p 1.6 4025p 1.6 4045p 1.9 4150p 1.9 4170p 1.6 4275p 1.6
-+ 4295p 1.9 4775p 1.9 4795p 1.6
+va_lsbn a_lsbxn 0 pwl(0p 1.9 250p 1.9 270p 1.6 750p 1.6 770p 1.9 1000p 1.9 1020p 1.6 1125p 1.6 1145p 1.9
++ 1500p 1.9 1520p 1.6 1625p 1.6 1645p 1.9 1750p 1.9 1770p 1.6 2000p 1.6 2020p 1.9 2250p 1.9
++ 2270p 1.6 2625p 1.6 2645p 1.9 2750p 1.9 2770p 1.6 2875p 1.6 2895p 1.9 3000p 1.9 3020p 1.6
++ 3125p 1.6 3145p 1.9 3375p 1.9 3395p 1.6 4000p 1.6 4020p 1.9 4125p 1.9 4145p 1.6 4250p 1.6
++ 4270p 1.9 4750p 1.9 4770p 1.6
 + )
 ra_lsbp a_lsbxp a_lsbgp 50
 ra_lsbn a_lsbxn a_lsbgn 50
 xsa_lsb a_lsbgp a_lsbgn in_a_lsbp in_a_lsbn vbn vcc 0 source_a
-vb_msbp b_msbxp 0 pwl(0p 1.6 337.5p 1.6 357.5p 1.9 462.5p 1.9 482.5p 1.6 587.5p 1.6 607.5p 1.9 712.5p 1.9
-+ 732.5p 1.6 962.5p 1.6 982.5p 1.9 1587.5p 1.9 1607.5p 1.6 1712.5p 1.6 1732.5p 1.9
-+ 1837.5p 1.9 1857.5p 1.6 2337.5p 1.6 2357.5p 1.9 2712.5p 1.9 2732.5p 1.6 3087.5p 1.6
-+ 3107.5p 1.9 3212.5p 1.9 3232.5p 1.6 3462.5p 1.6 3482.5p 1.9 3587.5p 1.9 3607.5p 1.6
-+ 3837.5p 1.6 3857.5p 1.9 4087.5p 1.9 4107.5p 1.6 4212.5p 1.6 4232.5p 1.9 4462.5p 1.9
-+ 4482.5p 1.6 4587.5p 1.6 4607.5p 1.9 4712.5p 1.9 4732.5p 1.6 4837.5p 1.6 4857.5p 1.9
-+ 5087.5p 1.9 5107.5p 1.6
+vb_msbp b_msbxp 0 pwl(0p 1.6 312.5p 1.6 332.5p 1.9 437.5p 1.9 457.5p 1.6 562.5p 1.6 582.5p 1.9 687.5p 1.9
++ 707.5p 1.6 937.5p 1.6 957.5p 1.9 1562.5p 1.9 1582.5p 1.6 1687.5p 1.6 1707.5p 1.9
++ 1812.5p 1.9 1832.5p 1.6 2312.5p 1.6 2332.5p 1.9 2687.5p 1.9 2707.5p 1.6 3062.5p 1.6
++ 3082.5p 1.9 3187.5p 1.9 3207.5p 1.6 3437.5p 1.6 3457.5p 1.9 3562.5p 1.9 3582.5p 1.6
++ 3812.5p 1.6 3832.5p 1.9 4062.5p 1.9 4082.5p 1.6 4187.5p 1.6 4207.5p 1.9 4437.5p 1.9
++ 4457.5p 1.6 4562.5p 1.6 4582.5p 1.9 4687.5p 1.9 4707.5p 1.6 4812.5p 1.6 4832.5p 1.9
++ 5062.5p 1.9 5082.5p 1.6
 + )
-vb_msbn b_msbxn 0 pwl(0p 1.9 337.5p 1.9 357.5p 1.6 462.5p 1.6 482.5p 1.9 587.5p 1.9 607.5p 1.6 712.5p 1.6
-+ 732.5p 1.9 962.5p 1.9 982.5p 1.6 1587.5p 1.6 1607.5p 1.9 1712.5p 1.9 1732.5p 1.6
-+ 1837.5p 1.6 1857.5p 1.9 2337.5p 1.9 2357.5p 1.6 2712.5p 1.6 2732.5p 1.9 3087.5p 1.9
-+ 3107.5p 1.6 3212.5p 1.6 3232.5p 1.9 3462.5p 1.9 3482.5p 1.6 3587.5p 1.6 3607.5p 1.9
-+ 3837.5p 1.9 3857.5p 1.6 4087.5p 1.6 4107.5p 1.9 4212.5p 1.9 4232.5p 1.6 4462.5p 1.6
-+ 4482.5p 1.9 4587.5p 1.9 4607.5p 1.6 4712.5p 1.6 4732.5p 1.9 4837.5p 1.9 4857.5p 1.6
-+ 5087.5p 1.6 5107.5p 1.9
+vb_msbn b_msbxn 0 pwl(0p 1.9 312.5p 1.9 332.5p 1.6 437.5p 1.6 457.5p 1.9 562.5p 1.9 582.5p 1.6 687.5p 1.6
++ 707.5p 1.9 937.5p 1.9 957.5p 1.6 1562.5p 1.6 1582.5p 1.9 1687.5p 1.9 1707.5p 1.6
++ 1812.5p 1.6 1832.5p 1.9 2312.5p 1.9 2332.5p 1.6 2687.5p 1.6 2707.5p 1.9 3062.5p 1.9
++ 3082.5p 1.6 3187.5p 1.6 3207.5p 1.9 3437.5p 1.9 3457.5p 1.6 3562.5p 1.6 3582.5p 1.9
++ 3812.5p 1.9 3832.5p 1.6 4062.5p 1.6 4082.5p 1.9 4187.5p 1.9 4207.5p 1.6 4437.5p 1.6
++ 4457.5p 1.9 4562.5p 1.9 4582.5p 1.6 4687.5p 1.6 4707.5p 1.9 4812.5p 1.9 4832.5p 1.6
++ 5062.5p 1.6 5082.5p 1.9
 + )
 rb_msbp b_msbxp b_msbgp 50
 rb_msbn b_msbxn b_msbgn 50
 xsb_msb b_msbgp b_msbgn in_b_msbp in_b_msbn vbn vcc 0 source_a
-vb_lsbp b_lsbxp 0 pwl(0p 1.6 587.5p 1.6 607.5p 1.9 712.5p 1.9 732.5p 1.6 962.5p 1.6 982.5p 1.9 1087.5p 1.9
-+ 1107.5p 1.6 1337.5p 1.6 1357.5p 1.9 1587.5p 1.9 1607.5p 1.6 1712.5p 1.6 1732.5p 1.9
-+ 1962.5p 1.9 1982.5p 1.6 2087.5p 1.6 2107.5p 1.9 2212.5p 1.9 2232.5p 1.6 2337.5p 1.6
-+ 2357.5p 1.9 2587.5p 1.9 2607.5p 1.6 2712.5p 1.6 2732.5p 1.9 3212.5p 1.9 3232.5p 1.6
-+ 3337.5p 1.6 3357.5p 1.9 3587.5p 1.9 3607.5p 1.6 3962.5p 1.6 3982.5p 1.9 4212.5p 1.9
-+ 4232.5p 1.6 4337.5p 1.6 4357.5p 1.9 4462.5p 1.9 4482.5p 1.6 4712.5p 1.6 4732.5p 1.9
-+ 4837.5p 1.9 4857.5p 1.6 4962.5p 1.6 4982.5p 1.9
+vb_lsbp b_lsbxp 0 pwl(0p 1.6 562.5p 1.6 582.5p 1.9 687.5p 1.9 707.5p 1.6 937.5p 1.6 957.5p 1.9 1062.5p 1.9
++ 1082.5p 1.6 1312.5p 1.6 1332.5p 1.9 1562.5p 1.9 1582.5p 1.6 1687.5p 1.6 1707.5p 1.9
++ 1937.5p 1.9 1957.5p 1.6 2062.5p 1.6 2082.5p 1.9 2187.5p 1.9 2207.5p 1.6 2312.5p 1.6
++ 2332.5p 1.9 2562.5p 1.9 2582.5p 1.6 2687.5p 1.6 2707.5p 1.9 3187.5p 1.9 3207.5p 1.6
++ 3312.5p 1.6 3332.5p 1.9 3562.5p 1.9 3582.5p 1.6 3937.5p 1.6 3957.5p 1.9 4187.5p 1.9
++ 4207.5p 1.6 4312.5p 1.6 4332.5p 1.9 4437.5p 1.9 4457.5p 1.6 4687.5p 1.6 4707.5p 1.9
++ 4812.5p 1.9 4832.5p 1.6 4937.5p 1.6 4957.5p 1.9
 + )
-vb_lsbn b_lsbxn 0 pwl(0p 1.9 587.5p 1.9 607.5p 1.6 712.5p 1.6 732.5p 1.9 962.5p 1.9 982.5p 1.6 1087.5p 1.6
-+ 1107.5p 1.9 1337.5p 1.9 1357.5p 1.6 1587.5p 1.6 1607.5p 1.9 1712.5p 1.9 1732.5p 1.6
-+ 1962.5p 1.6 1982.5p 1.9 2087.5p 1.9 2107.5p 1.6 2212.5p 1.6 2232.5p 1.9 2337.5p 1.9
-+ 2357.5p 1.6 2587.5p 1.6 2607.5p 1.9 2712.5p 1.9 2732.5p 1.6 3212.5p 1.6 3232.5p 1.9
-+ 3337.5p 1.9 3357.5p 1.6 3587.5p 1.6 3607.5p 1.9 3962.5p 1.9 3982.5p 1.6 4212.5p 1.6
-+ 4232.5p 1.9 4337.5p 1.9 4357.5p 1.6 4462.5p 1.6 4482.5p 1.9 4712.5p 1.9 4732.5p 1.6
-+ 4837.5p 1.6 4857.5p 1.9 4962.5p 1.9 4982.5p 1.6
+vb_lsbn b_lsbxn 0 pwl(0p 1.9 562.5p 1.9 582.5p 1.6 687.5p 1.6 707.5p 1.9 937.5p 1.9 957.5p 1.6 1062.5p 1.6
++ 1082.5p 1.9 1312.5p 1.9 1332.5p 1.6 1562.5p 1.6 1582.5p 1.9 1687.5p 1.9 1707.5p 1.6
++ 1937.5p 1.6 1957.5p 1.9 2062.5p 1.9 2082.5p 1.6 2187.5p 1.6 2207.5p 1.9 2312.5p 1.9
++ 2332.5p 1.6 2562.5p 1.6 2582.5p 1.9 2687.5p 1.9 2707.5p 1.6 3187.5p 1.6 3207.5p 1.9
++ 3312.5p 1.9 3332.5p 1.6 3562.5p 1.6 3582.5p 1.9 3937.5p 1.9 3957.5p 1.6 4187.5p 1.6
++ 4207.5p 1.9 4312.5p 1.9 4332.5p 1.6 4437.5p 1.6 4457.5p 1.9 4687.5p 1.9 4707.5p 1.6
++ 4812.5p 1.6 4832.5p 1.9 4937.5p 1.9 4957.5p 1.6
 + )
 rb_lsbp b_lsbxp b_lsbgp 50
 rb_lsbn b_lsbxn b_lsbgn 50
 xsb_lsb b_lsbgp b_lsbgn in_b_lsbp in_b_lsbn vbn vcc 0 source_a
-va_errp a_errxp 0 pwl(0p 1.9 635p 1.9 655p 1.6 760p 1.6 780p 1.9 1010p 1.9 1030p 1.6 1385p 1.6 1405p 1.9
-+ 1635p 1.9 1655p 1.6 1760p 1.6 1780p 1.9 1885p 1.9 1905p 1.6 2135p 1.6 2155p 1.9 2260p 1.9
-+ 2280p 1.6 2385p 1.6 2405p 1.9 2760p 1.9 2780p 1.6 2885p 1.6 2905p 1.9 3260p 1.9 3280p 1.6
-+ 3510p 1.6 3530p 1.9 3760p 1.9 3780p 1.6 4010p 1.6 4030p 1.9 4135p 1.9 4155p 1.6 4260p 1.6
-+ 4280p 1.9 4385p 1.9 4405p 1.6 4510p 1.6 4530p 1.9 4635p 1.9 4655p 1.6 4760p 1.6 4780p 1.9
+va_errp a_errxp 0 pwl(0p 1.9 614p 1.9 634p 1.6 739p 1.6 759p 1.9 989p 1.9 1009p 1.6 1364p 1.6 1384p 1.9
++ 1614p 1.9 1634p 1.6 1739p 1.6 1759p 1.9 1864p 1.9 1884p 1.6 2114p 1.6 2134p 1.9 2239p 1.9
++ 2259p 1.6 2364p 1.6 2384p 1.9 2739p 1.9 2759p 1.6 2864p 1.6 2884p 1.9 3239p 1.9 3259p 1.6
++ 3489p 1.6 3509p 1.9 3739p 1.9 3759p 1.6 3989p 1.6 4009p 1.9 4114p 1.9 4134p 1.6 4239p 1.6
++ 4259p 1.9 4364p 1.9 4384p 1.6 4489p 1.6 4509p 1.9 4614p 1.9 4634p 1.6 4739p 1.6 4759p 1.9
 + )
-va_errn a_errxn 0 pwl(0p 1.6 635p 1.6 655p 1.9 760p 1.9 780p 1.6 1010p 1.6 1030p 1.9 1385p 1.9 1405p 1.6
-+ 1635p 1.6 1655p 1.9 1760p 1.9 1780p 1.6 1885p 1.6 1905p 1.9 2135p 1.9 2155p 1.6 2260p 1.6
-+ 2280p 1.9 2385p 1.9 2405p 1.6 2760p 1.6 2780p 1.9 2885p 1.9 2905p 1.6 3260p 1.6 3280p 1.9
-+ 3510p 1.9 3530p 1.6 3760p 1.6 3780p 1.9 4010p 1.9 4030p 1.6 4135p 1.6 4155p 1.9 4260p 1.9
-+ 4280p 1.6 4385p 1.6 4405p 1.9 4510p 1.9 4530p 1.6 4635p 1.6 4655p 1.9 4760p 1.9 4780p 1.6
+va_errn a_errxn 0 pwl(0p 1.6 614p 1.6 634p 1.9 739p 1.9 759p 1.6 989p 1.6 1009p 1.9 1364p 1.9 1384p 1.6
++ 1614p 1.6 1634p 1.9 1739p 1.9 1759p 1.6 1864p 1.6 1884p 1.9 2114p 1.9 2134p 1.6 2239p 1.6
++ 2259p 1.9 2364p 1.9 2384p 1.6 2739p 1.6 2759p 1.9 2864p 1.9 2884p 1.6 3239p 1.6 3259p 1.9
++ 3489p 1.9 3509p 1.6 3739p 1.6 3759p 1.9 3989p 1.9 4009p 1.6 4114p 1.6 4134p 1.9 4239p 1.9
++ 4259p 1.6 4364p 1.6 4384p 1.9 4489p 1.9 4509p 1.6 4614p 1.6 4634p 1.9 4739p 1.9 4759p 1.6
 + )
 ra_errp a_errxp a_errgp 50
 ra_errn a_errxn a_errgn 50
 xsa_err a_errgp a_errgn in_a_errp in_a_errn vbn vcc 0 source_a
-vb_errp b_errxp 0 pwl(0p 1.9 572.5p 1.9 592.5p 1.6 1322.5p 1.6 1342.5p 1.9 1447.5p 1.9 1467.5p 1.6 2072.5p 1.6
-+ 2092.5p 1.9 2322.5p 1.9 2342.5p 1.6 2822.5p 1.6 2842.5p 1.9 2947.5p 1.9 2967.5p 1.6
-+ 3072.5p 1.6 3092.5p 1.9 3197.5p 1.9 3217.5p 1.6 3572.5p 1.6 3592.5p 1.9 4072.5p 1.9
-+ 4092.5p 1.6 4322.5p 1.6 4342.5p 1.9 4447.5p 1.9 4467.5p 1.6 4822.5p 1.6 4842.5p 1.9
-+ 4947.5p 1.9 4967.5p 1.6 5072.5p 1.6 5092.5p 1.9
+vb_errp b_errxp 0 pwl(0p 1.9 551.5p 1.9 571.5p 1.6 1301.5p 1.6 1321.5p 1.9 1426.5p 1.9 1446.5p 1.6 2051.5p 1.6
++ 2071.5p 1.9 2301.5p 1.9 2321.5p 1.6 2801.5p 1.6 2821.5p 1.9 2926.5p 1.9 2946.5p 1.6
++ 3051.5p 1.6 3071.5p 1.9 3176.5p 1.9 3196.5p 1.6 3551.5p 1.6 3571.5p 1.9 4051.5p 1.9
++ 4071.5p 1.6 4301.5p 1.6 4321.5p 1.9 4426.5p 1.9 4446.5p 1.6 4801.5p 1.6 4821.5p 1.9
++ 4926.5p 1.9 4946.5p 1.6 5051.5p 1.6 5071.5p 1.9
 + )
-vb_errn b_errxn 0 pwl(0p 1.6 572.5p 1.6 592.5p 1.9 1322.5p 1.9 1342.5p 1.6 1447.5p 1.6 1467.5p 1.9 2072.5p 1.9
-+ 2092.5p 1.6 2322.5p 1.6 2342.5p 1.9 2822.5p 1.9 2842.5p 1.6 2947.5p 1.6 2967.5p 1.9
-+ 3072.5p 1.9 3092.5p 1.6 3197.5p 1.6 3217.5p 1.9 3572.5p 1.9 3592.5p 1.6 4072.5p 1.6
-+ 4092.5p 1.9 4322.5p 1.9 4342.5p 1.6 4447.5p 1.6 4467.5p 1.9 4822.5p 1.9 4842.5p 1.6
-+ 4947.5p 1.6 4967.5p 1.9 5072.5p 1.9 5092.5p 1.6
+vb_errn b_errxn 0 pwl(0p 1.6 551.5p 1.6 571.5p 1.9 1301.5p 1.9 1321.5p 1.6 1426.5p 1.6 1446.5p 1.9 2051.5p 1.9
++ 2071.5p 1.6 2301.5p 1.6 2321.5p 1.9 2801.5p 1.9 2821.5p 1.6 2926.5p 1.6 2946.5p 1.9
++ 3051.5p 1.9 3071.5p 1.6 3176.5p 1.6 3196.5p 1.9 3551.5p 1.9 3571.5p 1.6 4051.5p 1.6
++ 4071.5p 1.9 4301.5p 1.9 4321.5p 1.6 4426.5p 1.6 4446.5p 1.9 4801.5p 1.9 4821.5p 1.6
++ 4926.5p 1.6 4946.5p 1.9 5051.5p 1.9 5071.5p 1.6
 + )
 rb_errp b_errxp b_errgp 50
 rb_errn b_errxn b_errgn 50
@@ -323,9 +324,9 @@ while j < ncap
 end
 
 * WORD ALIGNMENT
-* the word read at ck2 holds bank samples i to i+3: phase 2m is bank A sample i+m, phase 2m+1 bank B
-* sample i+m; the search takes the first i with the fewest data errors
-let guess = floor((tcap[0]-887p-t0)/period8+0.5)
+* The word read at ck2 starts with bank B: phase 2m is bank B sample i+m and phase 2m+1 bank A
+* sample i+m+1, so it holds symbols 2i+1 to 2i+8. The search takes the i with the fewest errors.
+let guess = floor((tcap[0]-t0-period8/2-840p)/period8+0.5)
 let best = -1
 let first = 0
 let cand = guess - 6
@@ -337,22 +338,22 @@ while cand <= guess + 6
   let j = 0
   while j < ncap
     let i = cand + 4*j
-    let ok = ok + 1 - abs(got_msb0[j] - pat_a_msb[i+0])
-    let ok = ok + 1 - abs(got_lsb0[j] - pat_a_lsb[i+0])
-    let ok = ok + 1 - abs(got_msb1[j] - pat_b_msb[i+0])
-    let ok = ok + 1 - abs(got_lsb1[j] - pat_b_lsb[i+0])
-    let ok = ok + 1 - abs(got_msb2[j] - pat_a_msb[i+1])
-    let ok = ok + 1 - abs(got_lsb2[j] - pat_a_lsb[i+1])
-    let ok = ok + 1 - abs(got_msb3[j] - pat_b_msb[i+1])
-    let ok = ok + 1 - abs(got_lsb3[j] - pat_b_lsb[i+1])
-    let ok = ok + 1 - abs(got_msb4[j] - pat_a_msb[i+2])
-    let ok = ok + 1 - abs(got_lsb4[j] - pat_a_lsb[i+2])
-    let ok = ok + 1 - abs(got_msb5[j] - pat_b_msb[i+2])
-    let ok = ok + 1 - abs(got_lsb5[j] - pat_b_lsb[i+2])
-    let ok = ok + 1 - abs(got_msb6[j] - pat_a_msb[i+3])
-    let ok = ok + 1 - abs(got_lsb6[j] - pat_a_lsb[i+3])
-    let ok = ok + 1 - abs(got_msb7[j] - pat_b_msb[i+3])
-    let ok = ok + 1 - abs(got_lsb7[j] - pat_b_lsb[i+3])
+    let ok = ok + 1 - abs(got_msb0[j] - pat_b_msb[i+0])
+    let ok = ok + 1 - abs(got_lsb0[j] - pat_b_lsb[i+0])
+    let ok = ok + 1 - abs(got_msb1[j] - pat_a_msb[i+1])
+    let ok = ok + 1 - abs(got_lsb1[j] - pat_a_lsb[i+1])
+    let ok = ok + 1 - abs(got_msb2[j] - pat_b_msb[i+1])
+    let ok = ok + 1 - abs(got_lsb2[j] - pat_b_lsb[i+1])
+    let ok = ok + 1 - abs(got_msb3[j] - pat_a_msb[i+2])
+    let ok = ok + 1 - abs(got_lsb3[j] - pat_a_lsb[i+2])
+    let ok = ok + 1 - abs(got_msb4[j] - pat_b_msb[i+2])
+    let ok = ok + 1 - abs(got_lsb4[j] - pat_b_lsb[i+2])
+    let ok = ok + 1 - abs(got_msb5[j] - pat_a_msb[i+3])
+    let ok = ok + 1 - abs(got_lsb5[j] - pat_a_lsb[i+3])
+    let ok = ok + 1 - abs(got_msb6[j] - pat_b_msb[i+3])
+    let ok = ok + 1 - abs(got_lsb6[j] - pat_b_lsb[i+3])
+    let ok = ok + 1 - abs(got_msb7[j] - pat_a_msb[i+4])
+    let ok = ok + 1 - abs(got_lsb7[j] - pat_a_lsb[i+4])
     let j = j + 1
   end
   if ok > best
@@ -363,8 +364,8 @@ while cand <= guess + 6
 end
 let bits_checked = 16*ncap
 let bit_errors = bits_checked - best
-let latency_ps = (tcap[0] - t0 - first*period8)*1e12
-let word_first_symbol = 2*(first - 4*floor(first/4))
+let latency_ps = (tcap[0] - t0 - first*period8 - period8/2)*1e12
+let word_first_symbol = 2*(first - 4*floor(first/4)) + 1
 let expected = div8_state + 1 + 2*div4_state
 let state_mismatch = (first - expected) - 4*floor((first - expected)/4)
 
@@ -381,7 +382,7 @@ while shift <= 5
   end
   if ok > best_a
     let best_a = ok
-    let a_err_phase = 2*shift + 0
+    let a_err_phase = 2*shift - 1
   end
   let shift = shift + 1
 end
@@ -397,7 +398,7 @@ while shift <= 5
   end
   if ok > best_b
     let best_b = ok
-    let b_err_phase = 2*shift + 1
+    let b_err_phase = 2*shift
   end
   let shift = shift + 1
 end
@@ -409,13 +410,13 @@ let a_dat = v(in_a_msbp)-v(in_a_msbn)
 let b_dat = v(in_b_msbp)-v(in_b_msbn)
 let a_er = v(in_a_errp)-v(in_a_errn)
 let b_er = v(in_b_errp)-v(in_b_errn)
-meas tran tqa when ck4q=0 rise=1 td=1n > /dev/null
+meas tran tq4 when ck4q=0 rise=1 td=1n > /dev/null
 let su = 1
 let ho = 1
 let c = 1
 while c <= 12
   meas tran tx when a_dat=0 cross=$&c td=1n > /dev/null
-  let d = (tx - ti4)/period8
+  let d = (tx - tq4)/period8
   let d = (d - floor(d))*period8
   if period8 - d < su
     let su = period8 - d
@@ -432,7 +433,7 @@ let ho = 1
 let c = 1
 while c <= 12
   meas tran tx when b_dat=0 cross=$&c td=1n > /dev/null
-  let d = (tx - tqa)/period8
+  let d = (tx - ti4)/period8
   let d = (d - floor(d))*period8
   if period8 - d < su
     let su = period8 - d
@@ -449,7 +450,7 @@ let ho = 1
 let c = 1
 while c <= 12
   meas tran tx when a_er=0 cross=$&c td=1n > /dev/null
-  let d = (tx - tqa)/period8
+  let d = (tx - tq4)/period8
   let d = (d - floor(d))*period8
   if period8 - d < su
     let su = period8 - d

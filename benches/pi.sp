@@ -1,7 +1,9 @@
 * pi: phase, monotonicity, INL, swing and boundary shift of the interpolator over 64 codes
 
-* KLU gives the same phases here in about two thirds of the time.
-.options klu
+* KLU gives the same phases here in about two thirds of the time. Under KLU one operating point
+* at ss_hot (code 46) fails without the 1 pS shunts on every node; the default solver finds the
+* same point without them.
+.options klu rshunt=1e12
 
 * BIAS
 vcc vcc 0 {vcc}

@@ -116,6 +116,10 @@ xrl3n vcc l3n 0 rppd w=1u l=2u
 set num_threads=1
 option noinit
 
+* Every operating point goes straight to gmin stepping. A plain Newton start ran
+* into NaN in the self-heating of the bias HBTs, and some codes then failed.
+option noopiter
+
 * RESULTS
 setplot const
 let vddv = 0
@@ -252,7 +256,9 @@ destroy all
 * Each threshold is the mean of the input at the decisions where the output
 * flips on a slow ramp up and down, +-2.5 mV over 16 decisions each way. Codes
 * +-127 come first with a coarse ramp of +-15% to find the DAC gain, which
-* centres the ramps of the other codes.
+* centres the ramps of the other codes. Their own fine ramp spans +-5 mV,
+* because CTLE2 is no longer linear at +-270 mV and the centre taken from its
+* small-signal gain can be 2 mV off.
 let const.k = 0
 let const.mvlsb = 0.002
 while k lt 7
@@ -281,7 +287,7 @@ while k lt 7
     destroy all
   end
   alter vdc dc = $&vd0
-  let const.lo = -0.0025 / gin
+  let const.lo = -0.0025 / gin * (1 + (k lt 2))
   let const.hi = -lo
   alter vramp pwl = [ 0 $&lo 0.25n $&lo 2.25n $&hi 4.25n $&lo ]
   tran 0.5p 4.3n

@@ -11,52 +11,55 @@ XWckn ckn vss cparasitic c=40f
 * BANK A MSB
 * the flip-flop takes the rising-edge sample; the latch and flip-flop behind it take the falling-edge
 * sample, which is the earlier symbol, and hand it over on the next rising edge with the other
+* Bank A drives the odd phases and bank B the even ones. dmx1 reads bank A on Q4 and bank B on I4,
+* so each 2 GHz edge finds bank A's sample k beside bank B's sample k - 1, and each word starts
+* with bank B.
 Xa_msb0_m a_msb0p a_msb0n ckn ckp a_msb0_mp a_msb0_mn vbn vcc vss cml_latch units=2  ; inner: 20 ps
-Xa_msb0_s a_msb0_mp a_msb0_mn ckp ckn msb4p msb4n vbn vcc vss cml_latch units=3  ; drives c2c
+Xa_msb0_s a_msb0_mp a_msb0_mn ckp ckn msb5p msb5n vbn vcc vss cml_latch units=3  ; drives c2c
 Xa_msb0_a a_msb0p a_msb0n ckp ckn a_msb0_ap a_msb0_an vbn vcc vss cml_latch units=2
 Xa_msb0_b a_msb0_ap a_msb0_an ckn ckp a_msb0_bp a_msb0_bn vbn vcc vss cml_latch units=2
-Xa_msb0_c a_msb0_bp a_msb0_bn ckp ckn msb0p msb0n vbn vcc vss cml_latch units=3
+Xa_msb0_c a_msb0_bp a_msb0_bn ckp ckn msb1p msb1n vbn vcc vss cml_latch units=3
 Xa_msb1_m a_msb1p a_msb1n ckn ckp a_msb1_mp a_msb1_mn vbn vcc vss cml_latch units=2
-Xa_msb1_s a_msb1_mp a_msb1_mn ckp ckn msb6p msb6n vbn vcc vss cml_latch units=3
+Xa_msb1_s a_msb1_mp a_msb1_mn ckp ckn msb7p msb7n vbn vcc vss cml_latch units=3
 Xa_msb1_a a_msb1p a_msb1n ckp ckn a_msb1_ap a_msb1_an vbn vcc vss cml_latch units=2
 Xa_msb1_b a_msb1_ap a_msb1_an ckn ckp a_msb1_bp a_msb1_bn vbn vcc vss cml_latch units=2
-Xa_msb1_c a_msb1_bp a_msb1_bn ckp ckn msb2p msb2n vbn vcc vss cml_latch units=3
+Xa_msb1_c a_msb1_bp a_msb1_bn ckp ckn msb3p msb3n vbn vcc vss cml_latch units=3
 
 * BANK A LSB
 Xa_lsb0_m a_lsb0p a_lsb0n ckn ckp a_lsb0_mp a_lsb0_mn vbn vcc vss cml_latch units=2
-Xa_lsb0_s a_lsb0_mp a_lsb0_mn ckp ckn lsb4p lsb4n vbn vcc vss cml_latch units=3
+Xa_lsb0_s a_lsb0_mp a_lsb0_mn ckp ckn lsb5p lsb5n vbn vcc vss cml_latch units=3
 Xa_lsb0_a a_lsb0p a_lsb0n ckp ckn a_lsb0_ap a_lsb0_an vbn vcc vss cml_latch units=2
 Xa_lsb0_b a_lsb0_ap a_lsb0_an ckn ckp a_lsb0_bp a_lsb0_bn vbn vcc vss cml_latch units=2
-Xa_lsb0_c a_lsb0_bp a_lsb0_bn ckp ckn lsb0p lsb0n vbn vcc vss cml_latch units=3
+Xa_lsb0_c a_lsb0_bp a_lsb0_bn ckp ckn lsb1p lsb1n vbn vcc vss cml_latch units=3
 Xa_lsb1_m a_lsb1p a_lsb1n ckn ckp a_lsb1_mp a_lsb1_mn vbn vcc vss cml_latch units=2
-Xa_lsb1_s a_lsb1_mp a_lsb1_mn ckp ckn lsb6p lsb6n vbn vcc vss cml_latch units=3
+Xa_lsb1_s a_lsb1_mp a_lsb1_mn ckp ckn lsb7p lsb7n vbn vcc vss cml_latch units=3
 Xa_lsb1_a a_lsb1p a_lsb1n ckp ckn a_lsb1_ap a_lsb1_an vbn vcc vss cml_latch units=2
 Xa_lsb1_b a_lsb1_ap a_lsb1_an ckn ckp a_lsb1_bp a_lsb1_bn vbn vcc vss cml_latch units=2
-Xa_lsb1_c a_lsb1_bp a_lsb1_bn ckp ckn lsb2p lsb2n vbn vcc vss cml_latch units=3
+Xa_lsb1_c a_lsb1_bp a_lsb1_bn ckp ckn lsb3p lsb3n vbn vcc vss cml_latch units=3
 
 * BANK B MSB
 Xb_msb0_m b_msb0p b_msb0n ckn ckp b_msb0_mp b_msb0_mn vbn vcc vss cml_latch units=2
-Xb_msb0_s b_msb0_mp b_msb0_mn ckp ckn msb5p msb5n vbn vcc vss cml_latch units=3
+Xb_msb0_s b_msb0_mp b_msb0_mn ckp ckn msb4p msb4n vbn vcc vss cml_latch units=3
 Xb_msb0_a b_msb0p b_msb0n ckp ckn b_msb0_ap b_msb0_an vbn vcc vss cml_latch units=2
 Xb_msb0_b b_msb0_ap b_msb0_an ckn ckp b_msb0_bp b_msb0_bn vbn vcc vss cml_latch units=2
-Xb_msb0_c b_msb0_bp b_msb0_bn ckp ckn msb1p msb1n vbn vcc vss cml_latch units=3
+Xb_msb0_c b_msb0_bp b_msb0_bn ckp ckn msb0p msb0n vbn vcc vss cml_latch units=3
 Xb_msb1_m b_msb1p b_msb1n ckn ckp b_msb1_mp b_msb1_mn vbn vcc vss cml_latch units=2
-Xb_msb1_s b_msb1_mp b_msb1_mn ckp ckn msb7p msb7n vbn vcc vss cml_latch units=3
+Xb_msb1_s b_msb1_mp b_msb1_mn ckp ckn msb6p msb6n vbn vcc vss cml_latch units=3
 Xb_msb1_a b_msb1p b_msb1n ckp ckn b_msb1_ap b_msb1_an vbn vcc vss cml_latch units=2
 Xb_msb1_b b_msb1_ap b_msb1_an ckn ckp b_msb1_bp b_msb1_bn vbn vcc vss cml_latch units=2
-Xb_msb1_c b_msb1_bp b_msb1_bn ckp ckn msb3p msb3n vbn vcc vss cml_latch units=3
+Xb_msb1_c b_msb1_bp b_msb1_bn ckp ckn msb2p msb2n vbn vcc vss cml_latch units=3
 
 * BANK B LSB
 Xb_lsb0_m b_lsb0p b_lsb0n ckn ckp b_lsb0_mp b_lsb0_mn vbn vcc vss cml_latch units=2
-Xb_lsb0_s b_lsb0_mp b_lsb0_mn ckp ckn lsb5p lsb5n vbn vcc vss cml_latch units=3
+Xb_lsb0_s b_lsb0_mp b_lsb0_mn ckp ckn lsb4p lsb4n vbn vcc vss cml_latch units=3
 Xb_lsb0_a b_lsb0p b_lsb0n ckp ckn b_lsb0_ap b_lsb0_an vbn vcc vss cml_latch units=2
 Xb_lsb0_b b_lsb0_ap b_lsb0_an ckn ckp b_lsb0_bp b_lsb0_bn vbn vcc vss cml_latch units=2
-Xb_lsb0_c b_lsb0_bp b_lsb0_bn ckp ckn lsb1p lsb1n vbn vcc vss cml_latch units=3
+Xb_lsb0_c b_lsb0_bp b_lsb0_bn ckp ckn lsb0p lsb0n vbn vcc vss cml_latch units=3
 Xb_lsb1_m b_lsb1p b_lsb1n ckn ckp b_lsb1_mp b_lsb1_mn vbn vcc vss cml_latch units=2
-Xb_lsb1_s b_lsb1_mp b_lsb1_mn ckp ckn lsb7p lsb7n vbn vcc vss cml_latch units=3
+Xb_lsb1_s b_lsb1_mp b_lsb1_mn ckp ckn lsb6p lsb6n vbn vcc vss cml_latch units=3
 Xb_lsb1_a b_lsb1p b_lsb1n ckp ckn b_lsb1_ap b_lsb1_an vbn vcc vss cml_latch units=2
 Xb_lsb1_b b_lsb1_ap b_lsb1_an ckn ckp b_lsb1_bp b_lsb1_bn vbn vcc vss cml_latch units=2
-Xb_lsb1_c b_lsb1_bp b_lsb1_bn ckp ckn lsb3p lsb3n vbn vcc vss cml_latch units=3
+Xb_lsb1_c b_lsb1_bp b_lsb1_bn ckp ckn lsb2p lsb2n vbn vcc vss cml_latch units=3
 
 * ERROR FLIP-FLOPS
 Xa_err_m a_err0p a_err0n ckn ckp a_err_mp a_err_mn vbn vcc vss cml_latch units=2

@@ -43,7 +43,7 @@ XRm vcc vmid vss rppd w=1u l=13.2u              ; 3.5 kohm: vmid 0.35 V under vc
 XQm vmc vbn vme vss npn13G2 Nx=1                ; 100 uA
 XRme vme vss vss rppd w=1u l=5.3u
 XRmc vmid vmc vss rppd w=1u l=33u               ; 8.6 kohm keeps the sink Vce between 0.5 and 1.5 V
-XCm vmid vss cap_cmim w=25u l=25u               ; 0.94 pF: ac ground for 32 cascode bases
+XCm vmid vcc cap_cmim w=25u l=25u               ; 0.94 pF to vcc, so vmid follows vcc as it ramps
 
 * GAIN STAGE
 XQg1 gn yp eg vss npn13G2 Nx=1                  ; small input device keeps the sum node at 5 ps
@@ -77,18 +77,25 @@ XRref vcc ibpi vss rppd w=1u l=11.27u           ; 3 kohm: 0.3 V at the 100 uA re
 * ERROR AMPLIFIER
 XMa1 da rl ae vss sg13_hv_nmos w=4u l=1u        ; narrow, so the mirror side keeps 0.3 V Vds
 XMa2 m ibpi ae vss sg13_hv_nmos w=4u l=1u
-XMpa da da vcc vcc sg13_hv_pmos w=60u l=1u      ; wide, small Vsg
-XMpm m da vcc vcc sg13_hv_pmos w=60u l=1u
+XMpa da da vcc vcc sg13_hv_pmos w=30u l=0.5u    ; Vsg near vcc - m, small gate for a fast pole
+XMpm m da vcc vcc sg13_hv_pmos w=30u l=0.5u
 XQat ae vbn aet vss npn13G2 Nx=1                ; 100 uA
 XRat aet vss vss rppd w=1u l=5.3u
-XCc m vss cap_cmim w=25u l=25u                  ; 0.94 pF: dominant pole of the loop
+XCc m vss cap_cmim w=13u l=13u                  ; 0.26 pF: dominant pole of the loop
+
+* START-UP
+* While the replica carries well under its target, rl sits near vcc and this follower pulls m
+* to one threshold under rl. At the target rl is 0.3 V lower and the follower is off, so it adds
+* nothing to the loop. Without the reference it holds the tails at 10 to 75 % of their current,
+* and the loop starts from there.
+XMk vcc rl m vss sg13_hv_nmos w=10u l=0.45u     ; minimum length, wide enough for mA into m
 
 * BIAS LINE FOLLOWER
 XQhb vhb m vbpi vss npn13G2 Nx=1
-XRhb vcc vhb vss rppd w=1u l=7.5u               ; 2 kohm keeps Vce under 1.6 V at ff_cold
+XRhb vcc vhb vss rppd w=1u l=3.75u              ; 1 kohm: Vce under 1.6 V at ff_cold, unsaturated at start-up
 XQhp vbpi vbn hpe vss npn13G2 Nx=1              ; 100 uA standing current
 XRhp hpe vss vss rppd w=1u l=5.3u
-XCb vbpi vss cap_cmim w=20u l=20u               ; 0.6 pF holds vbpi against tail kickback
+XCb vbpi vss cap_cmim w=12u l=12u               ; 0.22 pF holds vbpi against tail kickback
 .ends pi_core
 
 .subckt pi_select ip in a b sel x vbn vdd vcc vss
@@ -159,5 +166,5 @@ XQdq2 vcc s cq2 vss npn13G2 Nx=1
 XRs1 vcc s vss rhigh w=0.5u l=13.4u             ; 40 kohm
 XRs2 s sd vss rhigh w=0.5u l=32u                ; 104 kohm: 17 uA while w is high
 XMs sd w vss vss sg13_hv_nmos w=2u l=0.45u
-XCs s vss cap_cmim w=10u l=10u                  ; 150 fF: ac ground for the cascode bases
+XCs s vcc cap_cmim w=10u l=10u                  ; 150 fF to vcc: the line follows vcc's ramp, not 6 ns behind
 .ends pi_unit

@@ -3,16 +3,20 @@
 * SIGN LEVEL SHIFTER
 * A 1.2 V gate cannot turn a thick-oxide switch on at 0.3 to 0.8 V, so the
 * sign switches get vcc-level gates. The shifter is a pull-down against a
-* weak load, not a cross-coupled pair, so it has one operating point.
-XMld hn vss vcc vcc sg13_hv_pmos w=0.3u l=10u     ; under 1 uA
-XMpd hn bs vss vss sg13_hv_nmos w=1u l=0.45u
-XMip hp hn vcc vcc sg13_hv_pmos w=0.5u l=0.45u
-XMin hp hn vss vss sg13_hv_nmos w=0.5u l=0.45u
+* load, not a cross-coupled pair, so it has one operating point. The switch
+* gates hang on two inverters, so the load only charges hn and the sign is
+* right within 2 ns of vcc and of a code change.
+XMld hn vss vcc vcc sg13_hv_pmos w=0.3u l=4u      ; 2.5 to 6 uA while bs is high
+XMpd hn bs vss vss sg13_hv_nmos w=2u l=0.45u      ; holds hn under 10 mV at vdd 1.14 V
+XMip hp hn vcc vcc sg13_hv_pmos w=2u l=0.45u
+XMin hp hn vss vss sg13_hv_nmos w=1u l=0.45u
+XMjp hq hp vcc vcc sg13_hv_pmos w=2u l=0.45u
+XMjn hq hp vss vss sg13_hv_nmos w=1u l=0.45u
 
 * SIGN SWITCHES
 * bs = 1 sinks the current from outn
 XMsn outn hp sum vss sg13_hv_nmos w={6u*unit} l=0.45u ng=6
-XMsp outp hn sum vss sg13_hv_nmos w={6u*unit} l=0.45u ng=6
+XMsp outp hq sum vss sg13_hv_nmos w={6u*unit} l=0.45u ng=6
 
 * KEEP-ALIVE
 * At code 0 every bit is off and nothing else holds sum, so a trickle keeps

@@ -12,7 +12,8 @@ of both slicer banks and the clock of the first divider. It is three cells:
 
 Phase, INL and swing are taken at the limiter output (``op``/``on``). Every figure below comes
 from ``benches/pi.sp`` (pi) or ``benches/clock.sp`` (clock) on the schematic with estimated wire
-loads, and names its bench and corner.
+loads, and names its bench and corner. The few that come from hand-run copies of the clock deck
+say so.
 
 Ports
 -----
@@ -101,7 +102,7 @@ are 0.31 V with w low and 0.36 V with w high (clock, tt). vmid also sags under t
 of the cascodes that hang on it, most at 105 C, so the margin with w high is least at ss_hot, at
 0.22 V (clock, ss_hot), where the boundary shift is 0.20 degree (pi, ss_hot). With margins of
 0.18 to 0.19 V a deselected pair leaked into the sum node
-(``doc/failures/clock-pi-boundary.rst``). A 150 fF cap keeps ``s`` an ac ground.
+(``doc/failures/clock-pi-boundary.rst``). A 150 fF cap to vcc keeps ``s`` an ac ground.
 
 The unit currents are not equal. With near-sinusoidal I and Q, equal units give the familiar
 arctangent phase error (steps from 3.6 to 8.1 degrees within a quadrant at tt). The tail
@@ -114,10 +115,9 @@ Sum node, gain stage and limiter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sum node carries 32 output cascode collectors, 80 um of wire and the gain stage's input. Its
-load is 46 ohm, which gives a node time constant of 4.0 ps (clock, tt). The bench drives the
-node through its loads from the core supply, so the gain stage's input is bootstrapped there;
-its differential input adds about 10 fF, another 0.5 ps. The bench also prints the line-to-sum
-time constant, which includes the unit pairs' own response (6.4 ps, clock, tt). The gain stage
+load is 46 ohm, which gives a node time constant of 4.9 ps (clock, tt), taken from a test current
+into ``yp``. The bench also prints the line-to-sum time constant, which includes the unit pairs'
+own response (6.3 ps, clock, tt). The gain stage
 and the limiter each run five replica units (1.0 mA) into a load of one fifth of the replica
 load, so both swing 0.3 V. The limiter's output swing therefore equals the reference drop
 whenever it switches fully.
@@ -128,16 +128,93 @@ Replica bias
 A replica of one unit in its on state (tail, pair device at the line high level, output cascode)
 drives a 1.5 kohm load. The reference is the 100 uA ``ibpi`` sink through a 3 kohm rppd, so both
 drops are 0.3 V and track each other over the rppd corner (section 3.2.1). An NMOS pair compares
-the two nodes, its PMOS mirror sources into a 0.94 pF node ``m``, and an emitter follower from
+the two nodes, its PMOS mirror sources into a 0.26 pF node ``m``, and an emitter follower from
 ``m`` drives ``vbpi``, the base line of every unit tail, the gain stage, the limiter and the
 replica. The follower carries the tails' base current so the amplifier sees only its own load.
 
-The amplifier is also the start-up path. While the replica carries less than its target, the
-NMOS on the replica side takes more of the tail current and the mirror pushes it into ``m``, and
-with no replica current it pushes all of it. There is no state with the tails off that the loop
-can rest in. A ramp of vcc from 0 V for every block, with vdd and the reference current
-present, and a 50 mV step of the core supply are run at every corner in ``benches/clock.sp``
-(``doc/failures/clock-power-up.rst``).
+``m`` is the dominant pole of the loop. The next poles are the follower into ``vbpi`` (0.22 pF
+and the tail bases) and the PMOS mirror, whose 30u/0.5u devices keep its Vsg near vcc - m, so
+both mirror sides see the same Vds, on a small gate. The loop gain below comes from a hand-run
+copy of the clock deck with the loop opened at the follower base (1 GH in series, driven through
+1 F), on the schematic, and is not part of the bench. A hand-run copy of the bench's supply step
+at ss_cold shows the same damping: one undershoot of 0.7 mV after a 14 mV peak.
+
+==========  ==============  ===============  ==================  ===============
+Corner      DC loop gain    Unity gain, MHz  Phase margin, deg   Static error, %
+==========  ==============  ===============  ==================  ===============
+tt          54              184              68                  -0.78
+ss_cold     60              185              68                  -3.56
+ff_cold     55              234              66                  0.41
+ss_hot      44              131              72                  -1.47
+==========  ==============  ===============  ==================  ===============
+
+The static error is the bench's loop error before the supply step (clock). The first cut had
+0.94 pF on ``m``, 60u/1u mirror devices, 0.6 pF on ``vbpi`` and a 2 kohm follower collector
+resistor: 38 to 69 MHz at 73 to 78 degrees and a DC gain of 60 to 95 in the same loop-gain run.
+Its bandwidth was not the problem, its slew was. The NMOS pair is linear over almost 1 V, so at
+the full 0.3 V error it steers only about two thirds of its 100 uA, and on 0.94 pF ``m`` rose at
+0.04 V/ns. From the operating point without the reference its limiter swing took 7 to 13 ns to
+settle after the reference arrived (table below), and longer from a discharged ``m``. The
+smaller node costs some DC gain: the static error moved from -2.83 to -3.56 % at ss_cold and
+from -0.04 to 0.41 % at ff_cold (loop error after power-up, clock).
+
+Start-up
+~~~~~~~~
+
+The loop has two start-up paths. One is the amplifier: while the replica carries less than its
+target, the NMOS on the replica side takes more of the tail current and the mirror pushes it
+into ``m``. The other is ``XMk``, a thick-oxide NMOS follower from vcc into ``m`` with its gate on
+the replica load ``rl``. While the replica carries well under its target, ``rl`` sits near vcc and
+``XMk`` pulls ``m`` to one threshold under it, with milliamperes at first. As the replica current
+comes up, ``rl`` falls and ``XMk`` turns itself off. At the target its Vgs is 0.2 V (ss_cold) to
+0.6 V (ff_cold), under its threshold, and the loop-gain run gives the same DC gain and static
+error with and without it (tt, ss_hot).
+
+Without the reference, ``XMk`` and the replica settle together and the tails idle at part of
+their current: 53 % at tt, 11 % at ss_cold, 73 % at ff_cold and 51 % at ss_hot, which is 4.6,
+0.9, 6.4 and 4.4 mA on the core supply (operating points with iref at 0, hand-run copies of the
+clock deck). There is no state with the tails off, and the loop starts from a partly biased core
+when the reference arrives. A ramp of vcc from 0 V for every block, with vdd and the reference
+current present, and a 50 mV step of the core supply are run at every corner in
+``benches/clock.sp`` (``doc/failures/clock-power-up.rst``), and so is a step of the reference
+itself.
+
+The start-up run steps iref from 0 to 100 uA in 0.1 ns from the operating point without it, with
+the clocks running (see `Bench sources and loads`_). ``pi_startup_ns`` is the time from iref
+reaching 100 uA to the first clock period after which every period's peak-to-peak swing of
+``op`` - ``on`` stays within 10 % of the final swing. The bench prints no figure if the final
+swing is more than 20 % away from twice the reference drop, or if it settles less than 4 ns
+before the run ends. ``pi_startup_reference_ns`` is the same time for the reference drop
+(vcc - ``ibpi``), averaged over each period.
+
+==============================  =======  =======  =======  =======
+Figure                          tt       ss_cold  ff_cold  ss_hot
+==============================  =======  =======  =======  =======
+pi_startup_ns                   4.28     4.28     4.28     3.53
+pi_startup_reference_ns         4.66     3.78     4.78     1.53
+pi_startup_overshoot_pct        9.2      0.3      30.7     0.0
+first cut, pi_startup_ns        9.16     11.03    7.03     12.66
+==============================  =======  =======  =======  =======
+
+The first three rows are from the clock bench. The last row is the same run with the first cut
+of pi_core (0.94 pF, no ``XMk``), in hand-run copies of the clock deck, the ss_cold and ss_hot
+runs lengthened to 40 ns because the 15 ns run ends before the swing settles.
+
+The reference is the limit at tt, ss_cold and ff_cold. The 100 uA step makes the beta helper in
+``bias`` overshoot ``vbn``, and the 0.3 V reference drop rings between about 0.2 and 0.5 V (tt)
+before it stays within 10 %. The loop follows the reference, so the swing settles when the
+reference does, within half a nanosecond either way. At ss_hot the reference settles in 1.5 ns
+and the loop's own time shows. When ``vbn`` comes up, the diode node of the mirror must fall
+about 0.55 V before the amplifier pushes, and the follower's own 100 uA sink turns on, so the tails
+first drop from half their current to a tenth. The rest is the linear approach at the loop's
+lowest bandwidth. The 31 % overshoot at ff_cold is the reference's, which swings between 68 and
+164 % of its final value there.
+
+A 0.6 pF capacitor from the iref node to ground in ``bias`` removed the ring in a hand-run copy
+of the bench at tt (reference within 10 % in 1.78 ns, swing in 3.53 ns), but ``bias`` is not
+changed here. Until it is, a lane must wait about 5 ns after the reference before it trusts the
+clock swing. A start-up current sensed at the tails was tried first and overshot
+(``doc/failures/clock-pi-startup-current.rst``).
 
 clkbuf
 ------
@@ -201,13 +278,30 @@ Bench sources and loads
   300 um of wire a side is in clkbuf. ``pi.sp`` replaces the pairs by 210 fF a side to keep its
   68 transients short; the limiter sees clkbuf itself in both.
 - clkbuf alone is driven from level-A pulses of 0.3 V with 20 ps edges behind 300 ohm.
+- The clock bench's supply-step and power-up runs hold the clocks still at their mean, the
+  charge the coupling caps start with (``doc/failures/clock-loop-step-start.rst``).
+- The start-up run in ``clock.sp`` begins at the operating point without the reference and steps
+  iref from 0 to 100 uA between 1 and 1.1 ns. qbuf's centre tap falls from its unbiased level
+  (1.88 V, tt) to its biased one (1.51 V, tt). Each clock source sits on a level source that moves
+  between the two operating-point values of the tap from 1 to 1.2 ns, so the coupling caps carry
+  the same charge before and after. The clocks start toggling at 1.255 ns, once the tap has
+  arrived, each from its mean: a clock that toggles while the tap is off its level is rectified
+  by qbuf's input pairs and leaves the caps charged. The sources pull the tap down faster than its
+  own 2 kohm would, so the caps supply the charge of its 0.94 pF and the tap ends 5 to 9 mV above
+  its operating point (``pi_startup_tap_error_mv``, clock); that relaxes through 2 kohm into the
+  four 9.6 pF caps, about 80 ns. The run is 15.1 ns long with a 5 ps maximum step; 2 ps gave the
+  same start-up time at tt (hand run).
+- The pi bench needs no such level: every one of its runs starts at an operating point with the
+  reference present and the caps preset to the sources' mean, so the tap never moves.
 - Both benches start every run from top-level operating-point guesses. The select-stage
   guesses follow the quadrant bits, the values are refitted from the first operating point of
   the corner, and the circuit is reparsed before every run
-  (``doc/failures/clock-pi-guesses.rst``). Both benches use KLU.
-- The pi bench took 373 s of CPU at tt, 383 s at ss_cold, 509 s at ff_cold and 552 s at
-  ss_hot, where every operating point needs gmin stepping. On a machine busy with other runs
-  the same runs took up to half as long again.
+  (``doc/failures/clock-pi-guesses.rst``). Both benches use KLU, and the pi bench adds a 1 pS
+  shunt on every node for one operating point at ss_hot (``doc/failures/clock-pi-klu-op.rst``).
+- The pi bench took 397 s of CPU at tt, 374 s at ss_cold, 468 s at ff_cold and 602 s at
+  ss_hot, where every operating point needs gmin stepping, and the clock bench 478, 534, 519 and
+  475 s, of which the start-up run is about 80 s. The machine was busy with other runs, which
+  can make the same run take up to half as long again.
 
 Power and size
 --------------
@@ -216,7 +310,7 @@ Power and size
 Cell       vcc, mA     vdd         Devices
 =========  ==========  ==========  ======================================================
 qbuf       0.90        none        9 HBT, 12 rppd, 1 cap_cmim
-pi_core    11.4        leakage     251 HBT, 20 thick-oxide and 12 thin-oxide MOS,
+pi_core    11.4        leakage     251 HBT, 21 thick-oxide and 12 thin-oxide MOS,
                                    95 resistors, 27 cap_cmim
 clkbuf     6.60        none        11 HBT, 11 rppd
 =========  ==========  ==========  ======================================================
@@ -242,6 +336,15 @@ Notes for the lane
   low tail currents until vdd rises. No terminal pair exceeds 1.32 V in any state.
 - The code inputs must be static; a unit's switch line settles with a time constant of about
   4.3 ns (29 kohm and 150 fF).
+- The switch line capacitors and the cascode mid level capacitor go to vcc, not vss. Both are
+  ac grounds for the cascode bases either way, but to vss the lines lagged vcc by up to 6 ns
+  after a power-up ramp (whole lane at tt), which kept the interpolator's output down long after
+  its loop was up.
+- Without the reference, pi_core idles with its tails at 11 to 73 % of their current (see
+  `Start-up`_). After a step of the reference, the limiter swing stays within 10 % of its final
+  value from 3.5 to 4.3 ns on (clock), set at tt, ss_cold and ff_cold by the ringing reference
+  drop of ``bias``. A lane that steps iref must wait at least that long, plus the settling of its
+  own, more heavily loaded ``vbn``, before it trusts the clock swing.
 
 Results
 -------
@@ -253,9 +356,9 @@ rising and falling edges both counted):
 Figure                      tt       ss_cold  ff_cold  ss_hot   Limit
 ==========================  =======  =======  =======  =======  ===========
 nonmonotonic_steps          0        0        0        0        0
-inl_deg                     2.35     2.59     3.86     2.88     14 (aim 7)
-swing_error_pct             3.73     2.63     4.92     5.22     10
-boundary_shift_deg          0.015    0.016    0.005    0.198    1
+inl_deg                     2.38     2.61     3.88     2.90     14 (aim 7)
+swing_error_pct             4.22     2.11     5.62     5.12     10
+boundary_shift_deg          0.014    0.016    0.005    0.199    1
 ==========================  =======  =======  =======  =======  ===========
 
 Bench ``clock``, with the smallest Vce over every tail and the largest over the devices nearest
@@ -265,29 +368,46 @@ the 1.6 V limit:
 Figure                          tt       ss_cold  ff_cold  ss_hot
 ==============================  =======  =======  =======  =======
 qbuf edge, ps (0 to 100 %)      28.5     31.0     22.5     31.9
-edge at unit pairs, ps          52.6     51.4     55.2     49.2
+edge at unit pairs, ps          52.6     51.5     55.1     49.2
 amplitude at unit pairs, mV     87       76       106      67
-sum node time constant, ps      4.0      4.6      3.3      4.9
-line to sum, ps                 6.4      7.2      5.0      8.1
+sum node time constant, ps      4.9      5.8      4.0      5.9
+line to sum, ps                 6.3      7.2      5.0      8.1
 clkbuf swing, V                 0.276    0.297    0.251    0.286
 clkbuf edge, ps (20 to 80 %)    17.4     19.6     14.4     20.0
 clkbuf delay, ps                9.2      10.7     7.2      12.0
-delay, code 0, ps               75.2     81.9     64.0     89.8
-delay, code 16, ps              105.9    113.6    94.6     121.5
-delay, code 32, ps              137.6    144.8    125.9    152.5
-delay, code 48, ps              168.5    175.0    157.5    183.0
+delay, code 0, ps               75.2     82.0     64.0     89.8
+delay, code 16, ps              105.9    113.7    94.6     121.5
+delay, code 32, ps              137.6    144.9    125.9    152.5
+delay, code 48, ps              168.5    175.0    157.4    183.0
 qbuf vcc, mA                    0.90     0.89     0.90     0.90
-pi_core vcc, mA                 11.43    11.21    11.51    11.36
+pi_core vcc, mA                 11.45    11.14    11.55    11.37
 clkbuf vcc, mA                  6.60     6.58     6.61     6.60
 smallest tail Vce, V            0.48     0.23     0.57     0.45
-largest HBT Vce, V              1.40     1.29     1.52     1.28
+largest HBT Vce, V              1.46     1.29     1.57     1.35
 switch margin, w low, V         0.31     0.32     0.30     0.28
 switch margin, w high, V        0.36     0.29     0.45     0.22
-loop error before the step, %   -0.98    -2.41    -2.04    -1.78
-loop step peak error, mV        13.5     8.5      8.5      10.1
-loop step settling, ns          5.3      6.0      4.4      2.7
-loop error after power-up, %    -0.96    -2.83    -0.04    -1.55
+loop error before the step, %   -0.78    -3.56    0.41     -1.47
+loop step peak error, mV        13.5     14.4     13.7     12.8
+loop step settling, ns          0.90     0.89     0.78     1.05
+loop error after power-up, %    -0.78    -3.56    0.42     -1.45
+start-up to 90 % swing, ns      4.28     4.28     4.28     3.53
+reference within 10 %, ns       4.66     3.78     4.78     1.53
+start-up overshoot, %           9.2      0.3      30.7     0.0
+start-up final swing, V         0.637    0.669    0.586    0.671
+tap after start-up, mV          7.3      8.9      5.3      9.1
 ==============================  =======  =======  =======  =======
+
+The largest HBT Vce at ff_cold (1.57 V) is the bias line follower, whose collector resistor is
+1 kohm so that it does not saturate while it charges ``vbpi`` at start-up. The loop rows come from
+runs that hold the clocks at their mean; the same rows of the first cut, measured with the clocks
+held at one polarity, read -0.98, -2.41, -2.04 and -1.78 % before the step, 13.5, 8.5, 8.5 and
+10.1 mV of peak and 5.3, 6.0, 4.4 and 2.7 ns of settling (clock, tt, ss_cold, ff_cold, ss_hot).
+The sum node time constant was first taken by driving the node through its loads from the core
+supply (4.0 ps at tt). That drive also bootstrapped the gain stage's input, and once the cascode
+bases were tied to vcc through their capacitors it moved the bases as well (5.4 ps at tt), so the
+bench now injects a test current into ``yp``. By that measure the node is 5.8 and 5.9 ps at the
+slow corners, over the 5 ps that the plan sets for the extracted core; the pi rows hold on the
+schematic, and ``signoff/pending`` keeps the figure open.
 
 At ss_cold the unit tails reach 0.23 V at the bottom of the line swing, under the 0.3 V that
 ``doc/blocks.rst`` allows a tail. The pi rows still hold there.

@@ -85,17 +85,18 @@ Demultiplexers
 dmx1 holds four 1:2 at 4 GHz and two error flip-flops, 16 latches of 6 units. Each 1:2 is a
 flip-flop on the rising clock edge (phase 0) and a single latch that closes on the falling edge
 (phase 1). The phase-1 output follows its input for part of the next half period, which dmx2
-does not see because it samples in the middle of the window. Bank A runs on I4 and bank B on Q4.
-The error flip-flops take the other phase (bank A's error on Q4, bank B's on I4), because the
-error streams skip the decoder and arrive 15 ps earlier than the data. Every output carries
-150 um of wire to dmx2.
+does not see because it samples in the middle of the window. Bank A runs on Q4 and bank B on I4,
+error flip-flops included. Each bank's data changes close to the divider phase that follows its
+own slicer edge (I4 for bank A, Q4 for bank B), so it is read on the other one
+(``doc/failures/cml-dmx1-bank-phase.rst``). Every output carries 150 um of wire to dmx2.
 
 dmx2 holds eight 1:2 at 2 GHz and two error flip-flops, 44 latches. Each 1:2 is a flip-flop on
 the rising edge and a latch plus flip-flop on the falling edge, so all eighteen outputs change
 together just after the rising edge of I2. A single latch on the falling edge, as in dmx1, left
 the bits too short and too late for one ck2 edge (``doc/failures/cml-dmx2-output-alignment.rst``).
-ck2 comes from one pair on the inverted I2, loaded like the data outputs, and rises about 10 ps
-before the middle of the output bits. Every output and ck2 carry 200 um of wire to its converter.
+Bank B drives the even phases of each word and bank A the odd ones. ck2 comes from one pair on the
+inverted I2, loaded like the data outputs, and rises about 10 ps before the middle of the output
+bits. Every output and ck2 carry 200 um of wire to its converter.
 
 dmx1 ports, in order:
 
@@ -132,18 +133,21 @@ Clocking and timing
 -------------------
 
 Times are from the rising crossing of the 8 GHz clock at the divider input, which stands for
-the slicer clock. The benches set bank A data to change 49 ps after it (slicer clock-to-Q 35 ps
-and decoder 15 ps), bank B data 112 ps after it, and the error streams 15 ps earlier than their
-bank's data.
+the slicer clock. The dmx bench sets bank A data to reach dmx1 24 ps after it at every corner
+(slicer clock-to-Q of 12 ps and decoder of 11 ps at tt), bank B data 62.5 ps later, and the
+error streams 11 ps earlier than their bank's data.
 
-- The 8 to 4 GHz divider puts I4 17 to 27 ps after the 8 GHz edge and Q4 62.5 ps later. The
-  dmx1 latches capture data that crosses 9 to 14 ps before their clock crossing, so bank A,
-  sampled on I4, is read 21 to 27 ps after the middle of its eye. On Q4 it would be read about
-  40 ps before the middle, and a mix of I and Q did not give a usable edge
-  (``doc/failures/cml-dmx1-clock-mixer.rst``). The hold side is therefore the smaller margin.
+- The 8 to 4 GHz divider puts I4 17 to 27 ps after the 8 GHz edge and Q4 62.5 ps later, which
+  places I4 on bank A's data transitions and Q4 on bank B's. Bank A is therefore read on Q4 and
+  bank B on I4 of the next 8 GHz edge, each about 60 ps after its data changes. The dmx1 latches
+  capture data that crosses 9 to 14 ps before their clock crossing, so each bank is read 10 to
+  17 ps before the middle of its eye.
+- The error flip-flops run on their bank's phase. Their data changes 11 ps earlier, which takes
+  11 ps from their hold slack and adds it to their setup slack.
 - The 4 to 2 GHz divider toggles on the falling edges of Q4, which puts the edges of I2 where
-  the dmx1 outputs of both banks overlap. Bank B's streams are 62.5 ps later than bank A's, so
-  neither bank is read in the middle of its own 250 ps window.
+  the dmx1 outputs of both banks overlap. At each edge of I2 the outputs of bank A hold its
+  samples k and k+1 and those of bank B its samples k-1 and k, so every word starts with a bank B
+  symbol.
 - ck2 rises on the falling edge of I2 plus one gate delay, near the middle of the output bits.
 
 Slack is measured in the dmx bench between crossings at the latch pins (data crossing to the
@@ -154,27 +158,30 @@ same corner: setup margin = setup slack - latch setup, hold margin = hold slack 
 ============================  ========  ========  ========  ========
 Figure (ps)                   tt        ss_cold   ss_hot    ff_cold
 ============================  ========  ========  ========  ========
-dmx1 data setup slack         97.1      99.5      102.7     91.9
-dmx1 data hold slack          27.3      24.7      21.2      32.4
+dmx1 data setup slack         59.5      61.9      65.0      54.4
+dmx1 data hold slack          64.9      62.6      59.3      69.9
 latch setup, 6 units, 4 GHz   11.5      14.1      13.3      9.1
-dmx1 data setup margin        85.6      85.4      89.4      82.8
-dmx1 data hold margin         38.8      38.8      34.5      41.5
-dmx1 error setup slack        50.6      53.2      56.4      45.2
-dmx1 error hold slack         73.6      71.1      67.6      78.9
-dmx1 error setup margin       39.1      39.1      43.1      36.1
-dmx1 error hold margin        85.1      85.2      80.9      88.0
-dmx2 setup slack              127.1     133.1     144.0     114.2
-dmx2 hold slack               32.4      29.6      24.1      39.9
+dmx1 data setup margin        48.0      47.8      51.7      45.3
+dmx1 data hold margin         76.4      76.7      72.6      79.0
+dmx1 error setup slack        71.6      74.1      77.4      66.2
+dmx1 error hold slack         52.7      50.1      46.6      58.0
+dmx1 error setup margin       60.1      60.0      64.1      57.1
+dmx1 error hold margin        64.2      64.2      59.9      67.1
+dmx2 setup slack              91.6      95.9      105.7     77.6
+dmx2 hold slack               32.4      29.4      24.1      39.9
 latch setup, 2 units, 2 GHz   13.2      17.0      16.0      10.5
-dmx2 setup margin             113.9     116.1     128.0     103.7
-dmx2 hold margin              45.6      46.6      40.1      50.4
-ck2 from middle of bits       -9.3      -11.6     -11.4     -8.4
+dmx2 setup margin             78.4      78.9      89.7      67.1
+dmx2 hold margin              45.6      46.4      40.1      50.4
+ck2 from middle of bits       -9.1      -11.9     -11.4     -8.2
 ============================  ========  ========  ========  ========
 
-The dmx1 rows are the smaller of the two banks, and the dmx2 rows take every crossing of the ten
-dmx1 outputs against both edges of I2. The latch setup for dmx2 was measured with a clock from a
-bench buffer, not from the loaded divider. At every corner the data may arrive up to 34 ps earlier or 82 ps later
-than planned, and the error streams up to 80 ps earlier or 36 ps later.
+The slack rows come from the dmx bench (schematic) and the latch setup rows from the cml bench
+(schematic) at the same corner. The dmx1 rows are the smaller of the two banks, and the dmx2 rows
+take every crossing of the ten dmx1 outputs against both edges of I2. The latch setup for dmx2 was
+measured with a clock from a bench buffer, not from the loaded divider. At every corner the data
+may arrive up to 72 ps earlier or 45 ps later than in the bench, and the error streams up to
+59 ps earlier or 57 ps later. Later data also takes from the dmx2 setup margin, because the
+phase-1 latches of dmx1 pass it on as it arrives, but that margin is larger.
 
 Stream plan
 -----------
@@ -182,25 +189,25 @@ Stream plan
 Bank A samples on the rising edges of the slicer clock and carries even symbols, bank B on the
 falling edges and carries odd ones. Symbol 2k is bank A's sample at 8 GHz edge k and symbol
 2k+1 is bank B's sample half a period later. The converters read all eighteen outputs at each
-rising edge of ck2, and that word holds bank samples i to i+3 of both banks, which are the eight
-consecutive symbols 2i to 2i+7. The output that carries each phase of the word is the same in
-every divider state:
+rising edge of ck2, and that word holds bank B samples i to i+3 and bank A samples i+1 to i+4,
+which are the eight consecutive symbols 2i+1 to 2i+8. The output that carries each phase of the
+word is the same in every divider state:
 
 =====  ============  ==============  =========================================
 Phase  dmx2 output   Bank sample     Path
 =====  ============  ==============  =========================================
-0      msb0, lsb0    A, i            dmx1 phase 0, dmx2 falling edge
-1      msb1, lsb1    B, i            dmx1 phase 0, dmx2 falling edge
-2      msb2, lsb2    A, i+1          dmx1 phase 1, dmx2 falling edge
-3      msb3, lsb3    B, i+1          dmx1 phase 1, dmx2 falling edge
-4      msb4, lsb4    A, i+2          dmx1 phase 0, dmx2 rising edge
-5      msb5, lsb5    B, i+2          dmx1 phase 0, dmx2 rising edge
-6      msb6, lsb6    A, i+3          dmx1 phase 1, dmx2 rising edge
-7      msb7, lsb7    B, i+3          dmx1 phase 1, dmx2 rising edge
+0      msb0, lsb0    B, i            dmx1 phase 0, dmx2 falling edge
+1      msb1, lsb1    A, i+1          dmx1 phase 0, dmx2 falling edge
+2      msb2, lsb2    B, i+1          dmx1 phase 1, dmx2 falling edge
+3      msb3, lsb3    A, i+2          dmx1 phase 1, dmx2 falling edge
+4      msb4, lsb4    B, i+2          dmx1 phase 0, dmx2 rising edge
+5      msb5, lsb5    A, i+3          dmx1 phase 0, dmx2 rising edge
+6      msb6, lsb6    B, i+3          dmx1 phase 1, dmx2 rising edge
+7      msb7, lsb7    A, i+4          dmx1 phase 1, dmx2 rising edge
 =====  ============  ==============  =========================================
 
-a_err carries bank A's error sample of phase 6 (symbol 2i+6) and b_err bank B's error sample of
-phase 5 (symbol 2i+5).
+a_err carries bank A's error sample i+3 (phase 5, symbol 2i+6) and b_err bank B's error sample
+i+2 (phase 4, symbol 2i+5).
 
 The divider states only choose where the word starts. With T0 a rising crossing of the 8 GHz
 clock, the states are read as follows:
@@ -209,12 +216,12 @@ clock, the states are read as follows:
   T0)/125 ps), div8_state = k mod 2.
 - div4_state follows from the edge that starts a rising edge of I2: k2 = round((t_I2 - 118 ps -
   T0)/125 ps), div4_state = ((k2 - div8_state - 1) mod 4)/2.
-- The word then starts at i = div8_state + 1 + 2 div4_state (mod 4), so its first symbol is
-  2i mod 8, one of 0, 2, 4 and 6.
+- The word then starts at bank B sample i = div8_state + 1 + 2 div4_state (mod 4), so its first
+  symbol is 2i+1 mod 8, one of 1, 3, 5 and 7.
 
 The constants are the tt delays, and the corners move them by less than 30 ps, well inside the
 62.5 ps that rounding allows. A deck that does not probe the dividers can instead try the four
-word starts on the data, as the aligner does. The ck2 edge that reads a word comes 885 to 931 ps
+word starts on the data, as the aligner does. The ck2 edge that reads a word comes 821 to 867 ps
 after the slicer edge of its first symbol.
 
 Power and devices
@@ -274,8 +281,9 @@ vce_max_v               1.33     1.24     1.22     1.45
 
 Output frequencies are 4.000 and 2.000 GHz at every corner. The 2 GHz divider's quadrature is
 read at its latch outputs, because Q2 drives nothing. The dmx bench finds 0 bit errors in 96 and
-0 error-stream errors in 12 at every corner, error phases 6 and 5, and the word start that the
-state rule predicts. Its smallest tail Vce is 0.32 V at ss_cold.
+0 error-stream errors in 12 at every corner, error phases 5 and 4, and the word start that the
+state rule predicts (first symbols 5, 7, 3 and 1 at tt, ss_cold, ss_hot and ff_cold). Its
+smallest tail Vce is 0.32 V at ss_cold.
 
 Open points
 -----------
@@ -283,10 +291,13 @@ Open points
 - The operating point of any deck with held latches needs gmin stepping (about 10 s on the dmx
   chain), and at ff_cold the dmx deck fell through to source stepping before it converged
   (``doc/failures/cml-latch-operating-point.rst``).
-- The slicer clock-to-Q and decoder delay are the plan's figures in these benches. A slicer
-  that is faster by more than the hold margin above would need the dmx1 clock moved.
+- The dmx bench holds the slicer and decoder delay at its tt value at every corner. The decoder
+  alone takes 8.7 to 14.6 ps over the corners in the gray bench, and ``doc/slicer.rst`` gives the
+  slicer's clock-to-Q at tt only. The margins above leave 45 ps for a slower path and 72 ps for
+  a faster one.
 - The 2 GHz clock swing falls to 238 mV at ff_cold, under the 0.25 V of level B, with 44 latch
   clock pairs on it. It still switches the clock pairs fully.
-- The dmx bench takes 268 to 355 s of CPU a corner, about half of it in the nineteen c2c cells
-  (the same deck with one-pair estimates took 132 s at tt). The cml bench takes 55 to 90 s and
-  the gray bench 4 to 6 s.
+- The dmx bench takes 327 to 596 s of CPU a corner (the most at ff_cold, whose operating point
+  falls through to source stepping), about half of it in the nineteen c2c cells (the same deck
+  with one-pair estimates took 132 s at tt). The cml bench takes 55 to 90 s and the gray bench
+  4 to 6 s.

@@ -161,3 +161,182 @@ Second review
      - ``lane`` energy figure
      - built into ``lane`` (the 1:8s' power from ``des8_energy`` at the same corner, 12.8 mW at
        tt); no energy figure yet because the lane does not run
+
+Review of the first transistor lane
+-----------------------------------
+
+A review of the landed netlists, benches and notes of the first lane, with whole-lane trials at
+tt, added S1 to S8. S2, S3, S5 and S6 are the repairs that the typical lane does not need, and
+they are open until the runs that cover them exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - S1
+     - The whole-lane power-up died on its time step (``.tran 10p 40n 0 50p uic`` stopped at
+       3.46 ns, vcc 1.82 V), not on the circuit.
+     - every lane row
+     - Power-up and data run in one transient under KLU with a 2 ps maximum step, chosen by a
+       step study; no state is handed from one run to another.
+     - ``lane`` at four corners; ``doc/failures/lane-operating-point.rst`` with the step study
+     - fixed: the lane powers up and carries 140 symbols at tt, ss_hot, ss_cold and ff_cold
+       with no convergence failure (``lane``, schematic, 42 simulated ns each)
+   * - S2
+     - With the reference on while vcc ramps, the latch tails saturate and the beta helper XQbh
+       carries about 24 mA.
+     - power-up safety
+     - The reference follows vcc in the power-up sequence and XQbh gets a collector resistor.
+     - a power-up run with iref on from t = 0, printing XQbh's peak current
+     - open: the lane powers up in the safe order (vdd, vcc, then the reference); the
+       hazardous order is not run yet
+   * - S3
+     - Bias and support HBTs (XQpi, XQbh, XQref, dmx2's ck2 pair) sit above the model's 1.6 V
+       Vce at tt or ff_cold.
+     - device-voltage budget
+     - Collector resistors, the ck2 pair driven at level A, XQdac measured.
+     - a run printing the largest Vce of every HBT in the lane at ff_cold and ss_cold
+     - open
+   * - S4
+     - The PRBS run started with qbuf's centre tap at 0.70 V against 1.5 V, so no usable clock
+       reached the interpolator.
+     - prbs_typical
+     - The bench clock sources follow the centre tap (T2), and the lane checks the clock.
+     - ``lane`` prints the centre tap, the interpolator swing and the slicer clock swing at the
+       launch and fails when the slicer clock is under 0.15 V
+     - fixed: at the launch the tap is 1.508, 1.425, 1.313 and 1.616 V and the slicer clock
+       swings 0.287, 0.306, 0.307 and 0.265 V (``lane``, schematic, tt, ss_hot, ss_cold,
+       ff_cold)
+   * - S5
+     - Benches load blocks with stand-ins where the real next stage exists (CTLE2 into
+       preamplifier stand-ins, des8_energy on an ideal clock).
+     - model inputs, slicer headroom
+     - Real slicers on CTLE2 in ``ctle`` and ``fe``, the slicer bench with clkbuf, des8_energy
+       clocked by c2c.
+     - those benches at four corners
+     - open
+   * - S6
+     - With vcc up and vdd down, vbn is clamped through the thin-oxide wells of pi_select.
+     - power-sequence safety
+     - The wells of XMsp and XMcp go to their own source.
+     - a run with vdd held at 0, printing vbn and every junction current over 100 uA
+     - open
+   * - S7
+     - The interpolator output stayed at vcc for 9 ns after the reference and its swing grew
+       until 27 ns.
+     - lane start-up, lock time on silicon
+     - A start-up follower (XMk) pulls the amplifier output ``m`` while the replica carries
+       well under its target; the dominant-pole capacitor is 0.26 pF and the amplifier's PMOS
+       mirror 30/0.5 um (``doc/failures/clock-pi-startup-current.rst``).
+     - ``clock`` prints the time from the reference to 90 % of the output swing at four
+       corners; ``lane`` prints the interpolator swing at the launch
+     - fixed: 4.28, 4.28, 4.28 and 3.53 ns from the reference to 90 % of the output swing
+       (``clock``, schematic, tt, ss_cold, ff_cold, ss_hot), against 7.0 to 12.7 ns in the first cut
+   * - S8
+     - The DAC gate line vbdac needed about half a microsecond, so every threshold was off in
+       the first lane trials.
+     - prbs_typical, thresholds for the first microsecond
+     - The unit diode in ``dacbias`` is closed through a long device, and a follower from
+       its drain (up to 4.4 mA, clamped at 1/50) drives the line until the diode carries its
+       current; ``vbcas`` gets a comparator pull-up while that start-up runs
+       (``doc/failures/slicer-dacbias-startup.rst``).
+     - the DAC power-up run at four corners; ``lane`` prints each slicer's share of ones and
+       fails when a bank's slicers are not clearly ordered
+     - partly fixed: ``vbdac`` within 1 % 27.0, 28.2, 32.9 and 28.0 ns after the reference
+       (``dacbias``, schematic, tt, ss_hot, ss_cold, ff_cold), against 0.75 us; the aim of a
+       few ns is open (``dacbias_settle`` in ``signoff/pending``), so the lane launches its
+       first symbol at 30 ns
+
+Two more faults of the lane were found in its own waveforms while these were repaired. Each has
+its note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - L1
+     - The sign shifter of ``thdac`` needed about 24 ns after vcc (150 ns after a code change),
+       so every negative threshold started positive and the LSB was wrong on inner symbols.
+     - prbs_typical, calibration steps
+     - A stronger load on a small node, and two inverters driving the switch gates
+       (``doc/failures/slicer-sign-shifter-start.rst``).
+     - ``lane`` slicer shares; ``thdac`` at four corners
+     - fixed
+   * - L2
+     - dmx1 read bank A on I4, which sits on the data transitions of the real slicer and decoder
+       (23 ps against the 49 ps of the plan), so LSBs were lost on fixed symbols.
+     - prbs_typical
+     - Each bank is read on the divider phase 62.5 ps after its data changes: Q4 for bank A,
+       I4 for bank B. dmx2 now puts bank B on the even phases of a word, so every word holds
+       consecutive symbols (``doc/failures/cml-dmx1-bank-phase.rst``).
+     - ``dmx`` at four corners with the real data timing; ``lane``
+     - fixed
+
+Review of the plan's work items
+-------------------------------
+
+A review of the plan as changed for the first lane's repairs, and of the work items that follow
+it, added T1 to T5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - T1
+     - CI's time is a serial chain per corner, and a fault on the lane would run that chain
+       again.
+     - CI landing
+     - Faults aim at short benches (``gray_t3_inverted`` on the gray bench's ``gray_decode``
+       row); the lane's minutes come from its measured cost; CI's budget is its critical path.
+     - CI's measured time on a clean clone; ``lane`` prints ``cpu_s_per_bit``
+     - partly: the lane costs 1.7 to 2.1 CPU-s a simulated bit (42 ns, about 45 CPU-minutes a
+       corner), set as the bench's 90 minutes; CI's critical path is the build and tests, one
+       corner's lane and the gray fault (seconds), CI_TIME on a clean clone; the aim of 30
+       minutes is missed while the lane waits 30 ns for ``vbdac`` (``dacbias_settle``)
+   * - T2
+     - The clock coupling capacitors cannot be settled by waiting (79 ns through qbuf's centre
+       tap).
+     - prbs_typical, sampling table
+     - Bench clock sources whose mean level follows qbuf's centre tap as the lane powers up,
+       taken from a power-up run of bias, qbuf and the front end at the same corner; the
+       transmitter's common mode follows the termination's centre tap the same way.
+     - ``lane`` prints the centre tap at the launch; the clock bench's start-up run
+     - fixed: the lane's clock sources follow the tap from a 3 s power-up run of bias, qbuf and
+       the front end, and the tap is within 0.01 V of its final value at the launch at tt
+   * - T3
+     - The sampling bench has no operating point at ss_cold and ff_cold, and loads clkbuf with
+       stand-in pairs.
+     - logic and model at ss_cold
+     - The sampling bench at four corners with the lane's start-up method and real slicers.
+     - ``sampling`` at four corners
+     - open (``sampling_cold`` in ``signoff/pending``)
+   * - T4
+     - The supply-order test of S2 used the safe order, so it could not fail.
+     - S2 unverified
+     - The S2 run with iref on from t = 0 and vcc ramped after it, vdd at 0 and at 1.14 V.
+     - that run
+     - open
+   * - T5
+     - The eye and CDR budgets leave almost no timing margin at 1e-12.
+     - model_margin
+     - Statistical-eye target 0.18 UI a side, limit cycle of 2 steps, margin at the lock point.
+     - the model bench at both ss corners
+     - open (model not built)

@@ -19,7 +19,7 @@ at the emitters rather than at the loads. At the decision point both sides of th
 carry the same current, so their Vbe cancel and the input-referred threshold is exactly the
 DAC current times one degeneration half:
 
-  threshold = I_DAC x 406 ohm (2.00 mV for one 4.93 uA unit at tt)
+  threshold = I_DAC x 406 ohm (2.00 mV for one 4.94 uA unit at tt)
 
 The threshold does not depend on re, beta or the linearity of the pair, so it holds over the
 whole +-254 mV range with no correction. The ratio of DAC unit to reference current is set by
@@ -59,7 +59,7 @@ switches within 1.32 V.
 thdac
 ~~~~~
 
-- Binary thick-oxide units, W/L = 8/4 um per 4.93 uA, as one device per bit with m = 2^k.
+- Binary thick-oxide units, W/L = 8/4 um per 4.94 uA, as one device per bit with m = 2^k.
   The units copy ``vbdac`` at the same density as the diode in ``dacbias``.
 - A thin-oxide switch in each unit drain, gate on the 1.2 V code bit. An off unit pulls its
   own drain to vss, so no node floats.
@@ -67,13 +67,14 @@ thdac
   on sign switch in conduction at code 0, where every bit is off and nothing else holds that
   node. It shifts the threshold by about 0.03 mV, inside calibration.
 - A sign switch pair of thick-oxide NMOS steers the summed current to ``outp`` or ``outn``.
-  Their gates come from a vcc-level shifter (a pull-down against a weak always-on load, then
-  an inverter), because a 1.2 V gate cannot turn a thick-oxide switch on at the 0.3 to
-  0.8 V of the DAC node. The shifter draws under 1 uA when ``bs`` is high.
+  Their gates come from a vcc-level shifter (a pull-down against an always-on load, then
+  two inverters that drive the two switch gates), because a 1.2 V gate cannot turn a
+  thick-oxide switch on at the 0.3 to 0.8 V of the DAC node. The shifter draws 2.5 to 6 uA
+  when ``bs`` is high. The load only charges the first inverter's input, so the sign is
+  right within 2 ns of vcc at power-up and of a sign change
+  (``doc/failures/slicer-sign-shifter-start.rst``).
 - ``unit`` scales every width (5 for the threshold DAC, 1.31 for the trim, whose narrower
   units run 5 % under their width ratio). ``bits = 6`` leaves out the MSB for the trim DAC.
-  Sign changes take up to about 150 ns to settle through the weak shifter load, which is
-  no concern for static codes.
 
 dacbias
 ~~~~~~~
@@ -82,6 +83,33 @@ A thick-oxide PMOS mirror turns the 100 uA ``ibdac`` sink of ``bias`` into 100 u
 diode of twenty threshold units (``vbdac``) and 25 uA into a replica of the cascode at
 full-scale density over an 18 kohm rppd (``vbcas``, about 0.45 V above the cascode threshold
 plus overdrive). A 1.4 pF capacitor holds ``vbcas``. One ``dacbias`` feeds all eight slicers.
+
+The two lines carry about 140 pF of thick-oxide gate, nearly all of it in the L = 4 um DAC
+units, and the mirror currents alone took 0.75 us to charge it
+(``doc/failures/slicer-dacbias-startup.rst``). So ``dacbias`` has its own start-up:
+
+- The unit diode is closed through a long NMOS (XMdc, about 0.6 Mohm) rather than a wire.
+  While the diode carries less than the mirror's 100 uA, its drain ``dsense`` rises above
+  ``vbdac``, and a wide NMOS follower (XMsu) drives the line from it with up to 4.4 mA. A
+  diode from ``dsense`` to the line (XMk, 1/50 of the follower) damps the loop.
+- While ``dsense`` leads the line, ``idle`` is low. This biases a comparator between the
+  replica drain and ``vbcas``, which drives a PMOS pull-up of up to 0.8 mA. A follower
+  cannot serve ``vbcas``, because it sits only 0.72 V under vcc at ss_hot.
+- Once the diode carries its 100 uA, ``dsense`` equals ``vbdac``, ``idle`` returns to vcc
+  and an NMOS switch closes the replica onto ``vbcas``. The start-up devices then draw
+  under 0.4 nA at every corner.
+
+With the reference on there is one operating point. The follower and the window device need
+``dsense`` a threshold above ``vbdac``, but at DC the line takes no current, so XMdc carries
+none and ``dsense`` equals ``vbdac``. The comparator has no tail current unless ``idle`` is
+low. The mirror is 1 um long, because the slower gate of a 2 um mirror delayed the start-up
+and raised its overshoot. Its copies run 0.1 to 0.3 % higher, which calibration takes out.
+
+The sequencer must wait for the bias before calibration. The DAC current moves by about 6 %
+for 1 % of ``vbdac`` (the units' gm/Id is 7.7 /V), so the 1 % settling below is not enough.
+``vbdac`` comes within 0.1 % (0.6 % of DAC current) 0.04 to 1.2 us after the reference step,
+slowest at ss_hot, where the overshoot can only leave through XMdc. Calibration must
+therefore start no sooner than 2 us after the reference reaches 100 uA.
 
 Latches
 ~~~~~~~
@@ -202,15 +230,79 @@ mismatch) and ``benches/thdac.sp`` at tt. The other corners were not run for thi
    * - wrong decisions at +-100 mV
      - 0
    * - threshold DAC step / full scale (uA)
-     - 4.93 / 625.8
+     - 4.94 / 627.1
    * - threshold DAC INL / DNL (LSB)
      - 0.069 / 0.029
    * - trim DAC step / full scale (uA)
-     - 1.24 / 77.9
+     - 1.24 / 78.1
    * - trim DAC INL / DNL (LSB)
      - 0.053 / 0.105
+
+Start-up
+~~~~~~~~
+
+From ``benches/dacbias.sp`` (schematic) at four corners: ``bias`` and ``dacbias`` with the
+threshold DAC, trim DAC, cascodes and keep-alive sinks of eight slicers, codes +64 and -32.
+vdd and vcc are up before the reference steps from 0 to 100 uA in 0.1 ns. A second run holds
+the reference on while vcc ramps. A settling time runs from the reference reaching 100 uA
+(or from the end of the vcc ramp) to the last time the line is more than 1 % from its
+operating-point value, and the bench fails if a line is outside 1 % at the end of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``vbdac`` within 1 % after the reference step (ns)
+     - 27.0
+     - 28.2
+     - 32.9
+     - 28.0
+   * - ``vbcas`` within 1 % after the reference step (ns)
+     - 22.1
+     - 24.0
+     - 27.4
+     - 21.1
+   * - overshoot ``vbdac`` / ``vbcas`` (%)
+     - 0.21 / 0.59
+     - 0.32 / 0.81
+     - none / none
+     - 0.05 / 0.53
+   * - reference on during the vcc ramp, ``vbdac`` / ``vbcas`` within 1 % after the ramp (ns)
+     - 25.5 / 20.2
+     - 27.1 / 22.5
+     - 31.4 / 25.5
+     - 25.3 / 18.1
+   * - overshoot with the reference on during the ramp (%)
+     - 0.21 / 0.61
+     - 0.33 / 0.90
+     - none / 0.04
+     - 0.05 / 0.54
+   * - DAC node, highest during start-up (V)
+     - 0.78
+     - 0.85
+     - 0.77
+     - 0.76
+
+The signoff netlist of ``thdac`` drops the ``.if`` around the MSB units, so in these runs the
+6-bit trim DACs carry them too, which is about 12 % more gate on ``vbdac`` than the slicers
+have. The same deck run in ngspice from the cells as written gives 24.0, 25.0, 29.2 and
+24.8 ns for ``vbdac`` and 21.9, 23.9, 27.0 and 20.9 ns for ``vbcas`` (tt, ss_hot, ss_cold,
+ff_cold).
+
+The fine settling was taken from 1.5 us runs of the same load outside the bench (the eight
+slicers' devices as one instance scaled by eight, cells as written, 20 ps maximum step).
+``vbdac`` came within 0.1 % after 621, 1178, 38 and 170 ns and ``vbcas`` after 116, 477, 44
+and 100 ns (tt, ss_hot, ss_cold, ff_cold).
 
 Simulation notes
 ----------------
 
 - The benches set ``.nodeset v(iref)=1.7 v(vbn)=0.93`` for the bias block.
+- The slicer bench sets ``option noopiter``. With a plain Newton start its operating points
+  ran into NaN in the self-heating of the bias HBTs and failed at some codes and corners.
+- The dacbias bench starts from 0 V and ramps vdd and vcc in the transient. An operating
+  point with vcc up and no reference is poorly conditioned, because every line then floats.

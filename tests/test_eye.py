@@ -96,3 +96,30 @@ def test_garbled_inputs_fail():
         eye.measure(time, volts, np.full(symbols.size, 2), 0.0, UI, [0])
     with pytest.raises(eye.EyeError):
         eye.measure(time, volts, symbols, 0.0, UI, [500])
+
+
+def test_levels_at_the_centre_keep_their_order_and_sign():
+    symbols = random_symbols()
+    levels = {-3: -2.8, -1: -1.1, 1: 0.9, 3: 3.2}
+    time, volts = pam4_wave(symbols, ramp=0.2, levels=levels)
+    result = eye.measure(time, volts, symbols, 0.0, UI, range(0, 5))
+    for level, value in levels.items():
+        assert result["levels"][level] == pytest.approx(0.05 * value, abs=1e-3)
+
+
+def test_fold_centres_every_trace_on_the_eye():
+    time = np.linspace(0, 20 * UI, 20 * 128 + 1)
+    # a triangle that peaks at 0.3 UI into every unit interval
+    volts = 1 - np.abs(((time / UI) % 1) - 0.3)
+    phase, traces = eye.fold(time, volts, 2 * UI, 18 * UI, 0.3 * UI, UI)
+    centre = phase.size // 2
+    assert phase[centre] == pytest.approx(0.0)
+    assert traces.shape[0] >= 14
+    assert np.allclose(traces[:, centre], 1.0, atol=5e-3)
+    assert np.all(traces[:, centre] >= traces.max(axis=1) - 5e-3)
+
+
+def test_fold_fails_past_the_waveform():
+    time = np.linspace(0, 4 * UI, 513)
+    with pytest.raises(eye.EyeError):
+        eye.fold(time, time, 0, 8 * UI, 0, UI)

@@ -41,45 +41,101 @@ def test_energy_per_bit_of_320_mw():
     assert 1e12 * 0.32 / lane.BIT_RATE == pytest.approx(10.0)
 
 
-# INITIAL CONDITIONS
+# FOLLOWED LEVELS
 
-def test_initial_conditions_read_every_node(tmp_path):
-    path = tmp_path / "start.txt"
-    path.write_text("* Intermediate Transient Solution\n.ic v(vcc) = 2.5\n.ic v(xa1.pap) = 2.41\n")
-    assert lane.initial_conditions(path) == [".ic v(vcc)=2.5", ".ic v(xa1.pap)=2.41"]
+def test_follow_samples_on_its_grid_and_holds():
+    time = np.linspace(0, 4e-9, 401)
+    points = lane.follow(time, 0.5 * time / 1e-9, until=2e-9, grid=0.5e-9)
+    assert [t for t, _ in points] == pytest.approx([0, 0.5e-9, 1e-9, 1.5e-9, 2e-9])
+    assert [v for _, v in points] == pytest.approx([0, 0.25, 0.5, 0.75, 1.0])
 
 
-@pytest.mark.parametrize("text", [".ic v(vcc) = nan\n", ".ic v(vcc)\n", "* only a title\n"])
-def test_initial_conditions_fail_on_garbled_files(tmp_path, text):
-    path = tmp_path / "start.txt"
-    path.write_text(text)
+def test_follow_fails_short_of_its_window():
+    time = np.linspace(0, 1e-9, 11)
     with pytest.raises(lane.LaneError):
-        lane.initial_conditions(path)
+        lane.follow(time, time, until=2e-9)
 
 
-def test_initial_conditions_fail_on_a_missing_file(tmp_path):
+@pytest.mark.parametrize("time, volts", [([0.0, 1e-9, 2e-9], [0.0, np.nan, 1.0]), ([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0])])
+def test_follow_fails_on_a_garbled_waveform(time, volts):
     with pytest.raises(lane.LaneError):
-        lane.initial_conditions(tmp_path / "start.txt")
+        lane.follow(np.array(time), np.array(volts), until=1e-9, grid=0.5e-9)
 
 
-# 1:8 POWER
+def test_clock_mean_follows_the_tap():
+    tap = [(t * 1e-9, 1.5 * min(t / 4, 1)) for t in range(0, 11)]
+    text = lane.clock_sources(tap, start=6e-9)
+    level, toggle = [line for line in text.splitlines() if line.startswith("vck0")]
+    values = [float(word) for word in level.split("(")[1].rstrip(")").split()]
+    times, volts = values[0::2], values[1::2]
+    low, high = [float(word) for word in toggle.split("(")[1].split()[:2]]
+    # before the first edge the source rests on its low level, which must sit on the tap
+    assert np.interp(2e-9, times, volts) + low == pytest.approx(0.75)
+    # once toggling, the mean of the two levels sits on the tap
+    assert np.interp(9e-9, times, volts) + (low + high) / 2 == pytest.approx(1.5)
+    assert high - low == pytest.approx(lane.CLOCK_SWING)
 
-def test_demultiplexer_power_in_watts():
-    assert lane.demultiplexer_power("power_mw = 12.8\nwindow_ns = 8\n") == pytest.approx(12.8e-3)
+
+def test_ramp_holds_before_it_rises():
+    assert lane.ramp("vcc", "vcc", "0", (0.5e-9, 1.5e-9), 2.5) == "vvcc vcc 0 pwl(0 0 5.0000e-10 0 1.5000e-09 2.5)"
+    assert lane.ramp("vdd", "vdd", "0", (0.0, 0.5e-9), 1.2) == "vvdd vdd 0 pwl(0 0 5.0000e-10 1.2)"
 
 
-def test_demultiplexer_power_fails_without_its_figure():
+# CLOCK AND DECISIONS
+
+def test_swing_of_a_sine_in_its_window():
+    time = np.linspace(0, 2e-9, 2001)
+    volts = 0.3 * np.sin(2 * np.pi * 8e9 * time) * (time > 1e-9)
+    assert lane.swing(time, volts, 1e-9, 2e-9) == pytest.approx(0.6, rel=1e-2)
+    assert lane.swing(time, volts, 0, 0.9e-9) == pytest.approx(0.0)
+
+
+def test_swing_fails_without_samples():
+    time = np.linspace(0, 1e-9, 11)
     with pytest.raises(lane.LaneError):
-        lane.demultiplexer_power("window_ns = 8\n")
+        lane.swing(time, time, 2e-9, 3e-9)
 
 
-# LANE AT THE TOP LEVEL
+def test_ones_share_of_a_duty_cycle():
+    time = np.linspace(0, 10e-9, 10001)
+    volts = np.where((time % 1e-9) < 0.25e-9, 0.2, -0.2)
+    assert lane.ones_share(time, volts, 0, 10e-9) == pytest.approx(0.25, abs=0.01)
+    assert lane.ones_share(time, -volts, 0, 10e-9) == pytest.approx(0.75, abs=0.01)
 
-def test_inline_lane_ties_code_pins_and_ground():
-    pins = lane.code_pins(lane.codes("tt"))
-    body = lane.inline_lane(pins)
-    assert ".subckt" not in body.lower() and ".ends" not in body.lower()
-    words = body.split()
-    assert "vss" not in words
-    assert not any(name in words for name in pins)
-    assert "Xctle1" in words and "Xbe" in words
+
+def test_ones_share_fails_on_a_garbled_waveform():
+    time = np.linspace(0, 1e-9, 11)
+    volts = np.full(11, np.nan)
+    with pytest.raises(lane.LaneError):
+        lane.ones_share(time, volts, 0, 1e-9)
+
+
+def test_dead_slicers_are_named():
+    good = {"a1": 0.74, "a2": 0.5, "a3": 0.26, "ae": 0.13, "b1": 0.8, "b2": 0.55, "b3": 0.3, "be": 0.1}
+    assert lane.dead_slicers(good) == []
+    # every threshold of bank A at zero: its slicers decide alike
+    dead = good | {"a1": 0.5, "a3": 0.5, "ae": 0.5}
+    assert lane.dead_slicers(dead) == ["a1", "a3", "ae"]
+    # a negative threshold that came out positive puts t1 on t3's share
+    signed = good | {"b1": 0.3}
+    assert lane.dead_slicers(signed) == ["b1"]
+
+
+def test_error_slicer_near_t3_is_not_dead():
+    # ff_cold, tt codes: the error slicer on the outer level fires almost as often as t3
+    shares = {"a1": 0.82, "a2": 0.63, "a3": 0.17, "ae": 0.12, "b1": 0.80, "b2": 0.58, "b3": 0.24, "be": 0.21}
+    assert lane.dead_slicers(shares) == []
+    # a wrongly signed error threshold puts it above t2, a dead one on t2
+    assert lane.dead_slicers(shares | {"ae": 0.9}) == ["ae"]
+    assert lane.dead_slicers(shares | {"be": 0.55}) == ["be"]
+
+
+def test_dead_slicers_see_swapped_outer_slicers():
+    good = {"a1": 0.74, "a2": 0.5, "a3": 0.26, "ae": 0.13, "b1": 0.8, "b2": 0.55, "b3": 0.3, "be": 0.1}
+    swapped = good | {"a1": 0.26, "a3": 0.74}
+    assert lane.dead_slicers(swapped) == ["a1", "a3"]
+
+
+def test_dead_slicers_fail_on_a_missing_slicer():
+    with pytest.raises(KeyError):
+        lane.dead_slicers({"a1": 0.75, "a2": 0.5, "a3": 0.25})

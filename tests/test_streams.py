@@ -117,6 +117,16 @@ def test_error_index_in_both_orders():
         assert result["stray"] == 0
 
 
+def test_error_index_without_ones_or_with_a_tie_has_no_phase():
+    symbols = np.array([3, -1, 1, -3] * 40)
+    assert streams.error_index(np.zeros(20, dtype=int), symbols, 0, range(8))["phase"] is None
+    # a period of four puts +3 under phases 0 and 4 alike
+    bits = np.ones(20, dtype=int)
+    result = streams.error_index(bits, symbols, 0, range(8))
+    assert result["phase"] is None
+    assert result["stray"] == 0
+
+
 def test_garbled_streams_fail():
     time, data = cmos_wave([0, 1, 0, 1])
     _, clock = clock_wave(4, delay=BIT / 2)

@@ -50,7 +50,8 @@ def measure(time, volts, symbols, first_start, ui, lags, steps=64):
 
     symbols[k] is taken to occupy [first_start + (k + lag) * ui, + ui) for one lag
     of `lags`, searched with the sampling phase. Returns height (volts), width (UI),
-    the lag and phase chosen, and the height and width of each eye.
+    the lag and phase chosen, the height and width of each eye, and the mean of each
+    level at the chosen phase.
     """
     time, volts, symbols = _check(time, volts, symbols, ui)
     best = None
@@ -74,6 +75,7 @@ def measure(time, volts, symbols, first_start, ui, lags, steps=64):
     starts = first_start + (np.arange(symbols.size) + lag) * ui
     traces = _traces(time, volts, starts, ui, steps, phase - steps, phase + steps + 1)
     centre = steps
+    levels = {level: float(traces[symbols == level, centre].mean()) for level in LEVELS}
     heights, widths = [], []
     for above, below in _openings(traces, symbols):
         heights.append(float(above[centre] - below[centre]))
@@ -96,4 +98,27 @@ def measure(time, volts, symbols, first_start, ui, lags, steps=64):
         "widths": widths,
         "lag": lag,
         "phase_ui": phase / steps,
+        "levels": levels,
     }
+
+
+def fold(time, volts, start, stop, centre, ui, points=129):
+    """Traces of two unit intervals each between start and stop, centred on `centre` (mod ui).
+
+    Returns the time axis from -ui to +ui and one row per trace.
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or not np.all(np.isfinite(volts)):
+        raise EyeError("time and voltage must be equal 1-D arrays of finite values")
+    if start < time[0] or stop > time[-1] or not ui > 0:
+        raise EyeError("the fold window runs past the waveform")
+    first = start + ((centre - start) % ui)
+    traces = []
+    while first + ui <= stop:
+        if first - ui >= start:
+            traces.append(np.interp(np.linspace(first - ui, first + ui, points), time, volts))
+        first += ui
+    if not traces:
+        raise EyeError("no unit interval to fold")
+    return np.linspace(-ui, ui, points), np.array(traces)

@@ -1,6 +1,6 @@
 import argparse
 import os
-import re
+import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -13,18 +13,30 @@ from alster import prbs, pwl
 ROOT = Path(__file__).resolve().parents[2]
 LANE = ROOT / "benches" / "lane"
 UI = pwl.UI
-LAUNCH = pwl.T0
 LATENCY = 2.5e-9
 BIT_RATE = 32e9
-STEP = 0.5e-12
 STREAM_LOAD = "45f"
+CLOCK_PERIOD = 125e-12
+CLOCK_EDGE = 20e-12
 CLOCK_SWING = 0.5
 CLOCK_COUPLING = "9.6p"
-RAMP = 2e-9
-START_TIME = 40e-9
-START_STEP = 10e-12
-START_STEP_MAX = 50e-12
-NODE_VOLTAGE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
+
+# POWER-UP
+# vdd first, then vcc, then the reference, as the bias note asks. The clocks toggle once the
+# centre tap of qbuf is up, and the PRBS leaves the transmitter once every block has settled.
+VDD_RISE = (0.0, 0.5e-9)
+VCC_RISE = (0.5e-9, 1.5e-9)
+IREF_RISE = (1.5e-9, 2.0e-9)
+CLOCK_START = 6e-9
+TAP_RUN = 20e-9
+TAP_GRID = 50e-12
+STEP_MAX = 2e-12
+# dacbias brings vbdac within 1 % in 24 to 33 ns of the reference (dacbias bench), and the
+# first symbol is compared about 2 ns after the launch
+LAUNCH = 30e-9
+
+# a slicer clock under this differential swing cannot switch the latch tails
+CLOCK_LEAST = 0.15
 
 SLICERS = ("a1", "a2", "a3", "ae", "b1", "b2", "b3", "be")
 DATA = [f"s{n}" for n in range(16)]
@@ -33,7 +45,13 @@ ERRORS = ("e0", "e1")
 # stream plan: sample m of stream sN carries symbol 8*m + phase + offset, MSB on s0..s7
 PLAN = {"lane": {f"s{p}": (p, "msb") for p in range(8)} | {f"s{p + 8}": (p, "lsb") for p in range(8)}}
 # symbol phase of each error stream's sample, as designed in dmx1 and dmx2 (and in the ideal lane)
-ERROR_PHASE = {"transistor": {"e0": 6, "e1": 5}, "behavioural": {"e0": 0, "e1": 1}}
+ERROR_PHASE = {"transistor": {"e0": 5, "e1": 4}, "behavioural": {"e0": 0, "e1": 1}}
+
+# Each data slicer of a bank must be high clearly more often than the slicer above it: t1
+# over three levels, t2 over two, t3 over one. The error slicer must be high clearly less
+# often than t2. A dead DAC puts every slicer of the bank on the same share, and a wrong sign
+# puts t1 on t3's.
+ONES_MARGIN = 0.1
 
 
 class LaneError(RuntimeError):
@@ -107,7 +125,7 @@ def lane_instance(top, pins):
     for port in ports:
         nets.append(port if port not in pins else ("vdd" if pins[port] else "0"))
     nets += DATA + list(ERRORS) + ["ck2", "sap", "san", "sbp", "sbn", "vcc", "vdd", "0"]
-    lines, line = [], f"xlane"
+    lines, line = [], "xlane"
     for net in nets:
         if len(line) > 100:
             lines.append(line)
@@ -117,12 +135,13 @@ def lane_instance(top, pins):
     return "\n".join(lines)
 
 
-def inline_lane(pins):
+def inline_lane(pins, keep=None):
     """The body of rx_lane at the top level of the deck, its code pins tied to vdd or vss.
 
     ngspice renames a subcircuit's vdd and vcc pins to {vdd} and {vcc}, new and floating
     nodes, once they sit three subcircuits deep, because the corner defines parameters of
     those names. The lane's blocks therefore sit at the top level, as in their own benches.
+    keep, if given, names the instances to take.
     """
     text = (LANE / "rx_lane.spice").read_text().splitlines()
     starts = [n for n, line in enumerate(text) if line.lower().startswith(".subckt rx_lane")]
@@ -134,83 +153,178 @@ def inline_lane(pins):
         first += 1
     mapping = {port: ("vdd" if bit else "0") for port, bit in pins.items()}
     mapping["vss"] = "0"
-    body = []
+    body, taking = [], True
     for line in text[first:ends[-1]]:
         words = line.split()
         if not words or line.startswith("*"):
-            body.append(line)
+            if keep is None:
+                body.append(line)
+            continue
+        if not line.startswith("+"):
+            taking = keep is None or words[0] in keep
+        if not taking:
             continue
         head = words[:1] if not line.startswith("+") else ["+"]
         rest = words[1:]
         body.append(" ".join(head + [mapping.get(word, word) for word in rest]))
+    if keep is not None:
+        found = {line.split()[0] for line in body if not line.startswith("+")}
+        if set(keep) - found:
+            raise LaneError(f"rx_lane has no instance {sorted(set(keep) - found)}")
     return "\n".join(body)
 
 
-def clock_sources(period=125e-12, edge=20e-12, swing=CLOCK_SWING):
-    """Four quadrature phases, each through 50 ohm and 9.6 pF, crossing their mid level at t = phase.
+# SOURCES
 
-    qbuf sets its own common mode, so the phases reach it ac-coupled, as in the clock bench.
+def ramp(name, plus, minus, rise, final, kind="v"):
+    start, stop = rise
+    held = f" {start:.4e} 0" if start > 0 else ""
+    return f"{kind}{name} {plus} {minus} pwl(0 0{held} {stop:.4e} {final:.6g})"
+
+
+def supplies(corner_values):
+    return [
+        ramp("vdd", "vdd", "0", VDD_RISE, corner_values["vdd"]),
+        ramp("vcc", "vcc", "0", VCC_RISE, corner_values["vcc"]),
+        ramp("ref", "vcc", "iref", IREF_RISE, 100e-6, kind="i"),
+        "rref vcc iref 10meg",
+    ]
+
+
+def follow(time, volts, until, grid=TAP_GRID):
+    """Breakpoints of a waveform on a grid up to `until`, held at its last value after that."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
+        raise LaneError("a followed waveform needs equal time and voltage arrays")
+    if not np.all(np.isfinite(volts)) or np.any(np.diff(time) <= 0):
+        raise LaneError("a followed waveform is garbled")
+    if not time[0] <= grid < until <= time[-1]:
+        raise LaneError(f"a followed waveform must cover 0 to {until:.3g} s")
+    grid_times = np.arange(0.0, until + grid / 2, grid)
+    return [(float(t), float(v)) for t, v in zip(grid_times, np.interp(grid_times, time, volts))]
+
+
+def pwl_of(points, shift=0.0):
+    return "pwl(" + " ".join(f"{t:.4e} {v + shift:.6g}" for t, v in points) + ")"
+
+
+def clock_sources(tap, start=CLOCK_START, period=CLOCK_PERIOD, edge=CLOCK_EDGE, swing=CLOCK_SWING):
+    """Four quadrature phases through 50 ohm and 9.6 pF, crossing their mid level at
+    t = phase + n * period.
+
+    qbuf terminates them on its own centre tap behind 2 kohm, so each source's mean level
+    follows that tap (tap: breakpoints from qbuf's own power-up) and the coupling caps hold
+    no charge. A phase sits at the tap until its first edge after `start`.
     """
     lines = []
     for phase in (0, 90, 180, 270):
-        delay = phase / 360 * period - edge / 2
-        delay %= period
+        delay = (phase / 360 * period - edge / 2) % period
+        delay += period * np.ceil((start - delay) / period)
+        level = [(t, v + swing / 2) for t, v in tap if t < delay] + [(delay, tap_at(tap, delay) + swing / 2)]
+        level += [(delay + edge, tap_at(tap, delay + edge))]
+        level += [(t, v) for t, v in tap if t > delay + edge]
+        lines.append(f"vck{phase}dc ck{phase}_dc 0 {pwl_of(level)}")
         lines.append(
-            f"vck{phase} ck{phase}_src 0 pulse(0 {swing} {delay:.4e} {edge:.3e} {edge:.3e} "
-            f"{period / 2 - edge:.4e} {period:.4e})"
+            f"vck{phase} ck{phase}_src ck{phase}_dc pulse({-swing / 2} {swing / 2} {delay:.4e} {edge:.3e} "
+            f"{edge:.3e} {period / 2 - edge:.4e} {period:.4e})"
         )
         lines.append(f"rck{phase} ck{phase}_src ck{phase}_ac 50")
         lines.append(f"cck{phase} ck{phase}_ac ck{phase} {CLOCK_COUPLING}")
     return "\n".join(lines)
 
 
-def body(kind, found, corner_values, symbols, cells="cells.spice"):
-    """The lane deck without its analysis: models, cells, channel, sources and loads."""
+def tap_at(points, when):
+    times = [t for t, _ in points]
+    volts = [v for _, v in points]
+    return float(np.interp(when, times, volts))
+
+
+def transmitter(stimulus, centre):
+    """The bench transmitter around a common mode that follows the termination's centre tap,
+    so the channel's coupling capacitors carry no charge."""
+    return [
+        f"vtxcm txcm 0 {pwl_of(centre)}",
+        f"vtxp txp txcm {stimulus.pwl_p}",
+        f"vtxn txn txcm {stimulus.pwl_n}",
+        "xtx txp txn tp tn 0 tx",
+        "xch tp tn rxp rxn channel",
+    ]
+
+
+def tap_deck(found, corner_values):
+    """Bias, clock buffer and front end powering up alone, for the levels the bench sources follow."""
+    keep = ("Xbias", "Xqbuf", "Xpadp", "Xpadn", "Xterm", "Xctle1")
+    parts = [
+        f"* lane centre taps at {corner_values['name']}",
+        f".include {corner_values['header']}",
+        ".include cells.spice",
+        *supplies(corner_values),
+        inline_lane(code_pins(found), keep=keep),
+        "rdacload vcc ibdac 2k",
+        "rpiload vcc ibpi 2k",
+        ".options klu",
+        f".tran 10p {TAP_RUN:.3e} 0 10p uic",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata tap.txt v(xqbuf.vt) v(xterm.ct)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+# DECK
+
+PROBES = (
+    ["v(xqbuf.vt)", "v(xterm.ct)", "v(pip)", "v(pin)", "v(ckp)", "v(ckn)", "v(vbdac)", "v(vbcas)"]
+    + [f"v({slicer}{side})" for slicer in SLICERS for side in "pn"]
+)
+
+
+def deck(kind, found, corner_values, symbols, stop, launch, step_max, taps=None):
     vcc, vdd = corner_values["vcc"], corner_values["vdd"]
-    stimulus = pwl.prbs7_stimulus(len(symbols), t0=LAUNCH)
+    stimulus = pwl.prbs7_stimulus(len(symbols), t0=launch)
     parts = [f"* lane at {corner_values['name']}, {kind}"]
-    if kind == "transistor":
-        parts.append(f".include {corner_values['header']}")
-        parts.append(f".include {cells}")
-        top = "rx_lane"
-    else:
-        parts.append(".include rx_lane_behavioural.spice")
-        top = "rx_lane_behavioural"
     parts += [
         f".include {ROOT / 'benches' / 'models' / 'channel.spice'}",
         f".include {ROOT / 'benches' / 'models' / 'tx.spice'}",
     ]
-    parts += [
-        f"vcc vcc 0 {vcc}",
-        f"vdd vdd 0 {vdd}",
-        f"vtxp txp 0 {stimulus.pwl_p}",
-        f"vtxn txn 0 {stimulus.pwl_n}",
-        "xtx txp txn tp tn 0 tx",
-        "xch tp tn rxp rxn channel",
-        clock_sources(),
-        "iref vcc iref 100u",
-        "rref vcc iref 10meg",
-    ]
+    saved = ["v(sap)", "v(san)", "v(sbp)", "v(sbn)", "v(ck2)"] + [f"v({n})" for n in DATA + list(ERRORS)]
+    saved += ["i(vvcc)", "i(vvdd)"] if kind == "transistor" else ["i(vcc)", "i(vdd)"]
     if kind == "transistor":
+        parts += [f".include {corner_values['header']}", ".include cells.spice"]
+        parts += supplies(corner_values)
+        parts += transmitter(stimulus, taps["ct"])
+        parts.append(clock_sources(taps["vt"]))
         parts.append(inline_lane(code_pins(found)))
+        saved += PROBES
+        analysis = [".options klu", f".tran 1p {stop:.4e} 0 {step_max:.3e} uic"]
     else:
-        parts.append(lane_instance(top, code_pins(found)) + f" phase_ps={found['behavioural_phase_ps']}")
+        parts.append(".include rx_lane_behavioural.spice")
+        parts += [
+            f"vcc vcc 0 {vcc}",
+            f"vdd vdd 0 {vdd}",
+            f"vtxp txp 0 {stimulus.pwl_p}",
+            f"vtxn txn 0 {stimulus.pwl_n}",
+            "xtx txp txn tp tn 0 tx",
+            "xch tp tn rxp rxn channel",
+            ideal_clocks(),
+            "iref vcc iref 100u",
+            "rref vcc iref 10meg",
+        ]
+        parts.append(lane_instance("rx_lane_behavioural", code_pins(found)) + f" phase_ps={found['behavioural_phase_ps']}")
+        analysis = [f".tran 0.5p {stop:.4e} 0 0.5p"]
 
     # LOADS
     # each CMOS output sees 200 um of wire and one 1:8 input
     for name in DATA + list(ERRORS) + ["ck2"]:
         parts.append(f"cload_{name} {name} 0 {STREAM_LOAD}")
-    return parts
-
-
-def deck(kind, found, corner_values, symbols, stop, seeds=()):
-    parts = body(kind, found, corner_values, symbols)
-    parts += list(seeds)
-    saved = ["v(sap)", "v(san)", "v(sbp)", "v(sbn)", "v(ck2)"] + [f"v({n})" for n in DATA + list(ERRORS)]
-    saved += ["i(vcc)", "i(vdd)"]
+    parts += [f".save {' '.join(saved)}"] + analysis
     parts += [
-        f".save {' '.join(saved)}",
-        f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -223,70 +337,69 @@ def deck(kind, found, corner_values, symbols, stop, seeds=()):
     return "\n".join(parts) + "\n"
 
 
-def start_deck(found, corner_values):
-    """The receiver alone powering up from zero with its inputs at rest.
-
-    Newton does not reach the lane's operating point from any start, so the lane run
-    begins from the state that this run ends in. vdd ramps up first and then vcc with the
-    reference, the clock inputs sit at their mean level and the pads are left to the
-    termination.
-    """
-    vcc, vdd = corner_values["vcc"], corner_values["vdd"]
-    parts = [
-        f"* lane start-up at {corner_values['name']}",
-        f".include {corner_values['header']}",
-        ".include cells.spice",
-        f"vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})",
-        f"vcc vcc 0 pwl(0 0 {RAMP:.3e} 0 {2 * RAMP:.3e} {vcc})",
-        f"iref vcc iref pwl(0 0 {RAMP:.3e} 0 {2 * RAMP:.3e} 100u)",
-        "rref vcc iref 10meg",
-    ]
-    for phase in (0, 90, 180, 270):
-        parts.append(f"vck{phase} ck{phase}_src 0 pwl(0 0 {RAMP:.3e} 0 {2 * RAMP:.3e} {CLOCK_SWING / 2})")
-        parts.append(f"rck{phase} ck{phase}_src ck{phase}_ac 50")
-        parts.append(f"cck{phase} ck{phase}_ac ck{phase} {CLOCK_COUPLING}")
-    parts.append(inline_lane(code_pins(found)))
-    for name in DATA + list(ERRORS) + ["ck2"]:
-        parts.append(f"cload_{name} {name} 0 {STREAM_LOAD}")
-    parts += [
-        f".tran {START_STEP:.3e} {START_TIME:.3e} 0 {START_STEP_MAX:.3e} uic",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "wrnodev start.txt",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(parts) + "\n"
-
-
-def initial_conditions(path):
-    """.ic lines from a wrnodev file."""
-    path = Path(path)
-    if not path.is_file():
-        raise LaneError(f"{path} was not written")
+def ideal_clocks(period=CLOCK_PERIOD, edge=CLOCK_EDGE, swing=CLOCK_SWING):
     lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("*") or not line.strip():
-            continue
-        match = NODE_VOLTAGE.match(line)
-        if not match or not np.isfinite(float(match.group(2))):
-            raise LaneError(f"{path}: cannot read {line!r}")
-        lines.append(f".ic v({match.group(1)})={float(match.group(2)):.9g}")
-    if not lines:
-        raise LaneError(f"{path} holds no node voltage")
-    return lines
+    for phase in (0, 90, 180, 270):
+        delay = (phase / 360 * period - edge / 2) % period
+        lines.append(
+            f"vck{phase} ck{phase} 0 pulse(0 {swing} {delay:.4e} {edge:.3e} {edge:.3e} "
+            f"{period / 2 - edge:.4e} {period:.4e})"
+        )
+    return "\n".join(lines)
 
 
-def power(data, vcc, vdd, start):
+# MEASUREMENTS
+
+def power(data, vcc, vdd, start, currents=("i(vcc)", "i(vdd)")):
     """Mean supply power in watts over the run after `start`."""
     time = data["time"]
     keep = time >= start
     if np.count_nonzero(keep) < 2:
         raise LaneError("no supply current after settling")
     span = time[keep][-1] - time[keep][0]
-    drawn = -(vcc * data["i(vcc)"] + vdd * data["i(vdd)"])
+    drawn = -(vcc * data[currents[0]] + vdd * data[currents[1]])
     return float(np.trapezoid(drawn[keep], time[keep]) / span)
+
+
+def swing(time, volts, start, stop):
+    """Peak-to-peak of a waveform between start and stop."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if time.shape != volts.shape or np.count_nonzero(keep) < 2:
+        raise LaneError("no samples in the swing window")
+    if not np.all(np.isfinite(volts[keep])):
+        raise LaneError("a swing waveform is not finite")
+    return float(volts[keep].max() - volts[keep].min())
+
+
+def ones_share(time, volts, start, stop):
+    """Share of the time between start and stop that a differential output spends above zero."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if time.shape != volts.shape or np.count_nonzero(keep) < 2:
+        raise LaneError("no samples in the decision window")
+    if not np.all(np.isfinite(volts[keep])):
+        raise LaneError("a decision waveform is not finite")
+    t, high = time[keep], (volts[keep] > 0).astype(float)
+    return float(np.trapezoid(high, t) / (t[-1] - t[0]))
+
+
+def dead_slicers(shares, margin=ONES_MARGIN):
+    """Outer slicers whose share of ones is not clearly apart from that of the next slicer in."""
+    flagged = []
+    for bank in "ab":
+        one, two, three, error = (shares[f"{bank}{slicer}"] for slicer in "123e")
+        if one - two < margin:
+            flagged.append(f"{bank}1")
+        if two - three < margin:
+            flagged.append(f"{bank}3")
+        # On the outer level the error slicer fires on about half the +3 symbols, so its share
+        # sits near half of t3's or closer; dead or wrongly signed, it meets t2's or passes it.
+        if two - error < margin:
+            flagged.append(f"{bank}e")
+    return sorted(flagged)
 
 
 def demultiplexer_deck(corner_values):
@@ -305,14 +418,14 @@ def demultiplexer_power(log):
     return 1e-3 * found["power_mw"]
 
 
-def measure(data, symbols, vdd, settle, flight, kind):
+def measure(data, symbols, vdd, settle, flight, launch, kind):
     time = data["time"]
     outputs = {name: data[f"v({name})"] for name in DATA + list(ERRORS)}
     edges, sampled, margin = streams.sample(time, data["v(ck2)"], outputs, vdd / 2, after=settle)
     msb, lsb = symbols_to_bits(symbols)
     # the first sample left the transmitter at most LATENCY before it reached the CMOS clock
-    newest = int((edges[0] - flight - LAUNCH) / UI)
-    oldest = int((edges[0] - flight - LAUNCH - LATENCY) / UI)
+    newest = int((edges[0] - flight - launch) / UI)
+    oldest = int((edges[0] - flight - launch - LATENCY) / UI)
     result = streams.compare({name: sampled[name] for name in DATA}, PLAN, msb, lsb, range(oldest, newest + 1))
     figures = {
         "symbol_errors": len(result["errors"]),
@@ -322,24 +435,30 @@ def measure(data, symbols, vdd, settle, flight, kind):
     }
     for name in ERRORS:
         found = streams.error_index(sampled[name], symbols, result["offset"], range(-8, 16))
-        figures[f"{name}_symbol_phase"] = found["phase"]
+        if found["phase"] is not None:
+            figures[f"{name}_symbol_phase"] = found["phase"]
         figures[f"{name}_designed_phase"] = ERROR_PHASE[kind][name]
         figures[f"{name}_stray_ones"] = found["stray"]
         figures[f"{name}_ones_on_top"] = found["hits"]
 
-    first = int(np.ceil((settle - flight - LAUNCH) / UI))
+    first = int(np.ceil((settle - flight - launch) / UI))
     last = len(symbols) - 4
     chosen = np.asarray(symbols[first:last])
     heights, widths = [], []
     for bank, positive, negative in (("a", "v(sap)", "v(san)"), ("b", "v(sbp)", "v(sbn)")):
-        found = eye.measure(time, data[positive] - data[negative], chosen, LAUNCH + first * UI, UI, range(0, 128))
+        found = eye.measure(time, data[positive] - data[negative], chosen, launch + first * UI, UI, range(0, 128))
         heights.append(found["height"])
         widths.append(found["width"])
-        centre = LAUNCH + (first + found["lag"] + found["phase_ui"]) * UI
+        centre = launch + (first + found["lag"] + found["phase_ui"]) * UI
         figures[f"eye_centre_{bank}_ps"] = 1e12 * (centre % UI)
+        figures[f"eye_height_{bank}_mv"] = 1e3 * found["height"]
+        figures[f"outer_level_{bank}_mv"] = 1e3 * (found["levels"][3] - found["levels"][-3]) / 2
+        if bank == "a":
+            figures["eye_start_ns"] = 1e9 * (launch + (first + found["lag"]) * UI)
+            figures["eye_stop_ns"] = 1e9 * (launch + (last + found["lag"]) * UI)
     figures["eye_height_mv"] = 1e3 * min(heights)
     figures["eye_width_ui"] = min(widths)
-    return figures, result["errors"]
+    return figures, result["errors"], sampled
 
 
 def symbols_to_bits(symbols):
@@ -347,10 +466,25 @@ def symbols_to_bits(symbols):
     return pairs[:, 0], pairs[:, 1]
 
 
+def taps_from(path, until):
+    data = spice.read_columns(path)
+    return {
+        "vt": follow(data["time"], data["v(xqbuf.vt)"], until),
+        "ct": follow(data["time"], data["v(xterm.ct)"], until),
+    }
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lane")
     parser.add_argument("--behavioural", action="store_true", help="close the bench on ideal blocks")
-    parser.add_argument("--symbols", type=int, default=200)
+    parser.add_argument("--symbols", type=int, default=140)
+    parser.add_argument("--step-max", type=float, default=STEP_MAX, help="largest time step of the lane run, s")
+    parser.add_argument("--launch", type=float, default=LAUNCH, help="time the first symbol leaves the transmitter, s")
     options = parser.parse_args(argv)
     demultiplexer = None
     try:
@@ -360,28 +494,38 @@ def main(argv=None):
         kind = "behavioural" if options.behavioural else "transistor"
         folder = values["dir"]
         spice.spiceinit(folder)
+        flight = float(found.get("flight_s", 1.0e-9))
         if kind == "transistor":
             (folder / "cells.spice").write_text(spice.unique_subcircuits(values["netlist"].read_text()))
+            launch = options.launch
         else:
             (folder / "rx_lane_behavioural.spice").write_text((LANE / "rx_lane_behavioural.spice").read_text())
-        flight = float(found.get("flight_s", 1.0e-9))
-        stop = flight + len(symbols) * UI + 2.0e-9
-        settle = flight + 1.0e-9
-        seeds = ()
-        demultiplexer = None
+            launch = pwl.T0
+        stop = launch + flight + len(symbols) * UI + 2.0e-9
+        settle = launch + flight + 1.0e-9
+        taps = None
         if kind == "transistor":
             demultiplexer = spice.start(demultiplexer_deck(values), folder, "des8_energy")
-            spice.run(start_deck(found, values), folder, "start")
-            seeds = initial_conditions(folder / "start.txt")
-        spice.run(deck(kind, found, values, symbols, stop, seeds), folder, "lane")
+            spice.run(tap_deck(found, values), folder, "tap")
+            taps = taps_from(folder / "tap.txt", TAP_RUN)
+        before = cpu_seconds()
+        spice.run(deck(kind, found, values, symbols, stop, launch, options.step_max, taps), folder, "lane")
+        cost = cpu_seconds() - before
         data = spice.read_columns(folder / "lane.txt")
-        figures, errors = measure(data, symbols, values["vdd"], settle=settle, flight=flight, kind=kind)
-        lane_power = power(data, values["vcc"], values["vdd"], settle)
-        figures["lane_power_mw"] = 1e3 * lane_power
-        if demultiplexer is not None:
+        figures, errors, _ = measure(data, symbols, values["vdd"], settle, flight, launch, kind)
+        figures["simulated_ns"] = 1e9 * stop
+        figures["cpu_s_per_bit"] = cost / (stop * BIT_RATE)
+        failures = []
+        if kind == "transistor":
+            more, failures = start_up(data, launch, settle, stop)
+            figures |= more
+            lane_power = power(data, values["vcc"], values["vdd"], settle, ("i(vvcc)", "i(vvdd)"))
             demux_power = demultiplexer_power(spice.finish(demultiplexer))
+            figures["lane_power_mw"] = 1e3 * lane_power
             figures["demultiplexer_power_mw"] = 1e3 * demux_power
             figures["energy_pj_per_bit"] = 1e12 * (lane_power + demux_power) / BIT_RATE
+        else:
+            figures["lane_power_mw"] = 1e3 * power(data, values["vcc"], values["vdd"], settle)
     except (LaneError, spice.SpiceError, eye.EyeError, streams.StreamError) as error:
         if demultiplexer is not None and demultiplexer[0].poll() is None:
             demultiplexer[0].kill()
@@ -390,7 +534,43 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("error_symbols:", " ".join(str(index) for index in errors) or "none")
-    return 0
+    for name in ERRORS:
+        if f"{name}_symbol_phase" not in figures:
+            hits, stray = figures[f"{name}_ones_on_top"], figures[f"{name}_stray_ones"]
+            why = "no one on a +3 symbol at any phase" if hits == 0 else f"{hits} ones on +3 symbols fit more than one phase"
+            print(f"{name}_symbol_phase: not found, {why} ({stray} ones elsewhere)")
+    for failure in failures:
+        print(f"lane: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def start_up(data, launch, settle, stop):
+    """Clock and bias state at the launch, and each slicer's share of ones while data is compared.
+
+    Returns the figures and a failure for a clock that has not reached the slicers and for
+    slicers that decide as if their threshold DACs were dead.
+    """
+    time = data["time"]
+    window = (launch - 2 * CLOCK_PERIOD, launch)
+    figures = {
+        "tap_at_launch_v": float(np.interp(launch, time, data["v(xqbuf.vt)"])),
+        "pi_swing_v": swing(time, data["v(pip)"] - data["v(pin)"], *window) / 2,
+        "slicer_clock_swing_v": swing(time, data["v(ckp)"] - data["v(ckn)"], *window) / 2,
+        "vbdac_at_launch_v": float(np.interp(launch, time, data["v(vbdac)"])),
+    }
+    failures = []
+    if figures["slicer_clock_swing_v"] < CLOCK_LEAST:
+        failures.append(f"the slicer clock swings {figures['slicer_clock_swing_v']:.3f} V at the launch")
+    shares = {
+        slicer: ones_share(time, data[f"v({slicer}p)"] - data[f"v({slicer}n)"], settle, stop)
+        for slicer in SLICERS
+    }
+    for slicer, share in shares.items():
+        figures[f"ones_{slicer}"] = share
+    dead = dead_slicers(shares)
+    if dead:
+        failures.append(f"slicers {', '.join(dead)} decide as if their thresholds were off")
+    return figures, failures
 
 
 if __name__ == "__main__":

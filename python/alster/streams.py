@@ -83,11 +83,12 @@ def error_index(bits, symbols, offset, candidates):
     """Symbol phase at which an error stream's ones fall on +3 symbols only.
 
     Returns the phase with the fewest ones on other symbols (ties: the most ones
-    on +3), and that count of ones on other symbols.
+    on +3), and that count of ones on other symbols. The phase is None when no
+    one falls on a +3 symbol, or when another phase fits as well.
     """
     symbols = np.asarray(symbols)
     bits = np.asarray(bits, dtype=int)
-    best = None
+    scored = []
     for phase in candidates:
         index = 8 * np.arange(bits.size) + phase + offset
         keep = (index >= 0) & (index < symbols.size)
@@ -95,9 +96,11 @@ def error_index(bits, symbols, offset, candidates):
         ones = bits[keep] == 1
         stray = int(np.sum(ones & (chosen != 3)))
         hits = int(np.sum(ones & (chosen == 3)))
-        key = (stray, -hits)
-        if best is None or key < best[0]:
-            best = (key, phase, stray, hits)
-    if best is None:
+        scored.append(((stray, -hits), phase, stray, hits))
+    if not scored:
         raise StreamError("no candidate phase")
-    return {"phase": best[1], "stray": best[2], "hits": best[3]}
+    scored.sort(key=lambda entry: entry[0])
+    key, phase, stray, hits = scored[0]
+    if hits == 0 or (len(scored) > 1 and scored[1][0] == key):
+        phase = None
+    return {"phase": phase, "stray": stray, "hits": hits}

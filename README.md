@@ -33,12 +33,18 @@ Results
 Every figure below comes from the schematic with estimated wire loads; nothing is extracted
 from a layout yet, and no figure comes from the model, which is not built. The run is named as
 `bench` at its corner; `signoff run signoff/rx.toml` repeats all rows of the specification.
+The lane figures come from `signoff sim signoff/rx.toml lane --corner C` on the whole
+transistor lane, pad to the eighteen CMOS streams, with every corner at the codes found for
+tt (`benches/lane/codes.toml`).
 
 | Row | Figure | Limit | Result | Run | State |
 |---|---|---|---|---|---|
-| prbs_typical | lane.symbol_errors | 0 | not measured | lane, tt | open: the lane stops in its power-up run |
-| prbs_symbols | lane.symbols_checked | at least 127 | not measured | lane, four corners | open |
-| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | not measured; the 1:8s and their divider draw 12.8 mW at tt | lane, des8_energy, tt | open |
+| prbs_typical | lane.symbol_errors | 0 | 0 in 140 PRBS7 symbols | lane, tt | met |
+| prbs | lane.symbol_errors | 0 | 0 / 55 / 0 / 0 | lane, tt / ss_hot / ss_cold / ff_cold, tt codes | open: ss_hot needs its own codes |
+| prbs_symbols | lane.symbols_checked | at least 127 | 140 / 140 / 137 / 137 | lane, tt / ss_hot / ss_cold / ff_cold | met |
+| eye_height | lane.eye_height_mv | at least 40 mV | 67.1 / 68.5 mV | lane, ss_hot / ss_cold, tt codes | met |
+| eye_width | lane.eye_width_ui | at least 0.35 UI | 0.125 / 0.125 UI | lane, ss_hot / ss_cold, tt codes | open: the transitions overshoot at the tt CTLE code |
+| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.30 pJ/bit (220.7 mW lane, 12.8 mW 1:8s) | lane with des8_energy, tt | met |
 | return_loss | rl.sdd11_db | at most -10 dB | -13.7 / -12.8 / -13.1 / -14.5 dB | rl, tt / ss_hot / ss_cold / ff_cold | met |
 | ctle_peaking_low | ctle.peaking_min_db | at most 2 dB | 0.54 / 0.43 dB | ctle, ss_hot / ss_cold | met |
 | ctle_peaking_high | ctle.peaking_max_db | at least 8 dB | 9.57 / 9.98 dB | ctle, ss_hot / ss_cold | met |
@@ -81,25 +87,56 @@ State of the transistor lane
 
 Every block of the data and clock path exists as first-cut transistors with a bench of its
 own, whose figures are in the block's note under `doc/`, and the lane bench
-(`benches/lane/`) wires them from the pads to the eighteen CMOS streams. The whole lane does not simulate yet: its power-up run stops with a NaN in ngspice
-at 3.46 ns at tt, so the lane prints no symbol errors, eye or energy, and its rows stay in
-`signoff/pending`. `doc/failures/lane-operating-point.rst` lists what was tried. On ideal blocks
-(`make lane-behavioural`) the same bench carries 200 PRBS7 symbols with no symbol error, which
-checks its stimulus, channel and stream plan; the error streams of the ideal lane do not yet
-land on their designed symbol phase.
+(`benches/lane/`, `python/alster/lane.py`) wires them from the pads to the eighteen CMOS
+streams. It powers the lane up from zero supplies and carries PRBS7 data in one transient
+(KLU, 2 ps maximum step; `doc/failures/lane-operating-point.rst`): vdd, then vcc, then the
+reference current, the clocks toggling from 6 ns and the first symbol leaving the transmitter
+at 30 ns, once the DAC gate line has settled (`doc/slicer.rst`).
+
+| Figure (lane, schematic) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| symbol errors / symbols compared | 0 / 140 | 55 / 140 | 0 / 137 | 0 / 137 |
+| eye height at the slicer inputs (mV) | 63.9 | 67.1 | 68.5 | 65.2 |
+| eye width (UI) | 0.406 | 0.125 | 0.125 | 0.703 |
+| outer level at the slicer inputs (mV) | 112.8 | 114.6 | 120.1 | 106.5 |
+| qbuf centre tap at the launch (V) | 1.508 | 1.425 | 1.313 | 1.616 |
+| interpolator / slicer clock swing (V) | 0.318 / 0.287 | 0.334 / 0.306 | 0.335 / 0.307 | 0.290 / 0.265 |
+| vbdac at the launch (V) | 0.800 | 0.797 | 0.854 | 0.771 |
+| lane power + 1:8s (mW) | 220.7 + 12.8 | 207.6 + 11.1 | 206.9 + 11.1 | 233.8 + 14.5 |
+| energy (pJ/bit) | 7.30 | 6.84 | 6.81 | 7.76 |
+| cost (CPU-s a simulated bit) | 1.72 | 1.68 | 2.09 | 2.12 |
+
+At ss_hot and ss_cold each transition overshoots the outer level by about 80 mV in the eye
+at the tt codes, which points at too much CTLE peaking for those corners (no other CTLE code
+has been tried there yet), and the eye is only 0.125 UI wide; at ss_hot the tt interpolator
+code then samples outside it. Until the logic trains each corner these rows stay in `signoff/pending`. The
+error streams' ones are too few in 140 symbols to fix their symbol phase at tt and ss_hot
+(no one on a +3 symbol); at ff_cold they land on the designed phases (5 and 4).
+
+![Eye at the slicer inputs, tt](doc/plots/lane_eye_tt.png)
+
+`make lane-eye` writes that plot from a lane run at tt (`LANE_RUN=` names a finished run's
+folder; otherwise it runs the lane). The plot above is from the tt run of the table.
 
 Codes of the transistor lane
 ----------------------------
 
 Until the calibration and CDR logic trains the lane on the model, the lane runs at fixed codes
 held in `benches/lane/codes.toml`, which says how each was found: the termination trim and
-CTLE code from the front-end runs, and the slicer thresholds from the outer level that the
-`fe` bench measures at the slicer inputs (2 mV a DAC step). The interpolator code is to come
-from the slicer's sampling instant, which the `sampling` bench measures through qbuf,
-pi_core, clkbuf and one slicer (60.4 ps after the ck0 crossing at code 0 and 1.953 ps a
-code at tt, schematic), and from the eye centre at the slicer inputs, which only the lane
-can measure; code 0 stands in until the lane runs. None of these codes is trained, and
-`signoff/pending` says so.
+CTLE code from the front-end runs; the interpolator code (16) from the slicer's sampling
+instant, which the `sampling` bench measures through qbuf, pi_core, clkbuf and one slicer
+(60.4 ps after the ck0 crossing at code 0 and 1.953 ps a code at tt), and from the eye centre
+that the lane measures at the slicer inputs (28.3 ps); the thresholds (-38, 0, +38 and 57 for
+the error slicers) from the outer level that the lane measures at the slicer inputs
+(113.0 mV) and the slicer bench's DAC step (1.993 mV). The other corners run at the tt codes.
+None of these codes is trained, and `signoff/pending` says so.
+
+Faults
+------
+
+`tests/faults/` holds planted circuit faults, each a patch that `signoff run` applies to a copy
+of the project. `gray_t3_inverted.patch` wires the Gray decoder's t3 pair inverted; the gray
+bench's `gray_decode` row (a row of the project's own) catches it.
 
 Layout of the repository
 ------------------------
