@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 RUN := env PYTHONPATH=python $(PY)
 CORNER ?= tt
 
-.PHONY: all venv test lane lane-behavioural lane-eye bench signoff plots clean
+.PHONY: all venv test lane lane-behavioural lane-eye startup bench signoff plots clean
 
 all: venv
 
@@ -47,6 +47,14 @@ lane-eye: venv
 	test -f $(LANE_RUN)/spec/lane/tt/lane.txt || signoff sim signoff/rx.toml lane --corner tt --out $(LANE_RUN)
 	$(VENV)/bin/pip install -q -r requirements-plots.txt
 	$(RUN) -m alster.plot_eye $(LANE_RUN)/spec/lane/tt --run "schematic, tt, lane bench"
+
+# start-up of the interpolator loop (clock bench) and of the DAC gate lines (dacbias bench) at
+# the four corners; no row uses these benches, so CI does not run them
+startup:
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim signoff/rx.toml clock --corner $$corner --out build/startup/clock-$$corner || exit 1; \
+		signoff sim signoff/rx.toml dacbias --corner $$corner --out build/startup/dacbias-$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

@@ -30,8 +30,8 @@ First review
        interpolator, clkbuf and one slicer on the time origin of the pulse response.
      - ``sampling`` bench at every corner; the lane error-free at the chosen code
      - ``sampling`` run at tt and ss_hot (path delay 60.1 to 60.5 ps and 71.5 to 71.9 ps over
-       codes 0 to 48); its operating point fails at ss_cold and ff_cold, and the lane has not
-       run at a chosen code, so open
+       codes 0 to 48); its operating point fails at ss_cold and ff_cold, so open; the lane
+       ran error-free at tt at the code chosen from it (16)
    * - R2
      - An emitter follower between CTLE2 and the preamplifiers leaves 0.22 V for a tail that
        needs 0.3 V at ss_cold, and an undegenerated tail reaches 1.6 V Vce at ff_cold.
@@ -40,7 +40,8 @@ First review
        degenerated; Vce stays at or under 1.6 V.
      - ``fe`` bench printing each tail's smallest Vce and the largest Vce at ss_cold and ff_cold
      - met in ``fe`` at four corners: smallest tail Vce 0.33 V (CTLE1, ss_cold), largest
-       Vce 1.56 V (CTLE2, ss_cold); the slicer tails are open until the lane runs
+       Vce 1.56 V (CTLE2, ss_cold); the slicer tails are open, because no run prints their
+       Vce yet (S5)
    * - R3
      - Eighteen free-running divide-by-8s start in any of eight states, so error bits lose their
        symbol index and words are rotated stream by stream.
@@ -48,8 +49,10 @@ First review
      - One shared CMOS divide-by-8 and one load strobe for all eighteen 1:8s; the error bits'
        symbol index is fixed.
      - ``demux8`` bench from two start states; the lane prints the error streams' symbol phase
-     - ``demux8`` met at four corners (0 errors in 320 bits); the lane's error-stream phase is
-       open because the lane does not run yet
+     - ``demux8`` met at four corners (0 errors in 320 bits); in the lane at ff_cold both error
+       streams land on their designed phases (5 and 4); at tt and ss_hot 140 symbols put no one
+       on a +3 symbol, and at ss_cold two ones each fit more than one phase, so the phase is
+       open there
    * - R4
      - Slow edges and a slow output pole make the interpolator's swing dip 16 to 27 % at
        mid-quadrant codes, where the replica does not look.
@@ -159,8 +162,8 @@ Second review
      - The lane adds the supply power of eighteen 1:8s and the shared divider, simulated at the
        same corner in a run of their own.
      - ``lane`` energy figure
-     - built into ``lane`` (the 1:8s' power from ``des8_energy`` at the same corner, 12.8 mW at
-       tt); no energy figure yet because the lane does not run
+     - built into ``lane`` (the 1:8s' power from ``des8_energy`` at the same corner); 7.30
+       pJ/bit at tt with 12.8 mW of it in the 1:8s (``lane``, schematic)
 
 Review of the first transistor lane
 -----------------------------------
@@ -235,7 +238,8 @@ they are open until the runs that cover them exist.
        well under its target; the dominant-pole capacitor is 0.26 pF and the amplifier's PMOS
        mirror 30/0.5 um (``doc/failures/clock-pi-startup-current.rst``).
      - ``clock`` prints the time from the reference to 90 % of the output swing at four
-       corners; ``lane`` prints the interpolator swing at the launch
+       corners (``make startup``; no row uses the clock bench, so CI does not run it);
+       ``lane`` prints the interpolator swing at the launch
      - fixed: 4.28, 4.28, 4.28 and 3.53 ns from the reference to 90 % of the output swing
        (``clock``, schematic, tt, ss_cold, ff_cold, ss_hot), against 7.0 to 12.7 ns in the first cut
    * - S8
@@ -246,8 +250,9 @@ they are open until the runs that cover them exist.
        its drain (up to 4.4 mA, clamped at 1/50) drives the line until the diode carries its
        current; ``vbcas`` gets a comparator pull-up while that start-up runs
        (``doc/failures/slicer-dacbias-startup.rst``).
-     - the DAC power-up run at four corners; ``lane`` prints each slicer's share of ones and
-       fails when a bank's slicers are not clearly ordered
+     - ``dacbias`` at four corners (``make startup``; not in CI, as no row uses it); ``lane``
+       prints each slicer's share of ones and fails when a bank's slicers are not clearly
+       ordered
      - partly fixed: ``vbdac`` within 1 % 27.0, 28.2, 32.9 and 28.0 ns after the reference
        (``dacbias``, schematic, tt, ss_hot, ss_cold, ff_cold), against 0.75 us; the aim of a
        few ns is open (``dacbias_settle`` in ``signoff/pending``), so the lane launches its
@@ -307,10 +312,12 @@ it, added T1 to T5.
      - Faults aim at short benches (``gray_t3_inverted`` on the gray bench's ``gray_decode``
        row); the lane's minutes come from its measured cost; CI's budget is its critical path.
      - CI's measured time on a clean clone; ``lane`` prints ``cpu_s_per_bit``
-     - partly: the lane costs 1.7 to 2.1 CPU-s a simulated bit (42 ns, about 45 CPU-minutes a
-       corner), set as the bench's 90 minutes; CI's critical path is the build and tests, one
-       corner's lane and the gray fault (seconds), CI_TIME on a clean clone; the aim of 30
-       minutes is missed while the lane waits 30 ns for ``vbdac`` (``dacbias_settle``)
+     - partly: the lane costs 1.6 to 2.1 CPU-s a simulated bit (42 ns, about 45 CPU-minutes a
+       corner), and the bench's limit is 90 minutes; CI's critical path is the build and tests
+       (26 s), one corner's lane and the gray fault (7 s); the whole of ``.ci/run`` took 50.5
+       minutes on a clean clone with an empty HOME on 8 cores, 50 of them the four lanes in
+       parallel; the aim of 30 minutes is missed while the lane waits 30 ns for ``vbdac``
+       (``ci_time`` and ``dacbias_settle`` in ``signoff/pending``)
    * - T2
      - The clock coupling capacitors cannot be settled by waiting (79 ns through qbuf's centre
        tap).

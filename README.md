@@ -51,9 +51,10 @@ tt (`benches/lane/codes.toml`).
 | ctle_noise | ctle.noise_rms_mv | at most 1.5 mV | 0.79 / 0.85 / 0.77 / 0.74 mV | ctle, tt / ss_hot / ss_cold / ff_cold | met |
 | demux8_errors, demux8_bits | demux8.bit_errors, demux8.bits_checked | 0, at least 256 | 0 errors in 320 bits at every corner | demux8, tt / ss_hot / ss_cold / ff_cold | met |
 | pi_monotonic | pi.nonmonotonic_steps | 0 | 0 at every corner | pi, four corners | met |
-| pi_inl | pi.inl_deg | at most 14 deg | 2.35 to 3.86 deg (worst ff_cold) | pi, four corners | met |
-| pi_swing | pi.swing_error_pct | at most 10 % | 2.6 to 5.2 % (worst ss_hot) | pi, four corners | met |
-| pi_boundary | pi.boundary_shift_deg | at most 1 deg | 0.005 to 0.198 deg (worst ss_hot) | pi, four corners | met |
+| pi_inl | pi.inl_deg | at most 14 deg | 2.38 / 2.90 / 2.61 / 3.88 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
+| pi_swing | pi.swing_error_pct | at most 10 % | 4.2 / 5.1 / 2.1 / 5.6 % | pi, tt / ss_hot / ss_cold / ff_cold | met |
+| pi_boundary | pi.boundary_shift_deg | at most 1 deg | 0.014 / 0.199 / 0.016 / 0.005 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
+| gray_decode (project row) | gray.wrong_outputs | 0 | 0 at every corner | gray, four corners | met |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and
 every row, cell and fault of the specification that is not built.
@@ -70,7 +71,11 @@ The tests:
     make test
 
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
-corners (tt, ss_hot, ss_cold, ff_cold).
+corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 50.5 minutes on a clean
+clone on 8 cores; its critical path is one corner's lane (about 42 simulated ns at 1.6 to
+2.1 CPU-s a bit, the four corners in parallel), the build and tests take under a minute and
+the one fault (the gray bench) 7 s. `make startup` runs the clock and dacbias benches, which
+time the start-up of the interpolator loop and of the DAC gate lines, at the four corners.
 
 Tools
 -----
@@ -111,7 +116,8 @@ at the tt codes, which points at too much CTLE peaking for those corners (no oth
 has been tried there yet), and the eye is only 0.125 UI wide; at ss_hot the tt interpolator
 code then samples outside it. Until the logic trains each corner these rows stay in `signoff/pending`. The
 error streams' ones are too few in 140 symbols to fix their symbol phase at tt and ss_hot
-(no one on a +3 symbol); at ff_cold they land on the designed phases (5 and 4).
+(no one on a +3 symbol) and at ss_cold (two ones each, which fit more than one phase); at
+ff_cold they land on the designed phases (5 and 4).
 
 ![Eye at the slicer inputs, tt](doc/plots/lane_eye_tt.png)
 
