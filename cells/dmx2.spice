@@ -10,7 +10,7 @@ XWckn ckn vss cparasitic c=40f
 
 * BANK A MSB
 * the flip-flop takes the rising-edge sample; the latch and flip-flop behind it take the falling-edge
-* sample, which is the earlier symbol, and hand it over on the next rising edge with the other
+* sample, which is the earlier symbol, and hand it over on the next rising edge with the others.
 * Bank A drives the odd phases and bank B the even ones. dmx1 reads bank A on Q4 and bank B on I4,
 * so each 2 GHz edge finds bank A's sample k beside bank B's sample k - 1, and each word starts
 * with bank B.

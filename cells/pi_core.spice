@@ -78,7 +78,7 @@ XRref vcc ibpi vss rppd w=1u l=11.27u           ; 3 kohm: 0.3 V at the 100 uA re
 XMa1 da rl ae vss sg13_hv_nmos w=4u l=1u        ; narrow, so the mirror side keeps 0.3 V Vds
 XMa2 m ibpi ae vss sg13_hv_nmos w=4u l=1u
 XMpa da da vcc vcc sg13_hv_pmos w=30u l=0.5u    ; Vsg near vcc - m, small gate for a fast pole
-XMpm m da vcc vcc sg13_hv_pmos w=30u l=0.5u
+XMpm m da vcc vcc sg13_hv_pmos w=30u l=0.5u    ; matches XMpa
 XQat ae vbn aet vss npn13G2 Nx=1                ; 100 uA
 XRat aet vss vss rppd w=1u l=5.3u
 XCc m vss cap_cmim w=13u l=13u                  ; 0.26 pF: dominant pole of the loop

@@ -8,10 +8,10 @@
 * right within 2 ns of vcc and of a code change.
 XMld hn vss vcc vcc sg13_hv_pmos w=0.3u l=4u      ; 2.5 to 6 uA while bs is high
 XMpd hn bs vss vss sg13_hv_nmos w=2u l=0.45u      ; holds hn under 10 mV at vdd 1.14 V
-XMip hp hn vcc vcc sg13_hv_pmos w=2u l=0.45u
-XMin hp hn vss vss sg13_hv_nmos w=1u l=0.45u
-XMjp hq hp vcc vcc sg13_hv_pmos w=2u l=0.45u
-XMjn hq hp vss vss sg13_hv_nmos w=1u l=0.45u
+XMip hp hn vcc vcc sg13_hv_pmos w=2u l=0.45u      ; twice the NMOS, for a trip point near mid-supply
+XMin hp hn vss vss sg13_hv_nmos w=1u l=0.45u      ; with XMip, drives the 30 um gate of XMsn
+XMjp hq hp vcc vcc sg13_hv_pmos w=2u l=0.45u      ; as XMip
+XMjn hq hp vss vss sg13_hv_nmos w=1u l=0.45u      ; as XMin, for XMsp
 
 * SIGN SWITCHES
 * bs = 1 sinks the current from outn

@@ -96,8 +96,8 @@ units, and the mirror currents alone took 0.75 us to charge it
   replica drain and ``vbcas``, which drives a PMOS pull-up of up to 0.8 mA. A follower
   cannot serve ``vbcas``, because it sits only 0.72 V under vcc at ss_hot.
 - Once the diode carries its 100 uA, ``dsense`` equals ``vbdac``, ``idle`` returns to vcc
-  and an NMOS switch closes the replica onto ``vbcas``. The start-up devices then draw
-  under 0.4 nA at every corner.
+  and an NMOS switch closes the replica onto ``vbcas``. The start-up devices are then off
+  (below); their leakage is not printed by any bench.
 
 With the reference on there is one operating point. The follower and the window device need
 ``dsense`` a threshold above ``vbdac``, but at DC the line takes no current, so XMdc carries

@@ -136,6 +136,43 @@ def test_dead_slicers_see_swapped_outer_slicers():
     assert lane.dead_slicers(swapped) == ["a1", "a3"]
 
 
+def test_phase_delay_puts_each_crossing_on_its_phase():
+    assert lane.phase_delay(0) == pytest.approx(lane.CLOCK_PERIOD - lane.CLOCK_EDGE / 2)
+    assert lane.phase_delay(90) == pytest.approx(lane.CLOCK_PERIOD / 4 - lane.CLOCK_EDGE / 2)
+    assert lane.phase_delay(270) - lane.phase_delay(90) == pytest.approx(lane.CLOCK_PERIOD / 2)
+
+
+# 1:8 POWER
+
+def test_demultiplexer_power_in_watts():
+    assert lane.demultiplexer_power("power_mw = 12.8\nwindow_ns = 8\n") == pytest.approx(12.8e-3)
+
+
+def test_demultiplexer_power_fails_without_its_figure():
+    with pytest.raises(lane.LaneError):
+        lane.demultiplexer_power("window_ns = 8\n")
+
+
+# LANE AT THE TOP LEVEL
+
+def test_inline_lane_ties_code_pins_and_ground():
+    pins = lane.code_pins(lane.codes("tt"))
+    body = lane.inline_lane(pins)
+    assert ".subckt" not in body.lower() and ".ends" not in body.lower()
+    words = body.split()
+    assert "vss" not in words
+    assert not any(name in words for name in pins)
+    assert "Xctle1" in words and "Xbe" in words
+
+
+def test_inline_lane_keeps_only_the_named_blocks():
+    body = lane.inline_lane(lane.code_pins(lane.codes("tt")), keep=("Xbias", "Xqbuf"))
+    heads = {line.split()[0] for line in body.splitlines() if not line.startswith("+")}
+    assert heads == {"Xbias", "Xqbuf"}
+    with pytest.raises(lane.LaneError):
+        lane.inline_lane(lane.code_pins(lane.codes("tt")), keep=("Xbias", "Xnothing"))
+
+
 def test_dead_slicers_fail_on_a_missing_slicer():
     with pytest.raises(KeyError):
         lane.dead_slicers({"a1": 0.75, "a2": 0.5, "a3": 0.25})

@@ -101,6 +101,14 @@ ramp and because ``.ic`` is not used.
 Notes
 -----
 
+- The dead-DAC check first asked the error slicer to be high clearly less often than t3 (by
+  0.05 of the time). At ff_cold with the tt codes every threshold was live (shares 0.82, 0.63,
+  0.17 and 0.12 for t1, t2, t3 and the error slicer of bank A) and the check still flagged the
+  error slicers, because an error slicer near the outer level fires on a good part of the +3
+  symbols. It now asks the error slicer to be high clearly less often than t2 (by 0.1), which a
+  dead error DAC (on t2's share) or a wrongly signed one (above it) still fails; an error DAC that
+  is live but far too weak is no longer caught by this check. Its tests hold both cases.
+
 - The switch lines of the interpolator units (40 kohm and 150 fF) and its cascode mid level
   (3.5 kohm and 0.94 pF) had their capacitors to vss, so they lagged vcc by up to 6 ns after
   the ramp. Their capacitors now go to vcc, which is the same ground for the cascode bases, and

@@ -31,7 +31,7 @@ CLOCK_START = 6e-9
 TAP_RUN = 20e-9
 TAP_GRID = 50e-12
 STEP_MAX = 2e-12
-# dacbias brings vbdac within 1 % in 24 to 33 ns of the reference (dacbias bench), and the
+# dacbias brings vbdac within 1 % in 27 to 33 ns of the reference (dacbias bench), and the
 # first symbol is compared about 2 ns after the launch
 LAUNCH = 30e-9
 
@@ -209,6 +209,11 @@ def pwl_of(points, shift=0.0):
     return "pwl(" + " ".join(f"{t:.4e} {v + shift:.6g}" for t, v in points) + ")"
 
 
+def phase_delay(phase, period=CLOCK_PERIOD, edge=CLOCK_EDGE):
+    """Pulse delay that puts a phase's rising mid-level crossing at phase / 360 * period."""
+    return (phase / 360 * period - edge / 2) % period
+
+
 def clock_sources(tap, start=CLOCK_START, period=CLOCK_PERIOD, edge=CLOCK_EDGE, swing=CLOCK_SWING):
     """Four quadrature phases through 50 ohm and 9.6 pF, crossing their mid level at
     t = phase + n * period.
@@ -219,7 +224,7 @@ def clock_sources(tap, start=CLOCK_START, period=CLOCK_PERIOD, edge=CLOCK_EDGE, 
     """
     lines = []
     for phase in (0, 90, 180, 270):
-        delay = (phase / 360 * period - edge / 2) % period
+        delay = phase_delay(phase, period, edge)
         delay += period * np.ceil((start - delay) / period)
         level = [(t, v + swing / 2) for t, v in tap if t < delay] + [(delay, tap_at(tap, delay) + swing / 2)]
         level += [(delay + edge, tap_at(tap, delay + edge))]
@@ -340,7 +345,7 @@ def deck(kind, found, corner_values, symbols, stop, launch, step_max, taps=None)
 def ideal_clocks(period=CLOCK_PERIOD, edge=CLOCK_EDGE, swing=CLOCK_SWING):
     lines = []
     for phase in (0, 90, 180, 270):
-        delay = (phase / 360 * period - edge / 2) % period
+        delay = phase_delay(phase, period, edge)
         lines.append(
             f"vck{phase} ck{phase} 0 pulse(0 {swing} {delay:.4e} {edge:.3e} {edge:.3e} "
             f"{period / 2 - edge:.4e} {period:.4e})"

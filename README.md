@@ -114,7 +114,8 @@ at 30 ns, once the DAC gate line has settled (`doc/slicer.rst`).
 At ss_hot and ss_cold each transition overshoots the outer level by about 80 mV in the eye
 at the tt codes, which points at too much CTLE peaking for those corners (no other CTLE code
 has been tried there yet), and the eye is only 0.125 UI wide; at ss_hot the tt interpolator
-code then samples outside it. Until the logic trains each corner these rows stay in `signoff/pending`. The
+code then samples outside it. The lane on ideal blocks measures 0.125 UI as well (below), so
+the width measure on such eyes is still to be checked against a plot. Until the logic trains each corner these rows stay in `signoff/pending`. The
 error streams' ones are too few in 140 symbols to fix their symbol phase at tt and ss_hot
 (no one on a +3 symbol) and at ss_cold (two ones each, which fit more than one phase); at
 ff_cold they land on the designed phases (5 and 4).
@@ -123,6 +124,11 @@ ff_cold they land on the designed phases (5 and 4).
 
 `make lane-eye` writes that plot from a lane run at tt (`LANE_RUN=` names a finished run's
 folder; otherwise it runs the lane). The plot above is from the tt run of the table.
+
+On ideal blocks (`make lane-behavioural`, about 20 s) the same bench carried its 140 PRBS7
+symbols with no symbol error, which checks its stimulus, channel and stream plan. Its eye
+at the ideal slicer inputs is 0.125 UI wide as well, and one of its error streams does not
+land on its designed symbol phase (13 against 1; the other's phase is not found).
 
 Codes of the transistor lane
 ----------------------------
