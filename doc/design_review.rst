@@ -313,7 +313,9 @@ it, added T1 to T5.
        row); the lane's minutes come from its measured cost; CI's budget is its critical path.
      - CI's measured time on a clean clone; ``lane`` prints ``cpu_s_per_bit``
      - partly: the lane costs 1.6 to 2.1 CPU-s a simulated bit (42 ns, about 45 CPU-minutes a
-       corner), and the bench's limit is 90 minutes; CI's critical path is the build and tests
+       corner), and the bench's limit is 150 minutes, because a second clean-clone run of the
+       same commit ran the identical lane decks at about half that speed (30 of 42 ns at tt
+       after 56 CPU-minutes) on a machine under outside load; CI's critical path is the build and tests
        (26 s), one corner's lane and the gray fault (7 s); the whole of ``.ci/run`` took 50.5
        minutes on a clean clone with an empty HOME on 8 cores, 50 of them the four lanes in
        parallel; the aim of 30 minutes is missed while the lane waits 30 ns for ``vbdac``

@@ -74,7 +74,8 @@ The tests:
 corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 50.5 minutes on a clean
 clone on 8 cores; its critical path is one corner's lane (about 42 simulated ns at 1.6 to
 2.1 CPU-s a bit, the four corners in parallel), the build and tests take under a minute and
-the one fault (the gray bench) 7 s. `make startup` runs the clock and dacbias benches, which
+the one fault (the gray bench) 7 s. A second clean-clone run on the same machine ran the same
+lane decks at about half that speed under outside load, so the lane bench may take 150 minutes. `make startup` runs the clock and dacbias benches, which
 time the start-up of the interpolator loop and of the DAC gate lines, at the four corners.
 
 Tools
