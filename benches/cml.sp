@@ -82,8 +82,8 @@ vc8n c8xn 0 pulse(1.9 1.6 50p 20p 20p 42.5p 125p)
 rc8p c8xp c8gp 50
 rc8n c8xn c8gn 50
 xc8 c8gp c8gn cdp cdn vbn vcc 0 source_b
-xdiv8 cdp cdn i4p i4n q4ckp q4ckn vbn vccd8 0 cmldiv units=6 ifollow=6 qfollow=6
-xdiv4 q4ckn q4ckp i2p i2n q2p q2n vbn vccd4 0 cmldiv units=4 ifollow=7 qfollow=1
+xdiv8 cdp cdn i4p i4n q4ckp q4ckn i4ap i4an vbn vccd8 0 cmldiv units=6 ifollow=6 qfollow=6
+xdiv4 q4ckn q4ckp i2p i2n q2p q2n i2ap i2an vbn vccd4 0 cmldiv units=4 ifollow=7 qfollow=1
 
 * DIVIDER LOADS
 * 4 GHz: eight dmx1 latches on each phase with 250 um of wire; 2 GHz: the 44 latches of dmx2,
@@ -103,7 +103,7 @@ xwi2p i2p 0 cparasitic c=40f
 xwi2n i2n 0 cparasitic c=40f
 
 * the divider loop starts in either state; start it in one
-.ic v(xdiv8.li_p)={vcc} v(xdiv8.li_n)={vcc-0.28} v(xdiv4.li_p)={vcc} v(xdiv4.li_n)={vcc-0.28}
+.ic v(i4ap)={vcc} v(i4an)={vcc-0.28} v(i2ap)={vcc} v(i2an)={vcc-0.28}
 
 .control
 set num_threads=1
@@ -117,7 +117,7 @@ let q4 = v(q4ckp)-v(q4ckn)
 let i2 = v(i2p)-v(i2n)
 * Q of the second divider drives nothing, so its quadrature is read at the latch outputs
 let q2 = v(xdiv4.lq_p)-v(xdiv4.lq_n)
-let i2l = v(xdiv4.li_p)-v(xdiv4.li_n)
+let i2l = v(i2ap)-v(i2an)
 let ck4in = v(q4ckn)-v(q4ckp)
 
 meas tran t8a when ck8=0 rise=1 td=1.5n > /dev/null

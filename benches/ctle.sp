@@ -7,7 +7,7 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 iref vcc iref 100u
 xbias iref vbn ibdac ibpi vcc 0 bias
-rdac vcc ibdac 2k
+xdacbias ibdac vbdac vbcas vcc 0 dacbias
 rpi vcc ibpi 2k
 
 * SOURCE
@@ -36,31 +36,51 @@ veq0 eq0 0 {vdd}
 veq1 eq1 0 {vdd}
 veq2 eq2 0 {vdd}
 
-* SLICER INPUT STAND-IN
-* Four preamplifier pairs a side and 150 um of wire, until the slicer exists
-xla1 oap oan vbn vcc 0 preamp_stand_in
-xla2 oap oan vbn vcc 0 preamp_stand_in
-xla3 oap oan vbn vcc 0 preamp_stand_in
-xla4 oap oan vbn vcc 0 preamp_stand_in
-xlb1 obp obn vbn vcc 0 preamp_stand_in
-xlb2 obp obn vbn vcc 0 preamp_stand_in
-xlb3 obp obn vbn vcc 0 preamp_stand_in
-xlb4 obp obn vbn vcc 0 preamp_stand_in
+* SLICER CLOCK
+* clkbuf from 50 ohm a side at the interpolator output level, held with ckp low, so the
+* bank A master latches track and the bank B master latches hold
+vckp ckip 0 {vcc-0.33}
+vckn ckin 0 {vcc-0.03}
+rckp ckip pip 50
+rckn ckin pin 50
+xclkbuf pip pin ckp ckn cdp cdn vbn vcc 0 clkbuf
+
+* SLICERS
+* thresholds at the lane's tt codes (-38, 0, +38 and +57 steps), no offset trim
+xa1 oap oan ckp ckn a1p a1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xa2 oap oan ckp ckn a2p a2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xa3 oap oan ckp ckn a3p a3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xae oap oan ckp ckn aep aen vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb1 obp obn ckn ckp b1p b1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb2 obp obn ckn ckp b2p b2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb3 obp obn ckn ckp b3p b3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xbe obp obn ckn ckp bep ben vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
 xwap oap 0 cparasitic c=22f                   ; 150 um at 0.15 fF/um, estimate
 xwan oan 0 cparasitic c=22f
 xwbp obp 0 cparasitic c=22f
 xwbn obn 0 cparasitic c=22f
 
-.subckt preamp_stand_in inp inn vbn vcc vss
-xq1 c1 inp e1 vss npn13G2 Nx=2
-xq2 c2 inn e2 vss npn13G2 Nx=2
-xr1 vcc c1 vss rppd w=1u l=1.2u
-xr2 vcc c2 vss rppd w=1u l=1.2u
-xe1 e1 tail vss rppd w=1u l=0.25u
-xe2 e2 tail vss rppd w=1u l=0.25u
-xt tail vbn te vss npn13G2 Nx=10
-xrt te vss vss rppd w=1u l=5.3u m=10
-.ends preamp_stand_in
+* OPERATING POINT GUESS
+* At ff_cold, Newton from zero puts a NaN into the self-heating of the bias HBTs with this load,
+* and no continuation method recovers. These guesses are the tt operating point of this deck,
+* and the slicer DAC chain (emitters, cascodes, DAC sums) is the part that cannot be left out.
+* At the other corners they send the first Newton run into gmin stepping for over 30 minutes,
+* so they apply at ff_cold only.
+.if (vcc > 2.6)
+.nodeset v(iref)=1.69 v(vbn)=0.93 v(ibdac)=1.28 v(ibpi)=2.30 v(vbdac)=0.81 v(vbcas)=1.50
+.nodeset v(xbias.cref)=1.40 v(xbias.eref)=0.143 v(xbias.cbh)=2.36 v(xbias.edac)=0.143 v(xbias.cpi)=1.45 v(xbias.epi)=0.143
+.nodeset v(xdacbias.dsense)=0.81 v(xdacbias.csense)=1.50 v(xdacbias.xr)=0.458 v(xdacbias.tail)=1.18 v(xdacbias.tailbias)=0.068 v(xdacbias.copy)=0.061
+.nodeset v(xdacbias.idle)={vcc} v(xdacbias.tailsrc)={vcc} v(xdacbias.pullgate)={vcc}
+.nodeset v(rxp)=1.71 v(rxn)=1.71 v(m1p)=1.95 v(m1n)=1.95 v(oap)=2.15 v(oan)=2.15 v(obp)=2.15 v(obn)=2.15
+.nodeset v(xa1.ep)=1.35 v(xa1.en)=1.35 v(xa1.mid)=1.30 v(xa1.cp)=0.58 v(xa1.cn)=0.58 v(xa1.xth.sum)=0.57 v(xa1.xof.sum)=0.58
+.nodeset v(xa2.ep)=1.35 v(xa2.en)=1.35 v(xa2.mid)=1.30 v(xa2.cp)=0.58 v(xa2.cn)=0.58 v(xa2.xth.sum)=0.57 v(xa2.xof.sum)=0.58
+.nodeset v(xa3.ep)=1.35 v(xa3.en)=1.35 v(xa3.mid)=1.30 v(xa3.cp)=0.58 v(xa3.cn)=0.58 v(xa3.xth.sum)=0.57 v(xa3.xof.sum)=0.58
+.nodeset v(xae.ep)=1.35 v(xae.en)=1.35 v(xae.mid)=1.30 v(xae.cp)=0.58 v(xae.cn)=0.58 v(xae.xth.sum)=0.57 v(xae.xof.sum)=0.58
+.nodeset v(xb1.ep)=1.35 v(xb1.en)=1.35 v(xb1.mid)=1.30 v(xb1.cp)=0.58 v(xb1.cn)=0.58 v(xb1.xth.sum)=0.57 v(xb1.xof.sum)=0.58
+.nodeset v(xb2.ep)=1.35 v(xb2.en)=1.35 v(xb2.mid)=1.30 v(xb2.cp)=0.58 v(xb2.cn)=0.58 v(xb2.xth.sum)=0.57 v(xb2.xof.sum)=0.58
+.nodeset v(xb3.ep)=1.35 v(xb3.en)=1.35 v(xb3.mid)=1.30 v(xb3.cp)=0.58 v(xb3.cn)=0.58 v(xb3.xth.sum)=0.57 v(xb3.xof.sum)=0.58
+.nodeset v(xbe.ep)=1.35 v(xbe.en)=1.35 v(xbe.mid)=1.30 v(xbe.cp)=0.58 v(xbe.cn)=0.58 v(xbe.xth.sum)=0.57 v(xbe.xof.sum)=0.58
+.endif
 
 .control
 set num_threads=1

@@ -46,11 +46,11 @@ rckn ckxn ckgn 50
 xck ckgp ckgn cdp cdn vbn vcc 0 source_b
 
 * DIVIDERS
-xdiv8 cdp cdn i4p i4n q4p q4n vbn vccd8 0 cmldiv units=6 ifollow=6 qfollow=6
-xdiv4 q4n q4p i2p i2n q2p q2n vbn vccd4 0 cmldiv units=4 ifollow=7 qfollow=1
+xdiv8 cdp cdn i4p i4n q4p q4n i4ap i4an vbn vccd8 0 cmldiv units=6 ifollow=6 qfollow=6
+xdiv4 q4n q4p i2p i2n q2p q2n i2ap i2an vbn vccd4 0 cmldiv units=4 ifollow=7 qfollow=1
 * the loops start in the state picked for the corner
-.ic v(xdiv8.li_p)={vcc-0.28*state8} v(xdiv8.li_n)={vcc-0.28*(1-state8)}
-+ v(xdiv4.li_p)={vcc-0.28*state4} v(xdiv4.li_n)={vcc-0.28*(1-state4)}
+.ic v(i4ap)={vcc-0.28*state8} v(i4an)={vcc-0.28*(1-state8)}
++ v(i2ap)={vcc-0.28*state4} v(i2an)={vcc-0.28*(1-state4)}
 
 * STREAMS
 * Bit k of every stream is the sample of slicer clock edge k. Bank A data reaches dmx1 24 ps after
@@ -164,7 +164,7 @@ xdmx1 in_a_msbp in_a_msbn in_a_lsbp in_a_lsbn in_b_msbp in_b_msbn in_b_lsbp in_b
 + h_a_err0p h_a_err0n h_b_err0p h_b_err0n vbn vccx1 0 dmx1
 xdmx2 h_a_msb0p h_a_msb0n h_a_msb1p h_a_msb1n h_a_lsb0p h_a_lsb0n h_a_lsb1p h_a_lsb1n
 + h_b_msb0p h_b_msb0n h_b_msb1p h_b_msb1n h_b_lsb0p h_b_lsb0n h_b_lsb1p h_b_lsb1n
-+ h_a_err0p h_a_err0n h_b_err0p h_b_err0n i2p i2n
++ h_a_err0p h_a_err0n h_b_err0p h_b_err0n i2p i2n i2ap i2an
 + msb0p msb0n msb1p msb1n msb2p msb2n msb3p msb3n msb4p msb4n msb5p msb5n msb6p msb6n msb7p msb7n
 + lsb0p lsb0n lsb1p lsb1n lsb2p lsb2n lsb3p lsb3n lsb4p lsb4n lsb5p lsb5n lsb6p lsb6n lsb7p lsb7n
 + a_errp a_errn b_errp b_errn ck2p ck2n vbn vccx2 0 dmx2
@@ -552,7 +552,7 @@ foreach n vt0 vt1 vt2 vt3 vt4
     let lowest = x
   end
 end
-let vt = v(xdmx2.ek2)-v(xdmx2.dk2)
+let vt = v(xdmx2.ck2t)-v(xdmx2.dk2)
 meas tran x min vt from=1n to=4.5n > /dev/null
 if x < lowest
   let lowest = x

@@ -12,7 +12,7 @@ vccc1 vcc vccc1 0
 vccc2 vcc vccc2 0
 iref vcc iref 100u
 xbias iref vbn ibdac ibpi vcc 0 bias
-rdac vcc ibdac 2k
+xdacbias ibdac vbdac vbcas vcc 0 dacbias
 rpi vcc ibpi 2k
 
 * TRANSMITTER
@@ -69,31 +69,53 @@ veq0 eq0 0 {vdd}
 veq1 eq1 0 {vdd}
 veq2 eq2 0 {vdd}
 
-* SLICER INPUT STAND-IN
-* Four preamplifier pairs a side and 150 um of wire, until the slicer exists
-xla1 oap oan vbn vcc 0 preamp_stand_in
-xla2 oap oan vbn vcc 0 preamp_stand_in
-xla3 oap oan vbn vcc 0 preamp_stand_in
-xla4 oap oan vbn vcc 0 preamp_stand_in
-xlb1 obp obn vbn vcc 0 preamp_stand_in
-xlb2 obp obn vbn vcc 0 preamp_stand_in
-xlb3 obp obn vbn vcc 0 preamp_stand_in
-xlb4 obp obn vbn vcc 0 preamp_stand_in
+* SLICER CLOCK
+* clkbuf from 50 ohm a side at the interpolator output level, 8 GHz with 20 ps edges. Its
+* input crosses at mid-symbol of the pad data, rising at 51.25 ps and every 125 ps after, so
+* both banks' slicers switch on the eye centre; the line run moves the clock with the data.
+vckc ckc 0 {vcc-0.18}
+vckp ckip ckc pulse(-0.15 0.15 41.25p 20p 20p 42.5p 125p)
+vckn ckin ckc pulse(0.15 -0.15 41.25p 20p 20p 42.5p 125p)
+rckp ckip pip 50
+rckn ckin pin 50
+xclkbuf pip pin ckp ckn cdp cdn vbn vcc 0 clkbuf
+
+* SLICERS
+* thresholds at the lane's tt codes (-38, 0, +38 and +57 steps), no offset trim
+xa1 oap oan ckp ckn a1p a1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xa2 oap oan ckp ckn a2p a2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xa3 oap oan ckp ckn a3p a3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xae oap oan ckp ckn aep aen vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb1 obp obn ckn ckp b1p b1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb2 obp obn ckn ckp b2p b2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb3 obp obn ckn ckp b3p b3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xbe obp obn ckn ckp bep ben vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
 xwap oap 0 cparasitic c=22f                   ; 150 um at 0.15 fF/um, estimate
 xwan oan 0 cparasitic c=22f
 xwbp obp 0 cparasitic c=22f
 xwbn obn 0 cparasitic c=22f
 
-.subckt preamp_stand_in inp inn vbn vcc vss
-xq1 c1 inp e1 vss npn13G2 Nx=2
-xq2 c2 inn e2 vss npn13G2 Nx=2
-xr1 vcc c1 vss rppd w=1u l=1.2u
-xr2 vcc c2 vss rppd w=1u l=1.2u
-xe1 e1 tail vss rppd w=1u l=0.25u
-xe2 e2 tail vss rppd w=1u l=0.25u
-xt tail vbn te vss npn13G2 Nx=10
-xrt te vss vss rppd w=1u l=5.3u m=10
-.ends preamp_stand_in
+* OPERATING POINT GUESS
+* At ff_cold, Newton from zero puts a NaN into the self-heating of the bias HBTs with this load,
+* and no continuation method recovers. These guesses are the tt operating point of this deck,
+* and the slicer DAC chain (emitters, cascodes, DAC sums) is the part that cannot be left out.
+* At the other corners they send the first Newton run into gmin stepping for over 30 minutes,
+* so they apply at ff_cold only.
+.if (vcc > 2.6)
+.nodeset v(iref)=1.69 v(vbn)=0.93 v(ibdac)=1.28 v(ibpi)=2.30 v(vbdac)=0.81 v(vbcas)=1.50
+.nodeset v(xbias.cref)=1.40 v(xbias.eref)=0.143 v(xbias.cbh)=2.36 v(xbias.edac)=0.143 v(xbias.cpi)=1.45 v(xbias.epi)=0.143
+.nodeset v(xdacbias.dsense)=0.81 v(xdacbias.csense)=1.50 v(xdacbias.xr)=0.458 v(xdacbias.tail)=1.18 v(xdacbias.tailbias)=0.068 v(xdacbias.copy)=0.061
+.nodeset v(xdacbias.idle)={vcc} v(xdacbias.tailsrc)={vcc} v(xdacbias.pullgate)={vcc}
+.nodeset v(rxp)=1.71 v(rxn)=1.71 v(m1p)=1.95 v(m1n)=1.95 v(oap)=2.15 v(oan)=2.15 v(obp)=2.15 v(obn)=2.15
+.nodeset v(xa1.ep)=1.35 v(xa1.en)=1.35 v(xa1.mid)=1.30 v(xa1.cp)=0.58 v(xa1.cn)=0.58 v(xa1.xth.sum)=0.57 v(xa1.xof.sum)=0.58
+.nodeset v(xa2.ep)=1.35 v(xa2.en)=1.35 v(xa2.mid)=1.30 v(xa2.cp)=0.58 v(xa2.cn)=0.58 v(xa2.xth.sum)=0.57 v(xa2.xof.sum)=0.58
+.nodeset v(xa3.ep)=1.35 v(xa3.en)=1.35 v(xa3.mid)=1.30 v(xa3.cp)=0.58 v(xa3.cn)=0.58 v(xa3.xth.sum)=0.57 v(xa3.xof.sum)=0.58
+.nodeset v(xae.ep)=1.35 v(xae.en)=1.35 v(xae.mid)=1.30 v(xae.cp)=0.58 v(xae.cn)=0.58 v(xae.xth.sum)=0.57 v(xae.xof.sum)=0.58
+.nodeset v(xb1.ep)=1.35 v(xb1.en)=1.35 v(xb1.mid)=1.30 v(xb1.cp)=0.58 v(xb1.cn)=0.58 v(xb1.xth.sum)=0.57 v(xb1.xof.sum)=0.58
+.nodeset v(xb2.ep)=1.35 v(xb2.en)=1.35 v(xb2.mid)=1.30 v(xb2.cp)=0.58 v(xb2.cn)=0.58 v(xb2.xth.sum)=0.57 v(xb2.xof.sum)=0.58
+.nodeset v(xb3.ep)=1.35 v(xb3.en)=1.35 v(xb3.mid)=1.30 v(xb3.cp)=0.58 v(xb3.cn)=0.58 v(xb3.xth.sum)=0.57 v(xb3.xof.sum)=0.58
+.nodeset v(xbe.ep)=1.35 v(xbe.en)=1.35 v(xbe.mid)=1.30 v(xbe.cp)=0.58 v(xbe.cn)=0.58 v(xbe.xth.sum)=0.57 v(xbe.xof.sum)=0.58
+.endif
 
 * LOSSY LINE STAND-IN
 * 16 sections of 5 ps and 50 ohm; series skin branches and a shunt dielectric branch
@@ -289,6 +311,34 @@ let ctle1_vce_max = max(vecmax(vce1), vecmax(vcemax_t1))
 let ctle2_vce_max = max(vecmax(vce2), vecmax(vcemax_t2))
 let ctle1_vbc_max = vecmax(vbc1)
 let ctle2_vbc_max = vecmax(vbc2)
+* slicer tails: preamplifier, master and slave of all eight
+let vce_tp = vecmin(v(xa1.mid) - v(xa1.etp))
+let vce_tp = min(vce_tp, vecmin(v(xa2.mid) - v(xa2.etp)))
+let vce_tp = min(vce_tp, vecmin(v(xa3.mid) - v(xa3.etp)))
+let vce_tp = min(vce_tp, vecmin(v(xae.mid) - v(xae.etp)))
+let vce_tp = min(vce_tp, vecmin(v(xb1.mid) - v(xb1.etp)))
+let vce_tp = min(vce_tp, vecmin(v(xb2.mid) - v(xb2.etp)))
+let vce_tp = min(vce_tp, vecmin(v(xb3.mid) - v(xb3.etp)))
+let vce_tp = min(vce_tp, vecmin(v(xbe.mid) - v(xbe.etp)))
+let vce_tm = vecmin(v(xa1.tm) - v(xa1.etm))
+let vce_tm = min(vce_tm, vecmin(v(xa2.tm) - v(xa2.etm)))
+let vce_tm = min(vce_tm, vecmin(v(xa3.tm) - v(xa3.etm)))
+let vce_tm = min(vce_tm, vecmin(v(xae.tm) - v(xae.etm)))
+let vce_tm = min(vce_tm, vecmin(v(xb1.tm) - v(xb1.etm)))
+let vce_tm = min(vce_tm, vecmin(v(xb2.tm) - v(xb2.etm)))
+let vce_tm = min(vce_tm, vecmin(v(xb3.tm) - v(xb3.etm)))
+let vce_tm = min(vce_tm, vecmin(v(xbe.tm) - v(xbe.etm)))
+let vce_ts = vecmin(v(xa1.ts) - v(xa1.ets))
+let vce_ts = min(vce_ts, vecmin(v(xa2.ts) - v(xa2.ets)))
+let vce_ts = min(vce_ts, vecmin(v(xa3.ts) - v(xa3.ets)))
+let vce_ts = min(vce_ts, vecmin(v(xae.ts) - v(xae.ets)))
+let vce_ts = min(vce_ts, vecmin(v(xb1.ts) - v(xb1.ets)))
+let vce_ts = min(vce_ts, vecmin(v(xb2.ts) - v(xb2.ets)))
+let vce_ts = min(vce_ts, vecmin(v(xb3.ts) - v(xb3.ets)))
+let vce_ts = min(vce_ts, vecmin(v(xbe.ts) - v(xbe.ets)))
+let ckd = v(ckp) - v(ckn)
+let late = (time ge 0.5n)*(time le 4.6n)
+let ck_swing = (vecmax(ckd*late) - vecmin(ckd*late))/2
 let cm = (v(oap) + v(oan))/2
 let full = (time ge 0.2n)*(time le 4.6n)
 let cm_a = mean(cm*full)/mean(full)
@@ -328,6 +378,10 @@ set ic2_ma = $&ic2_ma
 set iterm_ma = $&iterm_ma
 set ivdd_ua = $&ivdd_ua
 set vpad_pp = $&vpad_pp
+set vce_tp = $&vce_tp
+set vce_tm = $&vce_tm
+set vce_ts = $&vce_ts
+set ck_swing = $&ck_swing
 
 * LOSSY LINE, CODE 6
 alter rdirp = 1g
@@ -337,6 +391,8 @@ alter rlinn1 = 1m
 alter rlinp2 = 1m
 alter rlinn2 = 1m
 alter veq0 dc = 0
+alter @vckp[pulse] = [ -0.15 0.15 10p 20p 20p 42.5p 125p ]
+alter @vckn[pulse] = [ 0.15 -0.15 10p 20p 20p 42.5p 125p ]
 tran 0.5p 4.65n 0 1p
 linearize
 let vout = v(oap) - v(oan)
@@ -390,5 +446,9 @@ echo "vdd_ua = $ivdd_ua"
 echo "pad_vpp_direct_v = $vpad_pp"
 echo "diode_ua = $&diode_ua"
 echo "esd_forward_max_v = $&esd_vf"
+echo "slicer_preamp_tail_vce_min_v = $vce_tp"
+echo "slicer_master_tail_vce_min_v = $vce_tm"
+echo "slicer_slave_tail_vce_min_v = $vce_ts"
+echo "slicer_clock_swing_v = $ck_swing"
 .endc
 .end

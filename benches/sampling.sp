@@ -1,31 +1,45 @@
 * sampling: slicer sampling instant against interpolator code, through qbuf, pi_core and clkbuf
-.nodeset v(iref)=1.7 v(vbn)=0.93
 
 * SUPPLIES AND BIAS
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
-iref vcc iref 100u
+* The lane's power-up from zero: vdd, then vcc, then the reference, in one transient with uic.
+* Every fresh operating point of this deck needs a continuation method that fails at -20 C
+* (doc/failures/sampling-operating-point.rst).
+vvdd vdd 0 pwl(0 0 0.5n {vdd})
+vvcc vcc 0 pwl(0 0 0.5n 0 1.5n {vcc})
+iref vcc iref pwl(0 0 1.5n 0 2n 100u)
+rref vcc iref 10meg
 xb iref vbn ibdac ibpi vcc 0 bias
 xdb ibdac vbdac vbcas vcc 0 dacbias
 
 * CLOCK PHASES
-* The lane's sources: 0 to 0.5 V, 20 ps edges, 50 ohm, phase k crossing 0.25 V rising at
-* k/360 * 125 ps, so ck0 crosses at 0 mod 125 ps. They reach qbuf through 9.6 pF because its
-* terminations sit on its own centre tap, which a DC path to ground would pull down. The
-* coupling caps start at the sources' mean value.
-vck0 s0 0 pulse(0 0.5 115p 20p 20p 42.5p 125p)
-vck90 s90 0 pulse(0 0.5 21.25p 20p 20p 42.5p 125p)
-vck180 s180 0 pulse(0 0.5 52.5p 20p 20p 42.5p 125p)
-vck270 s270 0 pulse(0 0.5 83.75p 20p 20p 42.5p 125p)
-rck0 s0 a0 50
-rck90 s90 a90 50
-rck180 s180 a180 50
-rck270 s270 a270 50
-xc0 a0 ck0 cap_cmim w=80u l=80u
-xc90 a90 ck90 cap_cmim w=80u l=80u
-xc180 a180 ck180 cap_cmim w=80u l=80u
-xc270 a270 ck270 cap_cmim w=80u l=80u
-.ic v(a0)=0.25 v(a90)=0.25 v(a180)=0.25 v(a270)=0.25
+* The lane's sources: 0.5 V swing, 20 ps edges, 50 ohm and 9.6 pF, phase k crossing its mid
+* level rising at k/360 * 125 ps, so ck0 crosses at 0 mod 125 ps. Their mean level follows
+* qbuf's centre tap, so the coupling caps carry no charge as vcc ramps, and each phase sits
+* at the tap until its first edge after 6 ns. A clock that toggles while the tap is still low
+* is rectified by qbuf's input pairs and leaves the caps charged wrongly.
+etap tapf 0 xq.vt 0 1
+rtap tapf tapl 1k
+ctap tapl 0 0.2p                                  ; keeps the clock ripple of the tap out of the follower
+eck0dc ck0_dc 0 tapl 0 1
+eck90dc ck90_dc 0 tapl 0 1
+eck180dc ck180_dc 0 tapl 0 1
+eck270dc ck270_dc 0 tapl 0 1
+vck0h ck0_h ck0_dc pwl(0 0.25 6.115n 0.25 6.135n 0)
+vck90h ck90_h ck90_dc pwl(0 0.25 6.02125n 0.25 6.04125n 0)
+vck180h ck180_h ck180_dc pwl(0 0.25 6.0525n 0.25 6.0725n 0)
+vck270h ck270_h ck270_dc pwl(0 0.25 6.08375n 0.25 6.10375n 0)
+vck0 ck0_src ck0_h pulse(-0.25 0.25 6.115n 20p 20p 42.5p 125p)
+vck90 ck90_src ck90_h pulse(-0.25 0.25 6.02125n 20p 20p 42.5p 125p)
+vck180 ck180_src ck180_h pulse(-0.25 0.25 6.0525n 20p 20p 42.5p 125p)
+vck270 ck270_src ck270_h pulse(-0.25 0.25 6.08375n 20p 20p 42.5p 125p)
+rck0 ck0_src ck0_ac 50
+rck90 ck90_src ck90_ac 50
+rck180 ck180_src ck180_ac 50
+rck270 ck270_src ck270_ac 50
+cck0 ck0_ac ck0 9.6p
+cck90 ck90_ac ck90 9.6p
+cck180 ck180_ac ck180 9.6p
+cck270 ck270_ac ck270 9.6p
 
 * CODE PINS
 vw0 w0 0 0
@@ -52,25 +66,44 @@ xq ck0 ck90 ck180 ck270 ip in qp qn vbn vcc 0 qbuf
 xp ip in qp qn w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 qi qq op on ibpi vbn vcc vdd 0 pi_core
 xk op on ckp ckn cdp cdn vbn vcc 0 clkbuf
 
-* INPUT
+* BANK A INPUT
 * Differential step behind the CTLE2 output loads (140 ohm a side) at the CTLE2 output common
-* mode: 25 ps ramp, 15 ps from 20 to 80 %. An ideal source at the pins leaves the operating
-* point without a solution. The common mode is a line through the fe bench's figures
-* (vcc - 0.348 V at 2.5 V, vcc - 0.377 V at 2.375 V, vcc - 0.318 V at 2.625 V). The control
-* section moves the step; here it lies beyond every run.
+* mode: 25 ps ramp, 15 ps from 20 to 80 %. The common mode is a line through the fe bench's
+* figures (vcc - 0.348 V at 2.5 V, vcc - 0.377 V at 2.375 V, vcc - 0.318 V at 2.625 V) and
+* scales with vcc while it ramps. The control section moves the step; here it lies beyond
+* every run.
 vstep d 0 pulse(-0.02 0.02 1 25p 25p 1 2)
-vcm cm 0 {vcc - 0.348 + 0.236*(vcc - 2.5)}
+ecm cm 0 vcc 0 {1.236 - 0.938/vcc}
 esp srcp cm d 0 0.5
 esn srcn cm d 0 -0.5
 rsp srcp inp 140
 rsn srcn inn 140
-* the other three preamplifiers of bank A and 100 um of wire
-xcinp inp 0 cparasitic c=30f
-xcinn inn 0 cparasitic c=30f
+xcinp inp 0 cparasitic c=10f                      ; 100 um
+xcinn inn 0 cparasitic c=10f                      ; 100 um
 
-* SLICER
-* Bank A's middle data slicer at threshold code 0
+* BANK B INPUT
+* held at +20 mV, so bank B's decisions stay put
+vbankp srcbp cm 0.01
+vbankn srcbn cm -0.01
+rbp srcbp sbp 140
+rbn srcbn sbn 140
+
+* SLICERS
+* Bank A's middle data slicer at threshold code 0 is measured. The others sit at the lane's
+* tt thresholds (benches/lane/codes.toml: -38, 0, +38 and +57 steps), and bank B takes the
+* clock pair swapped.
+xa1 inp inn ckp ckn a1p a1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
 xs inp inn ckp ckn sp sn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xa3 inp inn ckp ckn a3p a3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xae inp inn ckp ckn aep aen vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb1 sbp sbn ckn ckp b1p b1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb2 sbp sbn ckn ckp b2p b2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb3 sbp sbn ckn ckp b3p b3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xbe sbp sbn ckn ckp bep ben vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+
+* DIVIDER
+* the first divider of the lane on clkbuf's divider pair, its outputs unloaded
+xdiv cdp cdn i4p i4n q4p q4n i4ap i4an vbn vcc 0 cmldiv units=6 ifollow=6 qfollow=6
 
 * OUTPUT LOAD
 * Gray decoder input, one CML flip-flop input and 100 um of wire, as in the slicer bench
@@ -95,42 +128,14 @@ xrl2n vcc l2n 0 rppd w=1u l=2u
 xrl3p vcc l3p 0 rppd w=1u l=2u
 xrl3n vcc l3n 0 rppd w=1u l=2u
 
-* OTHER CLOCK LOADS
-* The stand-in of the clock bench for every other latch clock pair: seven slicers (two pairs
-* each, bank B's swapped) and the first divider (two pairs).
-.subckt clkload cp cn vbn vcc vss
-XQa ca cp e vss npn13G2 Nx=1
-XQb cb cn e vss npn13G2 Nx=1
-XQt e vbn et vss npn13G2 Nx=8
-XRt et vss vss rppd w=1u l=5.3u m=8
-XRa cm ca vss rppd w=1u l=0.7u
-XRb cm cb vss rppd w=1u l=0.7u
-XRc vcc cm vss rppd w=1u l=2u
-.ends clkload
-xla1 ckp ckn vbn vcc 0 clkload
-xla2 ckp ckn vbn vcc 0 clkload
-xla3 ckp ckn vbn vcc 0 clkload
-xla4 ckp ckn vbn vcc 0 clkload
-xla5 ckp ckn vbn vcc 0 clkload
-xla6 ckp ckn vbn vcc 0 clkload
-xlb1 ckn ckp vbn vcc 0 clkload
-xlb2 ckn ckp vbn vcc 0 clkload
-xlb3 ckn ckp vbn vcc 0 clkload
-xlb4 ckn ckp vbn vcc 0 clkload
-xlb5 ckn ckp vbn vcc 0 clkload
-xlb6 ckn ckp vbn vcc 0 clkload
-xlb7 ckn ckp vbn vcc 0 clkload
-xlb8 ckn ckp vbn vcc 0 clkload
-xld1 cdp cdn vbn vcc 0 clkload
-xld2 cdp cdn vbn vcc 0 clkload
-
 .csparam vddcs = {vdd}
+.options klu
 
 .control
 set num_threads=1
 option noinit
 set vddval = "$&vddcs"
-save v(ckp) v(ckn) v(sp) v(sn) v(inp) v(inn)
+save v(ckp) v(ckn) v(sp) v(sn) v(inp) v(inn) v(xq.vt) v(vbdac)
 
 * RESULTS
 setplot const
@@ -158,16 +163,69 @@ let tpin = 0
 let tdel = 0
 
 * SETTLING
-* Each fresh operating point of this deck needs gmin stepping, which does not always get
-* through, so every measurement runs in one transient from the one operating point at code 0.
-* The transient pauses after each trial to place the next step and, between codes, to set the
-* code pins. The clock crossing still moves by 0.8 ps over the first 2 ns after the operating
-* point, so the first trial waits for 4 ns.
-stop when time > 4n
-tran 2p 42n
+* The first trial waits for vbdac, which comes within 1 % 27 to 33 ns after the reference
+* (dacbias bench), as the lane waits for it before its first symbol. The clock crossing is
+* taken once every 2 ns on the way, relative to the one just before the first trial, and its
+* range over the last 4 ns is clock_settle_ps.
+stop when time > 30n
+tran 1p 68n 0 2p uic
 set tplot = $curplot
-meas tran tc0 when v(ckp)=v(ckn) rise=1 from=3.875n
+meas tran tcs8 when v(ckp)=v(ckn) rise=1 from=8n
+meas tran tcs10 when v(ckp)=v(ckn) rise=1 from=10n
+meas tran tcs12 when v(ckp)=v(ckn) rise=1 from=12n
+meas tran tcs14 when v(ckp)=v(ckn) rise=1 from=14n
+meas tran tcs16 when v(ckp)=v(ckn) rise=1 from=16n
+meas tran tcs18 when v(ckp)=v(ckn) rise=1 from=18n
+meas tran tcs20 when v(ckp)=v(ckn) rise=1 from=20n
+meas tran tcs22 when v(ckp)=v(ckn) rise=1 from=22n
+meas tran tcs24 when v(ckp)=v(ckn) rise=1 from=24n
+meas tran tcs26 when v(ckp)=v(ckn) rise=1 from=26n
+meas tran tcs28 when v(ckp)=v(ckn) rise=1 from=28n
+meas tran tc0 when v(ckp)=v(ckn) rise=1 from=29.75n
+let ckd = v(ckp) - v(ckn)
+meas tran ckswing pp ckd from=29.5n to=29.875n
+meas tran tapv find v(xq.vt) at=29.875n
+meas tran vbdacv find v(vbdac) at=29.875n
 let const.tcnext = tc0 + 250p
+let dcross = 1e12*(tcs8 - tc0)
+let ckat8 = dcross - 125*floor(dcross/125 + 0.5)
+let dcross = 1e12*(tcs10 - tc0)
+let ckat10 = dcross - 125*floor(dcross/125 + 0.5)
+let dcross = 1e12*(tcs12 - tc0)
+let ckat12 = dcross - 125*floor(dcross/125 + 0.5)
+let dcross = 1e12*(tcs14 - tc0)
+let ckat14 = dcross - 125*floor(dcross/125 + 0.5)
+let dcross = 1e12*(tcs16 - tc0)
+let ckat16 = dcross - 125*floor(dcross/125 + 0.5)
+let dcross = 1e12*(tcs18 - tc0)
+let ckat18 = dcross - 125*floor(dcross/125 + 0.5)
+let dcross = 1e12*(tcs20 - tc0)
+let ckat20 = dcross - 125*floor(dcross/125 + 0.5)
+let dcross = 1e12*(tcs22 - tc0)
+let ckat22 = dcross - 125*floor(dcross/125 + 0.5)
+let dcross = 1e12*(tcs24 - tc0)
+let ckat24 = dcross - 125*floor(dcross/125 + 0.5)
+let dcross = 1e12*(tcs26 - tc0)
+let ckat26 = dcross - 125*floor(dcross/125 + 0.5)
+let dcross = 1e12*(tcs28 - tc0)
+let ckat28 = dcross - 125*floor(dcross/125 + 0.5)
+let settle4 = max(max(ckat26, ckat28), 0) - min(min(ckat26, ckat28), 0)
+let ckswingv = ckswing/2
+echo "clock_settle_ps = $&settle4"
+echo "clock_crossing_8ns_ps = $&ckat8"
+echo "clock_crossing_10ns_ps = $&ckat10"
+echo "clock_crossing_12ns_ps = $&ckat12"
+echo "clock_crossing_14ns_ps = $&ckat14"
+echo "clock_crossing_16ns_ps = $&ckat16"
+echo "clock_crossing_18ns_ps = $&ckat18"
+echo "clock_crossing_20ns_ps = $&ckat20"
+echo "clock_crossing_22ns_ps = $&ckat22"
+echo "clock_crossing_24ns_ps = $&ckat24"
+echo "clock_crossing_26ns_ps = $&ckat26"
+echo "clock_crossing_28ns_ps = $&ckat28"
+echo "slicer_clock_swing_v = $&ckswingv"
+echo "tap_at_first_trial_v = $&tapv"
+echo "vbdac_at_first_trial_v = $&vbdacv"
 setplot const
 
 let run = 0

@@ -1,5 +1,6 @@
 * slicer: thresholds, clock-to-Q, swing, sensitivity, headroom and supply current
 .nodeset v(iref)=1.7 v(vbn)=0.93
+.nodeset v(ckp)={vcc-1.16} v(ckn)={vcc-0.88} v(cdp)={vcc-1.13} v(cdn)={vcc-0.85}
 
 * SUPPLIES AND BIAS
 vcc vcc 0 {vcc}
@@ -10,27 +11,22 @@ xdb ibdac vbdac vbcas vcc 0 dacbias
 vccs vcc vccs 0
 
 * CLOCK
-* 50 ohm differential source at level A, CML buffer and emitter followers to level B
+* Ideal 8 GHz source at the limiter output's level A (0.3 V swing, 20 ps edges, 300 ohm), as in
+* the clock bench, into the lane's clock buffer
 .param tck=125p tedge=20p
-vcka cka 0 pulse({vcc-0.33} {vcc-0.03} 0 {tedge} {tedge} {tck/2-tedge} {tck})
-vckb ckb 0 pulse({vcc-0.03} {vcc-0.33} 0 {tedge} {tedge} {tck/2-tedge} {tck})
-rcka cka cbp 50
-rckb ckb cbn 50
-xqb1 bon cbp be 0 npn13G2 Nx=2 selft=0
-xqb2 bop cbn be 0 npn13G2 Nx=2 selft=0
-xqbt be vbn ebt 0 npn13G2 Nx=10 selft=0
-xrbt ebt 0 0 rppd w=1u l=5.3u m=10
-xrbp vcc bop 0 rppd w=1u l=0.78u
-xrbn vcc bon 0 rppd w=1u l=0.78u
-xqfp vcc bop ckp 0 npn13G2 Nx=2 selft=0
-xqfn vcc bon ckn 0 npn13G2 Nx=2 selft=0
-xqftp ckp vbn eftp 0 npn13G2 Nx=8 selft=0
-xrftp eftp 0 0 rppd w=1u l=5.3u m=8
-xqftn ckn vbn eftn 0 npn13G2 Nx=8 selft=0
-xrftn eftn 0 0 rppd w=1u l=5.3u m=8
-* three more slicers, the first divider and 200 um of wire
-xcckp ckp 0 cparasitic c=40f
-xcckn ckn 0 cparasitic c=40f
+vcka cka 0 pulse({vcc-0.3} {vcc} 0 {tedge} {tedge} {tck/2-tedge} {tck})
+vckb ckb 0 pulse({vcc} {vcc-0.3} 0 {tedge} {tedge} {tck/2-tedge} {tck})
+rcka cka pip 300
+rckb ckb pin 300
+xk pip pin ckp ckn cdp cdn vbn vcc 0 clkbuf
+
+* FIRST DIVIDER
+* on cdp and cdn as in the lane; its outputs carry 20 fF each for dmx1, div4 and wire, estimate
+xdiv cdp cdn i4p i4n q4p q4n i4ap i4an vbn vcc 0 cmldiv units=6 ifollow=6 qfollow=6
+xci4p i4p 0 cparasitic c=20f
+xci4n i4n 0 cparasitic c=20f
+xcq4p q4p 0 cparasitic c=20f
+xcq4n q4n 0 cparasitic c=20f
 
 * INPUT
 * 50 ohm differential source at the CTLE1 output level into the real CTLE2 at
@@ -88,6 +84,34 @@ vos os 0 0
 
 * SLICER
 xs inp inn ckp ckn qp qn t0 t1 t2 t3 t4 t5 t6 ts o0 o1 o2 o3 o4 o5 os vbn vbdac vbcas vccs 0 slicer
+
+* OTHER SLICERS
+* Clock pairs of the other seven slicers, a master pair (0.8 mA) and a slave pair (1 mA) each.
+* With seven real slicers on the bench the operating point at vdc = 0.1 V failed at tt
+* (doc/failures/slicer-clock-load.rst).
+.subckt clockpair cp cn vbn vcc vss units=8
+XQa ca cp e vss npn13G2 Nx=1 selft=0
+XQb cb cn e vss npn13G2 Nx=1 selft=0
+XQt e vbn et vss npn13G2 Nx={units} selft=0
+XRt et vss vss rppd w=1u l=5.3u m={units}
+XRa cm ca vss rppd w=1u l=0.7u
+XRb cm cb vss rppd w=1u l=0.7u
+XRc vcc cm vss rppd w=1u l=2u
+.ends clockpair
+xma1 ckn ckp vbn vcc 0 clockpair units=8
+xsa1 ckp ckn vbn vcc 0 clockpair units=10
+xma2 ckn ckp vbn vcc 0 clockpair units=8
+xsa2 ckp ckn vbn vcc 0 clockpair units=10
+xma3 ckn ckp vbn vcc 0 clockpair units=8
+xsa3 ckp ckn vbn vcc 0 clockpair units=10
+xmb1 ckp ckn vbn vcc 0 clockpair units=8
+xsb1 ckn ckp vbn vcc 0 clockpair units=10
+xmb2 ckp ckn vbn vcc 0 clockpair units=8
+xsb2 ckn ckp vbn vcc 0 clockpair units=10
+xmb3 ckp ckn vbn vcc 0 clockpair units=8
+xsb3 ckn ckp vbn vcc 0 clockpair units=10
+xmb4 ckp ckn vbn vcc 0 clockpair units=8
+xsb4 ckn ckp vbn vcc 0 clockpair units=10
 
 * OUTPUT LOAD
 * Gray decoder input, one CML flip-flop input and 100 um of wire
@@ -450,6 +474,8 @@ let x = tail[1]
 echo "master_tail_vce_min_v = $&x"
 let x = tail[2]
 echo "slave_tail_vce_min_v = $&x"
+let x = vecmin(tail)
+echo "tail_vce_min_v = $&x"
 let x = vcemax
 echo "vce_max_v = $&x"
 let x = vbcmax

@@ -3,12 +3,14 @@
 
 * REFERENCE UNIT
 * 100 uA in Nx=1 over 1.4 kohm; every CML tail copies this at equal current density
-XQref iref vbn eref vss npn13G2 Nx=1
+XRcref iref cref vss rppd w=1u l=11.27u         ; 3 kohm: 0.3 V off Vce, which reached 1.65 V at ff_cold
+XQref cref vbn eref vss npn13G2 Nx=1
 XRref eref vss vss rppd w=1u l=5.3u
 
 * BETA HELPER
 * carries the base current of every tail on vbn (about 0.4 mA at ss_cold)
-XQbh vcc iref vbn vss npn13G2 Nx=4
+XRcbh vcc cbh vss rppd w=1u l=3.75u             ; 1 kohm: 0.5 V off Vce, and limits the helper when tails saturate
+XQbh cbh iref vbn vss npn13G2 Nx=4
 XRbh vbn vss vss rppd w=0.5u l=20u              ; 100 uA standing current keeps the helper on
 XCbn vbn vss cap_cmim w=20u l=20u               ; 0.6 pF holds vbn against tail kickback
 
@@ -16,7 +18,8 @@ XCbn vbn vss cap_cmim w=20u l=20u               ; 0.6 pF holds vbn against tail 
 * sinks for the slicer DAC reference and the interpolator replica, one unit each
 XQdac ibdac vbn edac vss npn13G2 Nx=1
 XRdac edac vss vss rppd w=1u l=5.3u
-XQpi ibpi vbn epi vss npn13G2 Nx=1
+XRcpi ibpi cpi vss rppd w=1u l=33u              ; 8.6 kohm: 0.86 V off Vce, which reached 2.2 V
+XQpi cpi vbn epi vss npn13G2 Nx=1
 XRpi epi vss vss rppd w=1u l=5.3u
 
 .ends bias

@@ -1,6 +1,6 @@
 .subckt dmx2 a_msb0p a_msb0n a_msb1p a_msb1n a_lsb0p a_lsb0n a_lsb1p a_lsb1n b_msb0p b_msb0n
-+ b_msb1p b_msb1n b_lsb0p b_lsb0n b_lsb1p b_lsb1n a_err0p a_err0n b_err0p b_err0n ckp ckn msb0p
-+ msb0n msb1p msb1n msb2p msb2n msb3p msb3n msb4p msb4n msb5p msb5n msb6p msb6n msb7p msb7n
++ b_msb1p b_msb1n b_lsb0p b_lsb0n b_lsb1p b_lsb1n a_err0p a_err0n b_err0p b_err0n ckp ckn ckap
++ ckan msb0p msb0n msb1p msb1n msb2p msb2n msb3p msb3n msb4p msb4n msb5p msb5n msb6p msb6n msb7p msb7n
 + lsb0p lsb0n lsb1p lsb1n lsb2p lsb2n lsb3p lsb3n lsb4p lsb4n lsb5p lsb5n lsb6p lsb6n lsb7p
 + lsb7n a_errp a_errn b_errp b_errn ck2p ck2n vbn vcc vss
 
@@ -72,9 +72,12 @@ Xb_err_s b_err_mp b_err_mn ckp ckn b_errp b_errn vbn vcc vss cml_latch units=3
 * output bits, which change just after the rising edge of ckp
 XRk2p vcc ck2p vss rppd w=2u l={(933-35)/128.5*1u}  ; 0.28 V at 0.3 mA
 XRk2n vcc ck2n vss rppd w=2u l={(933-35)/128.5*1u}
-XQk2p ck2n ckn ek2 vss npn13G2 Nx=1
-XQk2n ck2p ckp ek2 vss npn13G2 Nx=1
-XQk2t ek2 vbn dk2 vss npn13G2 Nx=3
+* The pair takes the clock at level A, from the divider's latch, because at level B its off
+* device sat near 1.65 V Vce.
+XQk2p ck2n ckan ek2 vss npn13G2 Nx=1
+XQk2n ck2p ckap ek2 vss npn13G2 Nx=1
+XRk2c ek2 ck2t vss rppd w=1u l=5.5u              ; 1.5 kohm: the tail sat near 1.5 V Vce at ff_cold under level A
+XQk2t ck2t vbn dk2 vss npn13G2 Nx=3
 XRk2t dk2 vss vss rppd w=1u l=5.3u m=3
 
 * OUTPUT WIRES

@@ -103,10 +103,12 @@ XCb vbpi vss cap_cmim w=12u l=12u               ; 0.22 pF holds vbpi against tai
 * TAIL SELECT
 XMinp selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMinn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMsp bs sel vbn vdd sg13_lv_pmos w=4u l=0.13u
+* The switch PMOS sit in a well of their own on vbn: on vdd, that well clamped vbn to one diode
+* while vdd was down and vcc up.
+XMsp bs sel vbn vbn sg13_lv_pmos w=4u l=0.13u
 XMsn bs sel vss vss sg13_lv_nmos w=0.5u l=0.13u
 XCbs bs vss cap_cmim w=10u l=10u                ; 150 fF: tail base stays quiet behind the switch
-XMcp bc selb vbn vdd sg13_lv_pmos w=4u l=0.13u
+XMcp bc selb vbn vbn sg13_lv_pmos w=4u l=0.13u
 XMcn bc selb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XCbc bc vss cap_cmim w=10u l=10u                ; 150 fF
 

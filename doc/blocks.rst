@@ -62,6 +62,30 @@ ibdac             out         100 uA sink for the slicer DAC reference
 ibpi              out         100 uA sink for the interpolator replica reference
 ================  ==========  ======================================================
 
+The reference unit, the beta helper and the two current outputs have collector resistors
+(3, 1 and 8.6 kohm), so that each stays under 1.6 V Vce at ff_cold. The helper's resistor also
+limits the current it can feed into vbn.
+
+Power-up
+--------
+
+We expect vdd first, then vcc, then the reference, each ramp monotonic, and the lane bench
+powers up in that order. The reference has no enable, so the lane must also survive it being
+present before vcc, with vdd up or down:
+
+- While vcc passes about 1.8 V with the reference on, the latch tails saturate and draw their
+  emitter current through their bases. The helper XQbh then feeds vbn through its 1 kohm
+  collector resistor, which holds it near 1.2 mA. The ``powerup`` bench ramps vcc over
+  10 ns under the reference and prints the helper's peak current, held to 2 mA by the
+  project row ``helper_current`` at ss_cold and ff_cold.
+- With vcc up and vdd at 0, no thin-oxide well on vdd may have its source driven from the vcc
+  domain, or it clamps that node one diode above vdd. The switch PMOS of pi_select sit in a
+  well on vbn for this reason. The ``powerup`` bench prints every block whose vdd current
+  passes 100 uA in that state.
+- During the ramp some HBTs see more than 1.6 V Vce for a short time (the ``powerup``
+  figures are in ``signoff/pending``). In operation the lane prints the largest Vce of its 1053
+  HBTs, held to 1.6 V by the project row ``hbt_vce``.
+
 Timing
 ------
 

@@ -331,9 +331,11 @@ Notes for the lane
 - At 105 C every npn13G2 operating point needs gmin stepping in this kit, even that of a single
   device over its emitter resistor, with or without self-heating. A single device needs it from
   about 80 C, and not at 60 C.
-- The select stage passes vbn to its tail bases through thin-oxide PMOS whose well is vdd. While
-  vdd is down and vcc is up, that well diode clamps vbn to about 0.7 V; the lane then runs with
-  low tail currents until vdd rises. No terminal pair exceeds 1.32 V in any state.
+- The select stage passes vbn to its tail bases through thin-oxide PMOS whose well is on vbn,
+  their own source. On vdd, that well diode clamped vbn to about 0.7 V while vdd was down and
+  vcc up. With vdd held at 0 and vcc up, vbn now settles at 1.00 V (ss_cold) and 0.96 V
+  (ff_cold), and no block draws more than 100 uA from vdd (``powerup``, schematic). No terminal
+  pair exceeds 1.32 V in any state.
 - The code inputs must be static; a unit's switch line settles with a time constant of about
   4.3 ns (29 kohm and 150 fF).
 - The switch line capacitors and the cascode mid level capacitor go to vcc, not vss. Both are

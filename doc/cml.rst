@@ -32,9 +32,11 @@ of dmx2, and 3 units for the dmx2 latches that drive the converters.
 Dividers
 --------
 
-``cmldiv ckp ckn ip in qp qn vbn vcc vss`` is two latches in a loop, the second fed back crossed.
-I changes just after each rising edge of ckp - ckn and Q just after each falling edge, so Q lags
-I by a quarter of the output period. Both come out at level B through emitter followers. Every
+``cmldiv ckp ckn ip in qp qn iap ian vbn vcc vss`` is two latches in a loop, the second fed back
+crossed. I changes just after each rising edge of ckp - ckn and Q just after each falling edge, so
+Q lags I by a quarter of the output period. Both come out at level B through emitter followers,
+and I is also brought out at level A (iap, ian) from its latch, for a pair that must not sit at
+level B under its own load. Every
 follower sink has 0.2 V across a collector resistor, because a plain sink reaches 1.6 V at
 ff_cold (``doc/failures/cml-follower-sink.rst``). There is no reset.
 
@@ -54,9 +56,9 @@ Instance         Clock in                 Out           units  ifollow  qfollow
 ===============  =======================  ============  =====  =======  =======
 
 I4 and Q4 each drive the eight dmx1 latches of one bank, and Q4 also clocks the second divider.
-I2 drives the 44 latches of dmx2 and its ck2 buffer. Q2 is not used, so its followers carry one
-unit only. The clock wires are counted in dmx1 and dmx2 (250 um for each 4 GHz phase, 400 um for
-the 2 GHz clock).
+I2 drives the 44 latches of dmx2, and its level-A twin drives the ck2 buffer. Q2 is not used,
+so its followers carry one unit only. The clock wires are counted in dmx1 and dmx2 (250 um for
+each 4 GHz phase, 400 um for the 2 GHz clock).
 
 Gray decoder
 ------------
@@ -95,8 +97,10 @@ the rising edge and a latch plus flip-flop on the falling edge, so all eighteen 
 together just after the rising edge of I2. A single latch on the falling edge, as in dmx1, left
 the bits too short and too late for one ck2 edge (``doc/failures/cml-dmx2-output-alignment.rst``).
 Bank B drives the even phases of each word and bank A the odd ones. ck2 comes from one pair on the
-inverted I2, loaded like the data outputs, and rises about 10 ps before the middle of the output
-bits. Every output and ck2 carry 200 um of wire to its converter.
+inverted I2 at level A, loaded like the data outputs, and rises 30 to 49 ps before the middle of
+the output bits (dmx, four corners), inside the 60 ps of ``doc/blocks.rst``. Driven at level B it
+rose 8 to 12 ps before the middle, but its off device sat at 1.64 V Vce. Every output and ck2 carry
+200 um of wire to its converter.
 
 dmx1 ports, in order:
 
@@ -122,6 +126,7 @@ Port                                                      Level  Description
 a_msb0p ... b_lsb1n                                       A      the 16 dmx1 data outputs, same order
 a_err0p a_err0n b_err0p b_err0n                           A      the dmx1 error outputs
 ckp ckn                                                   B      I2 from the 4 to 2 GHz divider
+ckap ckan                                                 A      I2 at level A, for the ck2 pair
 msb0p msb0n ... msb7p msb7n                               A      MSB of symbol phases 0 to 7, 2 Gb/s
 lsb0p lsb0n ... lsb7p lsb7n                               A      LSB of symbol phases 0 to 7, 2 Gb/s
 a_errp a_errn b_errp b_errn                               A      error samples, 2 Gb/s
@@ -158,21 +163,21 @@ same corner: setup margin = setup slack - latch setup, hold margin = hold slack 
 ============================  ========  ========  ========  ========
 Figure (ps)                   tt        ss_cold   ss_hot    ff_cold
 ============================  ========  ========  ========  ========
-dmx1 data setup slack         59.5      61.9      65.0      54.4
-dmx1 data hold slack          64.9      62.6      59.3      69.9
+dmx1 data setup slack         59.4      61.9      64.9      54.5
+dmx1 data hold slack          65.0      62.6      59.3      69.8
 latch setup, 6 units, 4 GHz   11.5      14.1      13.3      9.1
-dmx1 data setup margin        48.0      47.8      51.7      45.3
-dmx1 data hold margin         76.4      76.7      72.6      79.0
-dmx1 error setup slack        71.6      74.1      77.4      66.2
-dmx1 error hold slack         52.7      50.1      46.6      58.0
-dmx1 error setup margin       60.1      60.0      64.1      57.1
-dmx1 error hold margin        64.2      64.2      59.9      67.1
-dmx2 setup slack              91.6      95.9      105.7     77.6
-dmx2 hold slack               32.4      29.4      24.1      39.9
+dmx1 data setup margin        47.9      47.8      51.6      45.4
+dmx1 data hold margin         76.5      76.7      72.6      78.9
+dmx1 error setup slack        71.5      74.2      77.3      66.3
+dmx1 error hold slack         52.7      50.1      46.6      57.9
+dmx1 error setup margin       60.0      60.1      64.0      57.2
+dmx1 error hold margin        64.2      64.2      59.9      67.0
+dmx2 setup slack              94.0      98.5      108.9     79.6
+dmx2 hold slack               30.1      26.9      21.0      38.0
 latch setup, 2 units, 2 GHz   13.2      17.0      16.0      10.5
-dmx2 setup margin             78.4      78.9      89.7      67.1
-dmx2 hold margin              45.6      46.4      40.1      50.4
-ck2 from middle of bits       -9.1      -11.9     -11.4     -8.2
+dmx2 setup margin             80.8      81.5      92.9      69.1
+dmx2 hold margin              43.3      43.9      37.0      48.5
+ck2 from middle of bits       -38.5     -44.4     -49.3     -29.5
 ============================  ========  ========  ========  ========
 
 The slack rows come from the dmx bench (schematic) and the latch setup rows from the cml bench

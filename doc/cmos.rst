@@ -214,6 +214,12 @@ out. In the chip the converters supply it, so the lane must load each converter 
 40 fF and a 1:8 input, as ``benches/c2c.sp`` does, before it adds ``power_mw`` to its own
 supply power for the energy per bit.
 
+The clock should come from the clock converter as in the lane. A deck with the ck2 stage of
+``dmx2``, ``c2c``, the lane's 45 fF load and the ``div8`` clock pin found no operating point at
+tt (``doc/failures/cmos-des8-converter-clock.rst``), so the bench still uses the ideal clock.
+Once it does run, the converter's supply must stay out of ``power_mw``, because the lane already
+counts that converter in its own supply power.
+
 Benches
 -------
 

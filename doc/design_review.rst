@@ -29,9 +29,10 @@ First review
      - The table is the slicer's sampling instant against code, measured through qbuf, the
        interpolator, clkbuf and one slicer on the time origin of the pulse response.
      - ``sampling`` bench at every corner; the lane error-free at the chosen code
-     - ``sampling`` run at tt and ss_hot (path delay 60.1 to 60.5 ps and 71.5 to 71.9 ps over
-       codes 0 to 48); its operating point fails at ss_cold and ff_cold, so open; the lane
-       ran error-free at tt at the code chosen from it (16)
+     - ``sampling`` with the lane's power-up and the real loads on clkbuf: path delay at code 0
+       of 59.4, 70.6, 63.1 and 50.9 ps (tt, ss_hot, ss_cold, ff_cold) and code 32 within 1.4 ps
+       of it; codes 16 and 48 have no figures yet (``sampling_time``), so open; the lane ran
+       error-free at tt at the code chosen from the first table (16)
    * - R2
      - An emitter follower between CTLE2 and the preamplifiers leaves 0.22 V for a tail that
        needs 0.3 V at ss_cold, and an undegenerated tail reaches 1.6 V Vce at ff_cold.
@@ -40,8 +41,9 @@ First review
        degenerated; Vce stays at or under 1.6 V.
      - ``fe`` bench printing each tail's smallest Vce and the largest Vce at ss_cold and ff_cold
      - met in ``fe`` at four corners: smallest tail Vce 0.33 V (CTLE1, ss_cold), largest
-       Vce 1.56 V (CTLE2, ss_cold); the slicer tails are open, because no run prints their
-       Vce yet (S5)
+       Vce 1.56 V (CTLE2, ss_cold); the slicer tails reach 0.28 V (slave) and 0.29 V
+       (master) at ss_cold (``fe`` with the slicer load) and 0.295 V (``slicer`` on clkbuf),
+       under the 0.3 V aim (``slicer_tail_headroom`` in ``signoff/pending``)
    * - R3
      - Eighteen free-running divide-by-8s start in any of eight states, so error bits lose their
        symbol index and words are rotated stream by stream.
@@ -49,10 +51,10 @@ First review
      - One shared CMOS divide-by-8 and one load strobe for all eighteen 1:8s; the error bits'
        symbol index is fixed.
      - ``demux8`` bench from two start states; the lane prints the error streams' symbol phase
-     - ``demux8`` met at four corners (0 errors in 320 bits); in the lane at ff_cold both error
-       streams land on their designed phases (5 and 4); at tt and ss_hot 140 symbols put no one
-       on a +3 symbol, and at ss_cold two ones each fit more than one phase, so the phase is
-       open there
+     - ``demux8`` met at four corners (0 errors in 320 bits); in the lane at ff_cold e1 lands
+       on its designed phase (4); elsewhere the one or two ones of each error stream in about
+       140 symbols fit more than one phase, so the phase is open there (``lane``, schematic,
+       four corners)
    * - R4
      - Slow edges and a slow output pole make the interpolator's swing dip 16 to 27 % at
        mid-quadrant codes, where the replica does not look.
@@ -195,17 +197,26 @@ they are open until the runs that cover them exist.
      - With the reference on while vcc ramps, the latch tails saturate and the beta helper XQbh
        carries about 24 mA.
      - power-up safety
-     - The reference follows vcc in the power-up sequence and XQbh gets a collector resistor.
-     - a power-up run with iref on from t = 0, printing XQbh's peak current
-     - open: the lane powers up in the safe order (vdd, vcc, then the reference); the
-       hazardous order is not run yet
+     - The reference follows vcc in the power-up sequence (``doc/blocks.rst``) and XQbh gets a
+       1 kohm collector resistor (``doc/failures/bias-supply-order.rst``).
+     - ``powerup`` with iref on from t = 0 and vcc ramped under it, held by the project row
+       ``helper_current`` at ss_cold and ff_cold
+     - fixed: XQbh peaks at 1.14 and 1.18 mA and at most 0.78 mW (``powerup``, schematic,
+       ss_cold, ff_cold, vdd at 0; 1.12 and 1.14 mA with vdd at 1.14 V); during the ramp some
+       HBTs pass 1.6 V Vce for a short time (up to 2.07 V, CTLE1's input pair, ss_cold), which
+       is in ``signoff/pending`` as ``powerup_vce``
    * - S3
      - Bias and support HBTs (XQpi, XQbh, XQref, dmx2's ck2 pair) sit above the model's 1.6 V
        Vce at tt or ff_cold.
      - device-voltage budget
-     - Collector resistors, the ck2 pair driven at level A, XQdac measured.
-     - a run printing the largest Vce of every HBT in the lane at ff_cold and ss_cold
-     - open
+     - Collector resistors on XQref, XQbh and XQpi, the ck2 pair driven at level A with a
+       collector resistor on its tail, XQdac measured (``doc/failures/bias-hbt-vce.rst``).
+     - ``lane`` prints the largest Vce of its 1053 HBTs from the first symbol on, held by the
+       project row ``hbt_vce`` at every corner
+     - fixed: the largest Vce from the first symbol on is 1.46, 1.36, 1.36 and 1.58 V
+       (``lane``, schematic, tt, ss_hot, ss_cold, ff_cold; pi_core's XQhb, CTLE1's input pair
+       and clkbuf's XQpt at ff_cold). XQdac sits at 0.94 to 1.35 V and the ck2 pair's off device
+       at 0.90 to 1.02 V
    * - S4
      - The PRBS run started with qbuf's centre tap at 0.70 V against 1.5 V, so no usable clock
        reached the interpolator.
@@ -223,13 +234,24 @@ they are open until the runs that cover them exist.
      - Real slicers on CTLE2 in ``ctle`` and ``fe``, the slicer bench with clkbuf, des8_energy
        clocked by c2c.
      - those benches at four corners
-     - open
+     - partly fixed: ``ctle`` and ``fe`` load CTLE2 with the eight slicers, dacbias and
+       clkbuf, which raises the peaking by about 0.5 dB at every code; ``ctle`` meets its rows
+       at all four corners, ``fe`` runs at tt and ff_cold (at ss_cold only with added
+       options, and not at ss_hot). The slicer bench runs on clkbuf and a real divider,
+       with clock-pair stand-ins for the other seven slicers (seven real slicers gave no
+       operating point), at tt and ss_cold; ss_hot fails in one headroom run and ff_cold has
+       no operating point. des8_energy clocked by c2c finds no
+       operating point at tt and stays on its ideal clock. All in ``signoff/pending``
    * - S6
      - With vcc up and vdd down, vbn is clamped through the thin-oxide wells of pi_select.
      - power-sequence safety
-     - The wells of XMsp and XMcp go to their own source.
-     - a run with vdd held at 0, printing vbn and every junction current over 100 uA
-     - open
+     - The wells of XMsp and XMcp go to their own source, vbn
+       (``doc/failures/clock-select-well.rst``).
+     - ``powerup`` with vdd held at 0, printing vbn, XQbh's current and each block's vdd current
+       over 100 uA
+     - fixed: vbn 1.00 and 0.96 V with vcc up and vdd at 0, and no block over 100 uA from vdd
+       after the vcc ramp (``powerup``, schematic, ss_cold, ff_cold); junctions to vss are not
+       read on their own
    * - S7
      - The interpolator output stayed at vcc for 9 ns after the reference and its swing grew
        until 27 ns.
@@ -336,13 +358,16 @@ it, added T1 to T5.
      - logic and model at ss_cold
      - The sampling bench at four corners with the lane's start-up method and real slicers.
      - ``sampling`` at four corners
-     - open (``sampling_cold`` in ``signoff/pending``)
+     - partly fixed: the bench powers up as the lane does, with the eight slicers and the
+       divider on clkbuf, at all four corners (figures under R1); no run has finished all four
+       codes, and the clock crossing wanders 0.7 to 2.2 ps after the quadrant change
+       (``sampling_time`` and ``clock_settling`` in ``signoff/pending``)
    * - T4
      - The supply-order test of S2 used the safe order, so it could not fail.
      - S2 unverified
      - The S2 run with iref on from t = 0 and vcc ramped after it, vdd at 0 and at 1.14 V.
-     - that run
-     - open
+     - ``powerup`` at ss_cold and ff_cold, row ``helper_current``
+     - fixed: see S2
    * - T5
      - The eye and CDR budgets leave almost no timing margin at 1e-12.
      - model_margin

@@ -10,26 +10,34 @@ codes 0, 16, 32 and 48, against the time origin of the clock phases.
 Bench
 -----
 
-The bench holds the clock path and one slicer as the lane connects them:
+The bench holds the clock path, the eight slicers and the first divider as the lane connects
+them (``benches/lane/rx_lane.spice``), and powers up the way the lane does:
 
-- Clock phases as the lane drives them: pulses from 0 to 0.5 V with 20 ps edges behind 50 ohm,
-  period 125 ps, phase k crossing 0.25 V rising at k/360 x 125 ps. Each phase reaches qbuf
-  through 9.6 pF (``doc/failures/sampling-clock-coupling.rst``). The time origin is the
-  rising crossing of the ck0 source, so ck0 crosses at 0 mod 125 ps.
-- ``qbuf``, ``pi_core`` and ``clkbuf``, with ``bias`` fed 100 uA at ``iref`` and ``dacbias`` on
-  its ``ibdac`` sink. The code pins (w0 to w15, qi, qq) sit at vdd or 0 as in
-  ``doc/clock.rst``.
-- One slicer of bank A (the middle data slicer) at threshold and trim code 0, with the slicer
-  bench's output load. It samples on the rising edge of ckp - ckn.
-- Every other latch clock pair on clkbuf is the stand-in of the clock bench (one HBT pair,
-  Nx=1 a side, on a 0.8 mA tail): two pairs for each of the other seven slicers, bank B's
-  swapped, and two for the first divider.
-- The input is a differential step from -20 mV to +20 mV (or back) behind 140 ohm a side, the
-  CTLE2 load that drives the slicers in the lane, with 30 fF a side for the other three
-  preamplifiers of bank A and 100 um of wire. The source ramps linearly in 25 ps (15 ps from
-  20 to 80 %). Its common mode is a line in vcc through the slicer common modes that
-  ``doc/frontend.rst`` gives (vcc - 0.348 V at 2.5 V, vcc - 0.377 V at 2.375 V and
-  vcc - 0.318 V at 2.625 V).
+- One transient from zero supplies with ``uic``: vdd ramps from 0 to 0.5 ns, vcc from 0.5 to
+  1.5 ns and the 100 uA reference (10 Mohm across it) from 1.5 to 2 ns. The solver is KLU and
+  the maximum step is 2 ps, as in the lane.
+- Clock phases as the lane drives them: 0.5 V swing, 20 ps edges, 50 ohm and 9.6 pF, period
+  125 ps, phase k crossing its mid level rising at k/360 x 125 ps. The time origin is the
+  rising crossing of the ck0 source, so ck0 crosses at 0 mod 125 ps. The mean level of every
+  phase follows qbuf's centre tap (``xq.vt``) through a voltage-controlled source behind a
+  0.2 ns low pass, and each phase sits at the tap until its first edge after 6 ns, so the
+  coupling caps carry no charge while vcc ramps.
+- ``qbuf``, ``pi_core`` and ``clkbuf``, with ``bias`` and ``dacbias``. The code pins (w0 to
+  w15, qi, qq) sit at vdd or 0 as in ``doc/clock.rst``.
+- Bank A's middle data slicer is measured at threshold and trim code 0, with the slicer bench's
+  output load. It samples on the rising edge of ckp - ckn. The other three bank A slicers
+  share its inputs at the lane's tt thresholds (-38, +38 and +57 steps, from
+  ``benches/lane/codes.toml``) and leave their outputs unloaded.
+- Bank B's four slicers take the clock pair swapped, at the same thresholds, on an input held
+  at +20 mV behind 140 ohm a side, so their decisions stay put.
+- The divider is ``cmldiv`` (units=6, ifollow=6, qfollow=6) on clkbuf's divider pair, as the
+  lane's first divider. Its outputs are unloaded.
+- The input of bank A is a differential step from -20 mV to +20 mV (or back) behind 140 ohm a
+  side, the CTLE2 load that drives the slicers in the lane, with 10 fF a side for 100 um of
+  wire. The source ramps linearly in 25 ps (15 ps from 20 to 80 %). Its common mode is a line
+  in vcc through the slicer common modes that ``doc/frontend.rst`` gives (vcc - 0.348 V at
+  2.5 V, vcc - 0.377 V at 2.375 V and vcc - 0.318 V at 2.625 V), and it scales with vcc while
+  vcc ramps.
 
 Measurement
 -----------
@@ -43,15 +51,41 @@ output 100 ps after the rising crossing of ckp - ckn.
 Eight trials bisect the arrival over -96 to +32 ps around the slicer's clock crossing, which
 leaves 0.5 ps. Each code is bisected for a rising and a falling step. The figure is their
 mean, which cancels the slicer's own offset and memory, and their difference is printed as a
-check. The source-to-pin lag (about 5 ps through 140 ohm) is measured at every trial and added.
+check. The source-to-pin lag (about 6 ps through 140 ohm) is measured at every trial and added.
 
-Every fresh operating point of this deck needs gmin stepping, and that does not always get
-through (``doc/failures/sampling-operating-point.rst``). The whole bench is therefore one
-transient from the operating point at code 0. It pauses after each trial to place the next
-step, and between codes to set the code pins. The clock crossing settles within 0.05 ps only
-after about 2 ns, so the first trial waits 4 ns. The codes follow in the order 0, 32, 48, 16,
-so that only the step from 32 to 48 moves the units' switch lines (4.3 ns), which get 15 ns.
-The other two changes only switch the quadrant select and get 2 ns.
+The transient pauses after each trial to place the next step, and between codes to set the
+code pins. The first trial waits until 30 ns, as the lane waits for its first symbol, because
+vbdac comes within 1 % of its final level only 27 to 33 ns after the reference (dacbias
+bench). The codes follow in the order 0, 32, 48, 16, so that only the step from 32 to 48 moves
+the units' switch lines (4.3 ns), which get 15 ns. The other two changes only switch the
+quadrant select and get 2 ns. The run is 68 simulated ns.
+
+Clock settling
+--------------
+
+The slicer's clock crossing is taken every 2 ns from 8 ns on and printed relative to the
+crossing just before the first trial. At code 0 it rises between 10 and 18 ns, by
+0.3 ps (ss_cold) to 2.7 ps (ff_cold), and comes back within 0.13 ps of its
+final place by 26 ns at every corner. The first trial at 30 ns is therefore set by the clock
+as well as by vbdac. The table gives the crossing against the one at 29.8 ns.
+
+==========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner      8 ns   10 ns  12 ns  14 ns  16 ns  18 ns  20 ns  22 ns  24 ns  26 ns  28 ns
+==========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt          +0.18  +0.08  +0.25  +0.47  +0.68  +0.69  +0.51  +0.36  +0.23  +0.13  +0.05
+ss_hot      -0.27  +0.08  +0.35  +0.62  +0.76  +0.75  +0.63  +0.44  +0.26  +0.13  +0.05
+ss_cold     -0.21  +0.08  +0.17  +0.24  +0.27  +0.27  +0.23  +0.18  +0.13  +0.08  +0.03
+ff_cold     -0.08  +0.09  +0.26  +1.88  +2.70  +2.00  +0.53  +0.21  +0.12  +0.07  +0.03
+==========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The crossing is given in ps. Over the 16 trials of code 0 that follow it moves by no more than
+0.12 ps at any corner.
+
+After the first quadrant change (code 0 to 32, 2 ns allowed) the crossing does not settle the
+same way. Over the 16 trials of code 32 it wanders by 0.7 ps (ss_hot) to 2.2 ps (ff_cold), back
+and forth from one trial to the next rather than in one direction. At ff_cold this puts the
+path delay at code 32 1.4 ps away from code 0 and the two step directions 2.6 ps apart, so the
+instants at code 32 are not yet good to the 0.5 ps of the bisection.
 
 Figures
 -------
@@ -70,6 +104,12 @@ step_direction_spread_ps     largest difference between rising and falling steps
 clock_drift_ps               largest range of the slicer's clock crossing over the 16 trials
                              of one code
 bisection_failures           bisections that never saw both decisions (must be 0)
+clock_settle_ps              range of the clock crossing over the last 4 ns before the first
+                             trial
+clock_crossing_Nns_ps        clock crossing after N ns, less the one before the first trial
+slicer_clock_swing_v         half the peak-to-peak of ckp - ckn before the first trial
+tap_at_first_trial_v         qbuf's centre tap before the first trial
+vbdac_at_first_trial_v       vbdac before the first trial
 ===========================  ================================================================
 
 Results
@@ -78,45 +118,45 @@ Results
 Figures from ``signoff sim signoff/rx.toml sampling --corner CORNER`` on the schematic, with
 estimated wire loads in the cells. Instants are modulo 125 ps from the ck0 crossing.
 
+The bench runs 68 simulated ns at 32 to 36 CPU-s per ns, and signoff stops a bench after
+30 minutes, so no corner has finished yet. Every corner got through the power-up. The figures
+below are those of codes 0 and 32, which were complete when each run was stopped, taken from
+the trial lines of its log (``build/sa/sampling-CORNER``) by the bench's own arithmetic.
+Codes 16 and 48 have no figures yet. The runs at ss_hot and ff_cold were stopped by hand after
+code 32.
+
 ============================  ======  ======  =======  =======
 Figure                        tt      ss_hot  ss_cold  ff_cold
 ============================  ======  ======  =======  =======
-sampling_code0_ps             60.4    71.5    --       --
-sampling_code16_ps            91.7    103.1   --       --
-sampling_code32_ps            122.6   9.0     --       --
-sampling_code48_ps            29.2    40.6    --       --
-ps_per_code                   1.953   1.958   --       --
-path_delay_code0_ps           60.4    71.5    --       --
-path_delay_code16_ps          60.4    71.9    --       --
-path_delay_code32_ps          60.1    71.5    --       --
-path_delay_code48_ps          60.4    71.9    --       --
-sampling_before_clock_ps      14.4    17.7    --       --
-source_to_pin_ps              5.1     5.6     --       --
-input_edge_ps                 16.1    16.3    --       --
-step_direction_spread_ps      0.51    0.09    --       --
-clock_drift_ps                0.09    0.31    --       --
-bisection_failures            0       0       --       --
-CPU time, s                   987     948     --       --
+sampling_code0_ps             59.4    70.6    63.1     50.9
+sampling_code32_ps            122.2   8.2     1.0      114.8
+path_delay_code0_ps           59.4    70.6    63.1     50.9
+path_delay_code32_ps          59.7    70.7    63.5     52.3
+sampling_before_clock_ps      14.8    18.1    17.8     11.8
+source_to_pin_ps              5.7     6.1     6.0      5.3
+input_edge_ps                 16.8    17.3    17.1     16.5
+step_direction_spread_ps      0.86    0.85    1.26     2.63
+clock_drift_ps                1.38    0.72    1.52     2.21
+bisection_failures            0       0       0        0
+slicer_clock_swing_v          0.289   0.308   0.312    0.269
+tap_at_first_trial_v          1.51    1.39    1.26     1.57
+vbdac_at_first_trial_v        0.798   0.796   0.850    0.770
 ============================  ======  ======  =======  =======
 
-The bench finds no operating point at ss_cold and ff_cold, so it has no figures there yet
-(``doc/failures/sampling-operating-point.rst``). Those runs give up after 38 and 31 s.
-
-The path delay from the ck0 crossing to the instant at the slicer pins is 60 ps at tt and
-72 ps at ss_hot, so it moves by 11 to 11.5 ps between these two corners alone, about six
-codes. Within a corner it holds to 0.4 ps over the four codes, and the slope of 1.953 to
-1.958 ps a code agrees with the ideal 125/64 ps. The instant lies 14 to 18 ps ahead of the
-clock crossing at the slicer, because the step reaches the master latch through the
-preamplifier. The clock crossing itself comes to 74.7 ps at tt and code 0, close to the path
-delay that ``doc/clock.rst`` gives.
+The path delay at code 0 runs from 50.9 ps at ff_cold to 70.6 ps at ss_hot, so it moves by
+19.7 ps between corners, about ten codes. The real loads put it 1.0 ps (tt) and 0.9 ps
+(ss_hot) earlier than the clock bench's stand-in pairs did (60.4 and 71.5 ps). The instant
+lies 12 to 18 ps ahead of the clock crossing at the slicer, because the step reaches the master
+latch through the preamplifier.
 
 Notes
 -----
 
 - The clock phases reach qbuf through 9.6 pF here and in the lane deck; fed at DC this bench
   stops at its first time point (``doc/failures/sampling-clock-coupling.rst``).
-- The 0.5 ps of the bisection is the resolution. Rising and falling steps agree within it.
-- clock_drift_ps is the largest movement of the slicer's clock crossing over the 16 trials of
-  one code. At ss_hot the crossing still creeps by 0.3 ps over a code, so the instants there
-  are good to about 0.3 ps.
-- The other seven slicers are the clock bench's stand-in pairs, not slicer cells.
+- The lane takes the tap's waveform from a separate power-up run of bias, qbuf and the front
+  end. This bench follows the tap in the same transient, which closes a common-mode loop
+  around the coupling caps. Whether that loop is behind the wander at code 32 has not been
+  checked.
+- The bench's own operating point and its power-up are described in
+  ``doc/failures/sampling-operating-point.rst`` and ``doc/failures/sampling-power-up.rst``.

@@ -166,9 +166,11 @@ Ports
      - driven by the real ``ctle2`` at eq = 6 from a 50 ohm source, with 30 fF a side for the
        other three preamplifiers and wire
    * - ckp, ckn
-     - level B, 0.27 to 0.32 V swing, 13 to 14 ps 20-80 % edges
-     - an HBT CML buffer and emitter followers from a 50 ohm source, with 40 fF a side for
-       the other slicers, the first divider and 200 um of wire
+     - level B, swing and edges in the results
+     - ``clkbuf`` as the lane wires it, fed from an ideal 8 GHz level-A source (0.3 V swing,
+       20 ps edges, 300 ohm) in place of ``pi_core``; the first ``cmldiv`` on ``cdp``/``cdn``
+       with 20 fF on each output; the other seven slicers as their latch clock pairs
+       (``doc/failures/slicer-clock-load.rst``)
    * - qp, qn
      - level A, high near vcc, 0.28 to 0.32 V swing
      - three HBT bases on 0.5 mA pairs (decoder input and one flip-flop input) and 15 fF
@@ -189,46 +191,156 @@ vcc. ``ibdac`` of ``bias`` connects to ``dacbias``.
 Results
 -------
 
-From ``benches/slicer.sp`` at tt (the slicer driven by a CTLE2 output stage, schematic, no
-mismatch) and ``benches/thdac.sp`` at tt. The other corners were not run for this note.
+From ``benches/slicer.sp`` (schematic, no mismatch): the slicer behind the real CTLE2 at
+eq = 6, clocked by ``clkbuf`` with the loads listed under Ports. The threshold errors are
+taken against 2 mV a code, so away from tt they mostly show that corner's step.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - clock swing at the slicer, single-ended (V)
+     - 0.299
+     - 0.309
+     - 0.319
+     - no operating point
+   * - clock edge, 20-80 % (ps)
+     - 16.9
+     - 19.1
+     - 18.0
+     - no operating point
+   * - input common mode, from vcc (V)
+     - -0.348
+     - -0.377
+     - -0.377
+     - no operating point
    * - threshold step (mV a code)
-     - 1.993
+     - 2.007
+     - 2.164
+     - 2.152
+     - no operating point
    * - threshold at code 0 (mV)
-     - -0.16
-   * - threshold error at +-50 and +-100 codes (mV)
-     - +0.23 / -0.28 and +0.31 / -0.36
-   * - threshold at full scale +127 / -127 (mV)
-     - 253.0 / -253.3
+     - -0.15
+     - 0.01
+     - -0.02
+     - no operating point
+   * - threshold error at +50 / -50 codes (mV)
+     - 0.46 / -0.47
+     - 4.41 / -4.41
+     - 4.15 / -4.07
+     - no operating point
+   * - threshold error at +100 / -100 codes (mV)
+     - 0.96 / -1.04
+     - 8.84 / -8.82
+     - 8.29 / -8.26
+     - no operating point
+   * - threshold at +127 / -127 (mV)
+     - 255.0 / -254.7
+     - 274.9 / -274.9
+     - 273.3 / -273.3
+     - no operating point
    * - threshold INL (mV)
-     - 0.70
+     - 0.71
+     - 0.62
+     - 0.69
+     - no operating point
    * - trim at +63 (mV)
      - 32.0
+     - 34.5
+     - 34.2
+     - no operating point
    * - hysteresis (mV)
-     - 0.72
+     - 1.37
+     - 1.36
+     - 1.36
+     - no operating point
    * - smallest input resolved (mV)
      - 0.51
-   * - clock to output (ps)
-     - 12.0
+     - 5.19
+     - 0.52
+     - no operating point
+   * - clock to output, mean / largest (ps)
+     - 12.5 / 12.5
+     - 16.7 / 16.7
+     - 14.1 / 14.1
+     - no operating point
    * - output swing (V)
-     - 0.31
+     - 0.30
+     - 0.32
+     - 0.33
+     - no operating point
    * - input capacitance (fF)
      - 8.6
+     - 9.3
+     - 9.0
+     - no operating point
    * - vcc current at code 0 / full scale (mA)
-     - 2.07 / 2.70
+     - 2.08 / 2.71
+     - 2.08 / 2.70
+     - 2.09 / 2.71
+     - no operating point
+   * - code pin current (uA)
+     - 0.0003
+     - 0.0000
+     - 0.0000
+     - no operating point
    * - smallest tail Vce, preamplifier / master / slave (V)
-     - 0.98 / 0.60 / 0.59
+     - 0.971 / 0.548 / 0.538
+     - no operating point
+     - 0.774 / 0.305 / 0.295
+     - no operating point
+   * - smallest tail Vce of the slicer (V)
+     - 0.538
+     - no operating point
+     - 0.295
+     - no operating point
    * - largest Vce / forward Vbc (V)
      - 1.34 / 0.57
+     - 1.24 / 0.57
+     - 1.33 / 0.62
+     - no operating point
    * - DAC node, highest (V)
+     - 0.80
+     - 0.92
      - 0.79
+     - no operating point
    * - wrong decisions at +-100 mV
      - 0
+     - 0
+     - 0
+     - no operating point
+
+At ss_cold the slave tail falls to 0.295 V Vce and the master tail to 0.305 V, against the
+0.3 V at which ``doc/blocks.rst`` lets a tail hold its current, so the slave tail misses that
+aim by 5 mV. The collectors of both tails sit one Vbe under the high clock level, which
+clkbuf's followers set. The smallest tail Vce is taken with the input common mode at
+vcc - 0.5 V and code +127, and the largest Vce and forward Vbc at vcc - 0.25 V and code -127.
+
+At tt the earlier bench, whose own follower buffer gave 13 to 14 ps clock edges into 40 fF
+of stand-in load, measured 12.0 ps from clock to output and tail Vce of 0.60 and 0.59 V for
+master and slave. On ``clkbuf`` the edges are 16.9 ps and these read 12.5 ps and 0.55 and
+0.54 V. The largest hysteresis is read at the full-scale codes, whose fine ramp moves
+0.63 mV a decision, about half of the 1.37 mV read at tt. Code 0, on a ramp of 0.31 mV a decision,
+reads 0.60 mV.
+
+At ss_hot the operating point of the first headroom run (input common mode at vcc - 0.5 V,
+code +127) failed, so the tails have no figure there, and signoff marks that run as failed.
+The other ss_hot figures come from the same run's log. Its toggle run resolves only 5.2 mV at
+ss_hot: at 2 mV and below the output 35 ps after the clock edge still held the previous
+decision. At ff_cold the bench finds no first operating point
+(``doc/failures/slicer-clock-load.rst``), so its largest Vce is not measured on ``clkbuf``.
+
+From ``benches/thdac.sp`` at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
    * - threshold DAC step / full scale (uA)
      - 4.94 / 627.1
    * - threshold DAC INL / DNL (LSB)
@@ -301,7 +413,9 @@ and 100 ns (tt, ss_hot, ss_cold, ff_cold).
 Simulation notes
 ----------------
 
-- The benches set ``.nodeset v(iref)=1.7 v(vbn)=0.93`` for the bias block.
+- The benches set ``.nodeset v(iref)=1.7 v(vbn)=0.93`` for the bias block. The slicer bench
+  also sets the four clock nets of ``clkbuf`` relative to ``vcc``, without which its first
+  operating point failed (``doc/failures/slicer-clock-load.rst``).
 - The slicer bench sets ``option noopiter``. With a plain Newton start its operating points
   ran into NaN in the self-heating of the bias HBTs and failed at some codes and corners.
 - The dacbias bench starts from 0 V and ramps vdd and vcc in the transient. An operating

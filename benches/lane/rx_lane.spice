@@ -59,8 +59,8 @@ Xgrayb b1p b1n b2p b2n b3p b3n bmsbp bmsbn blsbp blsbn vbn vcc vss gray
 
 * DIVIDERS
 * the 4 to 2 GHz divider runs on Q4 inverted, which puts I2 where both banks' dmx1 outputs overlap
-Xdiv8 cdp cdn i4p i4n q4p q4n vbn vcc vss cmldiv units=6 ifollow=6 qfollow=6
-Xdiv4 q4n q4p i2p i2n q2p q2n vbn vcc vss cmldiv units=4 ifollow=7 qfollow=1
+Xdiv8 cdp cdn i4p i4n q4p q4n i4ap i4an vbn vcc vss cmldiv units=6 ifollow=6 qfollow=6
+Xdiv4 q4n q4p i2p i2n q2p q2n i2ap i2an vbn vcc vss cmldiv units=4 ifollow=7 qfollow=1
 
 * DMX1
 Xdmx1 amsbp amsbn alsbp alsbn bmsbp bmsbn blsbp blsbn aep aen bep ben i4p i4n q4p q4n
@@ -69,7 +69,7 @@ Xdmx1 amsbp amsbn alsbp alsbn bmsbp bmsbn blsbp blsbn aep aen bep ben i4p i4n q4
 
 * DMX2
 Xdmx2 am0p am0n am1p am1n al0p al0n al1p al1n bm0p bm0n bm1p bm1n bl0p bl0n bl1p bl1n
-+ ae0p ae0n be0p be0n i2p i2n
++ ae0p ae0n be0p be0n i2p i2n i2ap i2an
 + m0p m0n m1p m1n m2p m2n m3p m3n m4p m4n m5p m5n m6p m6n m7p m7n
 + l0p l0n l1p l1n l2p l2n l3p l3n l4p l4n l5p l5n l6p l6n l7p l7n
 + aerrp aerrn berrp berrn ck2p ck2n vbn vcc vss dmx2

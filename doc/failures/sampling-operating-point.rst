@@ -40,3 +40,6 @@ What was done
     drives them in the lane, and leaves ngspice its default sequence of methods. All 64 trials
     run in one transient from one operating point at code 0, which converges at tt and ss_hot.
     The bench has no figures at ss_cold and ff_cold until the operating point there is found.
+
+The bench now powers up from zero supplies in one transient, as the lane does, and so needs no
+operating point at any corner (``doc/failures/sampling-power-up.rst``).

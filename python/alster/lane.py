@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alster import eye, spice, streams
+from alster import eye, netlist, spice, streams
 from alster import prbs, pwl
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -290,7 +290,7 @@ PROBES = (
 )
 
 
-def deck(kind, found, corner_values, symbols, stop, launch, step_max, taps=None):
+def deck(kind, found, corner_values, symbols, stop, launch, step_max, taps=None, hbts=()):
     vcc, vdd = corner_values["vcc"], corner_values["vdd"]
     stimulus = pwl.prbs7_stimulus(len(symbols), t0=launch)
     parts = [f"* lane at {corner_values['name']}, {kind}"]
@@ -328,7 +328,7 @@ def deck(kind, found, corner_values, symbols, stop, launch, step_max, taps=None)
     # each CMOS output sees 200 um of wire and one 1:8 input
     for name in DATA + list(ERRORS) + ["ck2"]:
         parts.append(f"cload_{name} {name} 0 {STREAM_LOAD}")
-    parts += [f".save {' '.join(saved)}"] + analysis
+    parts += [save_lines(saved + netlist.saved_nodes(hbts))] + analysis
     parts += [
         ".control",
         "set num_threads=1",
@@ -336,10 +336,22 @@ def deck(kind, found, corner_values, symbols, stop, launch, step_max, taps=None)
         "set wr_vecnames",
         "run",
         f"wrdata lane.txt {' '.join(saved)}",
+        *netlist.vce_lines(hbts, launch),
         ".endc",
         ".end",
     ]
     return "\n".join(parts) + "\n"
+
+
+def save_lines(vectors, width=100):
+    lines, line = [], ".save"
+    for name in vectors:
+        if len(line) > width:
+            lines.append(line)
+            line = "+"
+        line += f" {name}"
+    lines.append(line)
+    return "\n".join(lines)
 
 
 def ideal_clocks(period=CLOCK_PERIOD, edge=CLOCK_EDGE, swing=CLOCK_SWING):
@@ -513,8 +525,13 @@ def main(argv=None):
             demultiplexer = spice.start(demultiplexer_deck(values), folder, "des8_energy")
             spice.run(tap_deck(found, values), folder, "tap")
             taps = taps_from(folder / "tap.txt", TAP_RUN)
+        hbts = []
+        if kind == "transistor":
+            hbts = netlist.devices((folder / "cells.spice").read_text(), inline_lane(code_pins(found)), "npn13g2")
+            if not hbts:
+                raise LaneError("the lane netlist holds no HBT")
         before = cpu_seconds()
-        spice.run(deck(kind, found, values, symbols, stop, launch, options.step_max, taps), folder, "lane")
+        log = spice.run(deck(kind, found, values, symbols, stop, launch, options.step_max, taps, hbts), folder, "lane")
         cost = cpu_seconds() - before
         data = spice.read_columns(folder / "lane.txt")
         figures, errors, _ = measure(data, symbols, values["vdd"], settle, flight, launch, kind)
@@ -524,6 +541,8 @@ def main(argv=None):
         if kind == "transistor":
             more, failures = start_up(data, launch, settle, stop)
             figures |= more
+            largest, device = netlist.largest_vce(log, len(hbts))
+            figures["hbt_vce_max_v"] = largest
             lane_power = power(data, values["vcc"], values["vdd"], settle, ("i(vvcc)", "i(vvdd)"))
             demux_power = demultiplexer_power(spice.finish(demultiplexer))
             figures["lane_power_mw"] = 1e3 * lane_power
@@ -531,7 +550,7 @@ def main(argv=None):
             figures["energy_pj_per_bit"] = 1e12 * (lane_power + demux_power) / BIT_RATE
         else:
             figures["lane_power_mw"] = 1e3 * power(data, values["vcc"], values["vdd"], settle)
-    except (LaneError, spice.SpiceError, eye.EyeError, streams.StreamError) as error:
+    except (LaneError, spice.SpiceError, eye.EyeError, streams.StreamError, netlist.NetlistError) as error:
         if demultiplexer is not None and demultiplexer[0].poll() is None:
             demultiplexer[0].kill()
         print(f"lane: {error}", file=sys.stderr)
@@ -539,6 +558,8 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("error_symbols:", " ".join(str(index) for index in errors) or "none")
+    if kind == "transistor":
+        print(f"hbt_vce_max_device: {device}, from the launch to the end of the run")
     for name in ERRORS:
         if f"{name}_symbol_phase" not in figures:
             hits, stray = figures[f"{name}_ones_on_top"], figures[f"{name}_stray_ones"]

@@ -39,22 +39,24 @@ tt (`benches/lane/codes.toml`).
 
 | Row | Figure | Limit | Result | Run | State |
 |---|---|---|---|---|---|
-| prbs_typical | lane.symbol_errors | 0 | 0 in 140 PRBS7 symbols | lane, tt | met |
+| prbs_typical | lane.symbol_errors | 0 | 0 in 137 PRBS7 symbols | lane, tt | met |
 | prbs | lane.symbol_errors | 0 | 0 / 55 / 0 / 0 | lane, tt / ss_hot / ss_cold / ff_cold, tt codes | open: ss_hot needs its own codes |
-| prbs_symbols | lane.symbols_checked | at least 127 | 140 / 140 / 137 / 137 | lane, tt / ss_hot / ss_cold / ff_cold | met |
+| prbs_symbols | lane.symbols_checked | at least 127 | 137 / 139 / 137 / 140 | lane, tt / ss_hot / ss_cold / ff_cold | met |
 | eye_height | lane.eye_height_mv | at least 40 mV | 67.1 / 68.5 mV | lane, ss_hot / ss_cold, tt codes | met |
-| eye_width | lane.eye_width_ui | at least 0.35 UI | 0.125 / 0.125 UI | lane, ss_hot / ss_cold, tt codes | open: the transitions overshoot at the tt CTLE code |
-| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.30 pJ/bit (220.7 mW lane, 12.8 mW 1:8s) | lane with des8_energy, tt | met |
+| eye_width | lane.eye_width_ui | at least 0.35 UI | 0.109 / 0.125 UI | lane, ss_hot / ss_cold, tt codes | open: the transitions overshoot at the tt CTLE code |
+| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.30 pJ/bit (220.9 mW lane, 12.8 mW 1:8s) | lane with des8_energy, tt | met |
 | return_loss | rl.sdd11_db | at most -10 dB | -13.7 / -12.8 / -13.1 / -14.5 dB | rl, tt / ss_hot / ss_cold / ff_cold | met |
-| ctle_peaking_low | ctle.peaking_min_db | at most 2 dB | 0.54 / 0.43 dB | ctle, ss_hot / ss_cold | met |
-| ctle_peaking_high | ctle.peaking_max_db | at least 8 dB | 9.57 / 9.98 dB | ctle, ss_hot / ss_cold | met |
-| ctle_noise | ctle.noise_rms_mv | at most 1.5 mV | 0.79 / 0.85 / 0.77 / 0.74 mV | ctle, tt / ss_hot / ss_cold / ff_cold | met |
+| ctle_peaking_low | ctle.peaking_min_db | at most 2 dB | 1.20 / 1.05 dB | ctle with the slicer load, ss_hot / ss_cold | met |
+| ctle_peaking_high | ctle.peaking_max_db | at least 8 dB | 10.25 / 10.61 dB | ctle with the slicer load, ss_hot / ss_cold | met |
+| ctle_noise | ctle.noise_rms_mv | at most 1.5 mV | 0.83 / 0.92 / 0.83 / 0.77 mV | ctle with the slicer load, tt / ss_hot / ss_cold / ff_cold | met |
 | demux8_errors, demux8_bits | demux8.bit_errors, demux8.bits_checked | 0, at least 256 | 0 errors in 320 bits at every corner | demux8, tt / ss_hot / ss_cold / ff_cold | met |
 | pi_monotonic | pi.nonmonotonic_steps | 0 | 0 at every corner | pi, four corners | met |
-| pi_inl | pi.inl_deg | at most 14 deg | 2.38 / 2.90 / 2.61 / 3.88 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
-| pi_swing | pi.swing_error_pct | at most 10 % | 4.2 / 5.1 / 2.1 / 5.6 % | pi, tt / ss_hot / ss_cold / ff_cold | met |
-| pi_boundary | pi.boundary_shift_deg | at most 1 deg | 0.014 / 0.199 / 0.016 / 0.005 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
+| pi_inl | pi.inl_deg | at most 14 deg | 2.31 / 2.86 / 2.61 / 4.04 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
+| pi_swing | pi.swing_error_pct | at most 10 % | 4.0 / 5.6 / 1.7 / 5.8 % | pi, tt / ss_hot / ss_cold / ff_cold | met |
+| pi_boundary | pi.boundary_shift_deg | at most 1 deg | 0.015 / 0.197 / 0.016 / 0.005 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
 | gray_decode (project row) | gray.wrong_outputs | 0 | 0 at every corner | gray, four corners | met |
+| hbt_vce (project row) | lane.hbt_vce_max_v | at most 1.6 V | 1.46 / 1.36 / 1.36 / 1.58 V | lane, tt / ss_hot / ss_cold / ff_cold | met |
+| helper_current (project row) | powerup.bh_peak_ma | at most 2 mA | 1.14 / 1.18 mA | powerup, ss_cold / ff_cold | met |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and
 every row, cell and fault of the specification that is not built.
@@ -75,8 +77,11 @@ corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 50.5 minutes
 clone on 8 cores; its critical path is one corner's lane (about 42 simulated ns at 1.6 to
 2.1 CPU-s a bit, the four corners in parallel), the build and tests take under a minute and
 the one fault (the gray bench) 7 s. A second clean-clone run on the same machine ran the same
-lane decks at about half that speed under outside load, so the lane bench may take 150 minutes. `make startup` runs the clock and dacbias benches, which
-time the start-up of the interpolator loop and of the DAC gate lines, at the four corners.
+lane decks at about half that speed under outside load, so the lane bench may take 150
+minutes. The `powerup` bench, which signoff runs at ss_cold and ff_cold for the row
+`helper_current`, runs two 20 ns decks of the whole lane in parallel at each corner and ends
+well inside one lane's time. `make startup` runs the clock and dacbias benches, which time
+the start-up of the interpolator loop and of the DAC gate lines, at the four corners.
 
 Tools
 -----
@@ -99,27 +104,35 @@ streams. It powers the lane up from zero supplies and carries PRBS7 data in one 
 reference current, the clocks toggling from 6 ns and the first symbol leaving the transmitter
 at 30 ns, once the DAC gate line has settled (`doc/slicer.rst`).
 
+The `powerup` bench (`python/alster/powerup.py`) runs the same lane with the reference on
+from t = 0 and vcc ramped under it over 10 ns, once with vdd at 0 and once at 1.14 V, and
+prints the beta helper's peak current and power, vbn, the largest HBT Vce of the ramp and
+every block that draws more than 100 uA from vdd while vdd is held at 0
+(`doc/blocks.rst`, Power-up).
+
 | Figure (lane, schematic) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| symbol errors / symbols compared | 0 / 140 | 55 / 140 | 0 / 137 | 0 / 137 |
-| eye height at the slicer inputs (mV) | 63.9 | 67.1 | 68.5 | 65.2 |
-| eye width (UI) | 0.406 | 0.125 | 0.125 | 0.703 |
-| outer level at the slicer inputs (mV) | 112.8 | 114.6 | 120.1 | 106.5 |
-| qbuf centre tap at the launch (V) | 1.508 | 1.425 | 1.313 | 1.616 |
-| interpolator / slicer clock swing (V) | 0.318 / 0.287 | 0.334 / 0.306 | 0.335 / 0.307 | 0.290 / 0.265 |
-| vbdac at the launch (V) | 0.800 | 0.797 | 0.854 | 0.771 |
-| lane power + 1:8s (mW) | 220.7 + 12.8 | 207.6 + 11.1 | 206.9 + 11.1 | 233.8 + 14.5 |
-| energy (pJ/bit) | 7.30 | 6.84 | 6.81 | 7.76 |
-| cost (CPU-s a simulated bit) | 1.72 | 1.68 | 2.09 | 2.12 |
+| symbol errors / symbols compared | 0 / 137 | 55 / 139 | 0 / 137 | 0 / 140 |
+| eye height at the slicer inputs (mV) | 63.9 | 66.9 | 68.4 | 65.2 |
+| eye width (UI) | 0.406 | 0.109 | 0.125 | 0.703 |
+| outer level at the slicer inputs (mV) | 112.9 | 114.6 | 120.2 | 106.5 |
+| qbuf centre tap at the launch (V) | 1.509 | 1.426 | 1.314 | 1.618 |
+| interpolator / slicer clock swing (V) | 0.314 / 0.287 | 0.329 / 0.306 | 0.333 / 0.308 | 0.286 / 0.267 |
+| vbdac at the launch (V) | 0.797 | 0.792 | 0.844 | 0.771 |
+| largest HBT Vce from the launch on (V) | 1.46 | 1.36 | 1.36 | 1.58 |
+| lane power + 1:8s (mW) | 220.9 + 12.8 | 207.5 + 11.1 | 207.4 + 11.1 | 234.0 + 14.5 |
+| energy (pJ/bit) | 7.30 | 6.83 | 6.83 | 7.77 |
+| cost (CPU-s a simulated bit, run under load) | 1.91 | 1.81 | 2.31 | 2.59 |
 
-At ss_hot and ss_cold each transition overshoots the outer level by about 80 mV in the eye
-at the tt codes, which points at too much CTLE peaking for those corners (no other CTLE code
-has been tried there yet), and the eye is only 0.125 UI wide; at ss_hot the tt interpolator
-code then samples outside it. The lane on ideal blocks measures 0.125 UI as well (below), so
-the width measure on such eyes is still to be checked against a plot. Until the logic trains each corner these rows stay in `signoff/pending`. The
-error streams' ones are too few in 140 symbols to fix their symbol phase at tt and ss_hot
-(no one on a +3 symbol) and at ss_cold (two ones each, which fit more than one phase); at
-ff_cold they land on the designed phases (5 and 4).
+In the previous runs at ss_hot and ss_cold (before the collector resistors and the level-A ck2
+pair) each transition overshot the outer level by about 80 mV in the eye at the tt codes, which
+points at too much CTLE peaking for those corners (no other CTLE code has been tried there
+yet), and the eye is only 0.109 and 0.125 UI wide; at ss_hot the tt interpolator code then
+samples outside it. The lane on ideal blocks measures 0.125 UI as well (below), so the width
+measure on such eyes is still to be checked against a plot. Until the logic trains each corner
+these rows stay in `signoff/pending`. The error streams' ones are too few in about 140 symbols
+to fix their symbol phase at tt, ss_hot and ss_cold (one or two ones each, which fit more
+than one phase) and for e0 at ff_cold; e1 lands on its designed phase (4) at ff_cold.
 
 ![Eye at the slicer inputs, tt](doc/plots/lane_eye_tt.png)
 
@@ -141,7 +154,9 @@ instant, which the `sampling` bench measures through qbuf, pi_core, clkbuf and o
 (60.4 ps after the ck0 crossing at code 0 and 1.953 ps a code at tt), and from the eye centre
 that the lane measures at the slicer inputs (28.3 ps); the thresholds (-38, 0, +38 and 57 for
 the error slicers) from the outer level that the lane measures at the slicer inputs
-(113.0 mV) and the slicer bench's DAC step (1.993 mV). The other corners run at the tt codes.
+(113.0 mV) and the slicer bench's DAC step (1.993 mV). The sampling bench with the lane's
+power-up and the real loads on clkbuf later put the instant at code 0 at 59.4 ps (tt), which
+still rounds to code 16. The other corners run at the tt codes.
 None of these codes is trained, and `signoff/pending` says so.
 
 Faults
@@ -159,7 +174,7 @@ Layout of the repository
 | `cells/` | one SPICE subcircuit a block, sizes explained beside the devices |
 | `benches/` | ngspice decks, one a block, and the lane bench in `benches/lane/` |
 | `benches/models/` | the bench-side channel and transmitter |
-| `python/alster/` | stimulus, channel check and the lane's measurements |
+| `python/alster/` | stimulus, channel check, and the lane's and power-up bench's measurements |
 | `tests/` | tests of the measurement code; `tests/cases/` holds their inputs |
 | `doc/` | design notes per block, the design review and `doc/failures/`, one note a design failure |
 | `signoff/` | the configuration, the locked limits and the pending list |
