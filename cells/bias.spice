@@ -9,7 +9,7 @@ XRref eref vss vss rppd w=1u l=5.3u
 
 * BETA HELPER
 * carries the base current of every tail on vbn (about 0.4 mA at ss_cold)
-XRcbh vcc cbh vss rppd w=1u l=3.75u             ; 1 kohm: 0.5 V off Vce, and limits the helper when tails saturate
+XRcbh vcc cbh vss rppd w=1u l=3.75u             ; 1 kohm: limits the helper when tails saturate, and takes 0.1 to 0.5 V off its Vce
 XQbh cbh iref vbn vss npn13G2 Nx=4
 XRbh vbn vss vss rppd w=0.5u l=20u              ; 100 uA standing current keeps the helper on
 XCbn vbn vss cap_cmim w=20u l=20u               ; 0.6 pF holds vbn against tail kickback

@@ -19,10 +19,13 @@ sat two Vbe under vcc while the off device's collector stayed at vcc.
 Fix
 ---
 
-- XQref, XQbh and XQpi have collector resistors of 3, 1 and 8.6 kohm, which drop 0.3, about
-  0.5 and 0.86 V at their standing currents.
+- XQref, XQbh and XQpi have collector resistors of 3, 1 and 8.6 kohm. XQref and XQpi drop 0.3
+  and 0.86 V at their 100 uA. XQbh drops only what the tail base currents draw, so it still
+  sees 1.55 V at ff_cold (lane), where beta is highest.
 - The ck2 pair takes I2 at level A from the divider's latch (``cmldiv`` ports ``iap``,
-  ``ian``), so its emitter sits one Vbe under vcc. Its tail then rose to about 1.5 V, so the
-  tail has a 1.5 kohm collector resistor.
+  ``ian``), so its emitter sits one Vbe under vcc. By hand its tail would then sit near 1.5 V
+  at ff_cold, so the tail has a 1.5 kohm collector resistor. In the lane the off device sees
+  0.90 to 1.02 V and the tail 0.87 to 1.24 V over the four corners.
+- XQdac sees 0.94 to 1.35 V in the lane.
 - The lane prints the largest Vce of all its HBTs from the first symbol on, and the project
   row ``hbt_vce`` holds it to 1.6 V at every corner.
