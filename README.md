@@ -73,8 +73,8 @@ The tests:
     make test
 
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
-corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 50.5 minutes on a clean
-clone on 8 cores; its critical path is one corner's lane (about 42 simulated ns at 1.6 to
+corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 56.4 minutes on a clean
+clone on 8 cores with an empty HOME; its critical path is one corner's lane (about 42 simulated ns at 1.6 to
 2.1 CPU-s a bit, the four corners in parallel), the build and tests take under a minute and
 the one fault (the gray bench) 7 s. A second clean-clone run on the same machine ran the same
 lane decks at about half that speed under outside load, so the lane bench may take 150
