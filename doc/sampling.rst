@@ -121,8 +121,8 @@ estimated wire loads in the cells. Instants are modulo 125 ps from the ck0 cross
 The bench runs 68 simulated ns at 32 to 36 CPU-s per ns, about 30 minutes a corner on a quiet
 machine. The tt and ss_cold columns come from whole runs of the bench (all four codes). The
 ss_hot and ff_cold columns come from earlier runs, with the same circuit and stimulus but an
-older figure script, that were stopped after code 32, taken from the trial lines of their logs by the bench's own arithmetic, so codes 16
-and 48 have no figures there yet.
+older figure script, that were stopped after code 32, taken from the trial lines of their logs
+by the bench's own arithmetic, so codes 16 and 48 have no figures there yet.
 
 ============================  ======  ======  =======  =======
 Figure                        tt      ss_hot  ss_cold  ff_cold
