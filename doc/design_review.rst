@@ -29,11 +29,12 @@ First review
      - The table is the slicer's sampling instant against code, measured through qbuf, the
        interpolator, clkbuf and one slicer on the time origin of the pulse response.
      - ``sampling`` bench at every corner; the lane error-free at the chosen code
-     - ``sampling`` with the lane's power-up and the real loads on clkbuf: path delay at code 0
-       of 59.3, 70.6, 63.1 and 50.9 ps (tt, ss_hot, ss_cold, ff_cold); all four codes within
-       0.4 ps at tt and 0.9 ps at ss_cold, while at ss_hot and ff_cold codes 16 and 48 have no
-       figures yet (``sampling_time``), so open; the lane ran error-free at tt at the code
-       chosen from the first table (16)
+     - table at four corners: ``sampling`` with the lane's power-up and the real loads on
+       clkbuf, path delay at code 0 of 59.3, 70.6, 63.1 and 50.9 ps (tt, ss_hot, ss_cold,
+       ff_cold), codes 0 to 48 within 0.4 to 1.4 ps of each other; the lane ran error-free at
+       tt at the code chosen from the first table (16) and runs the other corners at that
+       code, so open until the logic trains each corner; the clock wander after a quadrant
+       change is open (``clock_settling``)
    * - R2
      - An emitter follower between CTLE2 and the preamplifiers leaves 0.22 V for a tail that
        needs 0.3 V at ss_cold, and an undegenerated tail reaches 1.6 V Vce at ff_cold.
@@ -359,11 +360,9 @@ it, added T1 to T5.
      - logic and model at ss_cold
      - The sampling bench at four corners with the lane's start-up method and real slicers.
      - ``sampling`` at four corners
-     - partly fixed: the bench powers up as the lane does, with the eight slicers and the
-       divider on clkbuf, at all four corners (figures under R1); whole runs at tt and ss_cold,
-       codes 16 and 48 still open at ss_hot and ff_cold, and the clock crossing wanders 0.7 to
-       2.2 ps after the quadrant change
-       (``sampling_time`` and ``clock_settling`` in ``signoff/pending``)
+     - fixed: the bench powers up as the lane does, with the eight slicers and the divider on
+       clkbuf, and gives all four codes at all four corners (figures under R1); the clock
+       crossing wanders 0.7 to 2.2 ps after the quadrant change (``clock_settling``)
    * - T4
      - The supply-order test of S2 used the safe order, so it could not fail.
      - S2 unverified

@@ -119,24 +119,21 @@ Figures from ``signoff sim signoff/rx.toml sampling --corner CORNER`` on the sch
 estimated wire loads in the cells. Instants are modulo 125 ps from the ck0 crossing.
 
 The bench runs 68 simulated ns at 32 to 36 CPU-s per ns, about 30 minutes a corner on a quiet
-machine. The tt and ss_cold columns come from whole runs of the bench (all four codes). The
-ss_hot and ff_cold columns come from earlier runs, with the same circuit and stimulus but an
-older figure script, that were stopped after code 32, taken from the trial lines of their logs
-by the bench's own arithmetic, so codes 16 and 48 have no figures there yet.
+machine. Every column comes from a whole run of the bench (all four codes).
 
 ============================  ======  ======  =======  =======
 Figure                        tt      ss_hot  ss_cold  ff_cold
 ============================  ======  ======  =======  =======
 sampling_code0_ps             59.3    70.6    63.1     50.9
-sampling_code16_ps            90.7    --      95.3     --
+sampling_code16_ps            90.7    102.2   95.3     83.2
 sampling_code32_ps            122.2   8.2     1.0      114.8
-sampling_code48_ps            28.3    --      32.0     --
-ps_per_code                   1.958   --      1.954    --
+sampling_code48_ps            28.3    39.9    32.0     20.0
+ps_per_code                   1.958   1.962   1.954    1.961
 path_delay_code0_ps           59.3    70.6    63.1     50.9
-path_delay_code16_ps          59.5    --      64.0     --
+path_delay_code16_ps          59.5    70.9    64.0     51.9
 path_delay_code32_ps          59.7    70.7    63.5     52.3
-path_delay_code48_ps          59.5    --      63.3     --
-sampling_before_clock_ps      14.9    18.1    17.7     11.8
+path_delay_code48_ps          59.5    71.2    63.3     51.2
+sampling_before_clock_ps      14.9    18.2    17.7     11.8
 source_to_pin_ps              5.7     6.1     6.0      5.3
 input_edge_ps                 16.8    17.3    17.1     16.5
 step_direction_spread_ps      0.86    0.85    1.26     2.63
@@ -147,7 +144,8 @@ tap_at_first_trial_v          1.51    1.39    1.26     1.57
 vbdac_at_first_trial_v        0.798   0.796   0.850    0.770
 ============================  ======  ======  =======  =======
 
-Over the four codes the path delay stays within 0.4 ps at tt and 0.9 ps at ss_cold. The path delay at code 0 runs from 50.9 ps at ff_cold to 70.6 ps at ss_hot, so it moves by
+Over the four codes the path delay stays within 0.4 ps at tt, 0.5 ps at ss_hot, 0.9 ps at
+ss_cold and 1.4 ps at ff_cold. The path delay at code 0 runs from 50.9 ps at ff_cold to 70.6 ps at ss_hot, so it moves by
 19.7 ps between corners, about ten codes. The real loads put it 1.0 ps (tt) and 0.9 ps
 (ss_hot) earlier than the clock bench's stand-in pairs did (60.4 and 71.5 ps). The instant
 lies 12 to 18 ps ahead of the clock crossing at the slicer, because the step reaches the master

@@ -34,4 +34,4 @@ What was done
     as in ``benches/lane/rx_lane.spice``. The first trial waits until 30 ns.
 
     The bench has a time budget of its own in ``signoff/rx.toml`` (120 minutes), and whole
-    runs at tt and ss_cold finished in about 30 minutes each on a quiet machine.
+    runs at all four corners finished in about 30 minutes each on a quiet machine.
