@@ -94,9 +94,9 @@ XQa ca cp e vss npn13G2 Nx=1 selft=0
 XQb cb cn e vss npn13G2 Nx=1 selft=0
 XQt e vbn et vss npn13G2 Nx={units} selft=0
 XRt et vss vss rppd w=1u l=5.3u m={units}
-XRa cm ca vss rppd w=1u l=0.7u
+XRa cm ca vss rppd w=1u l=0.7u                  ; about 220 ohm: collector drop of a latch pair, estimate
 XRb cm cb vss rppd w=1u l=0.7u
-XRc vcc cm vss rppd w=1u l=2u
+XRc vcc cm vss rppd w=1u l=2u                    ; about 560 ohm: the common load above, estimate
 .ends clockpair
 xma1 ckn ckp vbn vcc 0 clockpair units=8
 xsa1 ckp ckn vbn vcc 0 clockpair units=10

@@ -3,7 +3,7 @@
 
 * REFERENCE UNIT
 * 100 uA in Nx=1 over 1.4 kohm; every CML tail copies this at equal current density
-XRcref iref cref vss rppd w=1u l=11.27u         ; 3 kohm: 0.3 V off Vce, which reached 1.65 V at ff_cold
+XRcref iref cref vss rppd w=1u l=11.27u         ; 3 kohm: 0.3 V off Vce, about 1.65 V by hand at ff_cold without it
 XQref cref vbn eref vss npn13G2 Nx=1
 XRref eref vss vss rppd w=1u l=5.3u
 
@@ -18,7 +18,7 @@ XCbn vbn vss cap_cmim w=20u l=20u               ; 0.6 pF holds vbn against tail 
 * sinks for the slicer DAC reference and the interpolator replica, one unit each
 XQdac ibdac vbn edac vss npn13G2 Nx=1
 XRdac edac vss vss rppd w=1u l=5.3u
-XRcpi ibpi cpi vss rppd w=1u l=33u              ; 8.6 kohm: 0.86 V off Vce, which reached 2.2 V
+XRcpi ibpi cpi vss rppd w=1u l=33u              ; 8.6 kohm: 0.86 V off Vce, 2.06 V at tt without it
 XQpi cpi vbn epi vss npn13G2 Nx=1
 XRpi epi vss vss rppd w=1u l=5.3u
 

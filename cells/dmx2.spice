@@ -76,7 +76,7 @@ XRk2n vcc ck2n vss rppd w=2u l={(933-35)/128.5*1u}
 * device sat near 1.65 V Vce.
 XQk2p ck2n ckan ek2 vss npn13G2 Nx=1
 XQk2n ck2p ckap ek2 vss npn13G2 Nx=1
-XRk2c ek2 ck2t vss rppd w=1u l=5.5u              ; 1.5 kohm: the tail sat near 1.5 V Vce at ff_cold under level A
+XRk2c ek2 ck2t vss rppd w=1u l=5.5u              ; 1.5 kohm: by hand the tail would sit near 1.5 V Vce at ff_cold under level A
 XQk2t ck2t vbn dk2 vss npn13G2 Nx=3
 XRk2t dk2 vss vss rppd w=1u l=5.3u m=3
 
