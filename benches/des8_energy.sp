@@ -1,36 +1,129 @@
-des8_energy: eighteen CMOS 1:8s and the shared divide-by-8 at 2 Gb/s
+des8_energy: eighteen CMOS 1:8s and the shared divide-by-8 at 2 Gb/s, clocked by the ck2 converter
 
-* SUPPLIES
-vdd vdd 0 {vdd}
+* SUPPLIES AND BIAS
+* vdd first, then vcc, then the reference, as in the lane. The clock converter has supplies of
+* its own, so that vdd feeds only the 1:8s and the divider.
+vdd vdd 0 pwl(0 0 0.5n {vdd})
+vcc vcc 0 pwl(0 0 0.5n 0 1.5n {vcc})
+vddc vddc 0 pwl(0 0 0.5n {vdd})
+vccc vccc 0 pwl(0 0 0.5n 0 1.5n {vcc})
+iref vcc iref pwl(0 0 1.5n 0 2n 100u)
+xbias iref vbn ibdac ibpi vcc 0 bias
+rdac vcc ibdac 2k
+rpi vcc ibpi 2k
+
+* CK2 STAGE
+* The clock-to-c2c stage of dmx2 with its 20 fF wires, copied from the cell because its 44
+* latches are not needed here. It must follow any change to that stage.
+.subckt ck2stage ckap ckan ck2p ck2n vbn vcc vss
+XRk2p vcc ck2p vss rppd w=2u l={(933-35)/128.5*1u}
+XRk2n vcc ck2n vss rppd w=2u l={(933-35)/128.5*1u}
+XQk2p ck2n ckan ek2 vss npn13G2 Nx=1
+XQk2n ck2p ckap ek2 vss npn13G2 Nx=1
+XRk2c ek2 ck2t vss rppd w=1u l=5.5u
+XQk2t ck2t vbn dk2 vss npn13G2 Nx=3
+XRk2t dk2 vss vss rppd w=1u l=5.3u m=3
+XWck2p ck2p vss cparasitic c=20f
+XWck2n ck2n vss cparasitic c=20f
+.ends ck2stage
 
 * CLOCK
-* CMOS clock through 50 ohm with 50 ps edges, standing in for the clock converter.
-vck sck 0 pwl(
-+ 0p 0 725p 0 775p {vdd} 975p {vdd} 1025p 0 1225p 0
-+ 1275p {vdd} 1475p {vdd} 1525p 0 1725p 0 1775p {vdd} 1975p {vdd}
-+ 2025p 0 2225p 0 2275p {vdd} 2475p {vdd} 2525p 0 2725p 0
-+ 2775p {vdd} 2975p {vdd} 3025p 0 3225p 0 3275p {vdd} 3475p {vdd}
-+ 3525p 0 3725p 0 3775p {vdd} 3975p {vdd} 4025p 0 4225p 0
-+ 4275p {vdd} 4475p {vdd} 4525p 0 4725p 0 4775p {vdd} 4975p {vdd}
-+ 5025p 0 5225p 0 5275p {vdd} 5475p {vdd} 5525p 0 5725p 0
-+ 5775p {vdd} 5975p {vdd} 6025p 0 6225p 0 6275p {vdd} 6475p {vdd}
-+ 6525p 0 6725p 0 6775p {vdd} 6975p {vdd} 7025p 0 7225p 0
-+ 7275p {vdd} 7475p {vdd} 7525p 0 7725p 0 7775p {vdd} 7975p {vdd}
-+ 8025p 0 8225p 0 8275p {vdd} 8475p {vdd} 8525p 0 8725p 0
-+ 8775p {vdd} 8975p {vdd} 9025p 0 9225p 0 9275p {vdd} 9475p {vdd}
-+ 9525p 0 9725p 0 9775p {vdd} 9975p {vdd} 10025p 0 10225p 0
-+ 10275p {vdd} 10475p {vdd} 10525p 0 10725p 0 10775p {vdd} 10975p {vdd}
-+ 11025p 0 11225p 0 11275p {vdd} 11475p {vdd} 11525p 0 11725p 0
-+ 11775p {vdd} 11975p {vdd} 12025p 0 12225p 0 12275p {vdd} 12475p {vdd}
-+ 12525p 0 12725p 0 12775p {vdd} 12975p {vdd} 13025p 0 13225p 0
-+ 13275p {vdd} 13475p {vdd} 13525p 0 13725p 0 13775p {vdd} 13975p {vdd}
-+ 14025p 0 14225p 0 14275p {vdd} 14475p {vdd} 14525p 0 14725p 0
-+ 14775p {vdd} 14975p {vdd} 15025p 0 15225p 0 15275p {vdd} 15475p {vdd}
-+ 15525p 0 15725p 0 15775p {vdd} 15975p {vdd} 16025p 0 16225p 0
-+ 16275p {vdd} 16475p {vdd} 16525p 0 16725p 0 16775p {vdd} 16975p {vdd}
-+ 17025p 0 17225p 0 17275p {vdd} 17475p {vdd} 17525p 0 )
-rck sck ck 50
-xwc ck 0 cparasitic c=40f                 ; 200 um
+* Ideal 2 GHz clock at level A (0.28 V under vcc, 30 ps edges), held with ck low until the
+* bias is up. ck at the div8 pin rises about 350 ps after each falling edge of ckap at tt.
+vckap ckap vcc pwl(
++ 0p 0 4385p 0 4415p -0.28 4635p -0.28
++ 4665p 0 4885p 0 4915p -0.28 5135p -0.28
++ 5165p 0 5385p 0 5415p -0.28 5635p -0.28
++ 5665p 0 5885p 0 5915p -0.28 6135p -0.28
++ 6165p 0 6385p 0 6415p -0.28 6635p -0.28
++ 6665p 0 6885p 0 6915p -0.28 7135p -0.28
++ 7165p 0 7385p 0 7415p -0.28 7635p -0.28
++ 7665p 0 7885p 0 7915p -0.28 8135p -0.28
++ 8165p 0 8385p 0 8415p -0.28 8635p -0.28
++ 8665p 0 8885p 0 8915p -0.28 9135p -0.28
++ 9165p 0 9385p 0 9415p -0.28 9635p -0.28
++ 9665p 0 9885p 0 9915p -0.28 10135p -0.28
++ 10165p 0 10385p 0 10415p -0.28 10635p -0.28
++ 10665p 0 10885p 0 10915p -0.28 11135p -0.28
++ 11165p 0 11385p 0 11415p -0.28 11635p -0.28
++ 11665p 0 11885p 0 11915p -0.28 12135p -0.28
++ 12165p 0 12385p 0 12415p -0.28 12635p -0.28
++ 12665p 0 12885p 0 12915p -0.28 13135p -0.28
++ 13165p 0 13385p 0 13415p -0.28 13635p -0.28
++ 13665p 0 13885p 0 13915p -0.28 14135p -0.28
++ 14165p 0 14385p 0 14415p -0.28 14635p -0.28
++ 14665p 0 14885p 0 14915p -0.28 15135p -0.28
++ 15165p 0 15385p 0 15415p -0.28 15635p -0.28
++ 15665p 0 15885p 0 15915p -0.28 16135p -0.28
++ 16165p 0 16385p 0 16415p -0.28 16635p -0.28
++ 16665p 0 16885p 0 16915p -0.28 17135p -0.28
++ 17165p 0 17385p 0 17415p -0.28 17635p -0.28
++ 17665p 0 17885p 0 17915p -0.28 18135p -0.28
++ 18165p 0 18385p 0 18415p -0.28 18635p -0.28
++ 18665p 0 18885p 0 18915p -0.28 19135p -0.28
++ 19165p 0 19385p 0 19415p -0.28 19635p -0.28
++ 19665p 0 19885p 0 19915p -0.28 20135p -0.28
++ 20165p 0 20385p 0 20415p -0.28 20635p -0.28
++ 20665p 0 20885p 0 20915p -0.28 21135p -0.28
++ 21165p 0 21385p 0 21415p -0.28 21635p -0.28
++ 21665p 0 21885p 0 21915p -0.28 22135p -0.28
++ 22165p 0 22385p 0 22415p -0.28 22635p -0.28
++ 22665p 0 22885p 0 22915p -0.28 23135p -0.28
++ 23165p 0 )
+vckan ckan vcc pwl(
++ 0p -0.28 4385p -0.28 4415p 0 4635p 0
++ 4665p -0.28 4885p -0.28 4915p 0 5135p 0
++ 5165p -0.28 5385p -0.28 5415p 0 5635p 0
++ 5665p -0.28 5885p -0.28 5915p 0 6135p 0
++ 6165p -0.28 6385p -0.28 6415p 0 6635p 0
++ 6665p -0.28 6885p -0.28 6915p 0 7135p 0
++ 7165p -0.28 7385p -0.28 7415p 0 7635p 0
++ 7665p -0.28 7885p -0.28 7915p 0 8135p 0
++ 8165p -0.28 8385p -0.28 8415p 0 8635p 0
++ 8665p -0.28 8885p -0.28 8915p 0 9135p 0
++ 9165p -0.28 9385p -0.28 9415p 0 9635p 0
++ 9665p -0.28 9885p -0.28 9915p 0 10135p 0
++ 10165p -0.28 10385p -0.28 10415p 0 10635p 0
++ 10665p -0.28 10885p -0.28 10915p 0 11135p 0
++ 11165p -0.28 11385p -0.28 11415p 0 11635p 0
++ 11665p -0.28 11885p -0.28 11915p 0 12135p 0
++ 12165p -0.28 12385p -0.28 12415p 0 12635p 0
++ 12665p -0.28 12885p -0.28 12915p 0 13135p 0
++ 13165p -0.28 13385p -0.28 13415p 0 13635p 0
++ 13665p -0.28 13885p -0.28 13915p 0 14135p 0
++ 14165p -0.28 14385p -0.28 14415p 0 14635p 0
++ 14665p -0.28 14885p -0.28 14915p 0 15135p 0
++ 15165p -0.28 15385p -0.28 15415p 0 15635p 0
++ 15665p -0.28 15885p -0.28 15915p 0 16135p 0
++ 16165p -0.28 16385p -0.28 16415p 0 16635p 0
++ 16665p -0.28 16885p -0.28 16915p 0 17135p 0
++ 17165p -0.28 17385p -0.28 17415p 0 17635p 0
++ 17665p -0.28 17885p -0.28 17915p 0 18135p 0
++ 18165p -0.28 18385p -0.28 18415p 0 18635p 0
++ 18665p -0.28 18885p -0.28 18915p 0 19135p 0
++ 19165p -0.28 19385p -0.28 19415p 0 19635p 0
++ 19665p -0.28 19885p -0.28 19915p 0 20135p 0
++ 20165p -0.28 20385p -0.28 20415p 0 20635p 0
++ 20665p -0.28 20885p -0.28 20915p 0 21135p 0
++ 21165p -0.28 21385p -0.28 21415p 0 21635p 0
++ 21665p -0.28 21885p -0.28 21915p 0 22135p 0
++ 22165p -0.28 22385p -0.28 22415p 0 22635p 0
++ 22665p -0.28 22885p -0.28 22915p 0 23135p 0
++ 23165p -0.28 )
+xck2 ckap ckan ck2p ck2n vbn vcc 0 ck2stage
+xc2c ck2p ck2n ck vbn vccc vddc 0 c2c
+cck ck 0 45f                               ; the lane's load on ck2
+
+* CONVERTER START STATE
+* The 28 fF edge capacitors carry the 1 ns vcc ramp onto the pair gates, which then settle
+* through about 130 kohm for tens of ns. Switches hold each gate at 0.571 of its follower
+* output, the divider's DC ratio, until 4 ns, before the clock starts.
+.model preset sw vt=0.6 vh=0.1 ron=50 roff=1e12
+vpreset preset 0 pwl(0 1.2 3.99n 1.2 4.01n 0)
+eap pap 0 xc2c.ep 0 {60/105}
+ean pan 0 xc2c.en 0 {60/105}
+sap xc2c.ap pap preset 0 preset
+san xc2c.an pan preset 0 preset
 
 * DIVIDER AND SPINES
 xdiv ck ld clk250 ckd vdd 0 div8
@@ -39,178 +132,316 @@ xwl ld 0 cparasitic c=200f                ; 1 mm strobe spine
 xwr clk250 0 cparasitic c=30f             ; word clock into the logic, estimate
 
 * DIVIDER START STATE
-* Count (q3 q2 q1) = 5, set as in demux8. The first strobe then follows clock edge 6 at
-* every corner, so the power window covers the same bits everywhere.
+* Count (q3 q2 q1) = 5, as in demux8, so the first strobe follows counted clock edge 6 at
+* every corner and the power window covers the same bits everywhere. A .ic preset is lost
+* in a start from zero supplies, so switches force the counter and the retiming flip-flop
+* to that state, scaled to the rising vdd, whenever ck is low. They let go for good at
+* 6.75 ns, at the tt rising edge of the fifth ck pulse and 250 ps from either falling edge,
+* so the count starts on that edge at every corner. The converter's first pulses after the
+* hold are off their places by up to 25 ps and are not counted. These switches and those on
+* the converter name nodes inside div8 and c2c, so they must follow any rename there.
 .param cstart=5
 .param sq1={cstart-2*floor(cstart/2)}
 .param sq2={floor(cstart/2)-2*floor(cstart/4)}
 .param sq3={floor(cstart/4)}
-.ic v(xdiv.qb1)={vdd*(1-sq1)} v(xdiv.xt1.x)={vdd*sq1} v(xdiv.xt1.y)={vdd}
-.ic v(xdiv.qb2)={vdd*(1-sq2)} v(xdiv.xt2.x)={vdd*(1-sq1)*sq2} v(xdiv.xt2.y)={vdd*(sq1*sq2+1-sq1)}
-.ic v(xdiv.qb3)={vdd*(1-sq3)} v(xdiv.xt3.x)={vdd*(1-sq2)*sq3} v(xdiv.xt3.y)={vdd*(sq2*sq3+1-sq2)}
+.model hold sw vt=0.6 vh=0.1 ron=50 roff=1e12
+.model cklow sw vt=-0.45 vh=0.05 ron=50 roff=1e12
+vhold hold 0 pwl(0 1.2 6.74n 1.2 6.76n 0)
+eqb1 pqb1 0 vdd 0 {1-sq1}
+ex1 px1 0 vdd 0 {sq1}
+eqb2 pqb2 0 vdd 0 {1-sq2}
+ex2 px2 0 vdd 0 {(1-sq1)*sq2}
+ey2 py2 0 vdd 0 {sq1*sq2+1-sq1}
+eqb3 pqb3 0 vdd 0 {1-sq3}
+ex3 px3 0 vdd 0 {(1-sq2)*sq3}
+ey3 py3 0 vdd 0 {sq2*sq3+1-sq2}
+ex4 px4 0 vdd 0 {1-sq3}
+shqb1 xdiv.qb1 hqb1 hold 0 hold
+scqb1 hqb1 pqb1 0 ck cklow
+shx1 xdiv.xt1.x hx1 hold 0 hold
+scx1 hx1 px1 0 ck cklow
+shy1 xdiv.xt1.y hy1 hold 0 hold
+scy1 hy1 vdd 0 ck cklow
+shqb2 xdiv.qb2 hqb2 hold 0 hold
+scqb2 hqb2 pqb2 0 ck cklow
+shx2 xdiv.xt2.x hx2 hold 0 hold
+scx2 hx2 px2 0 ck cklow
+shy2 xdiv.xt2.y hy2 hold 0 hold
+scy2 hy2 py2 0 ck cklow
+shqb3 xdiv.qb3 hqb3 hold 0 hold
+scqb3 hqb3 pqb3 0 ck cklow
+shx3 xdiv.xt3.x hx3 hold 0 hold
+scx3 hx3 px3 0 ck cklow
+shy3 xdiv.xt3.y hy3 hold 0 hold
+scy3 hy3 py3 0 ck cklow
+shr1b xdiv.r1b hr1b hold 0 hold
+scr1b hr1b px4 0 ck cklow
+shx4 xdiv.xr1.x hx4 hold 0 hold
+scx4 hx4 px4 0 ck cklow
+shy4 xdiv.xr1.y hy4 hold 0 hold
+scy4 hy4 vdd 0 ck cklow
 
 * DATA
 * Eighteen 2 Gb/s streams, each a different stretch of one PRBS7 pattern, through 50 ohm
-* and 200 um of wire. Bits are centred on the clock's rising edges.
+* and 200 um of wire. Bits are centred on the rising edges of ck at tt, and the streams sit
+* at 0 until 6 ns.
 vd0 sd0 0 pwl(
-+ 0p 0 3475p 0 3525p {vdd} 3975p {vdd} 4025p 0 6475p 0
-+ 6525p {vdd} 7475p {vdd} 7525p 0 9475p 0 9525p {vdd} 9975p {vdd}
-+ 10025p 0 10475p 0 10525p {vdd} 10975p {vdd} 11025p 0 12475p 0
-+ 12525p {vdd} 14475p {vdd} 14525p 0 15475p 0 15525p {vdd} 15975p {vdd}
-+ 16025p 0 )
++ 0p 0 9475p 0 9525p {vdd}
++ 9975p {vdd} 10025p 0 12475p 0
++ 12525p {vdd} 13475p {vdd} 13525p 0
++ 15475p 0 15525p {vdd} 15975p {vdd}
++ 16025p 0 16475p 0 16525p {vdd}
++ 16975p {vdd} 17025p 0 18475p 0
++ 18525p {vdd} 20475p {vdd} 20525p 0
++ 21475p 0 21525p {vdd} 21975p {vdd}
++ 22025p 0 )
 rd0 sd0 d0 50
 xwd0 d0 0 cparasitic c=40f
 vd1 sd1 0 pwl(
-+ 0p 0 2975p 0 3025p {vdd} 3975p {vdd} 4025p 0 5975p 0
-+ 6025p {vdd} 6475p {vdd} 6525p 0 6975p 0 7025p {vdd} 7475p {vdd}
-+ 7525p 0 8975p 0 9025p {vdd} 10975p {vdd} 11025p 0 11975p 0
-+ 12025p {vdd} 12475p {vdd} 12525p 0 13975p 0 14025p {vdd} 14475p {vdd}
-+ 14525p 0 14975p 0 15025p {vdd} 15975p {vdd} 16025p 0 )
++ 0p 0 8975p 0 9025p {vdd}
++ 9975p {vdd} 10025p 0 11975p 0
++ 12025p {vdd} 12475p {vdd} 12525p 0
++ 12975p 0 13025p {vdd} 13475p {vdd}
++ 13525p 0 14975p 0 15025p {vdd}
++ 16975p {vdd} 17025p 0 17975p 0
++ 18025p {vdd} 18475p {vdd} 18525p 0
++ 19975p 0 20025p {vdd} 20475p {vdd}
++ 20525p 0 20975p 0 21025p {vdd}
++ 21975p {vdd} 22025p 0 )
 rd1 sd1 d1 50
 xwd1 d1 0 cparasitic c=40f
 vd2 sd2 0 pwl(
-+ 0p 0 2475p 0 2525p {vdd} 2975p {vdd} 3025p 0 3475p 0
-+ 3525p {vdd} 3975p {vdd} 4025p 0 5475p 0 5525p {vdd} 7475p {vdd}
-+ 7525p 0 8475p 0 8525p {vdd} 8975p {vdd} 9025p 0 10475p 0
-+ 10525p {vdd} 10975p {vdd} 11025p 0 11475p 0 11525p {vdd} 12475p {vdd}
-+ 12525p 0 13475p 0 13525p {vdd} 14975p {vdd} 15025p 0 15475p 0
-+ 15525p {vdd} 15975p {vdd} 16025p 0 16475p 0 16525p {vdd} )
++ 0p 0 8475p 0 8525p {vdd}
++ 8975p {vdd} 9025p 0 9475p 0
++ 9525p {vdd} 9975p {vdd} 10025p 0
++ 11475p 0 11525p {vdd} 13475p {vdd}
++ 13525p 0 14475p 0 14525p {vdd}
++ 14975p {vdd} 15025p 0 16475p 0
++ 16525p {vdd} 16975p {vdd} 17025p 0
++ 17475p 0 17525p {vdd} 18475p {vdd}
++ 18525p 0 19475p 0 19525p {vdd}
++ 20975p {vdd} 21025p 0 21475p 0
++ 21525p {vdd} 21975p {vdd} 22025p 0
++ 22475p 0 22525p {vdd} )
 rd2 sd2 d2 50
 xwd2 d2 0 cparasitic c=40f
 vd3 sd3 0 pwl(
-+ 0p 0 1975p 0 2025p {vdd} 3975p {vdd} 4025p 0 4975p 0
-+ 5025p {vdd} 5475p {vdd} 5525p 0 6975p 0 7025p {vdd} 7475p {vdd}
-+ 7525p 0 7975p 0 8025p {vdd} 8975p {vdd} 9025p 0 9975p 0
-+ 10025p {vdd} 11475p {vdd} 11525p 0 11975p 0 12025p {vdd} 12475p {vdd}
-+ 12525p 0 12975p 0 13025p {vdd} 13475p {vdd} 13525p 0 14475p 0
-+ 14525p {vdd} )
++ 0p 0 7975p 0 8025p {vdd}
++ 9975p {vdd} 10025p 0 10975p 0
++ 11025p {vdd} 11475p {vdd} 11525p 0
++ 12975p 0 13025p {vdd} 13475p {vdd}
++ 13525p 0 13975p 0 14025p {vdd}
++ 14975p {vdd} 15025p 0 15975p 0
++ 16025p {vdd} 17475p {vdd} 17525p 0
++ 17975p 0 18025p {vdd} 18475p {vdd}
++ 18525p 0 18975p 0 19025p {vdd}
++ 19475p {vdd} 19525p 0 20475p 0
++ 20525p {vdd} )
 rd3 sd3 d3 50
 xwd3 d3 0 cparasitic c=40f
 vd4 sd4 0 pwl(
-+ 0p 0 1475p 0 1525p {vdd} 1975p {vdd} 2025p 0 3475p 0
-+ 3525p {vdd} 3975p {vdd} 4025p 0 4475p 0 4525p {vdd} 5475p {vdd}
-+ 5525p 0 6475p 0 6525p {vdd} 7975p {vdd} 8025p 0 8475p 0
-+ 8525p {vdd} 8975p {vdd} 9025p 0 9475p 0 9525p {vdd} 9975p {vdd}
-+ 10025p 0 10975p 0 11025p {vdd} 13475p {vdd} 13525p 0 13975p 0
-+ 14025p {vdd} 14475p {vdd} 14525p 0 16475p 0 16525p {vdd} )
++ 0p 0 7475p 0 7525p {vdd}
++ 7975p {vdd} 8025p 0 9475p 0
++ 9525p {vdd} 9975p {vdd} 10025p 0
++ 10475p 0 10525p {vdd} 11475p {vdd}
++ 11525p 0 12475p 0 12525p {vdd}
++ 13975p {vdd} 14025p 0 14475p 0
++ 14525p {vdd} 14975p {vdd} 15025p 0
++ 15475p 0 15525p {vdd} 15975p {vdd}
++ 16025p 0 16975p 0 17025p {vdd}
++ 19475p {vdd} 19525p 0 19975p 0
++ 20025p {vdd} 20475p {vdd} 20525p 0
++ 22475p 0 22525p {vdd} )
 rd4 sd4 d4 50
 xwd4 d4 0 cparasitic c=40f
 vd5 sd5 0 pwl(
-+ 0p 0 975p 0 1025p {vdd} 1975p {vdd} 2025p 0 2975p 0
-+ 3025p {vdd} 4475p {vdd} 4525p 0 4975p 0 5025p {vdd} 5475p {vdd}
-+ 5525p 0 5975p 0 6025p {vdd} 6475p {vdd} 6525p 0 7475p 0
-+ 7525p {vdd} 9975p {vdd} 10025p 0 10475p 0 10525p {vdd} 10975p {vdd}
-+ 11025p 0 12975p 0 13025p {vdd} 14475p {vdd} 14525p 0 15975p 0
-+ 16025p {vdd} 16475p {vdd} 16525p 0 )
++ 0p 0 6975p 0 7025p {vdd}
++ 7975p {vdd} 8025p 0 8975p 0
++ 9025p {vdd} 10475p {vdd} 10525p 0
++ 10975p 0 11025p {vdd} 11475p {vdd}
++ 11525p 0 11975p 0 12025p {vdd}
++ 12475p {vdd} 12525p 0 13475p 0
++ 13525p {vdd} 15975p {vdd} 16025p 0
++ 16475p 0 16525p {vdd} 16975p {vdd}
++ 17025p 0 18975p 0 19025p {vdd}
++ 20475p {vdd} 20525p 0 21975p 0
++ 22025p {vdd} 22475p {vdd} 22525p 0 )
 rd5 sd5 d5 50
 xwd5 d5 0 cparasitic c=40f
 vd6 sd6 0 pwl(
-+ 0p {vdd} 975p {vdd} 1025p 0 1475p 0 1525p {vdd} 1975p {vdd}
-+ 2025p 0 2475p 0 2525p {vdd} 2975p {vdd} 3025p 0 3975p 0
-+ 4025p {vdd} 6475p {vdd} 6525p 0 6975p 0 7025p {vdd} 7475p {vdd}
-+ 7525p 0 9475p 0 9525p {vdd} 10975p {vdd} 11025p 0 12475p 0
-+ 12525p {vdd} 12975p {vdd} 13025p 0 13975p 0 14025p {vdd} 14475p {vdd}
-+ 14525p 0 15475p 0 15525p {vdd} 16475p {vdd} 16525p 0 )
++ 0p 0 5950p 0 6000p {vdd}
++ 6975p {vdd} 7025p 0 7475p 0
++ 7525p {vdd} 7975p {vdd} 8025p 0
++ 8475p 0 8525p {vdd} 8975p {vdd}
++ 9025p 0 9975p 0 10025p {vdd}
++ 12475p {vdd} 12525p 0 12975p 0
++ 13025p {vdd} 13475p {vdd} 13525p 0
++ 15475p 0 15525p {vdd} 16975p {vdd}
++ 17025p 0 18475p 0 18525p {vdd}
++ 18975p {vdd} 19025p 0 19975p 0
++ 20025p {vdd} 20475p {vdd} 20525p 0
++ 21475p 0 21525p {vdd} 22475p {vdd}
++ 22525p 0 )
 rd6 sd6 d6 50
 xwd6 d6 0 cparasitic c=40f
 vd7 sd7 0 pwl(
-+ 0p {vdd} 2975p {vdd} 3025p 0 3475p 0 3525p {vdd} 3975p {vdd}
-+ 4025p 0 5975p 0 6025p {vdd} 7475p {vdd} 7525p 0 8975p 0
-+ 9025p {vdd} 9475p {vdd} 9525p 0 10475p 0 10525p {vdd} 10975p {vdd}
-+ 11025p 0 11975p 0 12025p {vdd} 12975p {vdd} 13025p 0 13475p 0
-+ 13525p {vdd} 14475p {vdd} 14525p 0 14975p 0 15025p {vdd} 15475p {vdd}
-+ 15525p 0 15975p 0 16025p {vdd} )
++ 0p 0 5950p 0 6000p {vdd}
++ 8975p {vdd} 9025p 0 9475p 0
++ 9525p {vdd} 9975p {vdd} 10025p 0
++ 11975p 0 12025p {vdd} 13475p {vdd}
++ 13525p 0 14975p 0 15025p {vdd}
++ 15475p {vdd} 15525p 0 16475p 0
++ 16525p {vdd} 16975p {vdd} 17025p 0
++ 17975p 0 18025p {vdd} 18975p {vdd}
++ 19025p 0 19475p 0 19525p {vdd}
++ 20475p {vdd} 20525p 0 20975p 0
++ 21025p {vdd} 21475p {vdd} 21525p 0
++ 21975p 0 22025p {vdd} )
 rd7 sd7 d7 50
 xwd7 d7 0 cparasitic c=40f
 vd8 sd8 0 pwl(
-+ 0p 0 2475p 0 2525p {vdd} 3975p {vdd} 4025p 0 5475p 0
-+ 5525p {vdd} 5975p {vdd} 6025p 0 6975p 0 7025p {vdd} 7475p {vdd}
-+ 7525p 0 8475p 0 8525p {vdd} 9475p {vdd} 9525p 0 9975p 0
-+ 10025p {vdd} 10975p {vdd} 11025p 0 11475p 0 11525p {vdd} 11975p {vdd}
-+ 12025p 0 12475p 0 12525p {vdd} 13475p {vdd} 13525p 0 13975p 0
-+ 14025p {vdd} 15975p {vdd} 16025p 0 16475p 0 16525p {vdd} )
++ 0p 0 8475p 0 8525p {vdd}
++ 9975p {vdd} 10025p 0 11475p 0
++ 11525p {vdd} 11975p {vdd} 12025p 0
++ 12975p 0 13025p {vdd} 13475p {vdd}
++ 13525p 0 14475p 0 14525p {vdd}
++ 15475p {vdd} 15525p 0 15975p 0
++ 16025p {vdd} 16975p {vdd} 17025p 0
++ 17475p 0 17525p {vdd} 17975p {vdd}
++ 18025p 0 18475p 0 18525p {vdd}
++ 19475p {vdd} 19525p 0 19975p 0
++ 20025p {vdd} 21975p {vdd} 22025p 0
++ 22475p 0 22525p {vdd} )
 rd8 sd8 d8 50
 xwd8 d8 0 cparasitic c=40f
 vd9 sd9 0 pwl(
-+ 0p 0 1975p 0 2025p {vdd} 2475p {vdd} 2525p 0 3475p 0
-+ 3525p {vdd} 3975p {vdd} 4025p 0 4975p 0 5025p {vdd} 5975p {vdd}
-+ 6025p 0 6475p 0 6525p {vdd} 7475p {vdd} 7525p 0 7975p 0
-+ 8025p {vdd} 8475p {vdd} 8525p 0 8975p 0 9025p {vdd} 9975p {vdd}
-+ 10025p 0 10475p 0 10525p {vdd} 12475p {vdd} 12525p 0 12975p 0
-+ 13025p {vdd} 13975p {vdd} 14025p 0 15475p 0 15525p {vdd} 16475p {vdd}
-+ 16525p 0 )
++ 0p 0 7975p 0 8025p {vdd}
++ 8475p {vdd} 8525p 0 9475p 0
++ 9525p {vdd} 9975p {vdd} 10025p 0
++ 10975p 0 11025p {vdd} 11975p {vdd}
++ 12025p 0 12475p 0 12525p {vdd}
++ 13475p {vdd} 13525p 0 13975p 0
++ 14025p {vdd} 14475p {vdd} 14525p 0
++ 14975p 0 15025p {vdd} 15975p {vdd}
++ 16025p 0 16475p 0 16525p {vdd}
++ 18475p {vdd} 18525p 0 18975p 0
++ 19025p {vdd} 19975p {vdd} 20025p 0
++ 21475p 0 21525p {vdd} 22475p {vdd}
++ 22525p 0 )
 rd9 sd9 d9 50
 xwd9 d9 0 cparasitic c=40f
 vd10 sd10 0 pwl(
-+ 0p 0 1475p 0 1525p {vdd} 2475p {vdd} 2525p 0 2975p 0
-+ 3025p {vdd} 3975p {vdd} 4025p 0 4475p 0 4525p {vdd} 4975p {vdd}
-+ 5025p 0 5475p 0 5525p {vdd} 6475p {vdd} 6525p 0 6975p 0
-+ 7025p {vdd} 8975p {vdd} 9025p 0 9475p 0 9525p {vdd} 10475p {vdd}
-+ 10525p 0 11975p 0 12025p {vdd} 12975p {vdd} 13025p 0 13475p 0
-+ 13525p {vdd} 13975p {vdd} 14025p 0 14975p 0 15025p {vdd} 15475p {vdd}
-+ 15525p 0 15975p 0 16025p {vdd} )
++ 0p 0 7475p 0 7525p {vdd}
++ 8475p {vdd} 8525p 0 8975p 0
++ 9025p {vdd} 9975p {vdd} 10025p 0
++ 10475p 0 10525p {vdd} 10975p {vdd}
++ 11025p 0 11475p 0 11525p {vdd}
++ 12475p {vdd} 12525p 0 12975p 0
++ 13025p {vdd} 14975p {vdd} 15025p 0
++ 15475p 0 15525p {vdd} 16475p {vdd}
++ 16525p 0 17975p 0 18025p {vdd}
++ 18975p {vdd} 19025p 0 19475p 0
++ 19525p {vdd} 19975p {vdd} 20025p 0
++ 20975p 0 21025p {vdd} 21475p {vdd}
++ 21525p 0 21975p 0 22025p {vdd} )
 rd10 sd10 d10 50
 xwd10 d10 0 cparasitic c=40f
 vd11 sd11 0 pwl(
-+ 0p 0 975p 0 1025p {vdd} 1475p {vdd} 1525p 0 1975p 0
-+ 2025p {vdd} 2975p {vdd} 3025p 0 3475p 0 3525p {vdd} 5475p {vdd}
-+ 5525p 0 5975p 0 6025p {vdd} 6975p {vdd} 7025p 0 8475p 0
-+ 8525p {vdd} 9475p {vdd} 9525p 0 9975p 0 10025p {vdd} 10475p {vdd}
-+ 10525p 0 11475p 0 11525p {vdd} 11975p {vdd} 12025p 0 12475p 0
-+ 12525p {vdd} 13975p {vdd} 14025p 0 14475p 0 14525p {vdd} 15975p {vdd}
-+ 16025p 0 )
++ 0p 0 6975p 0 7025p {vdd}
++ 7475p {vdd} 7525p 0 7975p 0
++ 8025p {vdd} 8975p {vdd} 9025p 0
++ 9475p 0 9525p {vdd} 11475p {vdd}
++ 11525p 0 11975p 0 12025p {vdd}
++ 12975p {vdd} 13025p 0 14475p 0
++ 14525p {vdd} 15475p {vdd} 15525p 0
++ 15975p 0 16025p {vdd} 16475p {vdd}
++ 16525p 0 17475p 0 17525p {vdd}
++ 17975p {vdd} 18025p 0 18475p 0
++ 18525p {vdd} 19975p {vdd} 20025p 0
++ 20475p 0 20525p {vdd} 21975p {vdd}
++ 22025p 0 )
 rd11 sd11 d11 50
 xwd11 d11 0 cparasitic c=40f
 vd12 sd12 0 pwl(
-+ 0p {vdd} 1975p {vdd} 2025p 0 2475p 0 2525p {vdd} 3475p {vdd}
-+ 3525p 0 4975p 0 5025p {vdd} 5975p {vdd} 6025p 0 6475p 0
-+ 6525p {vdd} 6975p {vdd} 7025p 0 7975p 0 8025p {vdd} 8475p {vdd}
-+ 8525p 0 8975p 0 9025p {vdd} 10475p {vdd} 10525p 0 10975p 0
-+ 11025p {vdd} 12475p {vdd} 12525p 0 13475p 0 13525p {vdd} 14475p {vdd}
-+ 14525p 0 15475p 0 15525p {vdd} 15975p {vdd} 16025p 0 16475p 0
-+ 16525p {vdd} )
++ 0p 0 5950p 0 6000p {vdd}
++ 7975p {vdd} 8025p 0 8475p 0
++ 8525p {vdd} 9475p {vdd} 9525p 0
++ 10975p 0 11025p {vdd} 11975p {vdd}
++ 12025p 0 12475p 0 12525p {vdd}
++ 12975p {vdd} 13025p 0 13975p 0
++ 14025p {vdd} 14475p {vdd} 14525p 0
++ 14975p 0 15025p {vdd} 16475p {vdd}
++ 16525p 0 16975p 0 17025p {vdd}
++ 18475p {vdd} 18525p 0 19475p 0
++ 19525p {vdd} 20475p {vdd} 20525p 0
++ 21475p 0 21525p {vdd} 21975p {vdd}
++ 22025p 0 22475p 0 22525p {vdd} )
 rd12 sd12 d12 50
 xwd12 d12 0 cparasitic c=40f
 vd13 sd13 0 pwl(
-+ 0p 0 1475p 0 1525p {vdd} 2475p {vdd} 2525p 0 2975p 0
-+ 3025p {vdd} 3475p {vdd} 3525p 0 4475p 0 4525p {vdd} 4975p {vdd}
-+ 5025p 0 5475p 0 5525p {vdd} 6975p {vdd} 7025p 0 7475p 0
-+ 7525p {vdd} 8975p {vdd} 9025p 0 9975p 0 10025p {vdd} 10975p {vdd}
-+ 11025p 0 11975p 0 12025p {vdd} 12475p {vdd} 12525p 0 12975p 0
-+ 13025p {vdd} 13475p {vdd} 13525p 0 13975p 0 14025p {vdd} 14475p {vdd}
-+ 14525p 0 14975p 0 15025p {vdd} )
++ 0p 0 7475p 0 7525p {vdd}
++ 8475p {vdd} 8525p 0 8975p 0
++ 9025p {vdd} 9475p {vdd} 9525p 0
++ 10475p 0 10525p {vdd} 10975p {vdd}
++ 11025p 0 11475p 0 11525p {vdd}
++ 12975p {vdd} 13025p 0 13475p 0
++ 13525p {vdd} 14975p {vdd} 15025p 0
++ 15975p 0 16025p {vdd} 16975p {vdd}
++ 17025p 0 17975p 0 18025p {vdd}
++ 18475p {vdd} 18525p 0 18975p 0
++ 19025p {vdd} 19475p {vdd} 19525p 0
++ 19975p 0 20025p {vdd} 20475p {vdd}
++ 20525p 0 20975p 0 21025p {vdd} )
 rd13 sd13 d13 50
 xwd13 d13 0 cparasitic c=40f
 vd14 sd14 0 pwl(
-+ 0p 0 975p 0 1025p {vdd} 1475p {vdd} 1525p 0 1975p 0
-+ 2025p {vdd} 3475p {vdd} 3525p 0 3975p 0 4025p {vdd} 5475p {vdd}
-+ 5525p 0 6475p 0 6525p {vdd} 7475p {vdd} 7525p 0 8475p 0
-+ 8525p {vdd} 8975p {vdd} 9025p 0 9475p 0 9525p {vdd} 9975p {vdd}
-+ 10025p 0 10475p 0 10525p {vdd} 10975p {vdd} 11025p 0 11475p 0
-+ 11525p {vdd} 14975p {vdd} 15025p 0 )
++ 0p 0 6975p 0 7025p {vdd}
++ 7475p {vdd} 7525p 0 7975p 0
++ 8025p {vdd} 9475p {vdd} 9525p 0
++ 9975p 0 10025p {vdd} 11475p {vdd}
++ 11525p 0 12475p 0 12525p {vdd}
++ 13475p {vdd} 13525p 0 14475p 0
++ 14525p {vdd} 14975p {vdd} 15025p 0
++ 15475p 0 15525p {vdd} 15975p {vdd}
++ 16025p 0 16475p 0 16525p {vdd}
++ 16975p {vdd} 17025p 0 17475p 0
++ 17525p {vdd} 20975p {vdd} 21025p 0 )
 rd14 sd14 d14 50
 xwd14 d14 0 cparasitic c=40f
 vd15 sd15 0 pwl(
-+ 0p {vdd} 1975p {vdd} 2025p 0 2975p 0 3025p {vdd} 3975p {vdd}
-+ 4025p 0 4975p 0 5025p {vdd} 5475p {vdd} 5525p 0 5975p 0
-+ 6025p {vdd} 6475p {vdd} 6525p 0 6975p 0 7025p {vdd} 7475p {vdd}
-+ 7525p 0 7975p 0 8025p {vdd} 11475p {vdd} 11525p 0 14475p 0
-+ 14525p {vdd} 14975p {vdd} 15025p 0 )
++ 0p 0 5950p 0 6000p {vdd}
++ 7975p {vdd} 8025p 0 8975p 0
++ 9025p {vdd} 9975p {vdd} 10025p 0
++ 10975p 0 11025p {vdd} 11475p {vdd}
++ 11525p 0 11975p 0 12025p {vdd}
++ 12475p {vdd} 12525p 0 12975p 0
++ 13025p {vdd} 13475p {vdd} 13525p 0
++ 13975p 0 14025p {vdd} 17475p {vdd}
++ 17525p 0 20475p 0 20525p {vdd}
++ 20975p {vdd} 21025p 0 )
 rd15 sd15 d15 50
 xwd15 d15 0 cparasitic c=40f
 vd16 sd16 0 pwl(
-+ 0p 0 1475p 0 1525p {vdd} 1975p {vdd} 2025p 0 2475p 0
-+ 2525p {vdd} 2975p {vdd} 3025p 0 3475p 0 3525p {vdd} 3975p {vdd}
-+ 4025p 0 4475p 0 4525p {vdd} 7975p {vdd} 8025p 0 10975p 0
-+ 11025p {vdd} 11475p {vdd} 11525p 0 13975p 0 14025p {vdd} 14975p {vdd}
-+ 15025p 0 )
++ 0p 0 7475p 0 7525p {vdd}
++ 7975p {vdd} 8025p 0 8475p 0
++ 8525p {vdd} 8975p {vdd} 9025p 0
++ 9475p 0 9525p {vdd} 9975p {vdd}
++ 10025p 0 10475p 0 10525p {vdd}
++ 13975p {vdd} 14025p 0 16975p 0
++ 17025p {vdd} 17475p {vdd} 17525p 0
++ 19975p 0 20025p {vdd} 20975p {vdd}
++ 21025p 0 )
 rd16 sd16 d16 50
 xwd16 d16 0 cparasitic c=40f
 vd17 sd17 0 pwl(
-+ 0p 0 975p 0 1025p {vdd} 4475p {vdd} 4525p 0 7475p 0
-+ 7525p {vdd} 7975p {vdd} 8025p 0 10475p 0 10525p {vdd} 11475p {vdd}
-+ 11525p 0 13475p 0 13525p {vdd} 13975p {vdd} 14025p 0 14475p 0
-+ 14525p {vdd} 14975p {vdd} 15025p 0 16475p 0 16525p {vdd} )
++ 0p 0 6975p 0 7025p {vdd}
++ 10475p {vdd} 10525p 0 13475p 0
++ 13525p {vdd} 13975p {vdd} 14025p 0
++ 16475p 0 16525p {vdd} 17475p {vdd}
++ 17525p 0 19475p 0 19525p {vdd}
++ 19975p {vdd} 20025p 0 20475p 0
++ 20525p {vdd} 20975p {vdd} 21025p 0
++ 22475p 0 22525p {vdd} )
 rd17 sd17 d17 50
 xwd17 d17 0 cparasitic c=40f
 
@@ -383,18 +614,24 @@ xq17_7 q17_7 0 cparasitic c=15f
 
 .save v(vdd) v(clk250) i(vdd)
 
+* SOLVER
+* KLU and a 10 ps maximum step; 5 ps moved power_mw by 0.02 % at tt.
+.options klu
+
 .control
 set num_threads=1
-tran 20p 15n
-let vh = 0.5*mean(v(vdd))
+tran 10p 21n 0 10p uic
+let vsup = vecmax(v(vdd))
+let vh = 0.5*vsup
 
 * POWER
-* Two whole word-clock periods from the first rising edge after 5.5 ns (6.2 to 6.7 ns),
-* when the shift registers and the words already hold pattern bits.
-meas tran t0 when v(clk250)=$&vh rise=1 td=5.5n
-meas tran t2 when v(clk250)=$&vh rise=3 td=5.5n
+* Two whole word-clock periods from the first rising edge after 11.5 ns (12.2 to 12.9 ns),
+* when the shift registers and the words already hold pattern bits and the converter and
+* vbn have settled.
+meas tran t0 when v(clk250)=$&vh rise=1 td=11.5n
+meas tran t2 when v(clk250)=$&vh rise=3 td=11.5n
 meas tran idd avg i(vdd) from=$&t0 to=$&t2
-let power_mw = -1e3*idd*mean(v(vdd))
+let power_mw = -1e3*idd*vsup
 let window_ns = 1e9*(t2 - t0)
 echo "power_mw = $&power_mw"
 echo "window_ns = $&window_ns"

@@ -113,6 +113,11 @@ xsb3 ckn ckp vbn vcc 0 clockpair units=10
 xmb4 ckp ckn vbn vcc 0 clockpair units=8
 xsb4 ckn ckp vbn vcc 0 clockpair units=10
 
+* START-UP
+* vcc tells the control section the corner. An .options line inside .if applies at
+* every corner, so the choice is made there.
+.csparam vccdeck = {vcc}
+
 * OUTPUT LOAD
 * Gray decoder input, one CML flip-flop input and 100 um of wire
 xcqp qp 0 cparasitic c=15f
@@ -140,9 +145,12 @@ xrl3n vcc l3n 0 rppd w=1u l=2u
 set num_threads=1
 option noinit
 
-* Every operating point goes straight to gmin stepping. A plain Newton start ran
-* into NaN in the self-heating of the bias HBTs, and some codes then failed.
-option noopiter
+* Every operating point goes straight to gmin stepping except at ff_cold. A plain Newton
+* start ran into NaN in the self-heating of the bias HBTs at the other corners, and at
+* ff_cold gmin stepping from zero ran into it instead.
+if vccdeck < 2.6
+  option noopiter
+end
 
 * RESULTS
 setplot const
@@ -179,6 +187,7 @@ let bv = 0
 let code = 0
 let d1 = 0
 let vd0 = 0
+let vstart = vector(2) * 0
 let lo = 0
 let hi = 0
 let tail = vector(3) * 0
@@ -311,6 +320,9 @@ while k lt 7
     destroy all
   end
   alter vdc dc = $&vd0
+  if k lt 2
+    let const.vstart[k] = vd0
+  end
   let const.lo = -0.0025 / gin * (1 + (k lt 2))
   let const.hi = -lo
   alter vramp pwl = [ 0 $&lo 0.25n $&lo 2.25n $&hi 4.25n $&lo ]
@@ -368,25 +380,40 @@ setplot const
 * HEADROOM
 * input CM moved down to vcc - 0.5 V and code +127 for the tails, up to
 * vcc - 0.25 V and code -127 for the largest Vce and forward Vbc, with a
-* 250 mV square wave at 4 GHz at the slicer
-alter vdc dc = 0
-alter vramp pwl = [ 0 0 0.1n 0 0.115n -0.32 0.25n -0.32 0.265n 0.32 0.5n 0.32 0.515n -0.32 0.75n -0.32 0.765n 0.32 1n 0.32 1.015n -0.32 ]
+* 250 mV square wave at 4 GHz at the slicer. Each run starts from the operating
+* point of its code's threshold run (input on the threshold, CM at the bench's
+* own level) and moves input and CM in the first 0.1 ns, because operating
+* points with the input 250 mV off the threshold or the CM moved failed at tt
+* and ss_hot.
+alter vramp pwl = [ 0 0 0.3n 0 0.315n -0.32 0.45n -0.32 0.465n 0.32 0.7n 0.32 0.715n -0.32 0.95n -0.32 0.965n 0.32 1.2n 0.32 1.215n -0.32 ]
 let const.bv = cmo + 0.5
-alter visp dc = $&bv
-alter visn dc = $&bv
+alter visp pwl = [ 0 0 0.1n $&bv ]
+alter visn pwl = [ 0 0 0.1n $&bv ]
+let const.bv = vstart[0]
+alter vdc dc = $&bv
+alter vdc pwl = [ 0 $&bv 0.1n 0 ]
 foreach pin vt0 vt1 vt2 vt3 vt4 vt5 vt6 vts
   alter $pin dc = $&vddv
 end
-tran 0.5p 1.2n
-let const.tail[0] = vecmin(v(xs.mid) - v(xs.etp))
-let const.tail[1] = vecmin(v(xs.tm) - v(xs.etm))
-let const.tail[2] = vecmin(v(xs.ts) - v(xs.ets))
+tran 0.5p 1.4n
+let vpre = v(xs.mid) - v(xs.etp)
+let vmaster = v(xs.tm) - v(xs.etm)
+let vslave = v(xs.ts) - v(xs.ets)
+meas tran tailpre min vpre from=0.2n to=1.4n
+meas tran tailmaster min vmaster from=0.2n to=1.4n
+meas tran tailslave min vslave from=0.2n to=1.4n
+let const.tail[0] = tailpre
+let const.tail[1] = tailmaster
+let const.tail[2] = tailslave
 destroy all
 alter vts dc = 0
 let const.bv = cmo + 0.25
-alter visp dc = $&bv
-alter visn dc = $&bv
-tran 0.5p 1.2n
+alter visp pwl = [ 0 0 0.1n $&bv ]
+alter visn pwl = [ 0 0 0.1n $&bv ]
+let const.bv = vstart[1]
+alter vdc dc = $&bv
+alter vdc pwl = [ 0 $&bv 0.1n 0 ]
+tran 0.5p 1.4n 0.2n
 let vce = vector(17)
 let vce[0] = vecmax(v(xs.pan) - v(xs.ep))
 let vce[1] = vecmax(v(xs.pap) - v(xs.en))

@@ -193,32 +193,43 @@ insertion delay and input setup come out of it.
 Power
 -----
 
-From ``benches/des8_energy.sp`` (schematic): eighteen ``des8`` and one ``div8`` on a 2 GHz
-clock, each stream a different stretch of one PRBS7 pattern, with the two 1 mm spines (200 fF
-each) and the logic's estimated loads (15 fF on every output, 30 fF on ``clk250``). The divider
+From ``benches/des8_energy.sp`` (schematic): eighteen ``des8`` and one ``div8`` clocked as in
+the lane, by an ideal 2 GHz level-A clock through the ck2 stage of ``dmx2``, a ``c2c`` on
+supplies of its own, the lane's 45 fF and the ``div8`` clock pin, with ``bias`` for ``vbn``.
+Each stream is a different stretch of one PRBS7 pattern from an ideal source of vdd swing
+through 50 ohm and 40 fF of wire, with 50 ps edges. The loads are the two 1 mm spines (200 fF
+each) and the logic's estimates (15 fF on every output, 30 fF on ``clk250``). The divider
 starts from count 5, so the window covers the same bits at every corner.
 
 =========================  ======  ======  =======  =======
 Figure                     tt      ss_hot  ss_cold  ff_cold
 =========================  ======  ======  =======  =======
-power (mW)                 12.80   11.15   11.12    14.55
+power (mW)                 12.78   11.09   11.10    14.53
+window (ns)                8.003   8.058   8.001    8.002
 =========================  ======  ======  =======  =======
 
-``power_mw`` is the mean current of the bench's vdd source over two word periods (16 clock
-cycles from the first rising edge of ``clk250`` after 5.5 ns), times vdd. That source feeds the
+``power_mw`` is the mean current of the bench's vdd source over two word periods (from the
+first rising edge of ``clk250`` after 11.5 ns to the third), times vdd. That source feeds the
 eighteen ``des8`` and the ``div8`` and nothing else, so the figure is their whole supply power
 with the spines, the word outputs and ``clk250`` charged from it, and nothing is scaled. The
-clock and the streams come from ideal sources of vdd swing through 50 ohm and 40 fF of wire,
-with 50 ps edges. The charge into the ``d`` and ``ck`` pins and their wires is therefore left
-out. In the chip the converters supply it, so the lane must load each converter output with
-40 fF and a 1:8 input, as ``benches/c2c.sp`` does, before it adds ``power_mw`` to its own
-supply power for the energy per bit.
+converter's supply is left out, because the lane already counts that converter in its own
+supply power, and so is the charge into the ``d`` pins and their wires, which the data
+converters supply in the chip. The lane must therefore load each data converter output with
+its wire and a 1:8 input before it adds ``power_mw`` to its own supply power for the energy
+per bit.
 
-The clock should come from the clock converter as in the lane. A deck with the ck2 stage of
-``dmx2``, ``c2c``, the lane's 45 fF load and the ``div8`` clock pin found no operating point at
-tt (``doc/failures/cmos-des8-converter-clock.rst``), so the bench still uses the ideal clock.
-Once it does run, the converter's supply must stay out of ``power_mw``, because the lane already
-counts that converter in its own supply power.
+The bench's earlier ideal clock (vdd swing through 50 ohm and 40 fF, schematic) gave 12.80,
+11.15, 11.12 and 14.55 mW, so the converter clock lowers the figure by 0.1 to 0.5 %.
+
+The bench starts from zero supplies in one transient, as the lane does, because no operating
+point of the deck is found (``doc/failures/cmos-des8-converter-clock.rst``). The clock is held
+until ``vbn`` is up, the converter's pair gates are held at their divider level until 4 ns,
+and the counter is held at count 5 while ck is low until 6.75 ns. The window starts about 8 ns
+after the clock.
+
+At ss_hot the window is 58 ps longer than two word periods, because the rising edges of
+``clk250`` move by up to 50 ps from word to word while ck is steady to 2 ps. The cause is a
+small setup margin in the divider's retiming (``doc/failures/cmos-div8-retiming-margin.rst``).
 
 Benches
 -------
@@ -230,7 +241,8 @@ Bench                        What it checks
 ``benches/demux8.sp``        two streams through converters, two 1:8s and the shared
                              divider, from four divider start states; bit errors,
                              bits checked and output delays
-``benches/des8_energy.sp``   supply power of the eighteen 1:8s and the divider
+``benches/des8_energy.sp``   supply power of the eighteen 1:8s and the divider,
+                             clocked through the clock converter
 ===========================  ======================================================
 
 In ``demux8`` stream A has its bits centred 60 ps before the clock edge at the converter

@@ -191,9 +191,9 @@ vcc. ``ibdac`` of ``bias`` connects to ``dacbias``.
 Results
 -------
 
-From ``benches/slicer.sp`` (schematic, no mismatch): the slicer behind the real CTLE2 at
-eq = 6, clocked by ``clkbuf`` with the loads listed under Ports. The threshold errors are
-taken against 2 mV a code, so away from tt they mostly show that corner's step.
+From ``benches/slicer.sp`` (schematic, no mismatch) at each corner: the slicer behind the real
+CTLE2 at eq = 6, clocked by ``clkbuf`` with the loads listed under Ports. The threshold errors
+are taken against 2 mV a code, so away from tt they mostly show that corner's step.
 
 .. list-table::
    :header-rows: 1
@@ -207,118 +207,123 @@ taken against 2 mV a code, so away from tt they mostly show that corner's step.
      - 0.299
      - 0.309
      - 0.319
-     - no operating point
+     - 0.280
    * - clock edge, 20-80 % (ps)
      - 16.9
      - 19.1
      - 18.0
-     - no operating point
+     - 15.1
    * - input common mode, from vcc (V)
      - -0.348
      - -0.377
      - -0.377
-     - no operating point
+     - -0.318
    * - threshold step (mV a code)
      - 2.007
      - 2.164
      - 2.152
-     - no operating point
+     - 1.848
    * - threshold at code 0 (mV)
      - -0.15
      - 0.01
      - -0.02
-     - no operating point
+     - -0.02
    * - threshold error at +50 / -50 codes (mV)
      - 0.46 / -0.47
      - 4.41 / -4.41
      - 4.15 / -4.07
-     - no operating point
+     - -3.33 / 3.33
    * - threshold error at +100 / -100 codes (mV)
      - 0.96 / -1.04
      - 8.84 / -8.82
      - 8.29 / -8.26
-     - no operating point
+     - -7.01 / 6.95
    * - threshold at +127 / -127 (mV)
      - 255.0 / -254.7
      - 274.9 / -274.9
      - 273.3 / -273.3
-     - no operating point
+     - 234.3 / -235.0
    * - threshold INL (mV)
      - 0.71
      - 0.62
      - 0.69
-     - no operating point
+     - 0.67
    * - trim at +63 (mV)
      - 32.0
      - 34.5
      - 34.2
-     - no operating point
+     - 29.3
    * - hysteresis (mV)
      - 1.37
      - 1.36
      - 1.36
-     - no operating point
-   * - smallest input resolved (mV)
+     - 0.78
+   * - smallest input resolved within 35 ps (mV)
      - 0.51
      - 5.19
      - 0.52
-     - no operating point
+     - 0.50
    * - clock to output, mean / largest (ps)
      - 12.5 / 12.5
      - 16.7 / 16.7
      - 14.1 / 14.1
-     - no operating point
+     - 9.7 / 9.7
    * - output swing (V)
      - 0.30
      - 0.32
      - 0.33
-     - no operating point
+     - 0.29
    * - input capacitance (fF)
      - 8.6
      - 9.3
      - 9.0
-     - no operating point
+     - 7.9
    * - vcc current at code 0 / full scale (mA)
      - 2.08 / 2.71
      - 2.08 / 2.70
      - 2.09 / 2.71
-     - no operating point
+     - 2.09 / 2.71
    * - code pin current (uA)
      - 0.0003
      - 0.0000
      - 0.0000
-     - no operating point
+     - 0.0018
    * - smallest tail Vce, preamplifier / master / slave (V)
-     - 0.971 / 0.548 / 0.538
-     - no operating point
-     - 0.774 / 0.305 / 0.295
-     - no operating point
+     - 0.970 / 0.550 / 0.540
+     - 0.885 / 0.496 / 0.485
+     - 0.775 / 0.307 / 0.297
+     - 1.081 / 0.647 / 0.639
    * - smallest tail Vce of the slicer (V)
-     - 0.538
-     - no operating point
-     - 0.295
-     - no operating point
+     - 0.540
+     - 0.485
+     - 0.297
+     - 0.639
    * - largest Vce / forward Vbc (V)
-     - 1.34 / 0.57
-     - 1.24 / 0.57
-     - 1.33 / 0.62
-     - no operating point
+     - 1.33 / 0.61
+     - 1.24 / 0.61
+     - 1.24 / 0.67
+     - 1.45 / 0.58
    * - DAC node, highest (V)
      - 0.80
      - 0.92
      - 0.79
-     - no operating point
+     - 0.71
    * - wrong decisions at +-100 mV
      - 0
      - 0
      - 0
-     - no operating point
+     - 0
 
-At ss_cold the slave tail falls to 0.295 V Vce and the master tail to 0.305 V, against the
+At ss_cold the slave tail falls to 0.297 V Vce and the master tail to 0.307 V, against the
 0.3 V at which ``doc/blocks.rst`` lets a tail hold its current, so the slave tail misses that
-aim by 5 mV. The collectors of both tails sit one Vbe under the high clock level, which
+aim by 3 mV. The collectors of both tails sit one Vbe under the high clock level, which
 clkbuf's followers set. The smallest tail Vce is taken with the input common mode at
 vcc - 0.5 V and code +127, and the largest Vce and forward Vbc at vcc - 0.25 V and code -127.
+Each of these two runs starts from the operating point of its code's threshold run and
+moves the input and the common mode in the first 0.1 ns, and its figures are read from
+0.2 ns on (``doc/failures/slicer-clock-load.rst``). The 1.33 V that the earlier run read
+as the largest Vce at ss_cold came from the first clock edge after a static operating point,
+which the runs now leave out.
 
 At tt the earlier bench, whose own follower buffer gave 13 to 14 ps clock edges into 40 fF
 of stand-in load, measured 12.0 ps from clock to output and tail Vce of 0.60 and 0.59 V for
@@ -327,12 +332,11 @@ master and slave. On ``clkbuf`` the edges are 16.9 ps and these read 12.5 ps and
 0.63 mV a decision, about half of the 1.37 mV read at tt. Code 0, on a ramp of 0.31 mV a decision,
 reads 0.60 mV.
 
-At ss_hot the operating point of the first headroom run (input common mode at vcc - 0.5 V,
-code +127) failed, so the tails have no figure there, and signoff marks that run as failed.
-The other ss_hot figures come from the same run's log. Its toggle run resolves only 5.2 mV at
-ss_hot: at 2 mV and below the output 35 ps after the clock edge still held the previous
-decision. At ff_cold the bench finds no first operating point
-(``doc/failures/slicer-clock-load.rst``), so its largest Vce is not measured on ``clkbuf``.
+The smallest input is the smallest group of the toggle run whose decisions all have the
+right sign 35 ps and 110 ps after the clock crossing. At ss_hot the master latch regenerates
+slowly, so the output crosses zero 38 ps after the clock at 2 mV, and the figure reads
+5.2 mV. Every decision is still right 110 ps after the clock down to 0.5 mV
+(``doc/failures/slicer-regeneration.rst``).
 
 From ``benches/thdac.sp`` at tt:
 
@@ -416,7 +420,10 @@ Simulation notes
 - The benches set ``.nodeset v(iref)=1.7 v(vbn)=0.93`` for the bias block. The slicer bench
   also sets the four clock nets of ``clkbuf`` relative to ``vcc``, without which its first
   operating point failed (``doc/failures/slicer-clock-load.rst``).
-- The slicer bench sets ``option noopiter``. With a plain Newton start its operating points
-  ran into NaN in the self-heating of the bias HBTs and failed at some codes and corners.
+- The slicer bench sets ``option noopiter`` at every corner but ff_cold, which it tells by
+  vcc through ``.csparam``. With a plain Newton start its operating points ran into NaN in the
+  self-heating of the bias HBTs and failed at some codes and corners, and at ff_cold gmin
+  stepping from zero failed the same way. ``.options`` inside ``.if`` applies at every
+  corner.
 - The dacbias bench starts from 0 V and ramps vdd and vcc in the transient. An operating
   point with vcc up and no reference is poorly conditioned, because every line then floats.

@@ -32,10 +32,60 @@ the whole deck from zero ``vcc`` and reference (``uic``)         stops at the fi
                                                                  in ``bias`` (XQref)
 ===============================================================  ==========================
 
-Status
-------
+Fix
+---
 
-Not fixed. ``des8_energy`` still runs on the ideal clock, so ``power_mw`` keeps its
-meaning for the lane. The next attempt is the lane's own method, one transient from zero
-supplies in its supply order (vdd, then vcc, then the reference) with the clock held until
-the bias is up, or nodesets for the 1:8s as well as the divider.
+The bench now needs no operating point. It starts from zero supplies in one transient with
+``uic``, as the lane does, with KLU and a 10 ps maximum step:
+
+- vdd rises from 0 to 0.5 ns, vcc from 0.5 to 1.5 ns and the reference current from 1.5 to
+  2 ns. ``c2c`` has its own vdd and vcc sources on the same ramps, so the bench's vdd source
+  feeds the 1:8s and ``div8`` alone.
+- The level-A clock follows vcc and is held with ck low until 4.4 ns, when ``vbn`` is up.
+- The 28 fF edge capacitors of ``c2c`` carry the 1 ns vcc ramp onto the pair gates (1.49 V
+  at 2 ns at ss_hot), and the gates then settle through the divider for tens of ns. Two
+  switches hold each gate at 0.571 of its follower output, the divider's DC ratio, until
+  4 ns.
+- The ``.ic`` preset of the counter means nothing at zero supplies. Switches drive the
+  storage nodes of the three counter stages and of the retiming flip-flop to count 5,
+  scaled to vdd, whenever ck is low, and open for good at 6.75 ns. That is the tt rising
+  edge of the fifth ck pulse, 250 ps from either falling edge, so counting starts on that
+  edge at every corner. The data streams are the ideal-clock bench's shifted by 6 ns, so
+  the power window covers the same bits.
+
+Trials, all from zero supplies with KLU and a 10 ps maximum step (the scratch decks hold two
+1:8s in place of eighteen):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Outcome
+   * - scratch, tt, counter held until the clock starts at 4.4 ns
+     - runs (28 CPU-s for 8 ns); the first ck pulse after the hold is a runt (0.19 V) and the
+       next ones are up to 100 ps off their places for 3 ns; the retiming flip-flop, left
+       free, gave a stray strobe
+   * - scratch, tt, counter and retiming flip-flop held while ck is low until 5.89 ns
+     - counts from the intended edge, but 5.89 ns was only 50 ps after a rising edge, so the
+       release moved to 6.75 ns
+   * - whole deck, tt
+     - runs in 12 minutes, power_mw 12.78 mW
+   * - whole deck, ss_hot
+     - t2 not found; in the scratch deck ck stayed high from 4.5 to 10.5 ns, with the pair
+       gates 0.2 V above their level from the vcc ramp
+   * - whole deck, ss_cold
+     - runs, but two word periods measure 7.76 ns, from the same start
+   * - scratch, ss_hot and ss_cold, converter gates held until 4 ns
+     - ck follows the clock from its third pulse, ahead of the counted fifth
+   * - whole deck with the gate switches, four corners
+     - runs in 9 to 12 minutes a corner; power_mw 12.78, 11.09, 11.10 and 14.53 mW
+       (``doc/cmos.rst``)
+
+Notes
+-----
+
+- The ck2 stage is copied from ``cells/dmx2.spice`` into the bench, because the cell's 44
+  latches are not needed here. It must follow any change to that stage.
+- With a 5 ps maximum step in place of 10 ps the same deck gave 12.774 against 12.777 mW at
+  tt (0.02 %), and took 13 minutes against 9, so the bench keeps 10 ps. Larger steps and the
+  default solver were not tried.
