@@ -2,80 +2,112 @@
 * First without a channel at the highest peaking code, for headroom, device voltages and
 * linearity; then through a lumped lossy line (a stand-in for the project channel, 7 dB at
 * 8 GHz) at code 6, for the level at the slicer input. Levels are taken in the last part of
-* holds of six symbols.
+* holds of six symbols. Both runs follow one power-up from zero supplies.
 
 * SUPPLIES AND BIAS
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
+* The lane's power-up: vdd, then vcc, then the reference, in one transient with uic. With the
+* slicer load no operating point of this deck converges at ss_hot
+* (doc/failures/frontend-slicer-load-op.rst).
+vdd vdd 0 pwl(0 0 0.5n {vdd})
+vcc vcc 0 pwl(0 0 0.5n 0 1.5n {vcc})
 vccterm vcc vccterm 0
 vccc1 vcc vccc1 0
 vccc2 vcc vccc2 0
-iref vcc iref 100u
+iref vcc iref pwl(0 0 1.5n 0 2n 100u)
+rref vcc iref 10meg
 xbias iref vbn ibdac ibpi vcc 0 bias
 xdacbias ibdac vbdac vbcas vcc 0 dacbias
 rpi vcc ibpi 2k
 
-* TRANSMITTER
-* 800 mVppd at a matched pad, 15 ps edges, 50 ohm and 200 fF a side
-vtxp txsp 0 pwl(0.0p 0 100.0p 0 115.0p -0.4000 575.0p -0.4000 590.0p -0.1333 950.0p -0.1333 965.0p 0.1333
+* TRANSMITTERS
+* 800 mVppd at a matched pad, 15 ps edges, 50 ohm and 200 fF a side. Both sit on a copy of
+* the termination's centre tap, so the channel's 100 nF coupling capacitors carry no charge
+* while the tap comes up. The direct one starts at 30 ns, the one behind the line at
+* 40.03125 ns, so the slicer clock meets the data as in the direct run one line delay later.
+* The line run waits 5 ns after the code step, because the CTLE code level shifters take
+* up to 3 ns to turn a degeneration leg on at ss_hot.
+etap tapl 0 xterm.ct 0 1
+vtxp txsp tapl pwl(0.0p 0 100.0p 0 115.0p -0.4000 575.0p -0.4000 590.0p -0.1333 950.0p -0.1333 965.0p 0.1333
 + 1325.0p 0.1333 1340.0p 0.4000 1700.0p 0.4000 1715.0p -0.4000 2075.0p -0.4000
 + 2090.0p 0.4000 2450.0p 0.4000 2465.0p -0.4000 2512.5p -0.4000 2527.5p 0.4000
 + 2575.0p 0.4000 2590.0p -0.4000 2637.5p -0.4000 2652.5p 0.4000 2700.0p 0.4000
 + 2715.0p -0.1333 2762.5p -0.1333 2777.5p 0.1333 2825.0p 0.1333 2840.0p -0.4000
 + 2887.5p -0.4000 2902.5p 0.4000 2950.0p 0.4000 2965.0p 0.1333 3012.5p 0.1333
 + 3027.5p -0.1333 3075.0p -0.1333 3090.0p 0.1333 3450.0p 0.1333 3465.0p -0.1333
-+ 3825.0p -0.1333 3840.0p -0.4000 4200.0p -0.4000 4215.0p 0.4000)
-vtxn txsn 0 pwl(0.0p 0 100.0p 0 115.0p 0.4000 575.0p 0.4000 590.0p 0.1333 950.0p 0.1333 965.0p -0.1333
++ 3825.0p -0.1333 3840.0p -0.4000 4200.0p -0.4000 4215.0p 0.4000 4650.0p 0.4000 4665.0p 0) td=30n
+vtxn txsn tapl pwl(0.0p 0 100.0p 0 115.0p 0.4000 575.0p 0.4000 590.0p 0.1333 950.0p 0.1333 965.0p -0.1333
 + 1325.0p -0.1333 1340.0p -0.4000 1700.0p -0.4000 1715.0p 0.4000 2075.0p 0.4000
 + 2090.0p -0.4000 2450.0p -0.4000 2465.0p 0.4000 2512.5p 0.4000 2527.5p -0.4000
 + 2575.0p -0.4000 2590.0p 0.4000 2637.5p 0.4000 2652.5p -0.4000 2700.0p -0.4000
 + 2715.0p 0.1333 2762.5p 0.1333 2777.5p -0.1333 2825.0p -0.1333 2840.0p 0.4000
 + 2887.5p 0.4000 2902.5p -0.4000 2950.0p -0.4000 2965.0p -0.1333 3012.5p -0.1333
 + 3027.5p 0.1333 3075.0p 0.1333 3090.0p -0.1333 3450.0p -0.1333 3465.0p 0.1333
-+ 3825.0p 0.1333 3840.0p 0.4000 4200.0p 0.4000 4215.0p -0.4000)
++ 3825.0p 0.1333 3840.0p 0.4000 4200.0p 0.4000 4215.0p -0.4000 4650.0p -0.4000 4665.0p 0) td=30n
 rtxp txsp txp 50
 rtxn txsn txn 50
 ctxp txp 0 200f
 ctxn txn 0 200f
+vtlp tlsp tapl pwl(0.0p 0 100.0p 0 115.0p -0.4000 575.0p -0.4000 590.0p -0.1333 950.0p -0.1333 965.0p 0.1333
++ 1325.0p 0.1333 1340.0p 0.4000 1700.0p 0.4000 1715.0p -0.4000 2075.0p -0.4000
++ 2090.0p 0.4000 2450.0p 0.4000 2465.0p -0.4000 2512.5p -0.4000 2527.5p 0.4000
++ 2575.0p 0.4000 2590.0p -0.4000 2637.5p -0.4000 2652.5p 0.4000 2700.0p 0.4000
++ 2715.0p -0.1333 2762.5p -0.1333 2777.5p 0.1333 2825.0p 0.1333 2840.0p -0.4000
++ 2887.5p -0.4000 2902.5p 0.4000 2950.0p 0.4000 2965.0p 0.1333 3012.5p 0.1333
++ 3027.5p -0.1333 3075.0p -0.1333 3090.0p 0.1333 3450.0p 0.1333 3465.0p -0.1333
++ 3825.0p -0.1333 3840.0p -0.4000 4200.0p -0.4000 4215.0p 0.4000) td=40.03125n
+vtln tlsn tapl pwl(0.0p 0 100.0p 0 115.0p 0.4000 575.0p 0.4000 590.0p 0.1333 950.0p 0.1333 965.0p -0.1333
++ 1325.0p -0.1333 1340.0p -0.4000 1700.0p -0.4000 1715.0p 0.4000 2075.0p 0.4000
++ 2090.0p -0.4000 2450.0p -0.4000 2465.0p 0.4000 2512.5p 0.4000 2527.5p -0.4000
++ 2575.0p -0.4000 2590.0p 0.4000 2637.5p 0.4000 2652.5p -0.4000 2700.0p -0.4000
++ 2715.0p 0.1333 2762.5p 0.1333 2777.5p -0.1333 2825.0p -0.1333 2840.0p 0.4000
++ 2887.5p 0.4000 2902.5p -0.4000 2950.0p -0.4000 2965.0p -0.1333 3012.5p -0.1333
++ 3027.5p 0.1333 3075.0p 0.1333 3090.0p -0.1333 3450.0p -0.1333 3465.0p 0.1333
++ 3825.0p 0.1333 3840.0p 0.4000 4200.0p 0.4000 4215.0p -0.4000) td=40.03125n
+rtlp tlsp tlp 50
+rtln tlsn tln 50
+ctlp tlp 0 200f
+ctln tln 0 200f
 
 * CHANNEL
-* Direct path for the first run, the lossy line for the second; the unused path is opened
-* at both ends by 1 Gohm. The 100 nF capacitors are the channel's AC coupling.
-rdirp txp acp 1m
-rdirn txn acn 1m
-rlinp1 txp lip 1g
-rlinn1 txn lin 1g
-xlinep lip lop 0 lossy_line_stand_in
-xlinen lin lon 0 lossy_line_stand_in
-rlinp2 lop acp 1g
-rlinn2 lon acn 1g
+* The direct path is closed until 34.75 ns and the line after it, each as a conductance of
+* 100 S that falls to 1 nS. The direct transmitter returns to zero before, and the code steps
+* to 6 after. A switch by pwl corners stopped the run at the corner ("timestep too small"),
+* so the conductances follow a tanh of time, which sets no breakpoint.
+bdirp txp acp i = v(txp,acp)*(50*(1 - tanh((time - 34.75n)/20p)) + 1e-9)
+bdirn txn acn i = v(txn,acn)*(50*(1 - tanh((time - 34.75n)/20p)) + 1e-9)
+xlinep tlp lop 0 lossy_line_stand_in
+xlinen tln lon 0 lossy_line_stand_in
+blinp lop acp i = v(lop,acp)*(50*(1 + tanh((time - 34.75n)/20p)) + 1e-9)
+blinn lon acn i = v(lon,acn)*(50*(1 + tanh((time - 34.75n)/20p)) + 1e-9)
 cacp acp rxp 100n
 cacn acn rxn 100n
 
 * FRONT END
+* code 7 for the direct run, code 6 from the switch to the line
 xpadp rxp vcc 0 pad_esd
 xpadn rxn vcc 0 pad_esd
 xwp rxp 0 cparasitic c=8f                     ; 50 um from pad to termination and CTLE, estimate
 xwn rxn 0 cparasitic c=8f
 xterm rxp rxn t0 t1 t2 t3 cal vccterm vdd 0 term
-vt0 t0 0 {vdd}
+vt0 t0 vdd 0
 vt1 t1 0 0
-vt2 t2 0 {vdd}
+vt2 t2 vdd 0
 vt3 t3 0 0
 vcal cal 0 0
 xctle1 rxp rxn m1p m1n eq0 eq1 eq2 vbn vccc1 vdd 0 ctle1
 xctle2 m1p m1n oap oan obp obn eq0 eq1 eq2 vbn vccc2 vdd 0 ctle2
-veq0 eq0 0 {vdd}
-veq1 eq1 0 {vdd}
-veq2 eq2 0 {vdd}
+veq0 eq0 0 pwl(0 0 0.5n {vdd} 34.85n {vdd} 34.9n 0)
+veq1 eq1 vdd 0
+veq2 eq2 vdd 0
 
 * SLICER CLOCK
-* clkbuf from 50 ohm a side at the interpolator output level, 8 GHz with 20 ps edges. Its
-* input crosses at mid-symbol of the pad data, rising at 51.25 ps and every 125 ps after, so
-* both banks' slicers switch on the eye centre; the line run moves the clock with the data.
-vckc ckc 0 {vcc-0.18}
-vckp ckip ckc pulse(-0.15 0.15 41.25p 20p 20p 42.5p 125p)
-vckn ckin ckc pulse(0.15 -0.15 41.25p 20p 20p 42.5p 125p)
+* clkbuf from 50 ohm a side at the interpolator output level, which follows vcc as it ramps.
+* It holds ckp low until 4 ns and then runs at 8 GHz with 20 ps edges. Its input crosses at
+* mid-symbol of the direct run's pad data, rising at 51.25 ps past every 125 ps, so both
+* banks' slicers switch on the eye centre.
+eckc ckc 0 vcc 0 {1 - 0.18/vcc}
+vckp ckip ckc pulse(-0.15 0.15 4.04125n 20p 20p 42.5p 125p)
+vckn ckin ckc pulse(0.15 -0.15 4.04125n 20p 20p 42.5p 125p)
 rckp ckip pip 50
 rckn ckin pin 50
 xclkbuf pip pin ckp ckn cdp cdn vbn vcc 0 clkbuf
@@ -94,28 +126,6 @@ xwap oap 0 cparasitic c=22f                   ; 150 um at 0.15 fF/um, estimate
 xwan oan 0 cparasitic c=22f
 xwbp obp 0 cparasitic c=22f
 xwbn obn 0 cparasitic c=22f
-
-* OPERATING POINT GUESS
-* At ff_cold, Newton from zero puts a NaN into the self-heating of the bias HBTs with this load,
-* and no continuation method recovers. These guesses are the tt operating point of this deck,
-* and the slicer DAC chain (emitters, cascodes, DAC sums) is the part that cannot be left out.
-* At the other corners they send the first Newton run into gmin stepping for over 30 minutes,
-* so they apply at ff_cold only.
-.if (vcc > 2.6)
-.nodeset v(iref)=1.69 v(vbn)=0.93 v(ibdac)=1.28 v(ibpi)=2.30 v(vbdac)=0.81 v(vbcas)=1.50
-.nodeset v(xbias.cref)=1.40 v(xbias.eref)=0.143 v(xbias.cbh)=2.36 v(xbias.edac)=0.143 v(xbias.cpi)=1.45 v(xbias.epi)=0.143
-.nodeset v(xdacbias.dsense)=0.81 v(xdacbias.csense)=1.50 v(xdacbias.xr)=0.458 v(xdacbias.tail)=1.18 v(xdacbias.tailbias)=0.068 v(xdacbias.copy)=0.061
-.nodeset v(xdacbias.idle)={vcc} v(xdacbias.tailsrc)={vcc} v(xdacbias.pullgate)={vcc}
-.nodeset v(rxp)=1.71 v(rxn)=1.71 v(m1p)=1.95 v(m1n)=1.95 v(oap)=2.15 v(oan)=2.15 v(obp)=2.15 v(obn)=2.15
-.nodeset v(xa1.ep)=1.35 v(xa1.en)=1.35 v(xa1.mid)=1.30 v(xa1.cp)=0.58 v(xa1.cn)=0.58 v(xa1.xth.sum)=0.57 v(xa1.xof.sum)=0.58
-.nodeset v(xa2.ep)=1.35 v(xa2.en)=1.35 v(xa2.mid)=1.30 v(xa2.cp)=0.58 v(xa2.cn)=0.58 v(xa2.xth.sum)=0.57 v(xa2.xof.sum)=0.58
-.nodeset v(xa3.ep)=1.35 v(xa3.en)=1.35 v(xa3.mid)=1.30 v(xa3.cp)=0.58 v(xa3.cn)=0.58 v(xa3.xth.sum)=0.57 v(xa3.xof.sum)=0.58
-.nodeset v(xae.ep)=1.35 v(xae.en)=1.35 v(xae.mid)=1.30 v(xae.cp)=0.58 v(xae.cn)=0.58 v(xae.xth.sum)=0.57 v(xae.xof.sum)=0.58
-.nodeset v(xb1.ep)=1.35 v(xb1.en)=1.35 v(xb1.mid)=1.30 v(xb1.cp)=0.58 v(xb1.cn)=0.58 v(xb1.xth.sum)=0.57 v(xb1.xof.sum)=0.58
-.nodeset v(xb2.ep)=1.35 v(xb2.en)=1.35 v(xb2.mid)=1.30 v(xb2.cp)=0.58 v(xb2.cn)=0.58 v(xb2.xth.sum)=0.57 v(xb2.xof.sum)=0.58
-.nodeset v(xb3.ep)=1.35 v(xb3.en)=1.35 v(xb3.mid)=1.30 v(xb3.cp)=0.58 v(xb3.cn)=0.58 v(xb3.xth.sum)=0.57 v(xb3.xof.sum)=0.58
-.nodeset v(xbe.ep)=1.35 v(xbe.en)=1.35 v(xbe.mid)=1.30 v(xbe.cp)=0.58 v(xbe.cn)=0.58 v(xbe.xth.sum)=0.57 v(xbe.xof.sum)=0.58
-.endif
 
 * LOSSY LINE STAND-IN
 * 16 sections of 5 ps and 50 ohm; series skin branches and a shunt dielectric branch
@@ -266,27 +276,37 @@ rd15 b d15 600
 cd15 d15 vss 33f
 .ends lossy_line_stand_in
 
+.options klu
+
 .control
 set num_threads=1
-save all @d.xpadp.xdup.diodevdd_2kv[id] @d.xpadp.xdup.diodevdd_2kv[capcur] @d.xpadp.xdup.diodevdd_2kv[vd] @d.xpadn.xdup.diodevdd_2kv[id] @d.xpadn.xdup.diodevdd_2kv[capcur] @d.xpadn.xdup.diodevdd_2kv[vd] @d.xpadp.xddn.diodevss_2kv[id] @d.xpadp.xddn.diodevss_2kv[capcur] @d.xpadp.xddn.diodevss_2kv[vd] @d.xpadn.xddn.diodevss_2kv[id] @d.xpadn.xddn.diodevss_2kv[capcur] @d.xpadn.xddn.diodevss_2kv[vd]
+save v(oap) v(oan) v(obp) v(obn) v(m1p) v(m1n) v(rxp) v(rxn) v(vcc) v(vbdac) v(xterm.ct) v(ckp) v(ckn)
+save v(xctle1.ep) v(xctle1.en) v(xctle1.tp) v(xctle1.tn) v(xctle2.ep) v(xctle2.en) v(xctle2.tp) v(xctle2.tn)
+save v(xa1.mid) v(xa1.etp) v(xa1.tm) v(xa1.etm) v(xa1.ts) v(xa1.ets) v(xa2.mid) v(xa2.etp) v(xa2.tm) v(xa2.etm) v(xa2.ts) v(xa2.ets) v(xa3.mid) v(xa3.etp) v(xa3.tm) v(xa3.etm) v(xa3.ts) v(xa3.ets) v(xae.mid) v(xae.etp) v(xae.tm) v(xae.etm) v(xae.ts) v(xae.ets) v(xb1.mid) v(xb1.etp) v(xb1.tm) v(xb1.etm) v(xb1.ts) v(xb1.ets) v(xb2.mid) v(xb2.etp) v(xb2.tm) v(xb2.etm) v(xb2.ts) v(xb2.ets) v(xb3.mid) v(xb3.etp) v(xb3.tm) v(xb3.etm) v(xb3.ts) v(xb3.ets) v(xbe.mid) v(xbe.etp) v(xbe.tm) v(xbe.etm) v(xbe.ts) v(xbe.ets)
+save i(vccterm) i(vccc1) i(vccc2) i(vdd)
+save @d.xpadp.xdup.diodevdd_2kv[id] @d.xpadp.xdup.diodevdd_2kv[capcur] @d.xpadp.xdup.diodevdd_2kv[vd] @d.xpadp.xddn.diodevss_2kv[id] @d.xpadp.xddn.diodevss_2kv[capcur] @d.xpadp.xddn.diodevss_2kv[vd] @d.xpadn.xdup.diodevdd_2kv[id] @d.xpadn.xdup.diodevdd_2kv[capcur] @d.xpadn.xdup.diodevdd_2kv[vd] @d.xpadn.xddn.diodevss_2kv[id] @d.xpadn.xddn.diodevss_2kv[capcur] @d.xpadn.xddn.diodevss_2kv[vd]
+tran 1p 44.68125n 0 2p uic
+linearize
+let t0 = 30n
+let t1 = 40.03125n
+let wd = (time ge t0)*(time le t0 + 4.65n)
+let wl = (time ge t1)*(time le t1 + 4.65n)
+let vout = v(oap) - v(oan)
 
 * DIRECT, HIGHEST CODE
-tran 0.5p 4.65n 0 1p
-linearize
-let vout = v(oap) - v(oan)
-let a_m3_0 = mean(vout*(time ge 450.00p)*(time le 512.50p))/mean((time ge 450.00p)*(time le 512.50p))
-let a_m3_1 = mean(vout*(time ge 1950.00p)*(time le 2012.50p))/mean((time ge 1950.00p)*(time le 2012.50p))
-let a_m3_2 = mean(vout*(time ge 4075.00p)*(time le 4137.50p))/mean((time ge 4075.00p)*(time le 4137.50p))
+let a_m3_0 = mean(vout*(time ge t0+512.5p-62.5p)*(time le t0+512.5p))/mean((time ge t0+512.5p-62.5p)*(time le t0+512.5p))
+let a_m3_1 = mean(vout*(time ge t0+2012.5p-62.5p)*(time le t0+2012.5p))/mean((time ge t0+2012.5p-62.5p)*(time le t0+2012.5p))
+let a_m3_2 = mean(vout*(time ge t0+4137.5p-62.5p)*(time le t0+4137.5p))/mean((time ge t0+4137.5p-62.5p)*(time le t0+4137.5p))
 let a_m3 = (a_m3_0 + a_m3_1 + a_m3_2)/3
-let a_m1_0 = mean(vout*(time ge 825.00p)*(time le 887.50p))/mean((time ge 825.00p)*(time le 887.50p))
-let a_m1_1 = mean(vout*(time ge 3700.00p)*(time le 3762.50p))/mean((time ge 3700.00p)*(time le 3762.50p))
+let a_m1_0 = mean(vout*(time ge t0+887.5p-62.5p)*(time le t0+887.5p))/mean((time ge t0+887.5p-62.5p)*(time le t0+887.5p))
+let a_m1_1 = mean(vout*(time ge t0+3762.5p-62.5p)*(time le t0+3762.5p))/mean((time ge t0+3762.5p-62.5p)*(time le t0+3762.5p))
 let a_m1 = (a_m1_0 + a_m1_1)/2
-let a_p1_0 = mean(vout*(time ge 1200.00p)*(time le 1262.50p))/mean((time ge 1200.00p)*(time le 1262.50p))
-let a_p1_1 = mean(vout*(time ge 3325.00p)*(time le 3387.50p))/mean((time ge 3325.00p)*(time le 3387.50p))
+let a_p1_0 = mean(vout*(time ge t0+1262.5p-62.5p)*(time le t0+1262.5p))/mean((time ge t0+1262.5p-62.5p)*(time le t0+1262.5p))
+let a_p1_1 = mean(vout*(time ge t0+3387.5p-62.5p)*(time le t0+3387.5p))/mean((time ge t0+3387.5p-62.5p)*(time le t0+3387.5p))
 let a_p1 = (a_p1_0 + a_p1_1)/2
-let a_p3_0 = mean(vout*(time ge 1575.00p)*(time le 1637.50p))/mean((time ge 1575.00p)*(time le 1637.50p))
-let a_p3_1 = mean(vout*(time ge 2325.00p)*(time le 2387.50p))/mean((time ge 2325.00p)*(time le 2387.50p))
-let a_p3_2 = mean(vout*(time ge 4450.00p)*(time le 4512.50p))/mean((time ge 4450.00p)*(time le 4512.50p))
+let a_p3_0 = mean(vout*(time ge t0+1637.5p-62.5p)*(time le t0+1637.5p))/mean((time ge t0+1637.5p-62.5p)*(time le t0+1637.5p))
+let a_p3_1 = mean(vout*(time ge t0+2387.5p-62.5p)*(time le t0+2387.5p))/mean((time ge t0+2387.5p-62.5p)*(time le t0+2387.5p))
+let a_p3_2 = mean(vout*(time ge t0+4512.5p-62.5p)*(time le t0+4512.5p))/mean((time ge t0+4512.5p-62.5p)*(time le t0+4512.5p))
 let a_p3 = (a_p3_0 + a_p3_1 + a_p3_2)/3
 let vmid = (a_p3 + a_m3)/2
 let es1 = (a_m1 - vmid)/(a_m3 - vmid)
@@ -305,110 +325,70 @@ let vcemax_t1 = max(v(xctle1.ep) - v(xctle1.tp), v(xctle1.en) - v(xctle1.tn))
 let vcemax_t2 = max(v(xctle2.ep) - v(xctle2.tp), v(xctle2.en) - v(xctle2.tn))
 let vbc1 = max(v(rxp) - v(m1n), v(rxn) - v(m1p))
 let vbc2 = max(max(v(m1p) - v(oan), v(m1n) - v(oap)), max(v(m1p) - v(obn), v(m1n) - v(obp)))
-let ctle1_tail_vce_min = vecmin(vcet1)
-let ctle2_tail_vce_min = vecmin(vcet2)
-let ctle1_vce_max = max(vecmax(vce1), vecmax(vcemax_t1))
-let ctle2_vce_max = max(vecmax(vce2), vecmax(vcemax_t2))
-let ctle1_vbc_max = vecmax(vbc1)
-let ctle2_vbc_max = vecmax(vbc2)
+let ctle1_tail_vce_min = vecmin(vcet1 + 9*(1 - wd))
+let ctle2_tail_vce_min = vecmin(vcet2 + 9*(1 - wd))
+let ctle1_vce_max = max(vecmax(vce1*wd - 9*(1 - wd)), vecmax(vcemax_t1*wd - 9*(1 - wd)))
+let ctle2_vce_max = max(vecmax(vce2*wd - 9*(1 - wd)), vecmax(vcemax_t2*wd - 9*(1 - wd)))
+let ctle1_vbc_max = vecmax(vbc1*wd - 9*(1 - wd))
+let ctle2_vbc_max = vecmax(vbc2*wd - 9*(1 - wd))
 * slicer tails: preamplifier, master and slave of all eight
-let vce_tp = vecmin(v(xa1.mid) - v(xa1.etp))
-let vce_tp = min(vce_tp, vecmin(v(xa2.mid) - v(xa2.etp)))
-let vce_tp = min(vce_tp, vecmin(v(xa3.mid) - v(xa3.etp)))
-let vce_tp = min(vce_tp, vecmin(v(xae.mid) - v(xae.etp)))
-let vce_tp = min(vce_tp, vecmin(v(xb1.mid) - v(xb1.etp)))
-let vce_tp = min(vce_tp, vecmin(v(xb2.mid) - v(xb2.etp)))
-let vce_tp = min(vce_tp, vecmin(v(xb3.mid) - v(xb3.etp)))
-let vce_tp = min(vce_tp, vecmin(v(xbe.mid) - v(xbe.etp)))
-let vce_tm = vecmin(v(xa1.tm) - v(xa1.etm))
-let vce_tm = min(vce_tm, vecmin(v(xa2.tm) - v(xa2.etm)))
-let vce_tm = min(vce_tm, vecmin(v(xa3.tm) - v(xa3.etm)))
-let vce_tm = min(vce_tm, vecmin(v(xae.tm) - v(xae.etm)))
-let vce_tm = min(vce_tm, vecmin(v(xb1.tm) - v(xb1.etm)))
-let vce_tm = min(vce_tm, vecmin(v(xb2.tm) - v(xb2.etm)))
-let vce_tm = min(vce_tm, vecmin(v(xb3.tm) - v(xb3.etm)))
-let vce_tm = min(vce_tm, vecmin(v(xbe.tm) - v(xbe.etm)))
-let vce_ts = vecmin(v(xa1.ts) - v(xa1.ets))
-let vce_ts = min(vce_ts, vecmin(v(xa2.ts) - v(xa2.ets)))
-let vce_ts = min(vce_ts, vecmin(v(xa3.ts) - v(xa3.ets)))
-let vce_ts = min(vce_ts, vecmin(v(xae.ts) - v(xae.ets)))
-let vce_ts = min(vce_ts, vecmin(v(xb1.ts) - v(xb1.ets)))
-let vce_ts = min(vce_ts, vecmin(v(xb2.ts) - v(xb2.ets)))
-let vce_ts = min(vce_ts, vecmin(v(xb3.ts) - v(xb3.ets)))
-let vce_ts = min(vce_ts, vecmin(v(xbe.ts) - v(xbe.ets)))
+let vce_tp = vecmin(v(xa1.mid) - v(xa1.etp) + 9*(1 - wd))
+let vce_tp = min(vce_tp, vecmin(v(xa2.mid) - v(xa2.etp) + 9*(1 - wd)))
+let vce_tp = min(vce_tp, vecmin(v(xa3.mid) - v(xa3.etp) + 9*(1 - wd)))
+let vce_tp = min(vce_tp, vecmin(v(xae.mid) - v(xae.etp) + 9*(1 - wd)))
+let vce_tp = min(vce_tp, vecmin(v(xb1.mid) - v(xb1.etp) + 9*(1 - wd)))
+let vce_tp = min(vce_tp, vecmin(v(xb2.mid) - v(xb2.etp) + 9*(1 - wd)))
+let vce_tp = min(vce_tp, vecmin(v(xb3.mid) - v(xb3.etp) + 9*(1 - wd)))
+let vce_tp = min(vce_tp, vecmin(v(xbe.mid) - v(xbe.etp) + 9*(1 - wd)))
+let vce_tm = vecmin(v(xa1.tm) - v(xa1.etm) + 9*(1 - wd))
+let vce_tm = min(vce_tm, vecmin(v(xa2.tm) - v(xa2.etm) + 9*(1 - wd)))
+let vce_tm = min(vce_tm, vecmin(v(xa3.tm) - v(xa3.etm) + 9*(1 - wd)))
+let vce_tm = min(vce_tm, vecmin(v(xae.tm) - v(xae.etm) + 9*(1 - wd)))
+let vce_tm = min(vce_tm, vecmin(v(xb1.tm) - v(xb1.etm) + 9*(1 - wd)))
+let vce_tm = min(vce_tm, vecmin(v(xb2.tm) - v(xb2.etm) + 9*(1 - wd)))
+let vce_tm = min(vce_tm, vecmin(v(xb3.tm) - v(xb3.etm) + 9*(1 - wd)))
+let vce_tm = min(vce_tm, vecmin(v(xbe.tm) - v(xbe.etm) + 9*(1 - wd)))
+let vce_ts = vecmin(v(xa1.ts) - v(xa1.ets) + 9*(1 - wd))
+let vce_ts = min(vce_ts, vecmin(v(xa2.ts) - v(xa2.ets) + 9*(1 - wd)))
+let vce_ts = min(vce_ts, vecmin(v(xa3.ts) - v(xa3.ets) + 9*(1 - wd)))
+let vce_ts = min(vce_ts, vecmin(v(xae.ts) - v(xae.ets) + 9*(1 - wd)))
+let vce_ts = min(vce_ts, vecmin(v(xb1.ts) - v(xb1.ets) + 9*(1 - wd)))
+let vce_ts = min(vce_ts, vecmin(v(xb2.ts) - v(xb2.ets) + 9*(1 - wd)))
+let vce_ts = min(vce_ts, vecmin(v(xb3.ts) - v(xb3.ets) + 9*(1 - wd)))
+let vce_ts = min(vce_ts, vecmin(v(xbe.ts) - v(xbe.ets) + 9*(1 - wd)))
 let ckd = v(ckp) - v(ckn)
-let late = (time ge 0.5n)*(time le 4.6n)
+let late = (time ge t0 + 0.5n)*(time le t0 + 4.6n)
 let ck_swing = (vecmax(ckd*late) - vecmin(ckd*late))/2
 let cm = (v(oap) + v(oan))/2
-let full = (time ge 0.2n)*(time le 4.6n)
+let full = (time ge t0 + 0.2n)*(time le t0 + 4.6n)
 let cm_a = mean(cm*full)/mean(full)
-let cm_below_vcc = v(vcc)[0] - cm_a
+let vcc_a = mean(v(vcc)*full)/mean(full)
+let cm_below_vcc = vcc_a - cm_a
 let ivcc = i(vccterm) + i(vccc1) + i(vccc2)
-let ivcc_a = mean(ivcc*full)/mean(full)
-let ic1 = mean(i(vccc1)*full)/mean(full)
-let ic2 = mean(i(vccc2)*full)/mean(full)
-let iterm = mean(i(vccterm)*full)/mean(full)
-let ivdd = mean(i(vdd)*full)/mean(full)
-* conduction current only: the junction capacitance carries several 100 uA on every edge
-let idio = max(max(@d.xpadp.xdup.diodevdd_2kv[id] - @d.xpadp.xdup.diodevdd_2kv[capcur], @d.xpadn.xdup.diodevdd_2kv[id] - @d.xpadn.xdup.diodevdd_2kv[capcur]), max(@d.xpadp.xddn.diodevss_2kv[id] - @d.xpadp.xddn.diodevss_2kv[capcur], @d.xpadn.xddn.diodevss_2kv[id] - @d.xpadn.xddn.diodevss_2kv[capcur]))
-let vfd = max(max(@d.xpadp.xdup.diodevdd_2kv[vd], @d.xpadn.xdup.diodevdd_2kv[vd]), max(@d.xpadp.xddn.diodevss_2kv[vd], @d.xpadn.xddn.diodevss_2kv[vd]))
-let diode_a = vecmax(idio)
-let vf_a = vecmax(vfd)
-set vf_a = $&vf_a
+let ivcc_ma = mean(ivcc*full)/mean(full)*1e3
+let ic1_ma = mean(i(vccc1)*full)/mean(full)*1e3
+let ic2_ma = mean(i(vccc2)*full)/mean(full)*1e3
+let iterm_ma = mean(i(vccterm)*full)/mean(full)*1e3
+let ivdd_ua = -mean(i(vdd)*full)/mean(full)*1e6
 let vpad = v(rxp) - v(rxn)
-let vpad_pp = vecmax(vpad) - vecmin(vpad)
-let ivcc_ma = ivcc_a*1e3
-let ic1_ma = ic1*1e3
-let ic2_ma = ic2*1e3
-let iterm_ma = iterm*1e3
-let ivdd_ua = -ivdd*1e6
-set rlm_a = $&rlm_a
-set outer_a = $&outer_a
-set diode_a = $&diode_a
-set cm_below_vcc = $&cm_below_vcc
-set ctle1_tail_vce_min = $&ctle1_tail_vce_min
-set ctle2_tail_vce_min = $&ctle2_tail_vce_min
-set ctle1_vbc_max = $&ctle1_vbc_max
-set ctle2_vbc_max = $&ctle2_vbc_max
-set ctle1_vce_max = $&ctle1_vce_max
-set ctle2_vce_max = $&ctle2_vce_max
-set ivcc_ma = $&ivcc_ma
-set ic1_ma = $&ic1_ma
-set ic2_ma = $&ic2_ma
-set iterm_ma = $&iterm_ma
-set ivdd_ua = $&ivdd_ua
-set vpad_pp = $&vpad_pp
-set vce_tp = $&vce_tp
-set vce_tm = $&vce_tm
-set vce_ts = $&vce_ts
-set ck_swing = $&ck_swing
+let vpad_pp = vecmax(vpad*wd - 9*(1 - wd)) - vecmin(vpad*wd + 9*(1 - wd))
+let vbdac_direct = mean(v(vbdac)*full)/mean(full)
+let vbdac_end = v(vbdac)[length(time) - 1]
 
 * LOSSY LINE, CODE 6
-alter rdirp = 1g
-alter rdirn = 1g
-alter rlinp1 = 1m
-alter rlinn1 = 1m
-alter rlinp2 = 1m
-alter rlinn2 = 1m
-alter veq0 dc = 0
-alter @vckp[pulse] = [ -0.15 0.15 10p 20p 20p 42.5p 125p ]
-alter @vckn[pulse] = [ 0.15 -0.15 10p 20p 20p 42.5p 125p ]
-tran 0.5p 4.65n 0 1p
-linearize
-let vout = v(oap) - v(oan)
-let b_m3_0 = mean(vout*(time ge 543.75p)*(time le 606.25p))/mean((time ge 543.75p)*(time le 606.25p))
-let b_m3_1 = mean(vout*(time ge 2043.75p)*(time le 2106.25p))/mean((time ge 2043.75p)*(time le 2106.25p))
-let b_m3_2 = mean(vout*(time ge 4168.75p)*(time le 4231.25p))/mean((time ge 4168.75p)*(time le 4231.25p))
+let b_m3_0 = mean(vout*(time ge t1+606.25p-62.5p)*(time le t1+606.25p))/mean((time ge t1+606.25p-62.5p)*(time le t1+606.25p))
+let b_m3_1 = mean(vout*(time ge t1+2106.25p-62.5p)*(time le t1+2106.25p))/mean((time ge t1+2106.25p-62.5p)*(time le t1+2106.25p))
+let b_m3_2 = mean(vout*(time ge t1+4231.25p-62.5p)*(time le t1+4231.25p))/mean((time ge t1+4231.25p-62.5p)*(time le t1+4231.25p))
 let b_m3 = (b_m3_0 + b_m3_1 + b_m3_2)/3
-let b_m1_0 = mean(vout*(time ge 918.75p)*(time le 981.25p))/mean((time ge 918.75p)*(time le 981.25p))
-let b_m1_1 = mean(vout*(time ge 3793.75p)*(time le 3856.25p))/mean((time ge 3793.75p)*(time le 3856.25p))
+let b_m1_0 = mean(vout*(time ge t1+981.25p-62.5p)*(time le t1+981.25p))/mean((time ge t1+981.25p-62.5p)*(time le t1+981.25p))
+let b_m1_1 = mean(vout*(time ge t1+3856.25p-62.5p)*(time le t1+3856.25p))/mean((time ge t1+3856.25p-62.5p)*(time le t1+3856.25p))
 let b_m1 = (b_m1_0 + b_m1_1)/2
-let b_p1_0 = mean(vout*(time ge 1293.75p)*(time le 1356.25p))/mean((time ge 1293.75p)*(time le 1356.25p))
-let b_p1_1 = mean(vout*(time ge 3418.75p)*(time le 3481.25p))/mean((time ge 3418.75p)*(time le 3481.25p))
+let b_p1_0 = mean(vout*(time ge t1+1356.25p-62.5p)*(time le t1+1356.25p))/mean((time ge t1+1356.25p-62.5p)*(time le t1+1356.25p))
+let b_p1_1 = mean(vout*(time ge t1+3481.25p-62.5p)*(time le t1+3481.25p))/mean((time ge t1+3481.25p-62.5p)*(time le t1+3481.25p))
 let b_p1 = (b_p1_0 + b_p1_1)/2
-let b_p3_0 = mean(vout*(time ge 1668.75p)*(time le 1731.25p))/mean((time ge 1668.75p)*(time le 1731.25p))
-let b_p3_1 = mean(vout*(time ge 2418.75p)*(time le 2481.25p))/mean((time ge 2418.75p)*(time le 2481.25p))
-let b_p3_2 = mean(vout*(time ge 4543.75p)*(time le 4606.25p))/mean((time ge 4543.75p)*(time le 4606.25p))
+let b_p3_0 = mean(vout*(time ge t1+1731.25p-62.5p)*(time le t1+1731.25p))/mean((time ge t1+1731.25p-62.5p)*(time le t1+1731.25p))
+let b_p3_1 = mean(vout*(time ge t1+2481.25p-62.5p)*(time le t1+2481.25p))/mean((time ge t1+2481.25p-62.5p)*(time le t1+2481.25p))
+let b_p3_2 = mean(vout*(time ge t1+4606.25p-62.5p)*(time le t1+4606.25p))/mean((time ge t1+4606.25p-62.5p)*(time le t1+4606.25p))
 let b_p3 = (b_p3_0 + b_p3_1 + b_p3_2)/3
 let vmid = (b_p3 + b_m3)/2
 let es1 = (b_m1 - vmid)/(b_m3 - vmid)
@@ -417,38 +397,41 @@ let rlm_b = min(vecmin(3*es1), vecmin(3*es2))
 let rlm_b = min(rlm_b, 2 - 3*es1)
 let rlm_b = min(rlm_b, 2 - 3*es2)
 let outer_b = (b_p3 - b_m3)/2*1e3
+let rlm = min(rlm_a, rlm_b)
+
+* ESD, both runs
 * conduction current only: the junction capacitance carries several 100 uA on every edge
+let runs = wd + wl
 let idio = max(max(@d.xpadp.xdup.diodevdd_2kv[id] - @d.xpadp.xdup.diodevdd_2kv[capcur], @d.xpadn.xdup.diodevdd_2kv[id] - @d.xpadn.xdup.diodevdd_2kv[capcur]), max(@d.xpadp.xddn.diodevss_2kv[id] - @d.xpadp.xddn.diodevss_2kv[capcur], @d.xpadn.xddn.diodevss_2kv[id] - @d.xpadn.xddn.diodevss_2kv[capcur]))
 let vfd = max(max(@d.xpadp.xdup.diodevdd_2kv[vd], @d.xpadn.xdup.diodevdd_2kv[vd]), max(@d.xpadp.xddn.diodevss_2kv[vd], @d.xpadn.xddn.diodevss_2kv[vd]))
-let diode_b = vecmax(idio)
-let vf_b = vecmax(vfd)
-let esd_vf = max($vf_a, vf_b)
-let diode_ua = max($diode_a, diode_b)*1e6
-let rlm = min($rlm_a, rlm_b)
+let diode_ua = vecmax(idio*runs - 1*(1 - runs))*1e6
+let esd_vf = vecmax(vfd*runs - 9*(1 - runs))
 
-echo "cm_below_vcc_v = $cm_below_vcc"
+echo "cm_below_vcc_v = $&cm_below_vcc"
 echo "outer_mv = $&outer_b"
-echo "outer_direct_mv = $outer_a"
+echo "outer_direct_mv = $&outer_a"
 echo "rlm = $&rlm"
-echo "rlm_direct = $rlm_a"
+echo "rlm_direct = $&rlm_a"
 echo "rlm_line = $&rlm_b"
-echo "ctle1_tail_vce_min_v = $ctle1_tail_vce_min"
-echo "ctle2_tail_vce_min_v = $ctle2_tail_vce_min"
-echo "ctle1_vbc_max_v = $ctle1_vbc_max"
-echo "ctle2_vbc_max_v = $ctle2_vbc_max"
-echo "ctle1_vce_max_v = $ctle1_vce_max"
-echo "ctle2_vce_max_v = $ctle2_vce_max"
-echo "vcc_ma = $ivcc_ma"
-echo "ctle1_ma = $ic1_ma"
-echo "ctle2_ma = $ic2_ma"
-echo "term_ma = $iterm_ma"
-echo "vdd_ua = $ivdd_ua"
-echo "pad_vpp_direct_v = $vpad_pp"
+echo "ctle1_tail_vce_min_v = $&ctle1_tail_vce_min"
+echo "ctle2_tail_vce_min_v = $&ctle2_tail_vce_min"
+echo "ctle1_vbc_max_v = $&ctle1_vbc_max"
+echo "ctle2_vbc_max_v = $&ctle2_vbc_max"
+echo "ctle1_vce_max_v = $&ctle1_vce_max"
+echo "ctle2_vce_max_v = $&ctle2_vce_max"
+echo "vcc_ma = $&ivcc_ma"
+echo "ctle1_ma = $&ic1_ma"
+echo "ctle2_ma = $&ic2_ma"
+echo "term_ma = $&iterm_ma"
+echo "vdd_ua = $&ivdd_ua"
+echo "pad_vpp_direct_v = $&vpad_pp"
 echo "diode_ua = $&diode_ua"
 echo "esd_forward_max_v = $&esd_vf"
-echo "slicer_preamp_tail_vce_min_v = $vce_tp"
-echo "slicer_master_tail_vce_min_v = $vce_tm"
-echo "slicer_slave_tail_vce_min_v = $vce_ts"
-echo "slicer_clock_swing_v = $ck_swing"
+echo "slicer_preamp_tail_vce_min_v = $&vce_tp"
+echo "slicer_master_tail_vce_min_v = $&vce_tm"
+echo "slicer_slave_tail_vce_min_v = $&vce_ts"
+echo "slicer_clock_swing_v = $&ck_swing"
+echo "vbdac_direct_v = $&vbdac_direct"
+echo "vbdac_end_v = $&vbdac_end"
 .endc
 .end

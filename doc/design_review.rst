@@ -43,8 +43,8 @@ First review
        degenerated; Vce stays at or under 1.6 V.
      - ``fe`` bench printing each tail's smallest Vce and the largest Vce at ss_cold and ff_cold
      - met in ``fe`` at four corners: smallest tail Vce 0.33 V (CTLE1, ss_cold), largest
-       Vce 1.56 V (CTLE2, ss_cold); the slicer tails reach 0.28 V (slave) and 0.29 V
-       (master) at ss_cold (``fe`` with the slicer load) and 0.295 V (``slicer`` on clkbuf),
+       Vce 1.58 V (CTLE2, ss_cold); the slicer tails reach 0.286 V (slave) and 0.296 V
+       (master) at ss_cold (``fe`` with the slicer load) and 0.297 V (``slicer`` on clkbuf),
        under the 0.3 V aim (``slicer_tail_headroom`` in ``signoff/pending``)
    * - R3
      - Eighteen free-running divide-by-8s start in any of eight states, so error bits lose their
@@ -110,7 +110,7 @@ First review
      - front end
      - The up diode goes to vcc.
      - ``fe`` bench printing the pad diode current
-     - met in ``fe`` at four corners (no diode within 0.54 V of forward bias); the lane's
+     - met in ``fe`` at four corners (no diode within 0.53 V of forward bias); the lane's
        operating point is open
 
 Second review
@@ -237,13 +237,15 @@ they are open until the runs that cover them exist.
        clocked by c2c.
      - those benches at four corners
      - partly fixed: ``ctle`` and ``fe`` load CTLE2 with the eight slicers, dacbias and
-       clkbuf, which raises the peaking by about 0.5 dB at every code; ``ctle`` meets its rows
-       at all four corners, ``fe`` runs at tt and ff_cold (at ss_cold only with added
-       options, and not at ss_hot). The slicer bench runs on clkbuf and a real divider,
-       with clock-pair stand-ins for the other seven slicers (seven real slicers gave no
-       operating point), at tt and ss_cold; ss_hot fails in one headroom run and ff_cold has
-       no operating point. des8_energy clocked by c2c finds no
-       operating point at tt and stays on its ideal clock. All in ``signoff/pending``
+       clkbuf, which raises the peaking by about 0.5 dB at every code. ``ctle`` meets its rows
+       at all four corners, and ``fe`` runs at all four from zero supplies, as the lane
+       starts. ``pulse`` takes the pulse responses through the 7 dB line at this load for
+       every code at four corners. The slicer bench runs on clkbuf and a real divider at all four corners,
+       with clock-pair stand-ins for the other seven slicers (seven real slicers need 401
+       nodesets at tt). des8_energy is clocked through the ck2 stage and c2c from zero
+       supplies at all four corners (12.78, 11.09, 11.10 and 14.53 mW, ``des8_energy``,
+       schematic). ``rl`` keeps its stand-in load, because its trim search with the slicer
+       load has not run at every corner. What is open is in ``signoff/pending``
    * - S6
      - With vcc up and vdd down, vbn is clamped through the thin-oxide wells of pi_select.
      - power-sequence safety
