@@ -1,14 +1,20 @@
 * rl: differential return loss at the pads after trim
 * The trim code is found as a production tester would, from the DC resistance between the
-* pads, then the AC run is made at that code. CTLE1 is loaded by CTLE2, and CTLE2 by a
-* stand-in for the slicer preamplifiers.
+* pads, then the AC run is made at that code. CTLE1 is loaded by CTLE2, and CTLE2 by the
+* eight slicers with dacbias and clkbuf, as in ctle.
+
+.param tstart=20n window=16n
 
 * SUPPLIES AND BIAS
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
-iref vcc iref 100u
+* The lane's power-up: vdd, then vcc, then the reference, in one transient with uic, because
+* with the slicer load an operating point from zero fails at ss_cold
+* (doc/failures/frontend-rl-trim-search.rst). The dc values serve the AC runs.
+vdd vdd 0 dc {vdd} pwl(0 0 0.5n {vdd})
+vcc vcc 0 dc {vcc} pwl(0 0 0.5n 0 1.5n {vcc})
+iref vcc iref dc 100u pwl(0 0 1.5n 0 2n 100u)
+rref vcc iref 10meg
 xbias iref vbn ibdac ibpi vcc 0 bias
-rdac vcc ibdac 2k
+xdacbias ibdac vbdac vbcas vcc 0 dacbias
 rpi vcc ibpi 2k
 
 * PORT
@@ -19,7 +25,25 @@ rsp sp spc 50
 rsn sn snc 50
 csp spc rxp 1u
 csn snc rxn 1u
-itest rxn rxp dc 0
+
+* TRIM SEARCH SOURCES
+* From tstart each code holds for one window. The code bits change 0.2 to 0.8 ns into the
+* window, one bit at a time, and the test current reverses 5 ns before its end, between the
+* codes. After a leg turns on, the resistance needs about 10 ns to come within 0.02 ohm at
+* the slow corners, because its level shifter first fights its own latch, and the first
+* reading waits that long. Every step follows a tanh of time, which sets no breakpoint,
+* because steps at pwl and pulse corners stopped the run ("timestep too small"). run is 1
+* in the transient and 0 in the operating points of the AC runs.
+vrun run 0 dc 0 pwl(0 1 1 1)
+bitest rxn rxp i = v(run)*1m*tanh(64*sin(3.1415927*(time - {tstart} - {window} + 5n)/{window}))*0.5*(1 + tanh((time - {tstart} + 5n)/50p))
+bt0 s0 0 v = v(run)*v(vdd)*0.5*(1 - tanh(64*sin(3.1415927*(time - {tstart} - 0.2n)/{window})))*0.5*(1 + tanh((time - {tstart} - 0.2n - {window}/2)/50p))
+bt1 s1 0 v = v(run)*v(vdd)*0.5*(1 - tanh(128*sin(3.1415927*(time - {tstart} - 0.4n)/(2*{window}))))*0.5*(1 + tanh((time - {tstart} - 0.4n - {window})/50p))
+bt2 s2 0 v = v(run)*v(vdd)*0.5*(1 - tanh(256*sin(3.1415927*(time - {tstart} - 0.6n)/(4*{window}))))*0.5*(1 + tanh((time - {tstart} - 0.6n - 2*{window})/50p))
+bt3 s3 0 v = v(run)*v(vdd)*0.5*(1 - tanh(512*sin(3.1415927*(time - {tstart} - 0.8n)/(8*{window}))))*0.5*(1 + tanh((time - {tstart} - 0.8n - 4*{window})/50p))
+vt0 t0 s0 dc 0
+vt1 t1 s1 dc 0
+vt2 t2 s2 dc 0
+vt3 t3 s3 dc 0
 
 * PADS AND FRONT END
 xpadp rxp vcc 0 pad_esd
@@ -27,75 +51,100 @@ xpadn rxn vcc 0 pad_esd
 xwp rxp 0 cparasitic c=8f                     ; 50 um from pad to termination and CTLE, estimate
 xwn rxn 0 cparasitic c=8f
 xterm rxp rxn t0 t1 t2 t3 cal vcc vdd 0 term
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
 vcal cal 0 0
 xctle1 rxp rxn m1p m1n eq0 eq1 eq2 vbn vcc vdd 0 ctle1
 xctle2 m1p m1n oap oan obp obn eq0 eq1 eq2 vbn vcc vdd 0 ctle2
-veq0 eq0 0 {vdd}
-veq1 eq1 0 {vdd}
-veq2 eq2 0 {vdd}
+veq0 eq0 0 dc {vdd} pwl(0 0 0.5n {vdd})
+veq1 eq1 0 dc {vdd} pwl(0 0 0.5n {vdd})
+veq2 eq2 0 dc {vdd} pwl(0 0 0.5n {vdd})
 
-* SLICER INPUT STAND-IN
-* Four preamplifier pairs a side and 150 um of wire, until the slicer exists
-xla1 oap oan vbn vcc 0 preamp_stand_in
-xla2 oap oan vbn vcc 0 preamp_stand_in
-xla3 oap oan vbn vcc 0 preamp_stand_in
-xla4 oap oan vbn vcc 0 preamp_stand_in
-xlb1 obp obn vbn vcc 0 preamp_stand_in
-xlb2 obp obn vbn vcc 0 preamp_stand_in
-xlb3 obp obn vbn vcc 0 preamp_stand_in
-xlb4 obp obn vbn vcc 0 preamp_stand_in
+* SLICER CLOCK
+* clkbuf from 50 ohm a side at the interpolator output level, held with ckp low, so the
+* bank A master latches track and the bank B master latches hold. The levels follow vcc as
+* it ramps.
+eckp ckip 0 vcc 0 {1 - 0.33/vcc}
+eckn ckin 0 vcc 0 {1 - 0.03/vcc}
+rckp ckip pip 50
+rckn ckin pin 50
+xclkbuf pip pin ckp ckn cdp cdn vbn vcc 0 clkbuf
+
+* SLICERS
+* thresholds at the lane's tt codes (-38, 0, +38 and +57 steps), no offset trim
+xa1 oap oan ckp ckn a1p a1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xa2 oap oan ckp ckn a2p a2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xa3 oap oan ckp ckn a3p a3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xae oap oan ckp ckn aep aen vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb1 obp obn ckn ckp b1p b1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb2 obp obn ckn ckp b2p b2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xb3 obp obn ckn ckp b3p b3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xbe obp obn ckn ckp bep ben vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
 xwap oap 0 cparasitic c=22f                   ; 150 um at 0.15 fF/um, estimate
 xwan oan 0 cparasitic c=22f
 xwbp obp 0 cparasitic c=22f
 xwbn obn 0 cparasitic c=22f
 
-.subckt preamp_stand_in inp inn vbn vcc vss
-xq1 c1 inp e1 vss npn13G2 Nx=2
-xq2 c2 inn e2 vss npn13G2 Nx=2
-xr1 vcc c1 vss rppd w=1u l=1.2u
-xr2 vcc c2 vss rppd w=1u l=1.2u
-xe1 e1 tail vss rppd w=1u l=0.25u
-xe2 e2 tail vss rppd w=1u l=0.25u
-xt tail vbn te vss npn13G2 Nx=10
-xrt te vss vss rppd w=1u l=5.3u m=10
-.ends preamp_stand_in
+* OPERATING POINT GUESS
+* The AC runs need an operating point at the code found, and at ff_cold Newton from zero
+* puts a NaN into the self-heating of the bias HBTs with this load. These are the guesses of
+* ctle, the tt operating point with the slicer DAC chain, at ff_cold only. A uic transient
+* takes nodesets as its initial state, and with the supplies at 0 they stopped its first
+* time point, so at ff_cold the supplies are held at their dc values and the search starts
+* from the operating point instead (fromop).
+.csparam fromop = {vcc > 2.6}
+.csparam vddset = {vdd}
+.csparam vccset = {vcc}
+.if (vcc > 2.6)
+.nodeset v(iref)=1.69 v(vbn)=0.93 v(ibdac)=1.28 v(ibpi)=2.30 v(vbdac)=0.81 v(vbcas)=1.50
+.nodeset v(xbias.cref)=1.40 v(xbias.eref)=0.143 v(xbias.cbh)=2.36 v(xbias.edac)=0.143 v(xbias.cpi)=1.45 v(xbias.epi)=0.143
+.nodeset v(xdacbias.dsense)=0.81 v(xdacbias.csense)=1.50 v(xdacbias.xr)=0.458 v(xdacbias.tail)=1.18 v(xdacbias.tailbias)=0.068 v(xdacbias.copy)=0.061
+.nodeset v(xdacbias.idle)={vcc} v(xdacbias.tailsrc)={vcc} v(xdacbias.pullgate)={vcc}
+.nodeset v(rxp)=1.71 v(rxn)=1.71 v(m1p)=1.95 v(m1n)=1.95 v(oap)=2.15 v(oan)=2.15 v(obp)=2.15 v(obn)=2.15
+.nodeset v(xa1.ep)=1.35 v(xa1.en)=1.35 v(xa1.mid)=1.30 v(xa1.cp)=0.58 v(xa1.cn)=0.58 v(xa1.xth.sum)=0.57 v(xa1.xof.sum)=0.58
+.nodeset v(xa2.ep)=1.35 v(xa2.en)=1.35 v(xa2.mid)=1.30 v(xa2.cp)=0.58 v(xa2.cn)=0.58 v(xa2.xth.sum)=0.57 v(xa2.xof.sum)=0.58
+.nodeset v(xa3.ep)=1.35 v(xa3.en)=1.35 v(xa3.mid)=1.30 v(xa3.cp)=0.58 v(xa3.cn)=0.58 v(xa3.xth.sum)=0.57 v(xa3.xof.sum)=0.58
+.nodeset v(xae.ep)=1.35 v(xae.en)=1.35 v(xae.mid)=1.30 v(xae.cp)=0.58 v(xae.cn)=0.58 v(xae.xth.sum)=0.57 v(xae.xof.sum)=0.58
+.nodeset v(xb1.ep)=1.35 v(xb1.en)=1.35 v(xb1.mid)=1.30 v(xb1.cp)=0.58 v(xb1.cn)=0.58 v(xb1.xth.sum)=0.57 v(xb1.xof.sum)=0.58
+.nodeset v(xb2.ep)=1.35 v(xb2.en)=1.35 v(xb2.mid)=1.30 v(xb2.cp)=0.58 v(xb2.cn)=0.58 v(xb2.xth.sum)=0.57 v(xb2.xof.sum)=0.58
+.nodeset v(xb3.ep)=1.35 v(xb3.en)=1.35 v(xb3.mid)=1.30 v(xb3.cp)=0.58 v(xb3.cn)=0.58 v(xb3.xth.sum)=0.57 v(xb3.xof.sum)=0.58
+.nodeset v(xbe.ep)=1.35 v(xbe.en)=1.35 v(xbe.mid)=1.30 v(xbe.cp)=0.58 v(xbe.cn)=0.58 v(xbe.xth.sum)=0.57 v(xbe.xof.sum)=0.58
+.endif
 
 .control
 set num_threads=1
 
 * TRIM SEARCH
-* +/-1 mA between the pads, both signs, so that offsets cancel
-op
-let vddv = v(vdd)
+* DC resistance of each code from the pad voltage 0.5 ns before the current reverses and
+* 0.1 ns before the end of the window, so that offsets cancel. The current's sign alternates
+* from code to code. The port capacitors are made negligible for the transient, because
+* 1 uF would charge through 50 ohm for microseconds.
+alter csp = 1e-18
+alter csn = 1e-18
+if fromop
+  alter @vdd[pwl] = [ 0 $&vddset 0.5n $&vddset ]
+  alter @vcc[pwl] = [ 0 $&vccset 0.5n $&vccset 1.5n $&vccset ]
+  alter @iref[pwl] = [ 0 100u 1.5n 100u 2n 100u ]
+  alter @veq0[pwl] = [ 0 $&vddset 0.5n $&vddset ]
+  alter @veq1[pwl] = [ 0 $&vddset 0.5n $&vddset ]
+  alter @veq2[pwl] = [ 0 $&vddset 0.5n $&vddset ]
+  tran 20p 276n 0 20p
+else
+  tran 20p 276n 0 20p uic
+end
+linearize v(rxp) v(rxn) v(vdd)
+let vd = v(rxp) - v(rxn)
+let points = length(vd)
+if points < 13801
+  echo "trim search stopped after $&points points"
+  quit 1
+end
+let vddv = v(vdd)[13800]
 set vddv = $&vddv
 set best = 0
 set rbest = 0
 set errbest = 1e9
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let b3 = floor($code/8)
-  let b2 = floor(($code - 8*b3)/4)
-  let b1 = floor(($code - 8*b3 - 4*b2)/2)
-  let b0 = $code - 8*b3 - 4*b2 - 2*b1
-  let u0 = b0*$vddv
-  let u1 = b1*$vddv
-  let u2 = b2*$vddv
-  let u3 = b3*$vddv
-  alter vt0 dc = $&u0
-  alter vt1 dc = $&u1
-  alter vt2 dc = $&u2
-  alter vt3 dc = $&u3
-  alter itest dc = 1m
-  op
-  let vd = v(rxp) - v(rxn)
-  set vplus = $&vd
-  alter itest dc = -1m
-  op
-  let vd = v(rxp) - v(rxn)
-  let rdiff = ($vplus - vd)/2e-3
+  let polarity = 1 - 2*($code - 2*floor($code/2))
+  let rdiff = polarity*(vd[1000 + 800*$code + 795] - vd[1000 + 800*$code + 525])/2e-3
   let err = abs(rdiff - 100)
   echo "trim code $code rdiff $&rdiff"
   if err < $errbest
@@ -104,7 +153,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set rbest = $&rdiff
   end
 end
-alter itest dc = 0
+
+* RETURN LOSS
+* worst of the lowest and the highest peaking code, at the code found
+alter csp = 1u
+alter csn = 1u
 let b3 = floor($best/8)
 let b2 = floor(($best - 8*b3)/4)
 let b1 = floor(($best - 8*b3 - 4*b2)/2)
@@ -117,9 +170,6 @@ alter vt0 dc = $&u0
 alter vt1 dc = $&u1
 alter vt2 dc = $&u2
 alter vt3 dc = $&u3
-
-* RETURN LOSS
-* worst of the lowest and the highest peaking code
 set worst = -1000
 foreach eqv 0 1
   let ueq = $eqv*$vddv

@@ -236,16 +236,18 @@ they are open until the runs that cover them exist.
      - Real slicers on CTLE2 in ``ctle`` and ``fe``, the slicer bench with clkbuf, des8_energy
        clocked by c2c.
      - those benches at four corners
-     - partly fixed: ``ctle`` and ``fe`` load CTLE2 with the eight slicers, dacbias and
-       clkbuf, which raises the peaking by about 0.5 dB at every code. ``ctle`` meets its rows
-       at all four corners, and ``fe`` runs at all four from zero supplies, as the lane
-       starts. ``pulse`` takes the pulse responses through the 7 dB line at this load for
-       every code at four corners. The slicer bench runs on clkbuf and a real divider at all four corners,
-       with clock-pair stand-ins for the other seven slicers (seven real slicers need 401
-       nodesets at tt). des8_energy is clocked through the ck2 stage and c2c from zero
-       supplies at all four corners (12.78, 11.09, 11.10 and 14.53 mW, ``des8_energy``,
-       schematic). ``rl`` keeps its stand-in load, because its trim search with the slicer
-       load has not run at every corner. What is open is in ``signoff/pending``
+     - fixed but for the slicer bench's clock-pair stand-ins (``slicer_corners``): ``ctle`` and
+       ``fe`` load CTLE2 with the eight slicers, dacbias and clkbuf, which raises the peaking
+       by about 0.5 dB at every code. ``ctle`` meets its rows at all four corners, and ``fe``
+       runs at all four from zero supplies, as the lane starts. ``pulse`` takes the pulse
+       responses through the 7 dB line at this load for every code at four corners. The slicer
+       bench runs on clkbuf and a real divider at all four corners, with clock-pair stand-ins
+       for the other seven slicers (seven real slicers need 401 nodesets at tt). des8_energy is
+       clocked through the ck2 stage and c2c from zero supplies at all four corners (12.78,
+       11.09, 11.10 and 14.53 mW, ``des8_energy``, schematic). ``rl`` loads CTLE2 with the
+       slicer load too and finds the trim in one transient from zero supplies: codes 5, 11, 9
+       and 2, Sdd11 -13.66, -12.79, -13.11 and -14.51 dB (``rl``, schematic, tt, ss_hot,
+       ss_cold, ff_cold). What is open is in ``signoff/pending``
    * - S6
      - With vcc up and vdd down, vbn is clamped through the thin-oxide wells of pi_select.
      - power-sequence safety

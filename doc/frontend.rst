@@ -110,7 +110,7 @@ Code inputs are 1.2 V CMOS levels, static. Neither stage inverts.
      - up to 0.6 Vpp a side at code 7 without a channel
    * - CTLE2 outputs
      - vcc - 0.35 V (vcc - 0.32 to 0.38 V over the corners)
-     - outer level 125 mV (tt) and 135 mV (ss_cold) differential through the 7 dB line at code 6
+     - outer level 125 mV (tt) to 135 mV (ss_cold) differential through the 7 dB line at code 6
 
 Loads
 ~~~~~
@@ -125,9 +125,13 @@ steps in each bank) and the trim codes are 0. The pads carry an estimated 8 fF a
 Testbenches
 -----------
 
-- ``rl`` steps the 16 trim codes with +/-1 mA between the pads, takes the code whose DC
-  resistance is nearest 100 ohm, then takes Sdd11 from 10 MHz to 8 GHz at the lowest and
-  highest CTLE code. It prints ``sdd11_db`` (worst), ``trim_code`` and ``rdiff_ohm``.
+- ``rl`` powers up from zero supplies (from the operating point at ff_cold) and, in the
+  same transient, steps the 16 trim codes with +/-1 mA between the pads, 16 ns a code. It
+  takes the code whose DC resistance is nearest 100 ohm, then takes Sdd11 from 10 MHz to
+  8 GHz at the lowest and highest CTLE code from an operating point at that code. It prints
+  ``sdd11_db`` (worst), ``trim_code`` and ``rdiff_ohm``. The first reading of a code waits
+  9.7 ns, because a trim leg takes about 10 ns to turn on at the slow corners
+  (``doc/failures/frontend-rl-trim-search.rst``).
 - ``ctle`` drives the pads from 50 ohm a side and takes the gain from the pads to the bank A
   slicer input at 10 MHz and 8 GHz for every code, so that the pad capacitance is not
   counted as CTLE roll-off. Noise is the differential output noise of bank A integrated
@@ -135,31 +139,49 @@ Testbenches
   slicer noise is included. The clkbuf input is held static from 50 ohm with ckp low, so
   the bank A master latches track and the bank B master latches hold.
   The termination is at code 5, the code found at tt, in ``ctle`` and ``fe``.
-- ``fe`` runs two transients of 4.65 ns with a PAM4 pattern of holds of six symbols and a
-  stretch of one-symbol toggles, from an ideal source behind 50 ohm and 200 fF a side and
-  100 nF of AC coupling. The first is direct at code 7 and gives the device voltages, the
-  linearity and the currents. The second runs through a lumped lossy line, a stand-in for
-  the project channel of 16 sections with skin and dielectric branches (7.0 dB at 8 GHz),
-  at code 6 and gives the level at the slicer input. Levels are averages over one symbol
-  near the end of each hold, so they include the latch kickback.
-- In ``fe`` the slicers are clocked at 8 GHz. clkbuf is driven from 50 ohm a side at the
-  interpolator output level (0.3 V swing, 20 ps edges), and its input crosses at the
-  middle of the symbols at the pads, so both banks switch on the eye centre. The line run
-  moves the clock by the delay of the line. The direct run also gives the smallest tail
-  Vce of the slicers (preamplifier, master and slave latch, over all eight) and the clock
-  swing at the slicers.
-- Neither bench writes a pulse response.
+- ``fe`` powers up from zero supplies as the lane does (vdd, then vcc, then the reference)
+  in one transient with ``uic``, because with the slicer load no operating point converges
+  at every corner (``doc/failures/frontend-slicer-load-op.rst``). The data waits until 30 ns
+  for ``vbdac``, which sets the slicer DAC currents. A PAM4 pattern of holds of six symbols
+  and a stretch of one-symbol toggles comes from an ideal source behind 50 ohm and 200 fF a
+  side and 100 nF of AC coupling. The source sits on a copy of the centre tap, so the
+  coupling capacitors carry no charge. The first run (30 to 34.65 ns) is direct at code 7
+  and gives the device voltages, the linearity and the currents. The second (from 40.03 ns)
+  runs through a lumped lossy line, a stand-in for the project channel of 16 sections with
+  skin and dielectric branches (7.0 dB at 8 GHz), at code 6 and gives the level at the
+  slicer input. Between the two, the direct path is opened and the line closed at 34.75 ns,
+  and the code steps to 6 at 34.85 ns. The line run waits 5 ns for the code level shifters
+  (``doc/failures/frontend-code-settling.rst``).
+  Levels are averages over one symbol near the end of each hold, so they include the latch
+  kickback.
+- In ``fe`` the slicers are clocked at 8 GHz from 4 ns on. clkbuf is driven from 50 ohm a
+  side at the interpolator output level (0.3 V swing, 20 ps edges), and its input crosses at
+  the middle of the symbols at the pads, so both banks switch on the eye centre. The line
+  run starts one line delay later in the clock's phase. The direct run also gives the
+  smallest tail Vce of the slicers (preamplifier, master and slave latch, over all eight)
+  and the clock swing at the slicers.
+- ``pulse`` powers up as ``fe`` does, with the same front end, slicer load and lossy line,
+  and sends one symbol at the outer level (+0.4 V a side at the source, from a zero
+  baseline) through the line for each CTLE code from 0 to 7, one every 11 ns from 30 ns,
+  each 10 ns after its code is set. clkbuf is held as in ``ctle``, so no clock kickback adds
+  to the response. The main cursor is the
+  peak of the differential bank A slicer input over the level just before the pulse
+  arrives, and the other cursors are taken at whole symbols from it. It prints
+  ``pulse_cN_main_mv``, ``pulse_cN_main_ps`` (the peak's delay from the middle of the
+  transmitted rising edge), ``pulse_cN_hm1`` and ``pulse_cN_h1`` to ``pulse_cN_h4`` for each
+  code N. Each code step waits 10 ns for the code level shifters
+  (``doc/failures/frontend-code-settling.rst``), so the run covers 108 ns.
 
 Results
 -------
 
 Figures are from the schematic, each from ``signoff sim signoff/rx.toml BENCH --corner CORNER``
-at the corner of its column. The Sdd11, trim and capacitance rows come from ``rl``, which
-still loads CTLE2 with four HBT pairs a side in place of the slicers. The peaking and noise rows
-come from ``ctle`` and the rest from ``fe``, both with the slicer load. The ``fe`` column at
-ss_cold comes from the deck with ``.options noopiter`` and ``.nodeset v(iref)=1.7 v(vbn)=0.93``
-added (``doc/failures/frontend-slicer-load-op.rst``).
-Both decks carry the operating point guesses of that note at ff_cold only.
+at the corner of its column. The Sdd11, trim and capacitance rows come from ``rl``, the
+peaking and noise rows from ``ctle`` and the rest from ``fe``, all three with the slicer load.
+``ctle`` and ``rl`` carry the operating point guesses of
+``doc/failures/frontend-slicer-load-op.rst`` at ff_cold only. ``fe`` starts from zero
+supplies at every corner, and the trim search of ``rl`` at every corner but ff_cold, where
+it starts from the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -206,53 +228,52 @@ Both decks carry the operating point guesses of that note at ff_cold only.
      - 0.77
    * - slicer common mode below vcc (V)
      - 0.348
-     - no operating point
+     - 0.378
      - 0.377
-     - 0.318
+     - 0.319
    * - outer level, line, code 6 (mV)
      - 125
-     - no operating point
+     - 131
      - 135
      - 116
    * - level mismatch ratio, direct, code 7
      - 0.970
-     - no operating point
+     - 0.964
      - 0.962
      - 0.979
    * - smallest tail Vce, CTLE1 / CTLE2 (V)
-     - 0.48 / 0.77
-     - no operating point
-     - 0.32 / 0.52
-     - 0.58 / 0.93
+     - 0.49 / 0.77
+     - 0.41 / 0.62
+     - 0.33 / 0.52
+     - 0.59 / 0.93
    * - largest Vce, CTLE1 / CTLE2 (V)
-     - 1.44 / 1.46
-     - no operating point
-     - 1.43 / 1.58
-     - 1.52 / 1.45
+     - 1.43 / 1.46
+     - 1.33 / 1.45
+     - 1.42 / 1.58
+     - 1.51 / 1.45
    * - largest forward Vbc, CTLE1 / CTLE2 (V)
-     - 0.10 / 0.20
-     - no operating point
-     - 0.22 / 0.23
-     - 0.00 / 0.19
+     - 0.11 / 0.20
+     - 0.21 / 0.18
+     - 0.23 / 0.23
+     - 0.01 / 0.19
    * - smallest slicer tail Vce, preamplifier / master / slave (V)
-     - 1.12 / 0.54 / 0.53
-     - no operating point
-     - 0.90 / 0.29 / 0.28
+     - 1.13 / 0.54 / 0.53
+     - 1.02 / 0.49 / 0.48
+     - 0.90 / 0.30 / 0.29
      - 1.26 / 0.64 / 0.63
    * - slicer clock swing, single-ended (V)
      - 0.29
-     - no operating point
+     - 0.30
      - 0.31
      - 0.27
    * - ESD diode conduction
      - none
-     - no operating point
+     - none
      - none
      - none
 
-No ESD diode comes closer than 0.54 V to forward bias in either transient of ``fe`` at any corner
-that ran. The capacitance
-a side is taken from the differential admittance at 8 GHz with the pads, ESD and 8 fF of
+No ESD diode comes closer than 0.53 V to forward bias in either run of ``fe`` at any corner.
+The capacitance a side is taken from the differential admittance at 8 GHz with the pads, ESD and 8 fF of
 wire included. At tt the termination, the switches and the CTLE1 input account for about
 34 fF of the 168 fF.
 
@@ -307,53 +328,53 @@ Peaking at each code (dB, gain at 8 GHz over gain at 10 MHz, pads to slicer inpu
      - -10.2
      - -11.9
 
-Pulse response through the 7 dB line, cursors relative to the main cursor (sampled at the
-peak of a one-symbol pulse), taken with the HBT-pair stand-ins before the slicer load:
+Pulse responses through the 7 dB line at the slicer load (``pulse``, schematic, each at
+the corner of its rows). The main cursor is in mV at the bank A slicer input for one symbol
+of +0.4 V a side at the source, with its delay from the middle of the transmitted rising
+edge. The other cursors are relative to it. The C++ model reads these figures.
 
-.. list-table::
-   :header-rows: 1
+==============  =========  ==========  ======  ======  ======  ======  ======
+Corner, code    main (mV)  delay (ps)  h-1     h1      h2      h3      h4
+==============  =========  ==========  ======  ======  ======  ======  ======
+tt, 0           196.3      135         0.030   0.208   0.070   0.034   0.024
+tt, 1           180.4      133         0.022   0.191   0.068   0.033   0.024
+tt, 2           165.5      133         0.024   0.162   0.062   0.031   0.023
+tt, 3           150.4      131         0.017   0.135   0.059   0.030   0.022
+tt, 4           148.1      129         0.011   0.095   0.032   0.008   0.006
+tt, 5           139.2      105         0.000   0.006   0.029   0.010   0.006
+tt, 6           136.6      105         0.000   -0.117  0.015   0.004   0.003
+tt, 7           134.7      102         0.000   -0.249  0.005   0.002   0.001
+ss_hot, 0       190.6      137         0.034   0.202   0.070   0.034   0.023
+ss_hot, 1       177.9      135         0.024   0.177   0.066   0.032   0.023
+ss_hot, 2       166.1      133         0.017   0.147   0.060   0.029   0.022
+ss_hot, 3       154.3      131         0.012   0.109   0.055   0.027   0.021
+ss_hot, 4       154.7      131         0.012   0.059   0.028   0.008   0.007
+ss_hot, 5       148.2      111         0.000   -0.028  0.025   0.008   0.007
+ss_hot, 6       146.9      109         0.000   -0.143  0.012   0.004   0.004
+ss_hot, 7       145.7      106         0.000   -0.260  0.002   0.002   0.003
+ss_cold, 0      212.9      137         0.039   0.205   0.070   0.034   0.024
+ss_cold, 1      196.4      135         0.028   0.183   0.066   0.033   0.023
+ss_cold, 2      181.0      133         0.020   0.155   0.061   0.030   0.022
+ss_cold, 3      165.4      131         0.014   0.120   0.056   0.028   0.021
+ss_cold, 4      164.5      129         0.009   0.076   0.030   0.006   0.005
+ss_cold, 5      158.8      107         0.000   -0.040  0.022   0.007   0.004
+ss_cold, 6      157.2      105         0.000   -0.167  0.008   0.002   0.002
+ss_cold, 7      156.2      104         0.000   -0.301  0.000   -0.001  0.000
+ff_cold, 0      195.5      135         0.038   0.201   0.068   0.034   0.024
+ff_cold, 1      177.5      133         0.028   0.191   0.067   0.034   0.024
+ff_cold, 2      161.0      131         0.020   0.174   0.064   0.032   0.024
+ff_cold, 3      144.1      129         0.015   0.153   0.062   0.031   0.023
+ff_cold, 4      140.7      129         0.016   0.102   0.029   0.008   0.007
+ff_cold, 5      126.5      103         0.000   0.049   0.030   0.010   0.006
+ff_cold, 6      122.7      101         0.000   -0.080  0.016   0.006   0.003
+ff_cold, 7      118.9      98          0.000   -0.214  0.006   0.003   0.000
+==============  =========  ==========  ======  ======  ======  ======  ======
 
-   * - Corner, code
-     - h1
-     - h2
-     - h3
-     - h4
-     - sum of cursors 2 and up
-   * - tt, 6
-     - -0.039
-     - 0.016
-     - 0.005
-     - 0.004
-     - 0.032
-   * - ss_hot, 5
-     - 0.023
-     - 0.026
-     - 0.006
-     - 0.006
-     - 0.055
-   * - ss_hot, 6
-     - -0.061
-     - 0.012
-     - 0.003
-     - 0.005
-     - 0.038
-   * - ss_cold, 5
-     - 0.034
-     - 0.023
-     - 0.003
-     - 0.004
-     - 0.044
-   * - ss_cold, 6
-     - -0.080
-     - 0.008
-     - 0.001
-     - 0.002
-     - 0.029
-
-The precursor is under 0.6 % in every case. For the 7 dB line we take code 6 at tt; at the
-slow corners code 5 leaves the smaller sum of all cursors and code 6 the smaller tail. The
-pulse responses were taken with a scratch deck built like ``fe``, not with a declared
-testbench.
+The peak comes 129 to 137 ps after the transmitted edge at codes 0 to 4 and 98 to 111 ps
+after it at codes 5 to 7, where the peaking puts it on the leading edge of the response.
+There h-1 falls before the pulse arrives and reads zero. Code 5 leaves the smallest h1 in
+magnitude at every corner (0.006 at tt, -0.028 at ss_hot, -0.040 at ss_cold and 0.049 at
+ff_cold), and codes 6 and 7 over-equalise this line at every corner.
 
 Currents
 --------
@@ -368,30 +389,28 @@ Currents
      - 0.41 (divider)
      - leakage only
    * - ctle1
-     - 5.97
+     - 5.99
      - leakage only
    * - ctle2
-     - 9.95
+     - 9.98
      - leakage only
 
-The CTLE with both outputs and the termination draw 16.3 mA, 41 mW at tt.
+The CTLE with both outputs and the termination draw 16.4 mA, 41 mW at tt, averaged over the
+direct run of ``fe`` (schematic, tt).
 
 Open points
 -----------
 
 - The pad capacitance is an estimate.
-- The pulse responses above were taken with the stand-in load and a scratch deck. The slicer
-  load raises the peaking by about 0.5 dB at every code, so they must be taken again at
-  this load before the model uses them.
-- The slicer master and slave tails fall to 0.29 and 0.28 V Vce at ss_cold (``fe``), under
+- ``fe`` and ``pulse`` start from zero supplies and wait 30 ns for ``vbdac``. A run of
+  ``fe`` takes about 14 minutes on a loaded machine, and one of ``pulse`` about 27.
+- The slicer master and slave tails fall to 0.296 and 0.286 V Vce at ss_cold (``fe``), under
   the 0.3 V to which a tail holds its current.
 - The lossy line is a stand-in for the project channel. Its loss below 1 GHz sets the
   shelf, and the shelf should be checked against the channel model's pulse response.
 - The trim switches sit on the pads with no series resistor, so their drain junctions see
   the ESD stress behind the primary diodes.
-- With the slicer load, ``fe`` finds no operating point at ss_hot
-  (``doc/failures/frontend-slicer-load-op.rst``), so that column is empty. Code 7 peaks
-  8.19 dB at ff_cold, where the peaking is not held.
-- The outer level through the line is 125 to 135 mV, inside the range of 100 to 250 mV
+- Code 7 peaks 8.19 dB at ff_cold, where the peaking is not held.
+- The outer level through the line is 116 to 135 mV, inside the range of 100 to 250 mV
   but under the 150 mV aimed for. Raising it needs more CTLE2 gain, which the CTLE2 Vce at
   ss_cold (1.58 V) has little room for.
