@@ -16,14 +16,14 @@ rpi vcc ibpi 2k
 * The clock-to-c2c stage of dmx2 with its 20 fF wires, copied from the cell because its 44
 * latches are not needed here. It must follow any change to that stage.
 .subckt ck2stage ckap ckan ck2p ck2n vbn vcc vss
-XRk2p vcc ck2p vss rppd w=2u l={(933-35)/128.5*1u}
+XRk2p vcc ck2p vss rppd w=2u l={(933-35)/128.5*1u}  ; 0.28 V at 0.3 mA, as in dmx2
 XRk2n vcc ck2n vss rppd w=2u l={(933-35)/128.5*1u}
 XQk2p ck2n ckan ek2 vss npn13G2 Nx=1
 XQk2n ck2p ckap ek2 vss npn13G2 Nx=1
-XRk2c ek2 ck2t vss rppd w=1u l=5.5u
-XQk2t ck2t vbn dk2 vss npn13G2 Nx=3
+XRk2c ek2 ck2t vss rppd w=1u l=5.5u              ; 1.5 kohm keeps the tail under 1.6 V Vce at ff_cold
+XQk2t ck2t vbn dk2 vss npn13G2 Nx=3              ; 0.3 mA from vbn, three units as in dmx2
 XRk2t dk2 vss vss rppd w=1u l=5.3u m=3
-XWck2p ck2p vss cparasitic c=20f
+XWck2p ck2p vss cparasitic c=20f                 ; wire to c2c, estimate as in dmx2
 XWck2n ck2n vss cparasitic c=20f
 .ends ck2stage
 
