@@ -28,7 +28,7 @@ Section            Model                                           Delay
 =================  ==============================================  ========
 TX package         15 mm, two lossy cells and a coupled delay      91 ps
 Ball and via       80 fF, 0.4 nH, 80 fF a side (50 ohm)            8 ps
-Board stripline    153 mm, four lossy cells and a coupled delay    941 ps
+Board stripline    177 mm, four lossy cells and a coupled delay    1089 ps
 Via to top layer   0.25 nH, 50 fF pad, 0.35 mm residual stub       5 ps
 AC coupling        100 nF, 0.2 nH, 20 mohm on 40 fF pads (50 ohm)  4 ps
 Ball and via       as at the transmitter                           8 ps
@@ -50,8 +50,10 @@ R at 8 GHz                  0.2 ohm/mm        1.0 ohm/mm
 Loss at 8 GHz               0.023 dB/mm       0.098 dB/mm
 ==========================  ================  ================
 
-The board length is the one free value. It was set to 153 mm so that SDD21 is 7.0 dB at
-8 GHz with everything else fixed.
+The board length is the one free value. It is set to 177 mm so that the channel's own
+SDD21, between 100 ohm terminations with no die capacitance, is 7.0 dB at 8 GHz with
+everything else fixed. The 200 fF a side of the transmitter and of the receiver pads belong
+to the dies (``tx`` and ``pad_esd``) and add about 0.7 dB at 8 GHz on top.
 
 Loss model
 ----------
@@ -143,45 +145,45 @@ Python                                             Returns
 Results
 -------
 
-The check runs ``benches/channel.sp`` in ngspice-45 with 50 ohm and 200 fF on each side at
-both ends. It makes an AC sweep of 4000 points at 10 MHz steps and a 12 ns transient of
-a single outer-level pulse of one UI (400 mV at a matched load), 0.5 ps step and 1 ps
-at most. It then predicts the pulse response from the inverse FFT of SDD21 times the
+The check runs ``benches/channel.sp`` in ngspice-45 with 50 ohm on each side at both ends.
+It makes two AC sweeps of 4000 points at 10 MHz steps, one with the dies' 200 fF on each
+side (``cdie``) and one without, and a 12 ns transient of a single outer-level pulse of one
+UI (400 mV at a matched load) with the 200 fF in place, 0.5 ps step and 1 ps at most. It
+then predicts the pulse response from the inverse FFT of SDD21 with the dies times the
 spectrum of the same source pulse and compares the two. The figures below come from the
-channel model.
+channel model (``alster.channel``, 3.8 CPU-s).
 
-=================================  ====================  ===============
-Figure                             With 200 fF ends      Channel alone
-=================================  ====================  ===============
-SDD21 loss at 10 MHz               0.27 dB               0.27 dB
-SDD21 loss at 4 GHz                4.35 dB               4.26 dB
-SDD21 loss at 8 GHz                6.95 dB               6.44 dB
-SDD21 loss at 16 GHz               11.69 dB              9.98 dB
-=================================  ====================  ===============
+=================================  ===============  ====================
+Figure                             Channel alone    With 200 fF ends
+=================================  ===============  ====================
+SDD21 loss at 10 MHz               0.29 dB
+SDD21 loss at 4 GHz                4.61 dB
+SDD21 loss at 8 GHz                7.00 dB          7.67 dB
+SDD21 loss at 16 GHz               10.83 dB
+=================================  ===============  ====================
 
 The coupling capacitors block DC itself (16 kHz corner into 100 ohm), so 10 MHz stands
-for DC. The check's loss is the one with 200 fF at both ends, because that is what the
-receiver sees. The column for the channel alone was taken once from the same deck with
-the capacitors of the transmitter and load set to zero.
+for DC. The loss held to 7 dB at 8 GHz is the channel's own. The loss with 200 fF at
+both ends is printed beside it, because that is what the receiver sees.
 
 =============================================  ==================
 Pulse response                                 Value
 =============================================  ==================
-Main cursor                                    254.6 mV
-Main cursor after the start of the pulse       1221 ps
-Group delay at 1 GHz                           1180 ps
-First pre-cursor, h(-1)/h(0)                   0.030
-First post-cursor, h(1)/h(0)                   0.193
-Second post-cursor, h(2)/h(0)                  0.072
+Main cursor                                    244.9 mV
+Main cursor after the start of the pulse       1370 ps
+Group delay at 1 GHz                           1330 ps
+First pre-cursor, h(-1)/h(0)                   0.034
+First post-cursor, h(1)/h(0)                   0.210
+Second post-cursor, h(2)/h(0)                  0.079
 Transient against FFT of SDD21, largest error  0.07 % of the peak
 =============================================  ==================
 
-A symbol whose ramp starts at t0 + k UI has its main cursor at the receiver pads 1221 ps
-later. A lane simulation must therefore run 1.22 ns past t0 before the first symbol
-arrives, and the last of 127 symbols peaks 126 UI later, 9.1 ns after t0.
+A symbol whose ramp starts at t0 + k UI has its main cursor at the receiver pads 1370 ps
+later. A lane simulation must therefore run 1.37 ns past t0 before the first symbol
+arrives, and the last of 127 symbols peaks 126 UI later, 9.25 ns after t0.
 
-A 12 ns transient of the channel alone takes 2.6 s of CPU with a 1 ps maximum step (12021
-points), and the AC sweep takes 0.4 s. The agreement with the FFT depends on the step.
+A 12 ns transient of the channel alone takes about 2.6 s of CPU with a 1 ps maximum step
+(12021 points), and an AC sweep about 0.4 s. The agreement with the FFT depends on the step.
 With a maximum step of 2 ps the largest error is 0.26 % of the peak, with 5 ps 1.5 % and
 with 10 ps 7.4 %, so a lane deck should hold its step to 2 ps or less.
 
@@ -202,5 +204,6 @@ From the project root::
 
 The deck prints the losses and the main cursor on its own. ``alster.channel`` takes the
 deck's netlist and sources, adds its own analyses and reads the results. A missing, short
-or garbled ngspice output raises ``ChannelCheckError``. The tests hold the loss at 8 GHz
-to 7 +- 0.3 dB and the transient to the FFT prediction within 1 % of the peak.
+or garbled ngspice output raises ``ChannelCheckError``. The tests hold the channel's own
+loss at 8 GHz to 7 +- 0.05 dB, the dies' share of it to 0.2 to 1.5 dB, and the transient to
+the FFT prediction within 1 % of the peak.

@@ -20,7 +20,11 @@ def result(tmp_path_factory):
 # CHANNEL MODEL
 
 def test_loss_at_8ghz(result):
-    assert 6.7 <= result.loss_8g_db <= 7.3
+    assert 6.95 <= result.loss_8g_db <= 7.05
+
+
+def test_dies_add_loss(result):
+    assert result.loss_8g_db + 0.2 < result.loss_8g_with_dies_db < result.loss_8g_db + 1.5
 
 
 def test_loss_rises_with_frequency(result):
@@ -35,7 +39,7 @@ def test_pulse_matches_fft_of_sdd21(result):
 def test_pulse_shape(result):
     # 400 mV outer level at a matched load, less the loss around 4 to 8 GHz
     assert 0.15 < result.main_volts < 0.4
-    assert 1.0e-9 < result.arrival < 1.4e-9
+    assert 1.2e-9 < result.arrival < 1.6e-9
     assert abs(result.pre1) < result.post1 < 0.5
 
 

@@ -6,7 +6,7 @@
 .subckt channel tp tn rp rn
 xpkgtx tp tn p1 n1 ch_package len=15   ; mm
 xbgatx p1 n1 p2 n2 ch_bga
-xboard p2 n2 p3 n3 ch_board len=153    ; mm, sets SDD21 to 7.0 dB at 8 GHz
+xboard p2 n2 p3 n3 ch_board len=177    ; mm, sets the channel's own SDD21 to 7.0 dB at 8 GHz
 xvia p3 n3 p4 n4 ch_via
 xac p4 n4 p5 n5 ch_accap
 xbgarx p5 n5 p6 n6 ch_bga

@@ -29,7 +29,8 @@ class ChannelCheckError(RuntimeError):
 @dataclass(frozen=True)
 class ChannelResult:
     frequency: np.ndarray
-    sdd21: np.ndarray  # complex, 50 ohm ports with 200 fF at each end
+    sdd21: np.ndarray  # complex, 50 ohm ports with the dies' 200 fF at each end
+    sdd21_alone: np.ndarray  # complex, 50 ohm ports without the dies' capacitance
     time: np.ndarray
     pulse: np.ndarray  # transient, differential volts at the load
     pulse_fft: np.ndarray  # predicted from SDD21 and the source pulse
@@ -38,6 +39,7 @@ class ChannelResult:
     loss_4g_db: float
     loss_8g_db: float
     loss_16g_db: float
+    loss_8g_with_dies_db: float
     max_difference_pct: float
     main_time: float
     main_volts: float
@@ -105,16 +107,27 @@ def spice_number(token):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def control(ac_file, tran_file):
+def control(ac_file, alone_file, tran_file, cdie):
+    """Analyses of the deck: SDD21 with the dies' capacitance (cdie) and without it, then the
+    pulse with it."""
+    sweep = f"ac lin {F_POINTS} {F_STEP:g} {F_STEP * F_POINTS:g}"
     return f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac lin {F_POINTS} {F_STEP:g} {F_STEP * F_POINTS:g}
+{sweep}
 let hre = real(v(rp)-v(rn))
 let him = imag(v(rp)-v(rn))
 wrdata {ac_file} hre him
+alterparam cdie=0
+reset
+{sweep}
+let hre = real(v(rp)-v(rn))
+let him = imag(v(rp)-v(rn))
+wrdata {alone_file} hre him
+alterparam cdie={cdie}
+reset
 tran {T_STEP:g} {T_STOP:g} 0 {T_MAX:g}
 let vd = v(rp)-v(rn)
 wrdata {tran_file} vd
@@ -128,7 +141,7 @@ wrdata {tran_file} vd
 def run(text, workdir, ngspice="ngspice"):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    for name in ("ac.txt", "tran.txt"):
+    for name in ("ac.txt", "ac_alone.txt", "tran.txt"):
         (workdir / name).unlink(missing_ok=True)
     (workdir / "channel.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -271,9 +284,13 @@ def check(workdir=None, ngspice="ngspice", deck=DECK):
             return check(folder, ngspice, deck)
     workdir = Path(workdir)
     text = netlist(deck)
+    cdie = re.search(r"^\s*\.param\s+cdie\s*=\s*(\S+)", text, flags=re.M | re.I)
+    if not cdie:
+        raise ChannelCheckError("the deck sets no parameter cdie for the dies' capacitance")
     times, volts, ac_amplitude = source_pulse(text)
-    cpu = run(text + control("ac.txt", "tran.txt"), workdir, ngspice)
+    cpu = run(text + control("ac.txt", "ac_alone.txt", "tran.txt", cdie.group(1)), workdir, ngspice)
     frequency, sdd21 = read_ac(workdir / "ac.txt", ac_amplitude)
+    _, alone = read_ac(workdir / "ac_alone.txt", ac_amplitude)
     tran_time, tran_volts = read_tran(workdir / "tran.txt")
 
     fft_time, fft_volts = predict_pulse(frequency, sdd21, times, volts)
@@ -287,12 +304,13 @@ def check(workdir=None, ngspice="ngspice", deck=DECK):
     phase = np.unwrap(np.angle(sdd21))
     delay = -np.gradient(phase, 2 * np.pi * frequency)
     return ChannelResult(
-        frequency=frequency, sdd21=sdd21, time=time, pulse=pulse, pulse_fft=pulse_fft,
-        launch=launch,
-        loss_dc_db=loss_db(frequency, sdd21, frequency[0]),
-        loss_4g_db=loss_db(frequency, sdd21, 4e9),
-        loss_8g_db=loss_db(frequency, sdd21, 8e9),
-        loss_16g_db=loss_db(frequency, sdd21, 16e9),
+        frequency=frequency, sdd21=sdd21, sdd21_alone=alone, time=time, pulse=pulse,
+        pulse_fft=pulse_fft, launch=launch,
+        loss_dc_db=loss_db(frequency, alone, frequency[0]),
+        loss_4g_db=loss_db(frequency, alone, 4e9),
+        loss_8g_db=loss_db(frequency, alone, 8e9),
+        loss_16g_db=loss_db(frequency, alone, 16e9),
+        loss_8g_with_dies_db=loss_db(frequency, sdd21, 8e9),
         max_difference_pct=difference_pct(pulse, pulse_fft),
         main_time=main_time, main_volts=main_volts, pre1=pre1, post1=post1, post2=post2,
         group_delay=float(np.interp(1e9, frequency, delay)),
@@ -307,6 +325,7 @@ def main(argv=None):
     print(f"loss_4g_db = {result.loss_4g_db:.3f}")
     print(f"loss_8g_db = {result.loss_8g_db:.3f}")
     print(f"loss_16g_db = {result.loss_16g_db:.3f}")
+    print(f"loss_8g_with_dies_db = {result.loss_8g_with_dies_db:.3f}")
     print(f"pulse_fft_difference_pct = {result.max_difference_pct:.3f}")
     print(f"main_cursor_ps = {result.main_time * 1e12:.1f}")
     print(f"arrival_ps = {result.arrival * 1e12:.1f}")

@@ -28,10 +28,14 @@ def plot(result, run_name, output=OUTPUT):
 
     # SDD21
     gigahertz = result.frequency / 1e9
-    loss.plot(gigahertz, 20 * np.log10(np.abs(result.sdd21)), color="tab:blue", lw=1)
+    loss.plot(gigahertz, 20 * np.log10(np.abs(result.sdd21_alone)), color="tab:blue", lw=1,
+              label="channel alone")
+    loss.plot(gigahertz, 20 * np.log10(np.abs(result.sdd21)), "--", color="tab:gray", lw=0.8,
+              label="with 200 fF dies")
     loss.plot([8], [-result.loss_8g_db], "o", color="tab:red", ms=4)
     loss.annotate(f"{result.loss_8g_db:.2f} dB at 8 GHz", (8, -result.loss_8g_db),
                   xytext=(12, -4), fontsize=8)
+    loss.legend(fontsize=7, loc="lower left")
     loss.set_xlim(0, 40)
     loss.set_ylim(-40, 0)
     loss.set_xlabel("frequency (GHz)")
