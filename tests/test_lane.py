@@ -176,3 +176,34 @@ def test_inline_lane_keeps_only_the_named_blocks():
 def test_dead_slicers_fail_on_a_missing_slicer():
     with pytest.raises(KeyError):
         lane.dead_slicers({"a1": 0.75, "a2": 0.5, "a3": 0.25})
+
+
+def phase_figures(e0=None, e1=None, hits=3):
+    figures = {}
+    for name, phase in (("e0", e0), ("e1", e1)):
+        figures[f"{name}_designed_phase"] = lane.ERROR_PHASE["transistor"][name]
+        figures[f"{name}_ones_on_top"] = hits
+        figures[f"{name}_stray_ones"] = 0
+        if phase is not None:
+            figures[f"{name}_symbol_phase"] = phase
+    return figures
+
+
+def test_error_streams_on_their_designed_phases_pass():
+    assert lane.phase_failures(phase_figures(5, 4)) == []
+
+
+def test_error_streams_on_swapped_phases_fail():
+    failures = lane.phase_failures(phase_figures(4, 5))
+    assert len(failures) == 2
+    assert "e0 lands on symbol phase 4, designed 5" in failures[0]
+
+
+def test_error_stream_without_a_phase_fails():
+    failures = lane.phase_failures(phase_figures(5, None, hits=0))
+    assert failures == ["e1's symbol phase is not found: no one on a +3 symbol at any phase (0 ones elsewhere)"]
+
+
+def test_codes_of_a_missing_corner_fail():
+    with pytest.raises(lane.LaneError):
+        lane.codes("nokit_corner")

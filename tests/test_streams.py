@@ -117,6 +117,23 @@ def test_error_index_in_both_orders():
         assert result["stray"] == 0
 
 
+def test_error_index_takes_misses_after_strays():
+    # phases 3 and 7 both put every one on a +3 symbol; only phase 3 misses none
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1] * 2)
+    symbols = np.full(200, -1)
+    for sample, bit in enumerate(bits):
+        if bit:
+            symbols[8 * sample + 3] = 3
+            symbols[8 * sample + 7] = 3
+    symbols[8 * 1 + 7] = 3
+    symbols[8 * 4 + 7] = 3
+    result = streams.error_index(bits, symbols, 0, range(8))
+    assert result["phase"] == 3
+    assert (result["stray"], result["miss"], result["hits"]) == (0, 0, 12)
+    assert streams.error_index(bits, symbols, 2, range(-8, 8))["phase"] == 1
+    assert streams.error_index(bits, symbols, 0, [7, 3])["phase"] == 3
+
+
 def test_error_index_without_ones_or_with_a_tie_has_no_phase():
     symbols = np.array([3, -1, 1, -3] * 40)
     assert streams.error_index(np.zeros(20, dtype=int), symbols, 0, range(8))["phase"] is None

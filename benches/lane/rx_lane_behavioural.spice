@@ -13,7 +13,7 @@
 + be_th0 be_th1 be_th2 be_th3 be_th4 be_th5 be_th6 be_ths be_of0 be_of1 be_of2 be_of3 be_of4 be_of5 be_ofs
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 e0 e1 ck2
 + sap san sbp sbn vcc vdd vss
-+ params: phase_ps=0 ctle_gain=0.45 ctle_zero=2.2e9
++ params: phase_ps=0 ctle_gain=0.45 ctle_zero=2.9e9
 
 * TERMINATION AND FRONT END
 rtp rxp ct 50
@@ -64,8 +64,9 @@ xm1 ta2 c4 am0 am1 demux_behavioural
 xm2 alsb c4 al0 al1 demux_behavioural
 xm3 tb2 c4 bm0 bm1 demux_behavioural
 xm4 blsb c4 bl0 bl1 demux_behavioural
-aea tae c4 NULL NULL ea NULL digital_flop
-aeb tbe c4 NULL NULL eb NULL digital_flop
+aea tae c4 NULL NULL ea NULL error_flop
+aeb tbe c4 NULL NULL eb NULL error_flop
+.model error_flop d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=20p fall_delay=20p ic=0)
 
 * DMX2
 xn1 am0 c2 s0d s4d demux_behavioural

@@ -44,8 +44,9 @@ ERRORS = ("e0", "e1")
 
 # stream plan: sample m of stream sN carries symbol 8*m + phase + offset, MSB on s0..s7
 PLAN = {"lane": {f"s{p}": (p, "msb") for p in range(8)} | {f"s{p + 8}": (p, "lsb") for p in range(8)}}
-# symbol phase of each error stream's sample, as designed in dmx1 and dmx2 (and in the ideal lane)
-ERROR_PHASE = {"transistor": {"e0": 5, "e1": 4}, "behavioural": {"e0": 0, "e1": 1}}
+# symbol phase of each error stream's sample, as designed in dmx1 and dmx2. The ideal lane's
+# error flops have no half-cycle latch, so its error streams lead the data by one sample.
+ERROR_PHASE = {"transistor": {"e0": 5, "e1": 4}, "behavioural": {"e0": 8, "e1": 9}}
 
 # Each data slicer of a bank must be high clearly more often than the slicer above it: t1
 # over three levels, t2 over two, t3 over one. The error slicer must be high clearly less
@@ -75,10 +76,9 @@ def corner():
 
 def codes(name):
     table = tomllib.loads((LANE / "codes.toml").read_text())
-    found = table.get(name) or table.get("tt")
-    if found is None:
-        raise LaneError("codes.toml has no codes for tt")
-    return found
+    if name not in table:
+        raise LaneError(f"codes.toml has no codes for {name}")
+    return table[name]
 
 
 def bits(value, width):
@@ -456,6 +456,7 @@ def measure(data, symbols, vdd, settle, flight, launch, kind):
             figures[f"{name}_symbol_phase"] = found["phase"]
         figures[f"{name}_designed_phase"] = ERROR_PHASE[kind][name]
         figures[f"{name}_stray_ones"] = found["stray"]
+        figures[f"{name}_missed_tops"] = found["miss"]
         figures[f"{name}_ones_on_top"] = found["hits"]
 
     first = int(np.ceil((settle - flight - launch) / UI))
@@ -537,9 +538,10 @@ def main(argv=None):
         figures, errors, _ = measure(data, symbols, values["vdd"], settle, flight, launch, kind)
         figures["simulated_ns"] = 1e9 * stop
         figures["cpu_s_per_bit"] = cost / (stop * BIT_RATE)
-        failures = []
+        failures = phase_failures(figures)
         if kind == "transistor":
-            more, failures = start_up(data, launch, settle, stop)
+            more, failed = start_up(data, launch, settle, stop)
+            failures += failed
             figures |= more
             largest, device = netlist.largest_vce(log, len(hbts))
             figures["hbt_vce_max_v"] = largest
@@ -560,14 +562,23 @@ def main(argv=None):
     print("error_symbols:", " ".join(str(index) for index in errors) or "none")
     if kind == "transistor":
         print(f"hbt_vce_max_device: {device}, from the launch to the end of the run")
-    for name in ERRORS:
-        if f"{name}_symbol_phase" not in figures:
-            hits, stray = figures[f"{name}_ones_on_top"], figures[f"{name}_stray_ones"]
-            why = "no one on a +3 symbol at any phase" if hits == 0 else f"{hits} ones on +3 symbols fit more than one phase"
-            print(f"{name}_symbol_phase: not found, {why} ({stray} ones elsewhere)")
     for failure in failures:
         print(f"lane: {failure}", file=sys.stderr)
     return 1 if failures else 0
+
+
+def phase_failures(figures):
+    """A failure for each error stream whose symbol phase is not found or is not the designed one."""
+    failures = []
+    for name in ERRORS:
+        designed = figures[f"{name}_designed_phase"]
+        hits, stray = figures[f"{name}_ones_on_top"], figures[f"{name}_stray_ones"]
+        if f"{name}_symbol_phase" not in figures:
+            why = "no one on a +3 symbol at any phase" if hits == 0 else f"{hits} ones on +3 symbols fit more than one phase"
+            failures.append(f"{name}'s symbol phase is not found: {why} ({stray} ones elsewhere)")
+        elif figures[f"{name}_symbol_phase"] != designed:
+            failures.append(f"{name} lands on symbol phase {figures[f'{name}_symbol_phase']}, designed {designed}")
+    return failures
 
 
 def start_up(data, launch, settle, stop):

@@ -80,11 +80,12 @@ def compare(bits, plan, msb, lsb, offsets, first=0, last=None):
 
 
 def error_index(bits, symbols, offset, candidates):
-    """Symbol phase at which an error stream's ones fall on +3 symbols only.
+    """Symbol phase at which an error stream's ones fall on +3 symbols.
 
-    Returns the phase with the fewest ones on other symbols (ties: the most ones
-    on +3), and that count of ones on other symbols. The phase is None when no
-    one falls on a +3 symbol, or when another phase fits as well.
+    Each phase is scored by its ones on other symbols (strays), then by its zeros on +3
+    symbols (misses): an error slicer under every +3 level reads one on each of them, one at
+    the outer level on about half. Returns the best phase with its counts. The phase is None
+    when no one falls on a +3 symbol, or when another phase scores as well.
     """
     symbols = np.asarray(symbols)
     bits = np.asarray(bits, dtype=int)
@@ -92,15 +93,16 @@ def error_index(bits, symbols, offset, candidates):
     for phase in candidates:
         index = 8 * np.arange(bits.size) + phase + offset
         keep = (index >= 0) & (index < symbols.size)
-        chosen = symbols[index[keep]]
+        top = symbols[index[keep]] == 3
         ones = bits[keep] == 1
-        stray = int(np.sum(ones & (chosen != 3)))
-        hits = int(np.sum(ones & (chosen == 3)))
-        scored.append(((stray, -hits), phase, stray, hits))
+        stray = int(np.sum(ones & ~top))
+        miss = int(np.sum(~ones & top))
+        hits = int(np.sum(ones & top))
+        scored.append(((stray, miss, -hits), phase, stray, miss, hits))
     if not scored:
         raise StreamError("no candidate phase")
     scored.sort(key=lambda entry: entry[0])
-    key, phase, stray, hits = scored[0]
+    key, phase, stray, miss, hits = scored[0]
     if hits == 0 or (len(scored) > 1 and scored[1][0] == key):
         phase = None
-    return {"phase": phase, "stray": stray, "hits": hits}
+    return {"phase": phase, "stray": stray, "miss": miss, "hits": hits}
