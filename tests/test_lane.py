@@ -207,3 +207,38 @@ def test_error_stream_without_a_phase_fails():
 def test_codes_of_a_missing_corner_fail():
     with pytest.raises(lane.LaneError):
         lane.codes("nokit_corner")
+
+
+# THRESHOLD CURRENTS
+
+def settling_current(final, error, settle_at, time):
+    """A current that sits at final * (1 + error) until settle_at and at final after it."""
+    return np.where(time < settle_at, final * (1 + error), final)
+
+
+def test_threshold_errors_of_known_currents():
+    time = np.linspace(0, 20e-9, 20001)
+    currents = {
+        "a1": settling_current(-200e-6, 0.05, 12.5e-9, time),
+        "a2": np.zeros_like(time),
+        "a3": settling_current(300e-6, -0.02, 12.5e-9, time),
+    }
+    codes = {"a1": -38, "a2": 0, "a3": 38}
+    errors = lane.threshold_errors(time, currents, codes, 12e-9, 20e-9)
+    assert set(errors) == {"a1", "a3"}
+    assert errors["a1"] == pytest.approx(5.0, abs=0.01)
+    assert errors["a3"] == pytest.approx(-2.0, abs=0.01)
+    later = lane.threshold_errors(time, currents, codes, 13e-9, 20e-9)
+    assert later["a1"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_threshold_errors_fail_on_a_dead_or_garbled_current():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(lane.LaneError):
+        lane.threshold_errors(time, {"a1": np.zeros_like(time)}, {"a1": 38}, 12e-9, 20e-9)
+    garbled = np.full_like(time, 1e-4)
+    garbled[1950] = np.nan
+    with pytest.raises(lane.LaneError):
+        lane.threshold_errors(time, {"a1": garbled}, {"a1": 38}, 12e-9, 20e-9)
+    with pytest.raises(lane.LaneError):
+        lane.threshold_errors(time, {"a1": garbled}, {"a1": 0}, 12e-9, 20e-9)

@@ -284,9 +284,22 @@ def tap_deck(found, corner_values):
 
 # DECK
 
+# THRESHOLD CURRENTS
+# Each threshold DAC's current is the sum of its two sign switches' channel currents.
+def dac_current(slicer, switch):
+    return f"@n.x{slicer}.xth.x{switch}.nsg13_hv_nmos[ids]"
+
+
+DAC_SWITCHES = ("msn", "msp")
+# the current at the first compared symbol is averaged over one clock period, the final one
+# over the last nanosecond of the run
+CURRENT_WINDOW = CLOCK_PERIOD
+FINAL_WINDOW = 1e-9
+
 PROBES = (
     ["v(xqbuf.vt)", "v(xterm.ct)", "v(pip)", "v(pin)", "v(ckp)", "v(ckn)", "v(vbdac)", "v(vbcas)"]
     + [f"v({slicer}{side})" for slicer in SLICERS for side in "pn"]
+    + [dac_current(slicer, switch) for slicer in SLICERS for switch in DAC_SWITCHES]
 )
 
 
@@ -537,10 +550,11 @@ def main(argv=None):
         data = spice.read_columns(folder / "lane.txt")
         figures, errors, _ = measure(data, symbols, values["vdd"], settle, flight, launch, kind)
         figures["simulated_ns"] = 1e9 * stop
+        figures["cpu_s"] = cost
         figures["cpu_s_per_bit"] = cost / (stop * BIT_RATE)
         failures = phase_failures(figures)
         if kind == "transistor":
-            more, failed = start_up(data, launch, settle, stop)
+            more, failed = start_up(data, launch, settle, stop, found["threshold"])
             failures += failed
             figures |= more
             largest, device = netlist.largest_vce(log, len(hbts))
@@ -581,7 +595,35 @@ def phase_failures(figures):
     return failures
 
 
-def start_up(data, launch, settle, stop):
+def mean_between(time, values, start, stop):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if time.shape != values.shape or np.count_nonzero(keep) < 2:
+        raise LaneError("no samples in an averaging window")
+    if not np.all(np.isfinite(values[keep])):
+        raise LaneError("a current waveform is not finite")
+    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def threshold_errors(time, currents, codes, first, stop):
+    """Each slicer's threshold current at the first compared symbol against its final value,
+    in percent, for the slicers whose threshold code is not zero."""
+    errors = {}
+    for slicer, current in currents.items():
+        if int(codes[slicer]) == 0:
+            continue
+        final = mean_between(time, current, stop - FINAL_WINDOW, stop)
+        if not abs(final) > 0:
+            raise LaneError(f"slicer {slicer} draws no threshold current at the end of the run")
+        early = mean_between(time, current, first, first + CURRENT_WINDOW)
+        errors[slicer] = 100 * (early / final - 1)
+    if not errors:
+        raise LaneError("no slicer has a threshold code")
+    return errors
+
+
+def start_up(data, launch, settle, stop, thresholds=None):
     """Clock and bias state at the launch, and each slicer's share of ones while data is compared.
 
     Returns the figures and a failure for a clock that has not reached the slicers and for
@@ -607,6 +649,16 @@ def start_up(data, launch, settle, stop):
     dead = dead_slicers(shares)
     if dead:
         failures.append(f"slicers {', '.join(dead)} decide as if their thresholds were off")
+    if thresholds is not None:
+        currents = {
+            slicer: sum(np.asarray(data[dac_current(slicer, switch)], dtype=float) for switch in DAC_SWITCHES)
+            for slicer in SLICERS
+        }
+        errors = threshold_errors(time, currents, thresholds, settle, stop)
+        for slicer, error in errors.items():
+            figures[f"threshold_current_error_pct_{slicer}"] = error
+        worst = max(errors, key=lambda slicer: abs(errors[slicer]))
+        figures["threshold_current_error_pct"] = errors[worst]
     return figures, failures
 
 
