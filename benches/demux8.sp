@@ -184,15 +184,20 @@ xqb6 qb6 0 cparasitic c=15f
 xqb7 qb7 0 cparasitic c=15f
 
 * DIVIDER START STATE
-* Count (q3 q2 q1) = cstart; the divider counts down. The clock is low at the start, so
-* the first stage holds its state on qb1; a stage whose clock input is high holds it on y.
+* Count cstart; the divider counts down. Count c is ring state k = 2 - c (mod 8) of 0000,
+* 1000, 1100, 1110, 1111, 0111, 0011, 0001 (q1 to q4), in which stage i is high when
+* k - i (mod 8) is below 4. The clock is low at the start, so each stage holds its state
+* on qb, its first stage already holds the next state on x, and y is precharged.
 .param cstart=0
-.param sq1={cstart-2*floor(cstart/2)}
-.param sq2={floor(cstart/2)-2*floor(cstart/4)}
-.param sq3={floor(cstart/4)}
-.ic v(xdiv.qb1)={vdd*(1-sq1)} v(xdiv.xt1.x)={vdd*sq1} v(xdiv.xt1.y)={vdd}
-.ic v(xdiv.qb2)={vdd*(1-sq2)} v(xdiv.xt2.x)={vdd*(1-sq1)*sq2} v(xdiv.xt2.y)={vdd*(sq1*sq2+1-sq1)}
-.ic v(xdiv.qb3)={vdd*(1-sq3)} v(xdiv.xt3.x)={vdd*(1-sq2)*sq3} v(xdiv.xt3.y)={vdd*(sq2*sq3+1-sq2)}
+.param kc={18-cstart}
+.param sj1={1-floor((kc-1-8*floor((kc-1)/8))/4)}
+.param sj2={1-floor((kc-2-8*floor((kc-2)/8))/4)}
+.param sj3={1-floor((kc-3-8*floor((kc-3)/8))/4)}
+.param sj4={1-floor((kc-4-8*floor((kc-4)/8))/4)}
+.ic v(xdiv.qb1)={vdd*(1-sj1)} v(xdiv.xt1.x)={vdd*sj4} v(xdiv.xt1.y)={vdd}
+.ic v(xdiv.qb2)={vdd*(1-sj2)} v(xdiv.xt2.x)={vdd*(1-sj1)} v(xdiv.xt2.y)={vdd}
+.ic v(xdiv.qb3)={vdd*(1-sj3)} v(xdiv.xt3.x)={vdd*(1-sj2)} v(xdiv.xt3.y)={vdd}
+.ic v(xdiv.qb4)={vdd*(1-sj4)} v(xdiv.xt4.x)={vdd*(1-sj3)} v(xdiv.xt4.y)={vdd}
 
 .option method=gear
 .save v(vdd) v(clk250) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7)

@@ -132,30 +132,33 @@ xwl ld 0 cparasitic c=200f                ; 1 mm strobe spine
 xwr clk250 0 cparasitic c=30f             ; word clock into the logic, estimate
 
 * DIVIDER START STATE
-* Count (q3 q2 q1) = 5, as in demux8, so the first strobe follows counted clock edge 6 at
-* every corner and the power window covers the same bits everywhere. A .ic preset is lost
-* in a start from zero supplies, so switches force the counter and the retiming flip-flop
-* to that state, scaled to the rising vdd, whenever ck is low. They let go for good at
+* Count 5 (ring state 0111, q1 to q4), as in demux8, so the first strobe follows counted
+* clock edge 6 at every corner and the power window covers the same bits everywhere. A .ic
+* preset is lost in a start from zero supplies, so switches force the four ring stages to
+* that state, scaled to the rising vdd, whenever ck is low. They let go for good at
 * 6.75 ns, at the tt rising edge of the fifth ck pulse and 250 ps from either falling edge,
 * so the count starts on that edge at every corner. The converter's first pulses after the
 * hold are off their places by up to 25 ps and are not counted. These switches and those on
 * the converter name nodes inside div8 and c2c, so they must follow any rename there.
+* Count c is ring state k = 2 - c (mod 8) of 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001,
+* in which stage i is high when k - i (mod 8) is below 4.
 .param cstart=5
-.param sq1={cstart-2*floor(cstart/2)}
-.param sq2={floor(cstart/2)-2*floor(cstart/4)}
-.param sq3={floor(cstart/4)}
+.param kc={18-cstart}
+.param sj1={1-floor((kc-1-8*floor((kc-1)/8))/4)}
+.param sj2={1-floor((kc-2-8*floor((kc-2)/8))/4)}
+.param sj3={1-floor((kc-3-8*floor((kc-3)/8))/4)}
+.param sj4={1-floor((kc-4-8*floor((kc-4)/8))/4)}
 .model hold sw vt=0.6 vh=0.1 ron=50 roff=1e12
 .model cklow sw vt=-0.45 vh=0.05 ron=50 roff=1e12
 vhold hold 0 pwl(0 1.2 6.74n 1.2 6.76n 0)
-eqb1 pqb1 0 vdd 0 {1-sq1}
-ex1 px1 0 vdd 0 {sq1}
-eqb2 pqb2 0 vdd 0 {1-sq2}
-ex2 px2 0 vdd 0 {(1-sq1)*sq2}
-ey2 py2 0 vdd 0 {sq1*sq2+1-sq1}
-eqb3 pqb3 0 vdd 0 {1-sq3}
-ex3 px3 0 vdd 0 {(1-sq2)*sq3}
-ey3 py3 0 vdd 0 {sq2*sq3+1-sq2}
-ex4 px4 0 vdd 0 {1-sq3}
+eqb1 pqb1 0 vdd 0 {1-sj1}
+ex1 px1 0 vdd 0 {sj4}
+eqb2 pqb2 0 vdd 0 {1-sj2}
+ex2 px2 0 vdd 0 {1-sj1}
+eqb3 pqb3 0 vdd 0 {1-sj3}
+ex3 px3 0 vdd 0 {1-sj2}
+eqb4 pqb4 0 vdd 0 {1-sj4}
+ex4 px4 0 vdd 0 {1-sj3}
 shqb1 xdiv.qb1 hqb1 hold 0 hold
 scqb1 hqb1 pqb1 0 ck cklow
 shx1 xdiv.xt1.x hx1 hold 0 hold
@@ -167,18 +170,18 @@ scqb2 hqb2 pqb2 0 ck cklow
 shx2 xdiv.xt2.x hx2 hold 0 hold
 scx2 hx2 px2 0 ck cklow
 shy2 xdiv.xt2.y hy2 hold 0 hold
-scy2 hy2 py2 0 ck cklow
+scy2 hy2 vdd 0 ck cklow
 shqb3 xdiv.qb3 hqb3 hold 0 hold
 scqb3 hqb3 pqb3 0 ck cklow
 shx3 xdiv.xt3.x hx3 hold 0 hold
 scx3 hx3 px3 0 ck cklow
 shy3 xdiv.xt3.y hy3 hold 0 hold
-scy3 hy3 py3 0 ck cklow
-shr1b xdiv.r1b hr1b hold 0 hold
-scr1b hr1b px4 0 ck cklow
-shx4 xdiv.xr1.x hx4 hold 0 hold
+scy3 hy3 vdd 0 ck cklow
+shqb4 xdiv.qb4 hqb4 hold 0 hold
+scqb4 hqb4 pqb4 0 ck cklow
+shx4 xdiv.xt4.x hx4 hold 0 hold
 scx4 hx4 px4 0 ck cklow
-shy4 xdiv.xr1.y hy4 hold 0 hold
+shy4 xdiv.xt4.y hy4 hold 0 hold
 scy4 hy4 vdd 0 ck cklow
 
 * DATA
@@ -612,7 +615,7 @@ xq17_5 q17_5 0 cparasitic c=15f
 xq17_6 q17_6 0 cparasitic c=15f
 xq17_7 q17_7 0 cparasitic c=15f
 
-.save v(vdd) v(clk250) i(vdd)
+.save v(vdd) v(clk250) i(vdd) v(xdiv.cki) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4)
 
 * SOLVER
 * KLU and a 10 ps maximum step; 5 ps moved power_mw by 0.02 % at tt.
@@ -633,7 +636,49 @@ meas tran t2 when v(clk250)=$&vh rise=3 td=11.5n
 meas tran idd avg i(vdd) from=$&t0 to=$&t2
 let power_mw = -1e3*idd*vsup
 let window_ns = 1e9*(t2 - t0)
+
+* DIVIDER MARGINS
+* Each ring stage takes the outputs of others, and every qb edge comes before its q edge,
+* so the time from each q edge to the next rising edge of cki bounds the setup of every
+* stage. q4 must also settle before cki falls and opens the strobe latch. Three edges of
+* each stage from t0 cover both directions and end well before the run does. A measure
+* that finds no edge gives a margin of -1 s.
+let sample = 1
+foreach node q1 q2 q3 q4
+  foreach k 1 2 3
+    let tq = -1
+    let tc = -1
+    meas tran tq when v(xdiv.$node)=$&vh cross=$k td=$&t0
+    meas tran tc when v(xdiv.cki)=$&vh rise=1 td=$&tq
+    let gap = tc - tq
+    if (tq lt 0) or (tc lt 0)
+      let gap = -1
+    end
+    if gap lt sample
+      let sample = gap
+    end
+  end
+end
+let latch = 1
+foreach k 1 2 3
+  let tq = -1
+  let tc = -1
+  meas tran tq when v(xdiv.q4)=$&vh cross=$k td=$&t0
+  meas tran tc when v(xdiv.cki)=$&vh fall=1 td=$&tq
+  let gap = tc - tq
+  if (tq lt 0) or (tc lt 0)
+    let gap = -1
+  end
+  if gap lt latch
+    let latch = gap
+  end
+end
+let div8_sample_margin_ps = 1e12*sample
+let div8_latch_margin_ps = 1e12*latch
+
 echo "power_mw = $&power_mw"
 echo "window_ns = $&window_ns"
+echo "div8_sample_margin_ps = $&div8_sample_margin_ps"
+echo "div8_latch_margin_ps = $&div8_latch_margin_ps"
 .endc
 .end

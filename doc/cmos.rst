@@ -46,7 +46,7 @@ Loads
 
 Each input presents the follower base and the 28 fF edge capacitor in series with about 20 fF
 at the divider tap. The output is sized for 200 um of wire (40 fF) and one 1:8 input. The clock
-converter drives the ``div8`` clock pin, a 1.5/3 um inverter, through the same wire.
+converter drives the ``div8`` clock pin, a 2/4 um inverter, through the same wire.
 
 Results
 ~~~~~~~
@@ -138,19 +138,41 @@ Divider
 Design
 ~~~~~~
 
-``div8`` has three toggle flip-flops in a ripple chain. Three stages have exactly eight states,
-all on one cycle, so the divider needs no reset. The third stage is taken on the next rising
-edge and then passed by a clocked-inverter latch, open while the clock is low, to the falling
-edge (``doc/failures/cmos-div8-retiming-race.rst``). The strobe and the clock leave through
+``div8`` counts with four true single-phase flip-flops in a twisted ring (a Johnson counter),
+all clocked by the buffered clock ``cki``. Each stage takes the outputs of other stages, which
+settle one clock-to-output delay after the rising edge, so every stage has the rest of the
+period as setup. The ring steps through eight states, 0000, 1000, 1100, 1110, 1111, 0111, 0011
+and 0001 (q1 to q4). The fourth stage takes q3 and (qb1 or q2), the gate merged into its first
+stage. That leaves the eight-state cycle as it is and brings each of the other eight states
+onto it within five clock periods, so the divider needs no reset. q4 is q3 one period later
+and is passed by a clocked-inverter latch, open while the clock is low, to the falling edge
+(``doc/failures/cmos-div8-retiming-race.rst``). The ring replaced a ripple of three toggle
+stages, whose last edge reached the retiming flip-flop only 85 ps before it sampled at ss_hot
+(``doc/failures/cmos-div8-retiming-margin.rst``). The strobe and the clock leave through
 identical three-stage drivers (a final stage of 36/90 um) at the end of their 1 mm spines, one
 strong driver each rather than a tree. All wide devices have fingers of 4 um at most
 (``doc/failures/cmos-div8-spine-fingers.rst``).
 
+The latch drives the strobe chain and the word clock directly, and its output floats while it
+is closed, so its 6 um PMOS pair must take that node to the rail in the 250 ps it is open. In
+a deck of the divider alone on an ideal 2 GHz clock (schematic) the node reaches 1.14 V at
+ss_hot, 1.17 V at ss_cold and 1.01 V at ss_hot with vdd at 1.08 V before the latch closes.
+
 From the clock pin to a ``des8`` strobe the falling clock edge passes about as many stages as
 the rising edge does to a shift-register output, so the local strobe comes half a period after
-the shift. At the 1:8 the strobe rises 334 to 416 ps after the local clock edge, while the shift
-register settles 55 to 164 ps after it. This leaves 247 to 252 ps of setup and 187 to 221 ps of
-hold for the output register at the four corners.
+the shift. The table below is from a copy of ``benches/demux8.sp`` that writes the waveforms of
+both 1:8s for start count 0 (schematic). Times run from the rising edge of the local clock at a
+1:8 at mid-swing. Setup is the strobe's delay less the latest shift-register output, and hold is
+the earliest output after the next clock edge less the strobe's delay.
+
+=================================  =======  =======  =======  =======
+Figure                             tt       ss_hot   ss_cold  ff_cold
+=================================  =======  =======  =======  =======
+local strobe rises (ps)            340-349  415-424  396-410  298-313
+shift register settles (ps)        58-131   80-186   80-179   44-98
+output register setup, min (ps)    210      231      222      203
+output register hold, min (ps)     209      161      173      231
+=================================  =======  =======  =======  =======
 
 ``clk250`` falls when ``ld`` rises. The logic takes the words on the rising edge of ``clk250``,
 half a word period (2 ns) after the outputs change.
@@ -165,9 +187,11 @@ ckd               2 GHz clock spine to the eighteen ``des8`` ``ck`` pins
 vdd vss           1.2 V and ground
 ================  ==============================================================
 
-The divider counts down. With the count (q3 q2 q1) at c before the first clock edge, the first
-strobe follows clock edge c + 1 (mod 8), and every strobe after it follows eight edges later.
-All eighteen ``des8`` take the same strobe, so their words stay in step whatever the start state.
+The benches name the ring's states by a count c that falls by one on every clock edge. Count c
+is state k = 2 - c (mod 8) of the list above, in which stage i is high when k - i (mod 8) is
+below 4. With the count at c before the first clock edge, the first strobe follows clock edge
+c + 1 (mod 8), and every strobe after it follows eight edges later. All eighteen ``des8`` take
+the same strobe, so their words stay in step whatever the start state.
 
 Handoff to the logic
 --------------------
@@ -182,9 +206,9 @@ Figure                     tt      ss_hot  ss_cold  ff_cold
 =========================  ======  ======  =======  =======
 bit errors                 0       0       0        0
 bits checked               320     320     320      320
-output delay, min (ns)     0.243   0.337   0.325    0.175
-output delay, max (ns)     0.301   0.421   0.413    0.219
-margin to capture (ns)     1.699   1.579   1.587    1.781
+output delay, min (ns)     0.243   0.340   0.328    0.176
+output delay, max (ns)     0.302   0.423   0.417    0.219
+margin to capture (ns)     1.698   1.577   1.583    1.781
 =========================  ======  ======  =======  =======
 
 The margin is the 2 ns half period less the largest output delay. The logic's own clock
@@ -201,12 +225,15 @@ through 50 ohm and 40 fF of wire, with 50 ps edges. The loads are the two 1 mm s
 each) and the logic's estimates (15 fF on every output, 30 fF on ``clk250``). The divider
 starts from count 5, so the window covers the same bits at every corner.
 
-=========================  ======  ======  =======  =======
-Figure                     tt      ss_hot  ss_cold  ff_cold
-=========================  ======  ======  =======  =======
-power (mW)                 12.78   11.09   11.10    14.53
-window (ns)                8.003   8.058   8.001    8.002
-=========================  ======  ======  =======  =======
+============================  ======  ======  =======  =======
+Figure                        tt      ss_hot  ss_cold  ff_cold
+============================  ======  ======  =======  =======
+power (mW)                    12.88   11.25   11.23    14.64
+window (ns)                   8.003   8.000   8.002    8.004
+ring setup, min (ps)          349     294     298      389
+strobe latch setup, min (ps)  96      57      63       124
+CPU time (s)                  470     405     444      532
+============================  ======  ======  =======  =======
 
 ``power_mw`` is the mean current of the bench's vdd source over two word periods (from the
 first rising edge of ``clk250`` after 11.5 ns to the third), times vdd. That source feeds the
@@ -218,18 +245,27 @@ converters supply in the chip. The lane must therefore load each data converter 
 its wire and a 1:8 input before it adds ``power_mw`` to its own supply power for the energy
 per bit.
 
-The bench's earlier ideal clock (vdd swing through 50 ohm and 40 fF, schematic) gave 12.80,
-11.15, 11.12 and 14.55 mW, so the converter clock lowers the figure by 0.1 to 0.5 %.
+``div8_sample_margin_ps`` (ring setup) is the shortest time from an edge of any ring output to
+the next rising edge of ``cki``, and ``div8_latch_margin_ps`` (strobe latch setup) the
+shortest time from an edge of q4 to the next falling edge of ``cki``, both over three edges of
+each output from the start of the window. A late q4 would delay the strobe latch's output
+rather than move it by a period. In a copy of the bench that keeps the converter at 1.14 V and
+puts the divider and the 1:8s at 1.08 V, below the specification's range (ss_hot, schematic),
+the ring setup is 267 ps, the strobe latch setup 56 ps and the window 8.002 ns.
+
+With the ripple divider the bench gave 12.78, 11.09, 11.10 and 14.53 mW, and its earlier ideal
+clock (vdd swing through 50 ohm and 40 fF, schematic) 12.80, 11.15, 11.12 and 14.55 mW.
 
 The bench starts from zero supplies in one transient, as the lane does, because no operating
 point of the deck is found (``doc/failures/cmos-des8-converter-clock.rst``). The clock is held
 until ``vbn`` is up, the converter's pair gates are held at their divider level until 4 ns,
-and the counter is held at count 5 while ck is low until 6.75 ns. The window starts about 8 ns
-after the clock.
+and the divider's ring is held at count 5 while ck is low until 6.75 ns. The window starts
+about 8 ns after the clock.
 
-At ss_hot the window is 58 ps longer than two word periods, because the rising edges of
-``clk250`` move by up to 50 ps from word to word while ck is steady to 2 ps. The cause is a
-small setup margin in the divider's retiming (``doc/failures/cmos-div8-retiming-margin.rst``).
+The rising edges of ``clk250`` follow the falling edges of ck. The few ps by which the window
+exceeds 8 ns follow the converter's high time, which still grows by a few ps over the window
+(``doc/failures/cmos-div8-retiming-margin.rst``). With the ripple divider the window was
+8.058 ns at ss_hot.
 
 Benches
 -------
@@ -242,7 +278,8 @@ Bench                        What it checks
                              divider, from four divider start states; bit errors,
                              bits checked and output delays
 ``benches/des8_energy.sp``   supply power of the eighteen 1:8s and the divider,
-                             clocked through the clock converter
+                             clocked through the clock converter, and the
+                             setup of the divider's ring and strobe latch
 ===========================  ======================================================
 
 In ``demux8`` stream A has its bits centred 60 ps before the clock edge at the converter

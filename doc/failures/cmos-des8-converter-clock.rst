@@ -89,3 +89,6 @@ Notes
 - With a 5 ps maximum step in place of 10 ps the same deck gave 12.774 against 12.777 mW at
   tt (0.02 %), and took 13 minutes against 9, so the bench keeps 10 ps. Larger steps and the
   default solver were not tried.
+- The ripple counter and retiming flip-flop named above have since become the four stages of
+  a Johnson ring (``doc/failures/cmos-div8-retiming-margin.rst``), and the switches now hold
+  those four stages at count 5.
