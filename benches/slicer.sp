@@ -1,5 +1,9 @@
 * slicer: thresholds, clock-to-Q, swing, sensitivity, headroom and supply current
 .nodeset v(iref)=1.7 v(vbn)=0.93
+* dacbias at its tt operating point; without these the first operating point failed at tt
+.nodeset v(vbdac)=0.92 v(vbcas)=1.53 v(xdb.fgate)=1.75 v(xdb.uref)=0.92 v(xdb.sd)=0.59
+.nodeset v(xdb.cref)=1.56 v(xdb.cs)=0.51 v(xdb.tbias)=1.0 v(xdb.ptail)=0.57 v(xdb.xd)=0.49
+.nodeset v(xdb.pg)={vcc-1.19} v(xdb.pgb)={vcc-1.12}
 .nodeset v(ckp)={vcc-1.16} v(ckn)={vcc-0.88} v(cdp)={vcc-1.13} v(cdn)={vcc-0.85}
 
 * SUPPLIES AND BIAS
@@ -119,9 +123,7 @@ xsb4 ckn ckp vbn vcc 0 clockpair units=10
 .csparam vccdeck = {vcc}
 
 * OUTPUT LOAD
-* Gray decoder input, one CML flip-flop input and 100 um of wire
-xcqp qp 0 cparasitic c=15f
-xcqn qn 0 cparasitic c=15f
+* Gray decoder input and one CML flip-flop input; the slicer cell holds the 100 um of wire
 xql1 l1n qp el1 0 npn13G2 Nx=1 selft=0
 xql2 l1p qn el1 0 npn13G2 Nx=1 selft=0
 xql3 l2n qp el2 0 npn13G2 Nx=1 selft=0

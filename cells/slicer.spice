@@ -19,12 +19,12 @@ XRln vcc pan vss rppd w=1u l=2.06u
 * keep the DAC capacitance off the emitters; equal on both sides
 XMcp ep vbcas cp vss sg13_hv_nmos w=36u l=0.45u ng=6
 XMcn en vbcas cn vss sg13_hv_nmos w=36u l=0.45u ng=6
-XMkp cp vbdac vss vss sg13_hv_nmos w=2.4u l=4u   ; 2.5 uA keeps each cascode on at code 0
-XMkn cn vbdac vss vss sg13_hv_nmos w=2.4u l=4u
+XMkp cp vbdac vss vss sg13_hv_nmos w=1.1u l=2.2u   ; half a DAC unit, 2.5 uA keeps each cascode on at code 0
+XMkn cn vbdac vss vss sg13_hv_nmos w=1.1u l=2.2u
 
 * THRESHOLD AND TRIM DACS
-Xth cp cn th0 th1 th2 th3 th4 th5 th6 ths vbdac vcc vss thdac unit=5 bits=7
-Xof cp cn of0 of1 of2 of3 of4 of5 vss ofs vbdac vcc vss thdac unit=1.31 bits=6
+Xth cp cn th0 th1 th2 th3 th4 th5 th6 ths vbdac vcc vss thdac
+Xof cp cn of0 of1 of2 of3 of4 of5 ofs vbdac vcc vss trimdac
 
 * MASTER LATCH
 * tracks while ckn is high, holds from the rising edge of ckp - ckn
@@ -58,5 +58,7 @@ XQst ts vbn ets vss npn13G2 Nx=10 selft=0
 XRst ets vss vss rppd w=1u l=5.3u m=10
 XRsp vcc qp vss rppd w=1u l=0.82u              ; 280 ohm, 0.28 V at 1 mA
 XRsn vcc qn vss rppd w=1u l=0.82u
+XWqp qp vss cparasitic c=15f                   ; 100 um to the decoder
+XWqn qn vss cparasitic c=15f                   ; 100 um
 
 .ends slicer

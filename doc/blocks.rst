@@ -117,6 +117,7 @@ ctle1          first emitter-degenerated CTLE stage, 3-bit peaking code
 ctle2          second CTLE stage, one output stage per bank
 slicer         preamplifier with threshold and offset DACs, master and slave latch
 thdac          signed threshold current DAC of the slicer
+trimdac        signed offset trim current DAC of the slicer
 dacbias        shared reference of the slicer DACs
 gray           thermometer-to-Gray decoder, one per bank
 cml_latch      CML latch of the demultiplexers and dividers

@@ -274,17 +274,18 @@ they are open until the runs that cover them exist.
      - The DAC gate line vbdac needed about half a microsecond, so every threshold was off in
        the first lane trials.
      - prbs_typical, thresholds for the first microsecond
-     - The unit diode in ``dacbias`` is closed through a long device, and a follower from
-       its drain (up to 4.4 mA, clamped at 1/50) drives the line until the diode carries its
-       current; ``vbcas`` gets a comparator pull-up while that start-up runs
-       (``doc/failures/slicer-dacbias-startup.rst``).
+     - First a start-up follower that stopped when the unit diode carried its current
+       (``doc/failures/slicer-dacbias-startup.rst``). Now the DAC units are 2.2/2.2 um, about a
+       sixth of the gate, and ``dacbias`` holds ``vbdac`` with an always-on follower set by a
+       replica loop and ``vbcas`` with an always-on pull-up buffer
+       (``doc/failures/slicer-dac-gate-line.rst``).
      - ``dacbias`` at four corners (``make startup``; not in CI, as no row uses it); ``lane``
        prints each slicer's share of ones and fails when a bank's slicers are not clearly
        ordered
-     - partly fixed: ``vbdac`` within 1 % 27.0, 28.2, 32.9 and 28.0 ns after the reference
-       (``dacbias``, schematic, tt, ss_hot, ss_cold, ff_cold), against 0.75 us; the aim of a
-       few ns is open (``dacbias_settle`` in ``signoff/pending``), so the lane launches its
-       first symbol at 30 ns
+     - partly fixed: a slicer's threshold current within 1 % 8.1, 9.6, 10.8 and 9.8 ns after
+       the reference (``dacbias``, schematic, tt, ss_hot, ss_cold, ff_cold) with the present
+       units and follower, against 0.75 us at first and 27.0 to 32.9 ns with the
+       first start-up; the aims left open are in ``dacbias_settle`` (``signoff/pending``)
 
 Two more faults of the lane were found in its own waveforms while these were repaired. Each has
 its note.

@@ -3,9 +3,9 @@ Slicer
 
 Each bank has three data slicers and one error slicer. A slicer is a degenerated HBT
 preamplifier that also adds the threshold and offset-trim currents, a CML master latch and
-a CML slave latch. Three cells make it up: ``slicer``, ``thdac`` (instantiated twice in each
-slicer, for the threshold and for the trim) and ``dacbias`` (one per lane). Every figure
-below is from the schematic with estimated wire loads.
+a CML slave latch. Four cells make it up: ``slicer``, ``thdac`` (the threshold DAC),
+``trimdac`` (the offset trim) and ``dacbias`` (one per lane). Every figure below is from the
+schematic with estimated wire loads.
 
 Design
 ------
@@ -51,65 +51,79 @@ DAC cascodes
 
 A thick-oxide NMOS cascode (36 um, gate on ``vbcas``) sits between each emitter and the DACs,
 with a 2.5 uA keep-alive current under it. Both emitters see the same small drain
-capacitance at every code, and the DAC node behind the cascode (about 0.3 to 0.9 V) can carry
-the capacitance of large, well-matched units (``doc/failures/slicer-dac-capacitance.rst``).
-The cascode source stays under 1 V at every corner and code, which keeps the thin-oxide bit
-switches within 1.32 V.
+capacitance at every code, and the DAC node behind the cascode (about 0.4 to 0.9 V) carries
+the drain capacitance of the units (``doc/failures/slicer-dac-capacitance.rst``). The
+cascode source stays under 1 V at every corner and code, which keeps the thin-oxide bit
+switches within 1.32 V. The cascode does not hold the DAC node at one voltage: its source
+falls by about 0.4 V from code 0 to full scale, which the units' output conductance turns into
+the DAC's integral nonlinearity (see the results).
 
-thdac
-~~~~~
+thdac and trimdac
+~~~~~~~~~~~~~~~~~
 
-- Binary thick-oxide units, W/L = 8/4 um per 4.94 uA, as one device per bit with m = 2^k.
-  The units copy ``vbdac`` at the same density as the diode in ``dacbias``.
+- ``thdac`` is the 7-bit threshold DAC: binary thick-oxide units of W/L = 2.2/2.2 um per
+  4.94 uA, one device per bit with m = 2^k. ``trimdac`` is the 6-bit trim DAC with units of
+  0.8/3.2 um, a quarter of the threshold unit's W/L at the same overdrive, so its step is a
+  quarter of a threshold step. All units copy ``vbdac`` at the density of the sense units in
+  ``dacbias``.
 - A thin-oxide switch in each unit drain, gate on the 1.2 V code bit. An off unit pulls its
   own drain to vss, so no node floats.
-- A keep-alive sink on the summing node (about 75 nA by its size ratio to a unit) holds the
+- A keep-alive sink on the summing node (about 0.15 uA by its size ratio to a unit) holds the
   on sign switch in conduction at code 0, where every bit is off and nothing else holds that
-  node. It shifts the threshold by about 0.03 mV, inside calibration.
+  node. It shifts the threshold by about 0.06 mV, inside calibration.
 - A sign switch pair of thick-oxide NMOS steers the summed current to ``outp`` or ``outn``.
   Their gates come from a vcc-level shifter (a pull-down against an always-on load, then
   two inverters that drive the two switch gates), because a 1.2 V gate cannot turn a
-  thick-oxide switch on at the 0.3 to 0.8 V of the DAC node. The shifter draws 2.5 to 6 uA
+  thick-oxide switch on at the 0.4 to 0.9 V of the DAC node. The shifter draws 2.5 to 6 uA
   when ``bs`` is high. The load only charges the first inverter's input, so the sign is
   right within 2 ns of vcc at power-up and of a sign change
   (``doc/failures/slicer-sign-shifter-start.rst``).
-- ``unit`` scales every width (5 for the threshold DAC, 1.31 for the trim, whose narrower
-  units run 5 % under their width ratio). ``bits = 6`` leaves out the MSB for the trim DAC.
+
+The units are cascoded, so they need no length for output conductance, and their size is set
+by matching. A threshold unit has 4.8 um2 of gate, 0.15 of the earlier 8/4 um unit, and a
+trim unit 2.6 um2. The units of eight slicers and the diodes in ``dacbias`` hang about
+6,700 um2 of gate on ``vbdac``, against about 37,000 um2 before. The MSB step, where all 127
+units change, sets the largest DNL under mismatch, and the smaller units raise it
+(``doc/failures/slicer-dac-matching.rst``).
 
 dacbias
 ~~~~~~~
 
-A thick-oxide PMOS mirror turns the 100 uA ``ibdac`` sink of ``bias`` into 100 uA into a
-diode of twenty threshold units (``vbdac``) and 25 uA into a replica of the cascode at
-full-scale density over an 18 kohm rppd (``vbcas``, about 0.45 V above the cascode threshold
-plus overdrive). A 1.4 pF capacitor holds ``vbcas``. One ``dacbias`` feeds all eight slicers.
+A thick-oxide PMOS mirror turns the 100 uA ``ibdac`` sink of ``bias`` into the currents of the
+block. ``vbdac`` is driven by an NMOS follower and ``vbcas`` by a PMOS pull-up, both always on,
+so both lines are held at a low impedance in operation and no start-up circuit has to stop.
 
-The two lines carry about 140 pF of thick-oxide gate, nearly all of it in the L = 4 um DAC
-units, and the mirror currents alone took 0.75 us to charge it
-(``doc/failures/slicer-dacbias-startup.rst``). So ``dacbias`` has its own start-up:
+- Forty DAC units (``XMs``) take 200 uA from the mirror through a cascode at the slicer
+  cascode's mid-scale density, so they run at about the drain voltage of the slicers' units
+  at mid-scale. Their
+  drain node ``fgate`` is the gate of two followers. The replica follower ``XMr`` (80 uA)
+  drives ``uref``, the sense units' gate, against a diode of sixteen units. ``fgate`` therefore
+  settles where ``uref`` is the gate voltage at which a unit carries 5 uA.
+- The line follower ``XMf`` is five replicas wide and drives ``vbdac`` against a diode of 80
+  units (400 uA), five times the replica's load at the same density. Its gate, source and
+  drain voltages equal the replica's, so ``vbdac`` equals ``uref``. The follower and the
+  diode hold ``vbdac`` in operation. Only the replica node is inside the loop, so the
+  line's capacitance does not limit the loop's phase margin.
+- A replica of the preamp cascode at full-scale density over a 20 kohm rppd sets ``cref``
+  (0.5 V at the replica's source, the DAC node at full scale). A pair compares ``vbcas``
+  with ``cref`` and drives an 8:1 PMOS pull-up of up to 400 uA against a load of eight
+  replicas, which take 200 uA at balance. An NMOS pre-charge follower with its gate on
+  ``cref`` brings ``vbcas`` to a threshold under ``cref`` as soon as the reference is on and is
+  off in operation. A follower cannot drive ``vbcas`` itself, because ``vbcas`` sits only
+  0.7 V under vcc at ss_hot. A 0.7 pF capacitor holds ``vbcas`` against the kick of another
+  slicer's code step.
 
-- The unit diode is closed through a long NMOS (XMdc, about 0.6 Mohm) rather than a wire.
-  While the diode carries less than the mirror's 100 uA, its drain ``dsense`` rises above
-  ``vbdac``, and a wide NMOS follower (XMsu) drives the line from it with up to 4.4 mA. A
-  diode from ``dsense`` to the line (XMk, 1/50 of the follower) damps the loop.
-- While ``dsense`` leads the line, ``idle`` is low. This biases a comparator between the
-  replica drain and ``vbcas``, which drives a PMOS pull-up of up to 0.8 mA. A follower
-  cannot serve ``vbcas``, because it sits only 0.72 V under vcc at ss_hot.
-- Once the diode carries its 100 uA, ``dsense`` equals ``vbdac``, ``idle`` returns to vcc
-  and an NMOS switch closes the replica onto ``vbcas``. The start-up devices are then off
-  (below); their leakage is not printed by any bench.
+The transient from zero ends within 0.02 % of the operating point at every corner (dacbias
+bench), and with the reference off every current of the block is off. ``dacbias`` draws 1.07 to 1.10 mA from vcc, about 0.85 mA more
+than the 0.23 mA that the earlier block's mirror ratios gave once its start-up was off
+(2.1 mW at 2.5 V, 0.07 pJ/bit). The pull-up loop has a low gain, so ``vbcas`` sits a few
+tens of millivolts under ``cref``. The slicers' units still keep 0.11 V or more of drain
+voltage above saturation at full scale (results).
 
-With the reference on there is one operating point. The follower and the window device need
-``dsense`` a threshold above ``vbdac``, but at DC the line takes no current, so XMdc carries
-none and ``dsense`` equals ``vbdac``. The comparator has no tail current unless ``idle`` is
-low. The mirror is 1 um long, because the slower gate of a 2 um mirror delayed the start-up
-and raised its overshoot. Its copies run 0.1 to 0.3 % higher, which calibration takes out.
-
-The sequencer must wait for the bias before calibration. The DAC current moves by about 6 %
-for 1 % of ``vbdac`` (the units' gm/Id is 7.7 /V), so the 1 % settling below is not enough.
-``vbdac`` comes within 0.1 % (0.6 % of DAC current) 0.04 to 1.2 us after the reference step,
-slowest at ss_hot, where the overshoot can only leave through XMdc. Calibration must
-therefore start no sooner than 2 us after the reference reaches 100 uA.
+The sequencer must still wait for the bias before calibration. A slicer's threshold current
+comes within 1 % 8.1 to 10.8 ns after the reference (results). Another slicer's code step
+moves it by up to 4.8 % for about 0.15 ns and by about 2.3 % over the next 2 ns, and it is
+back within 0.1 % 7.3 to 8.9 ns after the step.
 
 Latches
 ~~~~~~~
@@ -135,9 +149,9 @@ The kit draws each HBT's emitter area with 10 % sigma per instance, whatever its
 is 2.6 mV of Vbe per device. A larger device does not help, so the input pair and the master
 data pair each use two Nx=1 instances a side. With one instance a side, 20 fixed-seed
 samples at tt gave offsets of -11.4 to +20.9 mV (one sample with a 3.3 sigma device), too
-close to the 31.5 mV trim range. The DAC units (32 um2 each) match to about 1 % and the
-preamplifier resistors to about 1.3 %, so the DAC gain differs between slicers by about
-1.3 %, which the per-slicer level measurement removes.
+close to the 31.5 mV trim range. The DAC gain differs between slicers by the mismatch of the
+degeneration resistors and of the 127 units, which the per-slicer level measurement removes.
+The DAC steps themselves are not calibrated, and their mismatch is in the thdac results.
 
 Ports
 -----
@@ -150,7 +164,9 @@ Ports
    * - slicer
      - inp, inn, ckp, ckn, qp, qn, th0 to th6, ths, of0 to of5, ofs, vbn, vbdac, vbcas, vcc, vss
    * - thdac
-     - outp, outn, b0 to b6, bs, vbdac, vcc, vss (parameters ``unit``, ``bits``)
+     - outp, outn, b0 to b6, bs, vbdac, vcc, vss
+   * - trimdac
+     - outp, outn, b0 to b5, bs, vbdac, vcc, vss
    * - dacbias
      - ibdac, vbdac, vbcas, vcc, vss
 
@@ -173,8 +189,8 @@ Ports
        (``doc/failures/slicer-clock-load.rst``)
    * - qp, qn
      - level A, high near vcc, 0.28 to 0.32 V swing
-     - three HBT bases on 0.5 mA pairs (decoder input and one flip-flop input) and 15 fF
-       (100 um of wire)
+     - three HBT bases on 0.5 mA pairs (decoder input and one flip-flop input); the cell holds
+       15 fF a side for the 100 um of wire to the decoder
    * - th*, of*, ths, ofs
      - 1.2 V CMOS, static
      - gates only
@@ -193,7 +209,9 @@ Results
 
 From ``benches/slicer.sp`` (schematic, no mismatch) at each corner: the slicer behind the real
 CTLE2 at eq = 6, clocked by ``clkbuf`` with the loads listed under Ports. The threshold errors
-are taken against 2 mV a code, so away from tt they mostly show that corner's step.
+are taken against 2 mV a code, so away from tt they mostly show that corner's step. The tt and
+ss_hot columns are from the present DACs, with the output wire in the cell. The ss_cold and
+ff_cold columns are from the earlier 8/4 um units and have not been run again.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +222,7 @@ are taken against 2 mV a code, so away from tt they mostly show that corner's st
      - ss_cold
      - ff_cold
    * - clock swing at the slicer, single-ended (V)
-     - 0.299
+     - 0.298
      - 0.309
      - 0.319
      - 0.280
@@ -219,43 +237,43 @@ are taken against 2 mV a code, so away from tt they mostly show that corner's st
      - -0.377
      - -0.318
    * - threshold step (mV a code)
-     - 2.007
-     - 2.164
+     - 1.980
+     - 2.087
      - 2.152
      - 1.848
    * - threshold at code 0 (mV)
      - -0.15
-     - 0.01
+     - -0.15
      - -0.02
      - -0.02
    * - threshold error at +50 / -50 codes (mV)
-     - 0.46 / -0.47
-     - 4.41 / -4.41
+     - 0.12 / -0.10
+     - 2.79 / -2.96
      - 4.15 / -4.07
      - -3.33 / 3.33
    * - threshold error at +100 / -100 codes (mV)
-     - 0.96 / -1.04
-     - 8.84 / -8.82
+     - 0.05 / -0.02
+     - 5.40 / -5.60
      - 8.29 / -8.26
      - -7.01 / 6.95
    * - threshold at +127 / -127 (mV)
-     - 255.0 / -254.7
-     - 274.9 / -274.9
+     - 251.4 / -251.5
+     - 265.0 / -265.1
      - 273.3 / -273.3
      - 234.3 / -235.0
    * - threshold INL (mV)
-     - 0.71
-     - 0.62
+     - 1.07
+     - 1.23
      - 0.69
      - 0.67
    * - trim at +63 (mV)
-     - 32.0
-     - 34.5
+     - 32.2
+     - 33.8
      - 34.2
      - 29.3
    * - hysteresis (mV)
-     - 1.37
-     - 1.36
+     - 0.60
+     - 1.32
      - 1.36
      - 0.78
    * - smallest input resolved within 35 ps (mV)
@@ -280,17 +298,17 @@ are taken against 2 mV a code, so away from tt they mostly show that corner's st
      - 7.9
    * - vcc current at code 0 / full scale (mA)
      - 2.08 / 2.71
-     - 2.08 / 2.70
+     - 2.08 / 2.68
      - 2.09 / 2.71
      - 2.09 / 2.71
    * - code pin current (uA)
-     - 0.0003
+     - 0.0002
      - 0.0000
      - 0.0000
      - 0.0018
    * - smallest tail Vce, preamplifier / master / slave (V)
      - 0.970 / 0.550 / 0.540
-     - 0.885 / 0.496 / 0.485
+     - 0.886 / 0.496 / 0.485
      - 0.775 / 0.307 / 0.297
      - 1.081 / 0.647 / 0.639
    * - smallest tail Vce of the slicer (V)
@@ -299,8 +317,8 @@ are taken against 2 mV a code, so away from tt they mostly show that corner's st
      - 0.297
      - 0.639
    * - largest Vce / forward Vbc (V)
-     - 1.33 / 0.61
-     - 1.24 / 0.61
+     - 1.33 / 0.60
+     - 1.24 / 0.60
      - 1.24 / 0.67
      - 1.45 / 0.58
    * - DAC node, highest (V)
@@ -328,9 +346,11 @@ which the runs now leave out.
 At tt the earlier bench, whose own follower buffer gave 13 to 14 ps clock edges into 40 fF
 of stand-in load, measured 12.0 ps from clock to output and tail Vce of 0.60 and 0.59 V for
 master and slave. On ``clkbuf`` the edges are 16.9 ps and these read 12.5 ps and 0.55 and
-0.54 V. The largest hysteresis is read at the full-scale codes, whose fine ramp moves
-0.63 mV a decision, about half of the 1.37 mV read at tt. Code 0, on a ramp of 0.31 mV a decision,
-reads 0.60 mV.
+0.54 V. The bench resolves hysteresis only to its ramp's step, 0.31 mV a decision near
+code 0 and 0.63 mV at full scale. At tt the largest hysteresis is 0.60 mV, against 1.37 mV with
+the earlier DACs, which read it at the full-scale codes. The threshold INL at tt is 1.07 mV,
+against 0.71 mV with the 8/4 um units, because the shorter units follow the DAC node's fall
+with code (thdac results).
 
 The smallest input is the smallest group of the toggle run whose decisions all have the
 right sign 35 ps and 110 ps after the clock crossing. At ss_hot the master latch regenerates
@@ -338,31 +358,11 @@ slowly, so the output crosses zero 38 ps after the clock at 2 mV, and the figure
 5.2 mV. Every decision is still right 110 ps after the clock down to 0.5 mV
 (``doc/failures/slicer-regeneration.rst``).
 
-From ``benches/thdac.sp`` at tt:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-   * - threshold DAC step / full scale (uA)
-     - 4.94 / 627.1
-   * - threshold DAC INL / DNL (LSB)
-     - 0.069 / 0.029
-   * - trim DAC step / full scale (uA)
-     - 1.24 / 78.1
-   * - trim DAC INL / DNL (LSB)
-     - 0.053 / 0.105
-
-Start-up
-~~~~~~~~
-
-From ``benches/dacbias.sp`` (schematic) at four corners: ``bias`` and ``dacbias`` with the
-threshold DAC, trim DAC, cascodes and keep-alive sinks of eight slicers, codes +64 and -32.
-vdd and vcc are up before the reference steps from 0 to 100 uA in 0.1 ns. A second run holds
-the reference on while vcc ramps. A settling time runs from the reference reaching 100 uA
-(or from the end of the vcc ramp) to the last time the line is more than 1 % from its
-operating-point value, and the bench fails if a line is outside 1 % at the end of the run.
+From ``benches/thdac.sp`` (schematic): one slicer's threshold and trim DACs under its
+cascodes and keep-alive sinks, fed by ``bias`` and ``dacbias``, with the emitters held at
+vcc - 1.35 V (the input common mode at vcc - 0.5 V). Each code is an operating point. The step
+and INL come from the line through the end codes, the DNL from adjacent codes, and the
+margin is the MSB units' drain voltage above their saturation voltage at full scale.
 
 .. list-table::
    :header-rows: 1
@@ -372,54 +372,144 @@ operating-point value, and the bench fails if a line is outside 1 % at the end o
      - ss_hot
      - ss_cold
      - ff_cold
-   * - ``vbdac`` within 1 % after the reference step (ns)
-     - 27.0
-     - 28.2
-     - 32.9
-     - 28.0
-   * - ``vbcas`` within 1 % after the reference step (ns)
-     - 22.1
-     - 24.0
-     - 27.4
-     - 21.1
+   * - threshold DAC step / full scale (uA)
+     - 4.87 / 618.4
+     - 4.75 / 603.9
+     - 4.76 / 604.5
+     - 4.90 / 623.0
+   * - threshold DAC INL / DNL (LSB)
+     - 0.57 / 0.073
+     - 0.63 / 0.080
+     - 0.30 / 0.058
+     - 0.58 / 0.073
+   * - trim DAC step / full scale (uA)
+     - 1.26 / 79.2
+     - 1.22 / 76.9
+     - 1.22 / 77.2
+     - 1.28 / 80.5
+   * - trim DAC INL / DNL (LSB)
+     - 0.11 / 0.22
+     - 0.13 / 0.25
+     - 0.10 / 0.20
+     - 0.13 / 0.20
+   * - MSB unit drain at full scale / margin over saturation (V)
+     - 0.413 / 0.139
+     - 0.423 / 0.107
+     - 0.421 / 0.165
+     - 0.379 / 0.128
+
+The INL is a bow. The DAC node falls by about 0.4 V from code 0 to full scale, and the units'
+current falls with it through their output conductance, so the step at full scale is about
+3 % smaller than near code 0. The 8/4 um units gave 0.31 LSB in the same bench at tt. The trim
+DAC's DNL is its LSB units', whose width ratio to the larger units is not exact.
+
+With the kit's mismatch, the ``thdac_dnl`` row's five fixed-seed samples at tt give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - five samples, tt
+   * - threshold DAC step (uA)
+     - 4.72 to 5.01
+   * - threshold DAC INL / DNL (LSB)
+     - 0.70 to 0.91 / 0.15 to 0.74
+   * - trim DAC INL / DNL (LSB)
+     - 0.23 to 0.42 / 0.22 to 0.56
+
+The largest DNL falls on the MSB transitions and misses the row's 0.5 LSB in one sample
+(``doc/failures/slicer-dac-matching.rst``). The step moves with the mismatch of the sense units
+and the mirror in ``dacbias``, which is common to all slicers.
+
+Start-up
+~~~~~~~~
+
+From ``benches/dacbias.sp`` (schematic) at four corners: ``bias`` and ``dacbias`` with the
+DACs, cascodes and keep-alive sinks of eight slicers as in ``cells/slicer.spice``. vdd comes up
+first, vcc ramps over 0.5 to 1.5 ns and the reference over 1.5 to 2 ns, as in the lane. One
+slicer is read at threshold code +127 and trim code -63, the others hold the lane's codes. A
+settling time runs from the reference reaching 100 uA (2 ns) to the last time that slicer's
+threshold or trim current, read at the emitter, is more than 1 % from its operating-point
+value, and the bench fails if a current is outside 1 % at the end of the 40 ns run. A second
+run starts from the operating point and steps another slicer from +64 to +127 in 50 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - threshold current within 1 % after the reference (ns)
+     - 8.1
+     - 9.6
+     - 10.8
+     - 9.8
+   * - trim current within 1 % after the reference (ns)
+     - 8.3
+     - 9.3
+     - 8.8
+     - 9.7
    * - overshoot ``vbdac`` / ``vbcas`` (%)
-     - 0.21 / 0.59
-     - 0.32 / 0.81
-     - none / none
-     - 0.05 / 0.53
-   * - reference on during the vcc ramp, ``vbdac`` / ``vbcas`` within 1 % after the ramp (ns)
-     - 25.5 / 20.2
-     - 27.1 / 22.5
-     - 31.4 / 25.5
-     - 25.3 / 18.1
-   * - overshoot with the reference on during the ramp (%)
-     - 0.21 / 0.61
-     - 0.33 / 0.90
-     - none / 0.04
-     - 0.05 / 0.54
+     - 0.009 / 0.13
+     - 0.007 / 0.05
+     - 0.014 / 0.14
+     - 0.008 / 0.11
+   * - ``vbdac`` / ``vbcas`` (V)
+     - 0.920 / 1.527
+     - 0.942 / 1.679
+     - 0.982 / 1.629
+     - 0.881 / 1.373
+   * - ``vbcas`` from the replica ``cref`` (mV)
+     - -35
+     - -47
+     - -37
+     - -31
    * - DAC node, highest during start-up (V)
      - 0.78
-     - 0.85
      - 0.77
-     - 0.76
+     - 0.70
+     - 0.86
+   * - ``dacbias`` current from vcc (mA)
+     - 1.10
+     - 1.07
+     - 1.08
+     - 1.10
+   * - another slicer's step from +64 to +127: largest change / back within 0.1 % (% / ns)
+     - 4.2 / 7.8
+     - 3.6 / 8.9
+     - 4.8 / 7.3
+     - 4.1 / 7.3
+   * - the stepped slicer's own current within 1 % after the step (ns)
+     - 2.7
+     - 3.0
+     - 3.3
+     - 2.7
+   * - deck CPU time (s), 192 simulated ns, on a machine shared with other runs
+     - 92
+     - 86
+     - 116
+     - 107
 
-The signoff netlist of ``thdac`` drops the ``.if`` around the MSB units, so in these runs the
-6-bit trim DACs carry them too, which is about 12 % more gate on ``vbdac`` than the slicers
-have. The same deck run in ngspice from the cells as written gives 24.0, 25.0, 29.2 and
-24.8 ns for ``vbdac`` and 21.9, 23.9, 27.0 and 20.9 ns for ``vbcas`` (tt, ss_hot, ss_cold,
-ff_cold).
-
-The fine settling was taken from 1.5 us runs of the same load outside the bench (the eight
-slicers' devices as one instance scaled by eight, cells as written, 20 ps maximum step).
-``vbdac`` came within 0.1 % after 621, 1178, 38 and 170 ns and ``vbcas`` after 116, 477, 44
-and 100 ns (tt, ss_hot, ss_cold, ff_cold).
+The largest change after a code step is a dip of about 0.15 ns: the stepped slicer's cascode
+pulls ``vbcas`` down through its gate capacitance, and the others' DAC nodes give up charge
+into their emitters. The charge that the 63 newly switched units push into ``vbdac`` follows,
+about 2 % for 2 ns at tt. At tt, when the threshold current first stays within 1 %, ``vbdac`` is
+still 14 mV under its final value and ``vbcas`` is still rising, and the two errors of the
+current cancel within 1 %. The settling time moves by a few nanoseconds with small changes to the
+circuit (``doc/failures/slicer-dac-gate-line.rst``), so the lane should keep a margin over
+it.
 
 Simulation notes
 ----------------
 
 - The benches set ``.nodeset v(iref)=1.7 v(vbn)=0.93`` for the bias block. The slicer bench
   also sets the four clock nets of ``clkbuf`` relative to ``vcc``, without which its first
-  operating point failed (``doc/failures/slicer-clock-load.rst``).
+  operating point failed (``doc/failures/slicer-clock-load.rst``). It sets the nodes of
+  ``dacbias`` to their tt operating point as well: with the present ``dacbias`` its first
+  operating point at tt failed without them ("Transient op failed, timestep too small" in the
+  bias block's XQref) and passed with them.
 - The slicer bench sets ``option noopiter`` at every corner but ff_cold, which it tells by
   vcc through ``.csparam``. With a plain Newton start its operating points ran into NaN in the
   self-heating of the bias HBTs and failed at some codes and corners, and at ff_cold gmin
@@ -427,3 +517,4 @@ Simulation notes
   corner.
 - The dacbias bench starts from 0 V and ramps vdd and vcc in the transient. An operating
   point with vcc up and no reference is poorly conditioned, because every line then floats.
+  It prints its own CPU time from ``/proc``.

@@ -63,8 +63,5 @@ These attempts did not work:
 
 The aim of 3 ns was not reached. The follower's current falls with the error, so the last
 percent is set by its transconductance at small current into 140 pF, sensed by a diode of
-100 uA. A start-up amplifier with its own bias during the window would be needed to go faster. By
-hand, charging 140 pF to 0.81 V in 3 ns needs about 38 mA, and stopping within 1 % of the line
-at that rate needs a detector that decides within about 50 ps. Until that exists the lane
-launches its first symbol 30 ns after the start, and ``signoff/pending`` keeps the aim
-(``dacbias_settle``).
+100 uA. This start-up has since been replaced by smaller DAC units and a follower that stays
+on (``doc/failures/slicer-dac-gate-line.rst``).
