@@ -31,9 +31,9 @@ CLOCK_START = 6e-9
 TAP_RUN = 20e-9
 TAP_GRID = 50e-12
 STEP_MAX = 2e-12
-# dacbias brings vbdac within 1 % in 27 to 33 ns of the reference (dacbias bench), and the
-# first symbol is compared about 2 ns after the launch
-LAUNCH = 30e-9
+# dacbias brings each threshold current within 1 % 8.1 to 10.8 ns after the reference
+# (dacbias bench), and the first symbol is compared 2.4 ns after the launch
+LAUNCH = 12e-9
 
 # a slicer clock under this differential swing cannot switch the latch tails
 CLOCK_LEAST = 0.15
