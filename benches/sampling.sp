@@ -163,66 +163,30 @@ let tpin = 0
 let tdel = 0
 
 * SETTLING
-* The first trial waits for vbdac, which comes within 1 % 27 to 33 ns after the reference
-* (dacbias bench), as the lane waits for it before its first symbol. The clock crossing is
-* taken once every 2 ns on the way, relative to the one just before the first trial, and its
-* range over the last 4 ns is clock_settle_ps.
-stop when time > 30n
-tran 1p 68n 0 2p uic
+* The first trial starts at 12 ns, once every threshold current is within 1 % (8.1 to 10.8 ns
+* after the reference in the dacbias bench), as the lane launches its first symbol. The clock
+* crossing is taken at 8 and 10 ns, relative to the one just before the first trial, and
+* their range is clock_settle_ps.
+stop when time > 12n
+tran 1p 50n 0 2p uic
 set tplot = $curplot
 meas tran tcs8 when v(ckp)=v(ckn) rise=1 from=8n
 meas tran tcs10 when v(ckp)=v(ckn) rise=1 from=10n
-meas tran tcs12 when v(ckp)=v(ckn) rise=1 from=12n
-meas tran tcs14 when v(ckp)=v(ckn) rise=1 from=14n
-meas tran tcs16 when v(ckp)=v(ckn) rise=1 from=16n
-meas tran tcs18 when v(ckp)=v(ckn) rise=1 from=18n
-meas tran tcs20 when v(ckp)=v(ckn) rise=1 from=20n
-meas tran tcs22 when v(ckp)=v(ckn) rise=1 from=22n
-meas tran tcs24 when v(ckp)=v(ckn) rise=1 from=24n
-meas tran tcs26 when v(ckp)=v(ckn) rise=1 from=26n
-meas tran tcs28 when v(ckp)=v(ckn) rise=1 from=28n
-meas tran tc0 when v(ckp)=v(ckn) rise=1 from=29.75n
+meas tran tc0 when v(ckp)=v(ckn) rise=1 from=11.75n
 let ckd = v(ckp) - v(ckn)
-meas tran ckswing pp ckd from=29.5n to=29.875n
-meas tran tapv find v(xq.vt) at=29.875n
-meas tran vbdacv find v(vbdac) at=29.875n
+meas tran ckswing pp ckd from=11.5n to=11.875n
+meas tran tapv find v(xq.vt) at=11.875n
+meas tran vbdacv find v(vbdac) at=11.875n
 let const.tcnext = tc0 + 250p
 let dcross = 1e12*(tcs8 - tc0)
 let ckat8 = dcross - 125*floor(dcross/125 + 0.5)
 let dcross = 1e12*(tcs10 - tc0)
 let ckat10 = dcross - 125*floor(dcross/125 + 0.5)
-let dcross = 1e12*(tcs12 - tc0)
-let ckat12 = dcross - 125*floor(dcross/125 + 0.5)
-let dcross = 1e12*(tcs14 - tc0)
-let ckat14 = dcross - 125*floor(dcross/125 + 0.5)
-let dcross = 1e12*(tcs16 - tc0)
-let ckat16 = dcross - 125*floor(dcross/125 + 0.5)
-let dcross = 1e12*(tcs18 - tc0)
-let ckat18 = dcross - 125*floor(dcross/125 + 0.5)
-let dcross = 1e12*(tcs20 - tc0)
-let ckat20 = dcross - 125*floor(dcross/125 + 0.5)
-let dcross = 1e12*(tcs22 - tc0)
-let ckat22 = dcross - 125*floor(dcross/125 + 0.5)
-let dcross = 1e12*(tcs24 - tc0)
-let ckat24 = dcross - 125*floor(dcross/125 + 0.5)
-let dcross = 1e12*(tcs26 - tc0)
-let ckat26 = dcross - 125*floor(dcross/125 + 0.5)
-let dcross = 1e12*(tcs28 - tc0)
-let ckat28 = dcross - 125*floor(dcross/125 + 0.5)
-let settle4 = max(max(ckat26, ckat28), 0) - min(min(ckat26, ckat28), 0)
+let settle4 = max(max(ckat8, ckat10), 0) - min(min(ckat8, ckat10), 0)
 let ckswingv = ckswing/2
 echo "clock_settle_ps = $&settle4"
 echo "clock_crossing_8ns_ps = $&ckat8"
 echo "clock_crossing_10ns_ps = $&ckat10"
-echo "clock_crossing_12ns_ps = $&ckat12"
-echo "clock_crossing_14ns_ps = $&ckat14"
-echo "clock_crossing_16ns_ps = $&ckat16"
-echo "clock_crossing_18ns_ps = $&ckat18"
-echo "clock_crossing_20ns_ps = $&ckat20"
-echo "clock_crossing_22ns_ps = $&ckat22"
-echo "clock_crossing_24ns_ps = $&ckat24"
-echo "clock_crossing_26ns_ps = $&ckat26"
-echo "clock_crossing_28ns_ps = $&ckat28"
 echo "slicer_clock_swing_v = $&ckswingv"
 echo "tap_at_first_trial_v = $&tapv"
 echo "vbdac_at_first_trial_v = $&vbdacv"
@@ -444,5 +408,7 @@ echo "input_edge_ps = $&edgeps"
 echo "step_direction_spread_ps = $&spread"
 echo "clock_drift_ps = $&drift"
 echo "bisection_failures = $&bad"
+echo "simulated_ns = 50"
+rusage time
 .endc
 .end

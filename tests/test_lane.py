@@ -219,17 +219,19 @@ def settling_current(final, error, settle_at, time):
 def test_threshold_errors_of_known_currents():
     time = np.linspace(0, 20e-9, 20001)
     currents = {
-        "a1": settling_current(-200e-6, 0.05, 12.5e-9, time),
+        "a1": settling_current(-200e-6, 0.05, 14e-9, time),
         "a2": np.zeros_like(time),
-        "a3": settling_current(300e-6, -0.02, 12.5e-9, time),
+        "a3": settling_current(300e-6, -0.02, 14e-9, time),
     }
     codes = {"a1": -38, "a2": 0, "a3": 38}
     errors = lane.threshold_errors(time, currents, codes, 12e-9, 20e-9)
     assert set(errors) == {"a1", "a3"}
     assert errors["a1"] == pytest.approx(5.0, abs=0.01)
     assert errors["a3"] == pytest.approx(-2.0, abs=0.01)
-    later = lane.threshold_errors(time, currents, codes, 13e-9, 20e-9)
+    later = lane.threshold_errors(time, currents, codes, 14e-9, 20e-9)
     assert later["a1"] == pytest.approx(0.0, abs=1e-9)
+    halfway = lane.threshold_errors(time, currents, codes, 13.5e-9, 20e-9)
+    assert halfway["a3"] == pytest.approx(-1.0, abs=0.01)
 
 
 def test_threshold_errors_fail_on_a_dead_or_garbled_current():

@@ -291,9 +291,10 @@ def dac_current(slicer, switch):
 
 
 DAC_SWITCHES = ("msn", "msp")
-# the current at the first compared symbol is averaged over one clock period, the final one
-# over the last nanosecond of the run
-CURRENT_WINDOW = CLOCK_PERIOD
+# The data moves each DAC's current by about 1 % through its cascode, so the current at the
+# first compared symbol is averaged over the first nanosecond of symbols and the final one
+# over the last nanosecond of the run.
+CURRENT_WINDOW = 1e-9
 FINAL_WINDOW = 1e-9
 
 PROBES = (
