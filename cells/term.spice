@@ -7,10 +7,11 @@ xrmn inn ct vss rppd w=8u l=1.538u
 
 * CENTRE TAP
 * 0.69 vcc is the CTLE1 input common mode. 400 uA keeps the drop from the CTLE1 base
-* current small.
+* current small. The decoupling returns to vcc, so the tap follows the vcc ramp at power-up
+* instead of trailing it while the CTLE1 collectors are already near vcc.
 xrtop vcc ct vss rppd w=1u l=7.19u            ; 1.94 kohm
 xrbot ct vss vss rppd w=1u l=16.31u           ; 4.31 kohm
-xcct ct vss cap_cmim w=30u l=30u              ; 1.35 pF
+xcct ct vcc cap_cmim w=30u l=30u              ; 1.35 pF
 
 * TRIM LEGS
 * Each leg is a thick-oxide PMOS across the pads, sized for its binary share of
