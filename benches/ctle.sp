@@ -6,9 +6,6 @@
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 iref vcc iref 100u
-xbias iref vbn ibdac ibpi vcc 0 bias
-xdacbias ibdac vbdac vbcas vcc 0 dacbias
-rpi vcc ibpi 2k
 
 * SOURCE
 * 50 ohm a side, noisy, as the transmitter's own output resistance
@@ -19,19 +16,14 @@ rsn sn snc 50
 csp spc rxp 1u
 csn snc rxn 1u
 
-* PADS AND FRONT END
-xpadp rxp vcc 0 pad_esd
-xpadn rxn vcc 0 pad_esd
-xwp rxp 0 cparasitic c=8f                     ; 50 um from pad to termination and CTLE, estimate
-xwn rxn 0 cparasitic c=8f
-xterm rxp rxn t0 t1 t2 t3 cal vcc vdd 0 term
+* FRONT END AND SLICER LOAD
+.include $ROOT/benches/include/frontend.spice
+.include $ROOT/benches/include/guesses.spice
 vt0 t0 0 {vdd}
 vt1 t1 0 0
 vt2 t2 0 {vdd}
 vt3 t3 0 0
 vcal cal 0 0
-xctle1 rxp rxn m1p m1n eq0 eq1 eq2 vbn vcc vdd 0 ctle1
-xctle2 m1p m1n oap oan obp obn eq0 eq1 eq2 vbn vcc vdd 0 ctle2
 veq0 eq0 0 {vdd}
 veq1 eq1 0 {vdd}
 veq2 eq2 0 {vdd}
@@ -43,44 +35,6 @@ vckp ckip 0 {vcc-0.33}
 vckn ckin 0 {vcc-0.03}
 rckp ckip pip 50
 rckn ckin pin 50
-xclkbuf pip pin ckp ckn cdp cdn vbn vcc 0 clkbuf
-
-* SLICERS
-* thresholds at the lane's tt codes (-38, 0, +38 and +57 steps), no offset trim
-xa1 oap oan ckp ckn a1p a1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xa2 oap oan ckp ckn a2p a2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xa3 oap oan ckp ckn a3p a3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xae oap oan ckp ckn aep aen vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xb1 obp obn ckn ckp b1p b1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xb2 obp obn ckn ckp b2p b2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xb3 obp obn ckn ckp b3p b3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xbe obp obn ckn ckp bep ben vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xwap oap 0 cparasitic c=22f                   ; 150 um at 0.15 fF/um, estimate
-xwan oan 0 cparasitic c=22f
-xwbp obp 0 cparasitic c=22f
-xwbn obn 0 cparasitic c=22f
-
-* OPERATING POINT GUESS
-* At ff_cold, Newton from zero puts a NaN into the self-heating of the bias HBTs with this load,
-* and no continuation method recovers. These guesses are the tt operating point of this deck,
-* and the slicer DAC chain (emitters, cascodes, DAC sums) is the part that cannot be left out.
-* At the other corners they send the first Newton run into gmin stepping for over 30 minutes,
-* so they apply at ff_cold only.
-.if (vcc > 2.6)
-.nodeset v(iref)=1.69 v(vbn)=0.93 v(ibdac)=1.28 v(ibpi)=2.30 v(vbdac)=0.81 v(vbcas)=1.50
-.nodeset v(xbias.cref)=1.40 v(xbias.eref)=0.143 v(xbias.cbh)=2.36 v(xbias.edac)=0.143 v(xbias.cpi)=1.45 v(xbias.epi)=0.143
-.nodeset v(xdacbias.dsense)=0.81 v(xdacbias.csense)=1.50 v(xdacbias.xr)=0.458 v(xdacbias.tail)=1.18 v(xdacbias.tailbias)=0.068 v(xdacbias.copy)=0.061
-.nodeset v(xdacbias.idle)={vcc} v(xdacbias.tailsrc)={vcc} v(xdacbias.pullgate)={vcc}
-.nodeset v(rxp)=1.71 v(rxn)=1.71 v(m1p)=1.95 v(m1n)=1.95 v(oap)=2.15 v(oan)=2.15 v(obp)=2.15 v(obn)=2.15
-.nodeset v(xa1.ep)=1.35 v(xa1.en)=1.35 v(xa1.mid)=1.30 v(xa1.cp)=0.58 v(xa1.cn)=0.58 v(xa1.xth.sum)=0.57 v(xa1.xof.sum)=0.58
-.nodeset v(xa2.ep)=1.35 v(xa2.en)=1.35 v(xa2.mid)=1.30 v(xa2.cp)=0.58 v(xa2.cn)=0.58 v(xa2.xth.sum)=0.57 v(xa2.xof.sum)=0.58
-.nodeset v(xa3.ep)=1.35 v(xa3.en)=1.35 v(xa3.mid)=1.30 v(xa3.cp)=0.58 v(xa3.cn)=0.58 v(xa3.xth.sum)=0.57 v(xa3.xof.sum)=0.58
-.nodeset v(xae.ep)=1.35 v(xae.en)=1.35 v(xae.mid)=1.30 v(xae.cp)=0.58 v(xae.cn)=0.58 v(xae.xth.sum)=0.57 v(xae.xof.sum)=0.58
-.nodeset v(xb1.ep)=1.35 v(xb1.en)=1.35 v(xb1.mid)=1.30 v(xb1.cp)=0.58 v(xb1.cn)=0.58 v(xb1.xth.sum)=0.57 v(xb1.xof.sum)=0.58
-.nodeset v(xb2.ep)=1.35 v(xb2.en)=1.35 v(xb2.mid)=1.30 v(xb2.cp)=0.58 v(xb2.cn)=0.58 v(xb2.xth.sum)=0.57 v(xb2.xof.sum)=0.58
-.nodeset v(xb3.ep)=1.35 v(xb3.en)=1.35 v(xb3.mid)=1.30 v(xb3.cp)=0.58 v(xb3.cn)=0.58 v(xb3.xth.sum)=0.57 v(xb3.xof.sum)=0.58
-.nodeset v(xbe.ep)=1.35 v(xbe.en)=1.35 v(xbe.mid)=1.30 v(xbe.cp)=0.58 v(xbe.cn)=0.58 v(xbe.xth.sum)=0.57 v(xbe.xof.sum)=0.58
-.endif
 
 .control
 set num_threads=1

@@ -13,9 +13,6 @@ vdd vdd 0 dc {vdd} pwl(0 0 0.5n {vdd})
 vcc vcc 0 dc {vcc} pwl(0 0 0.5n 0 1.5n {vcc})
 iref vcc iref dc 100u pwl(0 0 1.5n 0 2n 100u)
 rref vcc iref 10meg
-xbias iref vbn ibdac ibpi vcc 0 bias
-xdacbias ibdac vbdac vbcas vcc 0 dacbias
-rpi vcc ibpi 2k
 
 * PORT
 * 50 ohm a side; the series capacitors keep the port out of the DC measurement
@@ -45,15 +42,10 @@ vt1 t1 s1 dc 0
 vt2 t2 s2 dc 0
 vt3 t3 s3 dc 0
 
-* PADS AND FRONT END
-xpadp rxp vcc 0 pad_esd
-xpadn rxn vcc 0 pad_esd
-xwp rxp 0 cparasitic c=8f                     ; 50 um from pad to termination and CTLE, estimate
-xwn rxn 0 cparasitic c=8f
-xterm rxp rxn t0 t1 t2 t3 cal vcc vdd 0 term
+* FRONT END AND SLICER LOAD
+.include $ROOT/benches/include/frontend.spice
+.include $ROOT/benches/include/guesses.spice
 vcal cal 0 0
-xctle1 rxp rxn m1p m1n eq0 eq1 eq2 vbn vcc vdd 0 ctle1
-xctle2 m1p m1n oap oan obp obn eq0 eq1 eq2 vbn vcc vdd 0 ctle2
 veq0 eq0 0 dc {vdd} pwl(0 0 0.5n {vdd})
 veq1 eq1 0 dc {vdd} pwl(0 0 0.5n {vdd})
 veq2 eq2 0 dc {vdd} pwl(0 0 0.5n {vdd})
@@ -66,48 +58,16 @@ eckp ckip 0 vcc 0 {1 - 0.33/vcc}
 eckn ckin 0 vcc 0 {1 - 0.03/vcc}
 rckp ckip pip 50
 rckn ckin pin 50
-xclkbuf pip pin ckp ckn cdp cdn vbn vcc 0 clkbuf
 
-* SLICERS
-* thresholds at the lane's tt codes (-38, 0, +38 and +57 steps), no offset trim
-xa1 oap oan ckp ckn a1p a1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xa2 oap oan ckp ckn a2p a2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xa3 oap oan ckp ckn a3p a3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xae oap oan ckp ckn aep aen vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xb1 obp obn ckn ckp b1p b1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xb2 obp obn ckn ckp b2p b2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xb3 obp obn ckn ckp b3p b3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xbe obp obn ckn ckp bep ben vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xwap oap 0 cparasitic c=22f                   ; 150 um at 0.15 fF/um, estimate
-xwan oan 0 cparasitic c=22f
-xwbp obp 0 cparasitic c=22f
-xwbn obn 0 cparasitic c=22f
-
-* OPERATING POINT GUESS
+* FROM THE OPERATING POINT AT FF_COLD
 * The AC runs need an operating point at the code found, and at ff_cold Newton from zero
-* puts a NaN into the self-heating of the bias HBTs with this load. These are the guesses of
-* ctle, the tt operating point with the slicer DAC chain, at ff_cold only. A uic transient
-* takes nodesets as its initial state, and with the supplies at 0 they stopped its first
-* time point, so at ff_cold the supplies are held at their dc values and the search starts
-* from the operating point instead (fromop).
+* needs the guesses of benches/include/guesses.spice. A uic transient takes nodesets as its
+* initial state, and with the supplies at 0 they stopped its first time point, so at ff_cold
+* the supplies are held at their dc values and the search starts from the operating point
+* instead (fromop).
 .csparam fromop = {vcc > 2.6}
 .csparam vddset = {vdd}
 .csparam vccset = {vcc}
-.if (vcc > 2.6)
-.nodeset v(iref)=1.69 v(vbn)=0.93 v(ibdac)=1.28 v(ibpi)=2.30 v(vbdac)=0.81 v(vbcas)=1.50
-.nodeset v(xbias.cref)=1.40 v(xbias.eref)=0.143 v(xbias.cbh)=2.36 v(xbias.edac)=0.143 v(xbias.cpi)=1.45 v(xbias.epi)=0.143
-.nodeset v(xdacbias.dsense)=0.81 v(xdacbias.csense)=1.50 v(xdacbias.xr)=0.458 v(xdacbias.tail)=1.18 v(xdacbias.tailbias)=0.068 v(xdacbias.copy)=0.061
-.nodeset v(xdacbias.idle)={vcc} v(xdacbias.tailsrc)={vcc} v(xdacbias.pullgate)={vcc}
-.nodeset v(rxp)=1.71 v(rxn)=1.71 v(m1p)=1.95 v(m1n)=1.95 v(oap)=2.15 v(oan)=2.15 v(obp)=2.15 v(obn)=2.15
-.nodeset v(xa1.ep)=1.35 v(xa1.en)=1.35 v(xa1.mid)=1.30 v(xa1.cp)=0.58 v(xa1.cn)=0.58 v(xa1.xth.sum)=0.57 v(xa1.xof.sum)=0.58
-.nodeset v(xa2.ep)=1.35 v(xa2.en)=1.35 v(xa2.mid)=1.30 v(xa2.cp)=0.58 v(xa2.cn)=0.58 v(xa2.xth.sum)=0.57 v(xa2.xof.sum)=0.58
-.nodeset v(xa3.ep)=1.35 v(xa3.en)=1.35 v(xa3.mid)=1.30 v(xa3.cp)=0.58 v(xa3.cn)=0.58 v(xa3.xth.sum)=0.57 v(xa3.xof.sum)=0.58
-.nodeset v(xae.ep)=1.35 v(xae.en)=1.35 v(xae.mid)=1.30 v(xae.cp)=0.58 v(xae.cn)=0.58 v(xae.xth.sum)=0.57 v(xae.xof.sum)=0.58
-.nodeset v(xb1.ep)=1.35 v(xb1.en)=1.35 v(xb1.mid)=1.30 v(xb1.cp)=0.58 v(xb1.cn)=0.58 v(xb1.xth.sum)=0.57 v(xb1.xof.sum)=0.58
-.nodeset v(xb2.ep)=1.35 v(xb2.en)=1.35 v(xb2.mid)=1.30 v(xb2.cp)=0.58 v(xb2.cn)=0.58 v(xb2.xth.sum)=0.57 v(xb2.xof.sum)=0.58
-.nodeset v(xb3.ep)=1.35 v(xb3.en)=1.35 v(xb3.mid)=1.30 v(xb3.cp)=0.58 v(xb3.cn)=0.58 v(xb3.xth.sum)=0.57 v(xb3.xof.sum)=0.58
-.nodeset v(xbe.ep)=1.35 v(xbe.en)=1.35 v(xbe.mid)=1.30 v(xbe.cp)=0.58 v(xbe.cn)=0.58 v(xbe.xth.sum)=0.57 v(xbe.xof.sum)=0.58
-.endif
 
 .control
 set num_threads=1

@@ -12,6 +12,8 @@ xrln top outn vss rppd w=4u l=1.038u
 * PAIR
 xqp outn inp ep vss npn13G2 Nx=2
 xqn outp inn en vss npn13G2 Nx=2
+xwp outp vss cparasitic c=8f                  ; 50 um to CTLE2, estimate
+xwn outn vss cparasitic c=8f
 
 * SPLIT TAIL
 xtp ep vbn tp vss npn13G2 Nx=10 m=3           ; 3 mA a side, 30 units

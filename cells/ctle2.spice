@@ -6,6 +6,10 @@ xrap vcc oap vss rppd w=4u l=1.885u           ; 140 ohm
 xran vcc oan vss rppd w=4u l=1.885u
 xrbp vcc obp vss rppd w=4u l=1.885u
 xrbn vcc obn vss rppd w=4u l=1.885u
+xwap oap vss cparasitic c=22f                 ; 150 um to the four preamplifiers of bank A, estimate
+xwan oan vss cparasitic c=22f
+xwbp obp vss cparasitic c=22f                 ; 150 um to bank B, estimate
+xwbn obn vss cparasitic c=22f
 
 * OUTPUT PAIRS
 * Bank A and bank B each have their own collectors and share the emitters, the
