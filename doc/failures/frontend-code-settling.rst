@@ -27,3 +27,11 @@ Fix
 the step from code 7 to 6. With the line run 1.2 ns after the step, ``fe`` gave an outer
 level of 122 mV at ss_hot, and 131 mV with the 5 ns wait. ``pulse`` takes the eight codes
 in 108 simulated ns, about 27 minutes a corner.
+
+Status
+------
+
+``pulse`` now runs each code as a deck of its own with the code set from the start, so no
+code steps within a run. ``fe`` runs the channel first at the chosen code and steps to
+code 7 just after switching the channel out, and its direct run starts 8.6 ns after that
+step.
