@@ -16,14 +16,18 @@ Each pad carries ``diodevdd_2kv`` to vcc and ``diodevss_2kv`` to vss. The up dio
 vcc because the pad rests at 0.69 vcc, above vdd. The kit's bondpad model is empty, so the
 pad itself is an estimated 80 fF (``cparasitic``): an 80 um square on the two top metals with
 no lower metal under it, plus the short route to the diodes. The two diodes add about
-46 fF at the pad bias, so pad and ESD come to about 126 fF a side.
+46 fF at the pad bias, so pad and ESD come to about 126 fF a side. The cell also carries
+8 fF for the estimated 50 um of wire from the pad to the termination and CTLE1.
 
 Termination
 ~~~~~~~~~~~
 
 Two 58.75 ohm rppd legs run from the pads to a centre tap, which a 1.94/4.31 kohm divider
-from vcc holds at 0.69 vcc (1.73 V at tt), decoupled by 1.35 pF. The divider draws
-0.4 mA so that the CTLE1 base current moves the tap by a few mV only.
+from vcc holds at 0.69 vcc (1.73 V at tt), decoupled by 1.35 pF to vcc. The divider draws
+0.4 mA so that the CTLE1 base current moves the tap by a few mV only. The decoupling returns
+to vcc rather than vss, so the tap follows vcc as it ramps at power-up and the CTLE1 input
+pair does not sit with its collectors near vcc and its emitters near ground
+(``doc/failures/powerup-vce.rst``).
 
 The trim adds four thick-oxide PMOS switches straight across the pads, binary weighted in
 conductance (2.25, 4.5, 9 and 18 um). Code 0 opens every switch and gives the highest
@@ -58,6 +62,10 @@ from gate to source when on.
   pair, and the two pairs share the emitters, the degeneration and the 5 mA tails. Each
   output drives its four preamplifiers directly. The 0.35 V load drop sets the slicer input
   common mode.
+
+Each stage carries the estimated wire load of its outputs, 8 fF a side in CTLE1 for 50 um to
+CTLE2 and 22 fF a side in CTLE2 for 150 um to the four preamplifiers of each bank, so the lane
+and the benches see the same loads.
 
 The code sets both stages alike. Each code bit removes a degeneration leg (low codes have
 the lowest degeneration and the highest DC gain) and adds a binary-weighted emitter
@@ -110,20 +118,63 @@ Code inputs are 1.2 V CMOS levels, static. Neither stage inverts.
      - up to 0.6 Vpp a side at code 7 without a channel
    * - CTLE2 outputs
      - vcc - 0.35 V (vcc - 0.32 to 0.38 V over the corners)
-     - outer level 125 mV (tt) to 135 mV (ss_cold) differential through the 7 dB line at code 6
+     - outer level 127 mV (ff_cold) to 168 mV (ss_cold) differential through the channel at
+       the chosen code
 
 Loads
 ~~~~~
 
-Each CTLE2 output drives the four slicers of its bank (``slicer`` with its two ``thdac``) and
-22 fF a side for 150 um of wire. The benches load it this way, with ``dacbias`` on the
-``ibdac`` sink of ``bias`` and the slicer clock from ``clkbuf``. Bank B takes the clock pair
-swapped, as in the lane. The threshold codes are the lane's tt codes (-38, 0, +38 and +57
-steps in each bank) and the trim codes are 0. The pads carry an estimated 8 fF a side for
-50 um of wire to the termination and CTLE1.
+Each CTLE2 output drives the four slicers of its bank (``slicer`` with its two ``thdac``). The
+benches load it this way, with ``dacbias`` on the ``ibdac`` sink of ``bias`` and the slicer
+clock from ``clkbuf``. Bank B takes the clock pair swapped, as in the lane. The threshold
+codes are the lane's tt codes (-38, 0, +38 and +57 steps in each bank) and the offset trim
+codes are 0. The wire loads are in the cells (see the design above).
 
 Testbenches
 -----------
+
+The four front-end benches share their circuit through three includes under
+``benches/include/``, so no bench carries a copy of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Include
+     - Holds
+     - Used by
+   * - ``frontend.spice``
+     - ``bias`` and ``dacbias`` on the reference, both pads, ``term``, ``ctle1``, ``ctle2``,
+       ``clkbuf`` and the eight slicers with their threshold codes
+     - ``ctle``, ``fe``, ``pulse``, ``rl``
+   * - ``guesses.spice``
+     - the operating point guesses for ff_cold (``doc/failures/frontend-slicer-load-op.rst``)
+     - ``ctle``, ``rl``
+   * - ``link.spice``
+     - the lane's transmitter and channel from ``benches/models/``, the transmitter's common
+       mode and the launch time
+     - ``fe``, ``pulse``
+
+Each include is a fragment of the deck's top level, joined to the bench by net names that its
+first comment lists. The bench brings the supplies, the reference, the codes and the clkbuf
+input, and with ``link.spice`` the transmitter sources and the join from the channel's end to
+the pads. The instances are not wrapped in a subcircuit, because ngspice renames the vdd and
+vcc pins of a subcircuit three levels down after the corner's parameters of those names, as
+the lane bench found. A deck bench reads an include as
+``.include $ROOT/benches/include/frontend.spice``. In a run, signoff puts the project's root
+for ``$ROOT`` and writes the file's text into the run's deck, an include inside it too, as a
+short ``signoff sim`` run showed. ``pulse`` writes its decks in Python and puts the root in
+itself.
+
+The transmitter's common mode is a copy of the termination's centre-tap divider, two rppd
+resistors as in ``term`` behind a unity voltage source, so the channel's 100 nF coupling
+capacitors carry almost no charge. A copy of the tap itself locked the tap low for tens of
+nanoseconds through the channel's delay (``doc/failures/frontend-link-tap.rst``).
+
+The launch is the parameter ``launch`` of ``link.spice``, the start of the first symbol's
+ramp at the transmitter. ``fe`` uses it directly and ``pulse`` reads it from the file, so the
+two move together. It is 30 ns, because ``vbdac``, which sets the slicer DAC currents and so
+the preamplifier currents and input capacitance, comes within 1 % only 27 to 33 ns after the
+reference (``dacbias``).
 
 - ``rl`` powers up from zero supplies (from the operating point at ff_cold) and, in the
   same transient, steps the 16 trim codes with +/-1 mA between the pads, 16 ns a code. It
@@ -141,47 +192,70 @@ Testbenches
   The termination is at code 5, the code found at tt, in ``ctle`` and ``fe``.
 - ``fe`` powers up from zero supplies as the lane does (vdd, then vcc, then the reference)
   in one transient with ``uic``, because with the slicer load no operating point converges
-  at every corner (``doc/failures/frontend-slicer-load-op.rst``). The data waits until 30 ns
-  for ``vbdac``, which sets the slicer DAC currents. A PAM4 pattern of holds of six symbols
-  and a stretch of one-symbol toggles comes from an ideal source behind 50 ohm and 200 fF a
-  side and 100 nF of AC coupling. The source sits on a copy of the centre tap, so the
-  coupling capacitors carry no charge. The first run (30 to 34.65 ns) is direct at code 7
-  and gives the device voltages, the linearity and the currents. The second (from 40.03 ns)
-  runs through a lumped lossy line, a stand-in for the project channel of 16 sections with
-  skin and dielectric branches (7.0 dB at 8 GHz), at code 6 and gives the level at the
-  slicer input. Between the two, the direct path is opened and the line closed at 34.75 ns,
-  and the code steps to 6 at 34.85 ns. The line run waits 5 ns for the code level shifters
-  (``doc/failures/frontend-code-settling.rst``).
-  Levels are averages over one symbol near the end of each hold, so they include the latch
-  kickback.
+  at every corner (``doc/failures/frontend-slicer-load-op.rst``). A PAM4 pattern of holds of
+  six symbols and a stretch of one-symbol toggles, 77 symbols at 800 mVppd into a matched
+  load, comes from the bench transmitter. The first run starts at the launch and goes through
+  the lane's channel at the CTLE code chosen for the corner (see the results), and gives the
+  level at the slicer input. The deck takes code 4 where vcc is 2.375 V, at both slow
+  corners, and code 5 elsewhere. 6.4 ns after the launch the channel is switched out and a direct
+  path from a second transmitter in, and the code steps to 7 0.1 ns later. The direct run
+  starts 8.6 ns after that step, because the code level shifters take up to 8 ns to turn a
+  switch on (``doc/failures/frontend-code-settling.rst``), and gives the device voltages, the
+  linearity and the currents. Levels are averages over the fifth symbol of each hold, so
+  they include the latch kickback. The supply currents of ``term``, ``ctle1`` and ``ctle2``
+  are read through ``.probe`` at their vcc pins. Zero-volt sources in those supply lines of the
+  include sent the operating point of ``ctle`` at ss_hot from dynamic gmin stepping into a
+  failure, so only ``fe`` inserts them.
 - In ``fe`` the slicers are clocked at 8 GHz from 4 ns on. clkbuf is driven from 50 ohm a
-  side at the interpolator output level (0.3 V swing, 20 ps edges), and its input crosses at
-  the middle of the symbols at the pads, so both banks switch on the eye centre. The line
-  run starts one line delay later in the clock's phase. The direct run also gives the
-  smallest tail Vce of the slicers (preamplifier, master and slave latch, over all eight)
-  and the clock swing at the slicers.
-- ``pulse`` powers up as ``fe`` does, with the same front end, slicer load and lossy line,
-  and sends one symbol at the outer level (+0.4 V a side at the source, from a zero
-  baseline) through the line for each CTLE code from 0 to 7, one every 11 ns from 30 ns,
-  each 10 ns after its code is set. clkbuf is held as in ``ctle``, so no clock kickback adds
-  to the response. The main cursor is the
-  peak of the differential bank A slicer input over the level just before the pulse
-  arrives, and the other cursors are taken at whole symbols from it. It prints
-  ``pulse_cN_main_mv``, ``pulse_cN_main_ps`` (the peak's delay from the middle of the
-  transmitted rising edge), ``pulse_cN_hm1`` and ``pulse_cN_h1`` to ``pulse_cN_h4`` for each
-  code N. Each code step waits 10 ns for the code level shifters
-  (``doc/failures/frontend-code-settling.rst``), so the run covers 108 ns.
+  side at the interpolator output level (0.3 V swing, 20 ps edges). Its input crosses at the
+  main cursor of the chosen code at the bank A slicer input (``pulse``: 1351 ps after the
+  launch at code 5 and 1357 ps at code 4) and at whole symbols from it, so both banks switch near the eye centre of the channel run, and the
+  direct run's symbols are placed so that their middle at the pads meets the same
+  crossings. The direct run also gives the smallest tail Vce of the slicers (preamplifier,
+  master and slave latch, over all eight) and the clock swing at the slicers. ``fe`` prints
+  ``vbdac`` over the last 0.25 ns before the launch and the preamplifier current of the bank A
+  error slicer there against the end of the run (``preamp_current_at_launch_pct``).
+- ``pulse`` is a command bench (``benches/pulse.sh``, ``python/alster/pulse.py``). It writes one
+  deck a CTLE code, 0 to 7, with the code pins tied from the start, and runs them in parallel,
+  at most ``PULSE_JOBS`` at once (or ``--jobs``; one a code when neither is given). Each deck
+  powers up as ``fe`` does and sends one symbol at the outer level (+0.4 V a side at the
+  source, 400 mV at a matched load, from a zero baseline, with 25 ps ramps) at the launch
+  through the transmitter and the channel of ``link.spice``. The termination is at the trim
+  code that ``rl`` finds at the corner (5, 11, 9 and 2 at tt, ss_hot, ss_cold and ff_cold),
+  and clkbuf is held as in ``ctle``, so no clock kickback adds to the response. Each deck
+  runs to 4.5 ns after the launch with KLU and a 2 ps maximum step. The Python code resamples
+  the differential slicer inputs of both banks at 1 ps from the launch, takes away their
+  mean over the first nanosecond after the launch, before the pulse arrives, and writes them
+  to ``pulse_cN.txt`` in the run folder (columns ``time_s``, ``bank_a_v``, ``bank_b_v``), for
+  the model. The main cursor is the peak at bank A, and the other cursors are taken at whole
+  symbols from it. It prints ``pulse_cN_main_mv``, ``pulse_cN_main_ps`` (the main cursor's
+  time after the launch), ``pulse_cN_hm1``, ``pulse_cN_h1`` to ``pulse_cN_h4``,
+  ``pulse_cN_sim_ns`` and ``pulse_cN_cpu_s`` for each code N, and ``ctle_code``, the code
+  chosen on the residual ISI (see the results). A deck that fails or stops short, an output
+  that is missing or garbled, or a response whose largest excursion is negative fails the
+  bench. ``tests/test_pulse.py`` holds the arithmetic to known pulses.
+
+A step study on one ``pulse`` deck (code 5, tt, launch at 8 ns, schematic) gave the main
+cursor, h1 and the cost below. The 2 ps step is kept.
+
+============  =========  ======  =======
+Step          main (mV)  h1      CPU (s)
+============  =========  ======  =======
+1 ps          141.7      -0.081  202
+2 ps          141.6      -0.083  93
+5 ps          140.0      -0.086  80
+============  =========  ======  =======
 
 Results
 -------
 
 Figures are from the schematic, each from ``signoff sim signoff/rx.toml BENCH --corner CORNER``
 at the corner of its column. The Sdd11, trim and capacitance rows come from ``rl``, the
-peaking and noise rows from ``ctle`` and the rest from ``fe``, all three with the slicer load.
-``ctle`` and ``rl`` carry the operating point guesses of
-``doc/failures/frontend-slicer-load-op.rst`` at ff_cold only. ``fe`` starts from zero
-supplies at every corner, and the trim search of ``rl`` at every corner but ff_cold, where
-it starts from the operating point.
+peaking and noise rows from ``ctle``, the code from ``pulse`` and the rest from ``fe``, all
+with the slicer load and the wire loads in the cells. ``ctle`` and ``rl`` carry the operating
+point guesses of ``doc/failures/frontend-slicer-load-op.rst`` at ff_cold only. ``fe`` starts
+from zero supplies at every corner, and the trim search of ``rl`` at every corner but
+ff_cold, where it starts from the operating point. The launch is at 30 ns.
 
 .. list-table::
    :header-rows: 1
@@ -210,52 +284,62 @@ it starts from the operating point.
      - 168
      - 187
      - 180
-     - 152
+     - 153
    * - peaking at code 0 (dB)
-     - 1.02
-     - 1.20
-     - 1.05
-     - 1.00
+     - 0.98
+     - 1.15
+     - 0.99
+     - 0.98
    * - peaking at code 7 (dB)
-     - 9.3
-     - 10.2
-     - 10.6
-     - 8.19
+     - 9.23
+     - 10.19
+     - 10.56
+     - 8.16
    * - noise to 16 GHz (mV rms)
      - 0.83
      - 0.92
-     - 0.83
+     - 0.82
      - 0.77
+   * - CTLE code chosen on the pulse responses
+     - 5
+     - 4
+     - 4
+     - 5
+   * - outer level through the channel at that code (mV)
+     - 133.4
+     - 155.7
+     - 167.5
+     - 126.8
+   * - level mismatch ratio, channel at that code
+     - 0.992
+     - 0.991
+     - 0.996
+     - 0.986
+   * - level mismatch ratio, direct, code 7
+     - 0.962
+     - 0.960
+     - 0.956
+     - 0.971
    * - slicer common mode below vcc (V)
      - 0.348
      - 0.378
      - 0.377
      - 0.319
-   * - outer level, line, code 6 (mV)
-     - 125
-     - 131
-     - 135
-     - 116
-   * - level mismatch ratio, direct, code 7
-     - 0.970
-     - 0.964
-     - 0.962
-     - 0.979
    * - smallest tail Vce, CTLE1 / CTLE2 (V)
-     - 0.49 / 0.77
-     - 0.41 / 0.62
-     - 0.33 / 0.52
-     - 0.59 / 0.93
+     - 0.50 / 0.78
+     - 0.43 / 0.63
+     - 0.34 / 0.53
+     - 0.59 / 0.95
    * - largest Vce, CTLE1 / CTLE2 (V)
-     - 1.43 / 1.46
-     - 1.33 / 1.45
-     - 1.42 / 1.58
-     - 1.51 / 1.45
+     - 1.42 / 1.42
+     - 1.30 / 1.42
+     - 1.41 / 1.54
+     - 1.51 / 1.40
    * - largest forward Vbc, CTLE1 / CTLE2 (V)
-     - 0.11 / 0.20
-     - 0.21 / 0.18
-     - 0.23 / 0.23
-     - 0.01 / 0.19
+     - 0.11 / 0.16
+     - 0.23 / 0.15
+     - 0.23 / 0.19
+     - 0.00 / 0.14
    * - smallest slicer tail Vce, preamplifier / master / slave (V)
      - 1.13 / 0.54 / 0.53
      - 1.02 / 0.49 / 0.48
@@ -266,16 +350,38 @@ it starts from the operating point.
      - 0.30
      - 0.31
      - 0.27
+   * - vbdac before the launch, at the end of the run (V)
+     - 0.800, 0.811
+     - 0.795, 0.814
+     - 0.850, 0.883
+     - 0.773, 0.783
+   * - bank A error slicer's preamplifier current before the launch against the end (%)
+     - -5.4
+     - -7.4
+     - -14.3
+     - -5.1
    * - ESD diode conduction
      - none
      - none
      - none
      - none
 
-No ESD diode comes closer than 0.53 V to forward bias in either run of ``fe`` at any corner.
-The capacitance a side is taken from the differential admittance at 8 GHz with the pads, ESD and 8 fF of
-wire included. At tt the termination, the switches and the CTLE1 input account for about
-34 fF of the 168 fF.
+No ESD diode comes closer than 0.52 V to forward bias in either run of ``fe`` at any corner.
+The capacitance a side is taken from the differential admittance at 8 GHz with the pads, ESD
+and 8 fF of wire included. At tt the termination, the switches and the CTLE1 input account
+for about 34 fF of the 168 fF.
+
+The trim codes, Sdd11 and capacitance are those of the runs before the wire loads moved into
+the cells and the centre-tap capacitor moved to vcc, within 0.01 dB and 1 fF. The peaking fell
+by 0.03 to 0.05 dB with the 8 fF now on the CTLE1 outputs. The direct run's level mismatch
+ratio reads 0.962 at tt against 0.970 in the former deck, which ran the direct run first with
+code 7 from the start; the difference was not traced. The former deck with only the centre-tap
+capacitor moved to vcc gave the figures of the former table at tt (``fe`` and ``rl``).
+
+At the launch ``vbdac`` is still 1.3 to 3.7 % under its value at the end of the run, and the
+error slicer's preamplifier current 5 to 14 % under, most at ss_cold, so the pulse responses
+and the channel run are taken with the slicer DAC currents still settling
+(``dacbias_settle`` in ``signoff/pending``).
 
 Peaking at each code (dB, gain at 8 GHz over gain at 10 MHz, pads to slicer input):
 
@@ -292,32 +398,32 @@ Peaking at each code (dB, gain at 8 GHz over gain at 10 MHz, pads to slicer inpu
      - 6
      - 7
    * - tt
-     - 1.02
-     - 1.59
-     - 2.31
-     - 3.19
-     - 4.75
-     - 5.99
-     - 7.48
-     - 9.27
+     - 0.98
+     - 1.55
+     - 2.27
+     - 3.15
+     - 4.71
+     - 5.95
+     - 7.45
+     - 9.23
    * - ss_hot
-     - 1.20
-     - 1.97
-     - 2.88
-     - 3.93
-     - 5.49
-     - 6.86
-     - 8.44
-     - 10.25
+     - 1.15
+     - 1.91
+     - 2.82
+     - 3.87
+     - 5.43
+     - 6.80
+     - 8.38
+     - 10.19
    * - ss_cold
-     - 1.05
-     - 1.77
-     - 2.65
-     - 3.70
-     - 5.39
-     - 6.86
-     - 8.58
-     - 10.61
+     - 0.99
+     - 1.71
+     - 2.59
+     - 3.65
+     - 5.34
+     - 6.80
+     - 8.52
+     - 10.56
    * - DC gain at tt (dB)
      - -3.4
      - -4.3
@@ -328,53 +434,69 @@ Peaking at each code (dB, gain at 8 GHz over gain at 10 MHz, pads to slicer inpu
      - -10.2
      - -11.9
 
-Pulse responses through the 7 dB line at the slicer load (``pulse``, schematic, each at
-the corner of its rows). The main cursor is in mV at the bank A slicer input for one symbol
-of +0.4 V a side at the source, with its delay from the middle of the transmitted rising
-edge. The other cursors are relative to it. The C++ model reads these figures.
+Pulse responses through the lane's channel at the slicer load (``pulse``, schematic, each at
+the corner of its rows, launch at 30 ns, trim at the corner's code). The main cursor is the
+peak of the bank A slicer input for one symbol of 400 mV at a matched load, with its time
+after the launch. The other cursors are relative to it. The last column is the largest of
+\|h-1\|, \|h1\| and \|h2\|. The model reads the whole responses that the bench writes.
 
-==============  =========  ==========  ======  ======  ======  ======  ======
-Corner, code    main (mV)  delay (ps)  h-1     h1      h2      h3      h4
-==============  =========  ==========  ======  ======  ======  ======  ======
-tt, 0           196.3      135         0.030   0.208   0.070   0.034   0.024
-tt, 1           180.4      133         0.022   0.191   0.068   0.033   0.024
-tt, 2           165.5      133         0.024   0.162   0.062   0.031   0.023
-tt, 3           150.4      131         0.017   0.135   0.059   0.030   0.022
-tt, 4           148.1      129         0.011   0.095   0.032   0.008   0.006
-tt, 5           139.2      105         0.000   0.006   0.029   0.010   0.006
-tt, 6           136.6      105         0.000   -0.117  0.015   0.004   0.003
-tt, 7           134.7      102         0.000   -0.249  0.005   0.002   0.001
-ss_hot, 0       190.6      137         0.034   0.202   0.070   0.034   0.023
-ss_hot, 1       177.9      135         0.024   0.177   0.066   0.032   0.023
-ss_hot, 2       166.1      133         0.017   0.147   0.060   0.029   0.022
-ss_hot, 3       154.3      131         0.012   0.109   0.055   0.027   0.021
-ss_hot, 4       154.7      131         0.012   0.059   0.028   0.008   0.007
-ss_hot, 5       148.2      111         0.000   -0.028  0.025   0.008   0.007
-ss_hot, 6       146.9      109         0.000   -0.143  0.012   0.004   0.004
-ss_hot, 7       145.7      106         0.000   -0.260  0.002   0.002   0.003
-ss_cold, 0      212.9      137         0.039   0.205   0.070   0.034   0.024
-ss_cold, 1      196.4      135         0.028   0.183   0.066   0.033   0.023
-ss_cold, 2      181.0      133         0.020   0.155   0.061   0.030   0.022
-ss_cold, 3      165.4      131         0.014   0.120   0.056   0.028   0.021
-ss_cold, 4      164.5      129         0.009   0.076   0.030   0.006   0.005
-ss_cold, 5      158.8      107         0.000   -0.040  0.022   0.007   0.004
-ss_cold, 6      157.2      105         0.000   -0.167  0.008   0.002   0.002
-ss_cold, 7      156.2      104         0.000   -0.301  0.000   -0.001  0.000
-ff_cold, 0      195.5      135         0.038   0.201   0.068   0.034   0.024
-ff_cold, 1      177.5      133         0.028   0.191   0.067   0.034   0.024
-ff_cold, 2      161.0      131         0.020   0.174   0.064   0.032   0.024
-ff_cold, 3      144.1      129         0.015   0.153   0.062   0.031   0.023
-ff_cold, 4      140.7      129         0.016   0.102   0.029   0.008   0.007
-ff_cold, 5      126.5      103         0.000   0.049   0.030   0.010   0.006
-ff_cold, 6      122.7      101         0.000   -0.080  0.016   0.006   0.003
-ff_cold, 7      118.9      98          0.000   -0.214  0.006   0.003   0.000
-==============  =========  ==========  ======  ======  ======  ======  ======
+============  =========  =========  =====  ======  =====  =====  ======  =======
+Corner, code  main (mV)  time (ps)  h-1    h1      h2     h3     h4      largest
+============  =========  =========  =====  ======  =====  =====  ======  =======
+tt, 0         181.3      1372       0.034  0.187   0.071  0.038  0.028   0.187
+tt, 1         166.8      1370       0.026  0.169   0.069  0.036  0.028   0.169
+tt, 2         153.3      1368       0.019  0.145   0.064  0.034  0.027   0.145
+tt, 3         140.0      1364       0.008  0.115   0.061  0.035  0.026   0.115
+tt, 4         139.7      1356       0.001  0.058   0.035  0.021  0.004   0.058
+tt, 5         131.6      1352       0.000  -0.027  0.028  0.021  0.000   0.028
+tt, 6         126.1      1348       0.000  -0.130  0.018  0.018  -0.004  0.130
+tt, 7         121.4      1346       0.000  -0.246  0.012  0.015  -0.005  0.246
+ss_hot, 0     165.3      1372       0.026  0.185   0.070  0.037  0.028   0.185
+ss_hot, 1     154.9      1370       0.019  0.156   0.066  0.036  0.027   0.156
+ss_hot, 2     145.4      1368       0.013  0.118   0.059  0.034  0.025   0.118
+ss_hot, 3     136.8      1362       0.003  0.067   0.055  0.037  0.021   0.067
+ss_hot, 4     138.6      1358       0.001  0.007   0.033  0.023  0.004   0.033
+ss_hot, 5     133.5      1354       0.000  -0.081  0.025  0.022  0.001   0.081
+ss_hot, 6     130.0      1352       0.000  -0.179  0.017  0.018  -0.002  0.179
+ss_hot, 7     127.1      1350       0.000  -0.286  0.013  0.016  -0.004  0.286
+ss_cold, 0    187.2      1372       0.030  0.190   0.071  0.038  0.028   0.190
+ss_cold, 1    173.1      1370       0.022  0.164   0.067  0.036  0.028   0.164
+ss_cold, 2    160.1      1368       0.016  0.131   0.061  0.034  0.026   0.131
+ss_cold, 3    148.0      1362       0.004  0.085   0.057  0.036  0.022   0.085
+ss_cold, 4    149.9      1356       0.001  0.019   0.031  0.021  0.002   0.031
+ss_cold, 5    143.3      1352       0.000  -0.079  0.022  0.020  -0.002  0.079
+ss_cold, 6    138.8      1350       0.000  -0.189  0.013  0.016  -0.005  0.189
+ss_cold, 7    135.2      1348       0.000  -0.311  0.009  0.013  -0.007  0.311
+ff_cold, 0    191.1      1370       0.029  0.193   0.072  0.038  0.029   0.193
+ff_cold, 1    173.4      1370       0.033  0.174   0.069  0.037  0.029   0.174
+ff_cold, 2    157.2      1368       0.025  0.158   0.066  0.035  0.028   0.158
+ff_cold, 3    140.7      1366       0.018  0.139   0.064  0.034  0.028   0.139
+ff_cold, 4    137.9      1362       0.007  0.094   0.033  0.012  0.011   0.094
+ff_cold, 5    125.8      1350       0.000  0.026   0.030  0.021  0.000   0.030
+ff_cold, 6    118.0      1346       0.000  -0.073  0.020  0.018  -0.004  0.073
+ff_cold, 7    111.2      1342       0.000  -0.191  0.012  0.014  -0.005  0.191
+============  =========  =========  =====  ======  =====  =====  ======  =======
 
-The peak comes 129 to 137 ps after the transmitted edge at codes 0 to 4 and 98 to 111 ps
-after it at codes 5 to 7, where the peaking puts it on the leading edge of the response.
-There h-1 falls before the pulse arrives and reads zero. Code 5 leaves the smallest h1 in
-magnitude at every corner (0.006 at tt, -0.028 at ss_hot, -0.040 at ss_cold and 0.049 at
-ff_cold), and codes 6 and 7 over-equalise this line at every corner.
+Each corner's CTLE code is the one with the smallest largest of \|h-1\|, \|h1\| and \|h2\|,
+which ``pulse`` prints as ``ctle_code``: 5 at tt (0.028, against 0.058 at code 4), 4 at ss_hot
+(0.033, against 0.067 at code 3 and 0.081 at code 5), 4 at ss_cold (0.031, against 0.079 at
+code 5) and 5 at ff_cold (0.030, against 0.073 at code 6). Through the lumped stand-in line
+code 5 had the smallest h1 at every corner. Through the channel model code 5 over-equalises
+both slow corners (h1 of -0.081 and -0.079), and codes 6 and 7 over-equalise every corner.
+
+The peak comes 1342 to 1372 ps after the launch, against 1370 ps for the channel alone at the
+pads, because the peaking moves it onto the leading edge. From the chosen code up the
+response rises from 1 % of the main cursor to its peak in less than one UI (49 to 53 ps at the
+chosen codes), so h-1, one UI before the peak, falls before the pulse arrives and reads under
+0.002. In the
+written responses at the chosen codes, h-1 and h1 are equal 13 to 21 ps after the peak, at
+0.029 to 0.061 of the response there, which is where a Mueller-Muller loop settles. The
+cursors from h2 to h44 add up to 12 to 14 % of the main cursor at the chosen codes. Bank B
+follows bank A within 0.1 %.
+
+Each ``pulse`` deck took 4.6 to 6.2 CPU-minutes for 34.5 simulated ns, and the eight decks of a
+corner 40 to 48 CPU-minutes (2388 to 2858 CPU-s). A run of ``fe`` took 11 to 13 CPU-minutes
+(642 to 796 CPU-s), ``rl`` 5 to 6 (300 to 369 CPU-s) and ``ctle`` 17 to 300 CPU-s.
 
 Currents
 --------
@@ -386,31 +508,34 @@ Currents
      - vcc at tt (mA)
      - vdd
    * - term
-     - 0.41 (divider)
+     - 0.40 (divider)
      - leakage only
    * - ctle1
      - 5.99
      - leakage only
    * - ctle2
-     - 9.98
+     - 9.97
      - leakage only
 
 The CTLE with both outputs and the termination draw 16.4 mA, 41 mW at tt, averaged over the
-direct run of ``fe`` (schematic, tt).
+direct run of ``fe`` (schematic, tt), read at the vcc pins of the three cells.
 
 Open points
 -----------
 
 - The pad capacitance is an estimate.
-- ``fe`` and ``pulse`` start from zero supplies and wait 30 ns for ``vbdac``. A run of
-  ``fe`` takes about 14 minutes on a loaded machine, and one of ``pulse`` about 27.
+- ``fe`` and ``pulse`` start from zero supplies and launch at 30 ns, when ``vbdac`` is still
+  1.3 to 3.7 % low. ``pulse`` costs 40 to 48 CPU-minutes a corner, against the 10
+  CPU-minutes planned for characterising and training a corner. Of each deck's 34.5
+  simulated ns, 30 come before the launch.
 - The slicer master and slave tails fall to 0.296 and 0.286 V Vce at ss_cold (``fe``), under
   the 0.3 V to which a tail holds its current.
-- The lossy line is a stand-in for the project channel. Its loss below 1 GHz sets the
-  shelf, and the shelf should be checked against the channel model's pulse response.
+- The cursors from h2 on add up to 12 to 14 % of the main cursor at the chosen codes (written
+  responses of ``pulse``), so the shelf does not yet take out the slow part of the channel
+  loss.
 - The trim switches sit on the pads with no series resistor, so their drain junctions see
   the ESD stress behind the primary diodes.
-- Code 7 peaks 8.19 dB at ff_cold, where the peaking is not held.
-- The outer level through the line is 116 to 135 mV, inside the range of 100 to 250 mV
-  but under the 150 mV aimed for. Raising it needs more CTLE2 gain, which the CTLE2 Vce at
-  ss_cold (1.58 V) has little room for.
+- Code 7 peaks 8.16 dB at ff_cold, where the peaking is not held.
+- The outer level through the channel at the chosen code is 127 to 168 mV, inside the range
+  of 100 to 250 mV but under the 150 mV aimed for at tt and ff_cold. Raising it needs more
+  CTLE2 gain, which the CTLE2 Vce at ss_cold (1.54 V) has little room for.

@@ -174,7 +174,8 @@ Layout of the repository
 | `cells/` | one SPICE subcircuit a block, sizes explained beside the devices |
 | `benches/` | ngspice decks, one a block, and the lane bench in `benches/lane/` |
 | `benches/models/` | the bench-side channel and transmitter |
-| `python/alster/` | stimulus, channel check, and the lane's and power-up bench's measurements |
+| `benches/include/` | the front end, slicer load and link that the front-end benches share |
+| `python/alster/` | stimulus, channel check, and the measurements of the lane, power-up and pulse benches |
 | `tests/` | tests of the measurement code; `tests/cases/` holds their inputs |
 | `doc/` | design notes per block, the design review and `doc/failures/`, one note a design failure |
 | `signoff/` | the configuration, the locked limits and the pending list |
