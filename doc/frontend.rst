@@ -375,7 +375,8 @@ The trim codes, Sdd11 and capacitance are those of the runs before the wire load
 the cells and the centre-tap capacitor moved to vcc, within 0.01 dB and 1 fF. The peaking fell
 by 0.03 to 0.05 dB with the 8 fF now on the CTLE1 outputs. The direct run's level mismatch
 ratio reads 0.962 at tt against 0.970 in the former deck, which ran the direct run first with
-code 7 from the start; the difference was not traced. The former deck with only the centre-tap
+code 7 from the start. A scratch copy of the new deck with code 7 held from the start also
+gave 0.962 at tt, so the code step is not the cause; the difference was not traced further. The former deck with only the centre-tap
 capacitor moved to vcc gave the figures of the former table at tt (``fe`` and ``rl``).
 
 At the launch ``vbdac`` is still 1.3 to 3.7 % under its value at the end of the run, and the
