@@ -1,7 +1,6 @@
 * The lane's bench transmitter and channel (benches/models), for the fe and pulse benches,
 * with the launch time of their data. The bench drives the open-circuit sources from txp and
-* txn to tapl and joins the channel's end, lkp and lkn, to the pads. It needs the front end
-* of benches/include/frontend.spice for the centre tap.
+* txn to tapl and joins the channel's end, lkp and lkn, to the pads.
 
 .include $ROOT/benches/models/tx.spice
 .include $ROOT/benches/models/channel.spice
