@@ -31,9 +31,9 @@ CLOCK_START = 6e-9
 TAP_RUN = 20e-9
 TAP_GRID = 50e-12
 STEP_MAX = 2e-12
-# dacbias brings vbdac within 1 % in 27 to 33 ns of the reference (dacbias bench), and the
-# first symbol is compared about 2 ns after the launch
-LAUNCH = 30e-9
+# dacbias brings each threshold current within 1 % 8.1 to 10.8 ns after the reference
+# (dacbias bench), and the first symbol is compared 2.4 ns after the launch
+LAUNCH = 12e-9
 
 # a slicer clock under this differential swing cannot switch the latch tails
 CLOCK_LEAST = 0.15
@@ -44,8 +44,9 @@ ERRORS = ("e0", "e1")
 
 # stream plan: sample m of stream sN carries symbol 8*m + phase + offset, MSB on s0..s7
 PLAN = {"lane": {f"s{p}": (p, "msb") for p in range(8)} | {f"s{p + 8}": (p, "lsb") for p in range(8)}}
-# symbol phase of each error stream's sample, as designed in dmx1 and dmx2 (and in the ideal lane)
-ERROR_PHASE = {"transistor": {"e0": 5, "e1": 4}, "behavioural": {"e0": 0, "e1": 1}}
+# symbol phase of each error stream's sample, as designed in dmx1 and dmx2. The ideal lane's
+# error flops have no half-cycle latch, so its error streams lead the data by one sample.
+ERROR_PHASE = {"transistor": {"e0": 5, "e1": 4}, "behavioural": {"e0": 8, "e1": 9}}
 
 # Each data slicer of a bank must be high clearly more often than the slicer above it: t1
 # over three levels, t2 over two, t3 over one. The error slicer must be high clearly less
@@ -75,10 +76,9 @@ def corner():
 
 def codes(name):
     table = tomllib.loads((LANE / "codes.toml").read_text())
-    found = table.get(name) or table.get("tt")
-    if found is None:
-        raise LaneError("codes.toml has no codes for tt")
-    return found
+    if name not in table:
+        raise LaneError(f"codes.toml has no codes for {name}")
+    return table[name]
 
 
 def bits(value, width):
@@ -284,9 +284,22 @@ def tap_deck(found, corner_values):
 
 # DECK
 
+# THRESHOLD CURRENTS
+# Each threshold DAC's current is the sum of its two sign switches' channel currents.
+def dac_current(slicer, switch):
+    return f"@n.x{slicer}.xth.x{switch}.nsg13_hv_nmos[ids]"
+
+
+DAC_SWITCHES = ("msn", "msp")
+# the current at the first compared symbol is averaged over one clock period, the final one
+# over the last nanosecond of the run
+CURRENT_WINDOW = CLOCK_PERIOD
+FINAL_WINDOW = 1e-9
+
 PROBES = (
     ["v(xqbuf.vt)", "v(xterm.ct)", "v(pip)", "v(pin)", "v(ckp)", "v(ckn)", "v(vbdac)", "v(vbcas)"]
     + [f"v({slicer}{side})" for slicer in SLICERS for side in "pn"]
+    + [dac_current(slicer, switch) for slicer in SLICERS for switch in DAC_SWITCHES]
 )
 
 
@@ -456,6 +469,7 @@ def measure(data, symbols, vdd, settle, flight, launch, kind):
             figures[f"{name}_symbol_phase"] = found["phase"]
         figures[f"{name}_designed_phase"] = ERROR_PHASE[kind][name]
         figures[f"{name}_stray_ones"] = found["stray"]
+        figures[f"{name}_missed_tops"] = found["miss"]
         figures[f"{name}_ones_on_top"] = found["hits"]
 
     first = int(np.ceil((settle - flight - launch) / UI))
@@ -536,10 +550,12 @@ def main(argv=None):
         data = spice.read_columns(folder / "lane.txt")
         figures, errors, _ = measure(data, symbols, values["vdd"], settle, flight, launch, kind)
         figures["simulated_ns"] = 1e9 * stop
+        figures["cpu_s"] = cost
         figures["cpu_s_per_bit"] = cost / (stop * BIT_RATE)
-        failures = []
+        failures = phase_failures(figures)
         if kind == "transistor":
-            more, failures = start_up(data, launch, settle, stop)
+            more, failed = start_up(data, launch, settle, stop, found["threshold"])
+            failures += failed
             figures |= more
             largest, device = netlist.largest_vce(log, len(hbts))
             figures["hbt_vce_max_v"] = largest
@@ -560,17 +576,54 @@ def main(argv=None):
     print("error_symbols:", " ".join(str(index) for index in errors) or "none")
     if kind == "transistor":
         print(f"hbt_vce_max_device: {device}, from the launch to the end of the run")
-    for name in ERRORS:
-        if f"{name}_symbol_phase" not in figures:
-            hits, stray = figures[f"{name}_ones_on_top"], figures[f"{name}_stray_ones"]
-            why = "no one on a +3 symbol at any phase" if hits == 0 else f"{hits} ones on +3 symbols fit more than one phase"
-            print(f"{name}_symbol_phase: not found, {why} ({stray} ones elsewhere)")
     for failure in failures:
         print(f"lane: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 
-def start_up(data, launch, settle, stop):
+def phase_failures(figures):
+    """A failure for each error stream whose symbol phase is not found or is not the designed one."""
+    failures = []
+    for name in ERRORS:
+        designed = figures[f"{name}_designed_phase"]
+        hits, stray = figures[f"{name}_ones_on_top"], figures[f"{name}_stray_ones"]
+        if f"{name}_symbol_phase" not in figures:
+            why = "no one on a +3 symbol at any phase" if hits == 0 else f"{hits} ones on +3 symbols fit more than one phase"
+            failures.append(f"{name}'s symbol phase is not found: {why} ({stray} ones elsewhere)")
+        elif figures[f"{name}_symbol_phase"] != designed:
+            failures.append(f"{name} lands on symbol phase {figures[f'{name}_symbol_phase']}, designed {designed}")
+    return failures
+
+
+def mean_between(time, values, start, stop):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if time.shape != values.shape or np.count_nonzero(keep) < 2:
+        raise LaneError("no samples in an averaging window")
+    if not np.all(np.isfinite(values[keep])):
+        raise LaneError("a current waveform is not finite")
+    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def threshold_errors(time, currents, codes, first, stop):
+    """Each slicer's threshold current at the first compared symbol against its final value,
+    in percent, for the slicers whose threshold code is not zero."""
+    errors = {}
+    for slicer, current in currents.items():
+        if int(codes[slicer]) == 0:
+            continue
+        final = mean_between(time, current, stop - FINAL_WINDOW, stop)
+        if not abs(final) > 0:
+            raise LaneError(f"slicer {slicer} draws no threshold current at the end of the run")
+        early = mean_between(time, current, first, first + CURRENT_WINDOW)
+        errors[slicer] = 100 * (early / final - 1)
+    if not errors:
+        raise LaneError("no slicer has a threshold code")
+    return errors
+
+
+def start_up(data, launch, settle, stop, thresholds=None):
     """Clock and bias state at the launch, and each slicer's share of ones while data is compared.
 
     Returns the figures and a failure for a clock that has not reached the slicers and for
@@ -596,6 +649,16 @@ def start_up(data, launch, settle, stop):
     dead = dead_slicers(shares)
     if dead:
         failures.append(f"slicers {', '.join(dead)} decide as if their thresholds were off")
+    if thresholds is not None:
+        currents = {
+            slicer: sum(np.asarray(data[dac_current(slicer, switch)], dtype=float) for switch in DAC_SWITCHES)
+            for slicer in SLICERS
+        }
+        errors = threshold_errors(time, currents, thresholds, settle, stop)
+        for slicer, error in errors.items():
+            figures[f"threshold_current_error_pct_{slicer}"] = error
+        worst = max(errors, key=lambda slicer: abs(errors[slicer]))
+        figures["threshold_current_error_pct"] = errors[worst]
     return figures, failures
 
 
