@@ -30,7 +30,7 @@ vcal cal 0 0
 * CODE AND TIMING
 * code is the CTLE code chosen for the corner on its pulse responses, 5 at tt and ff_cold and
 * 4 at both slow corners, which share vcc. sample is its main cursor's time after the launch
-* at the bank A slicer input (pulse: 1352 ps at tt and 1350 ps at ff_cold at code 5, 1358 ps
+* at the bank A slicer input (pulse: 1350 ps at tt and at ff_cold at code 5, 1358 ps
 * at ss_hot and 1356 ps at ss_cold at code 4).
 * The channel is switched out at switch, and the direct run starts 8.6 ns later, because the
 * CTLE code level shifters take up to 8 ns to turn a switch on at ss_hot

@@ -118,7 +118,7 @@ Code inputs are 1.2 V CMOS levels, static. Neither stage inverts.
      - up to 0.6 Vpp a side at code 7 without a channel
    * - CTLE2 outputs
      - vcc - 0.35 V (vcc - 0.32 to 0.38 V over the corners)
-     - outer level 127 mV (ff_cold) to 168 mV (ss_cold) differential through the channel at
+     - outer level 127 mV (ff_cold) to 167 mV (ss_cold) differential through the channel at
        the chosen code
 
 Loads
@@ -127,7 +127,7 @@ Loads
 Each CTLE2 output drives the four slicers of its bank (``slicer`` with its two ``thdac``). The
 benches load it this way, with ``dacbias`` on the ``ibdac`` sink of ``bias`` and the slicer
 clock from ``clkbuf``. Bank B takes the clock pair swapped, as in the lane. The threshold
-codes are the lane's tt codes (-38, 0, +38 and +57 steps in each bank) and the offset trim
+codes are the lane's tt codes (-38, 0, +38 and +47 steps in each bank) and the offset trim
 codes are 0. The wire loads are in the cells (see the design above).
 
 Testbenches
@@ -172,9 +172,12 @@ nanoseconds through the channel's delay (``doc/failures/frontend-link-tap.rst``)
 
 The launch is the parameter ``launch`` of ``link.spice``, the start of the first symbol's
 ramp at the transmitter. ``fe`` uses it directly and ``pulse`` reads it from the file, so the
-two move together. It is 30 ns, because ``vbdac``, which sets the slicer DAC currents and so
-the preamplifier currents and input capacitance, comes within 1 % only 27 to 33 ns after the
-reference (``dacbias``).
+two move together. It waits for ``vbdac``, which sets the slicer DAC currents and so the
+preamplifier currents and input capacitance. With the reworked DAC gate line a threshold
+current comes within 1 % 8.1 to 10.8 ns after the reference (``dacbias``, ``doc/slicer.rst``),
+and the launch is at 12 ns. At tt, over the last 0.25 ns before it, ``vbdac`` is 0.96 % and the
+error slicer's preamplifier current 0.86 % from their values at the end of the run, 20 ns
+later (``fe``, schematic, tt). Before the rework the launch was at 30 ns.
 
 - ``rl`` powers up from zero supplies (from the operating point at ff_cold) and, in the
   same transient, steps the 16 trim codes with +/-1 mA between the pads, 16 ns a code. It
@@ -190,53 +193,57 @@ reference (``dacbias``).
   slicer noise is included. The clkbuf input is held static from 50 ohm with ckp low, so
   the bank A master latches track and the bank B master latches hold.
   The termination is at code 5, the code found at tt, in ``ctle`` and ``fe``.
-- ``fe`` powers up from zero supplies as the lane does (vdd, then vcc, then the reference)
-  in one transient with ``uic``, because with the slicer load no operating point converges
-  at every corner (``doc/failures/frontend-slicer-load-op.rst``). A PAM4 pattern of holds of
-  six symbols and a stretch of one-symbol toggles, 77 symbols at 800 mVppd into a matched
-  load, comes from the bench transmitter. The first run starts at the launch and goes through
-  the lane's channel at the CTLE code chosen for the corner (see the results), and gives the
+- ``fe`` powers up from zero supplies as the lane does (vdd, then vcc, then the reference) in
+  one transient with ``uic``, because with the slicer load no operating point converges at
+  every corner (``doc/failures/frontend-slicer-load-op.rst``). A PAM4 pattern of holds of six
+  symbols and a stretch of one-symbol toggles, 77 symbols at 800 mVppd into a matched load,
+  comes from the bench transmitter. The first run starts at the launch and goes through the
+  lane's channel at the CTLE code chosen for the corner (see the results), and gives the
   level at the slicer input. The deck takes code 4 where vcc is 2.375 V, at both slow
-  corners, and code 5 elsewhere. 6.4 ns after the launch the channel is switched out and a direct
-  path from a second transmitter in, and the code steps to 7 0.1 ns later. The direct run
-  starts 8.6 ns after that step, because the code level shifters take up to 8 ns to turn a
-  switch on (``doc/failures/frontend-code-settling.rst``), and gives the device voltages, the
-  linearity and the currents. Levels are averages over the fifth symbol of each hold, so
-  they include the latch kickback. The supply currents of ``term``, ``ctle1`` and ``ctle2``
-  are read through ``.probe`` at their vcc pins. Zero-volt sources in those supply lines of the
-  include sent the operating point of ``ctle`` at ss_hot from dynamic gmin stepping into a
-  failure, so only ``fe`` inserts them.
+  corners, and code 5 elsewhere. 6.4 ns after the launch the channel is switched out and a
+  direct path from a second transmitter in, and the code steps to 7 0.1 ns later. The direct
+  run starts 8.6 ns after that step, 15 ns after the launch, because the code level shifters
+  take up to 8 ns to turn a switch on (``doc/failures/frontend-code-settling.rst``), and
+  gives the device voltages, the linearity and the currents. Levels are averages over the
+  fifth symbol of each hold, so they include the latch kickback. The supply currents of
+  ``term``, ``ctle1`` and ``ctle2`` are read through ``.probe`` at their vcc pins. Zero-volt
+  sources in those supply lines of the include sent the operating point of ``ctle`` at ss_hot
+  from dynamic gmin stepping into a failure, so only ``fe`` inserts them.
 - In ``fe`` the slicers are clocked at 8 GHz from 4 ns on. clkbuf is driven from 50 ohm a
   side at the interpolator output level (0.3 V swing, 20 ps edges). Its input crosses at the
   main cursor of the chosen code at the bank A slicer input (``pulse``: 1351 ps after the
-  launch at code 5 and 1357 ps at code 4) and at whole symbols from it, so both banks switch near the eye centre of the channel run, and the
-  direct run's symbols are placed so that their middle at the pads meets the same
-  crossings. The direct run also gives the smallest tail Vce of the slicers (preamplifier,
-  master and slave latch, over all eight) and the clock swing at the slicers. ``fe`` prints
-  ``vbdac`` over the last 0.25 ns before the launch and the preamplifier current of the bank A
-  error slicer there against the end of the run (``preamp_current_at_launch_pct``).
-- ``pulse`` is a command bench (``benches/pulse.sh``, ``python/alster/pulse.py``). It writes one
-  deck a CTLE code, 0 to 7, with the code pins tied from the start, and runs them in parallel,
-  at most ``PULSE_JOBS`` at once (or ``--jobs``; one a code when neither is given). Each deck
-  powers up as ``fe`` does and sends one symbol at the outer level (+0.4 V a side at the
-  source, 400 mV at a matched load, from a zero baseline, with 25 ps ramps) at the launch
-  through the transmitter and the channel of ``link.spice``. The termination is at the trim
-  code that ``rl`` finds at the corner (5, 11, 9 and 2 at tt, ss_hot, ss_cold and ff_cold),
-  and clkbuf is held as in ``ctle``, so no clock kickback adds to the response. Each deck
-  runs to 4.5 ns after the launch with KLU and a 2 ps maximum step. The Python code resamples
-  the differential slicer inputs of both banks at 1 ps from the launch, takes away their
-  mean over the first nanosecond after the launch, before the pulse arrives, and writes them
-  to ``pulse_cN.txt`` in the run folder (columns ``time_s``, ``bank_a_v``, ``bank_b_v``), for
-  the model. The main cursor is the peak at bank A, and the other cursors are taken at whole
-  symbols from it. It prints ``pulse_cN_main_mv``, ``pulse_cN_main_ps`` (the main cursor's
-  time after the launch), ``pulse_cN_hm1``, ``pulse_cN_h1`` to ``pulse_cN_h4``,
-  ``pulse_cN_sim_ns`` and ``pulse_cN_cpu_s`` for each code N, and ``ctle_code``, the code
-  chosen on the residual ISI (see the results). A deck that fails or stops short, an output
-  that is missing or garbled, or a response whose largest excursion is negative fails the
-  bench. ``tests/test_pulse.py`` holds the arithmetic to known pulses.
+  launch at code 5 and 1357 ps at code 4, from the runs with the launch at 30 ns) and at
+  whole symbols from it, so both banks switch near the eye centre of the channel run, and the
+  direct run's symbols are placed so that their middle at the pads meets the same crossings.
+  The direct run also gives the smallest tail Vce of the slicers (preamplifier, master and
+  slave latch, over all eight) and the clock swing at the slicers. ``fe`` prints ``vbdac``
+  over the last 0.25 ns before the launch and the preamplifier current of the bank A error
+  slicer there against the end of the run (``preamp_current_at_launch_pct``).
+- ``pulse`` is a command bench (``benches/pulse.sh``, ``python/alster/pulse.py``). It writes
+  one deck a CTLE code, 0 to 7, with the code pins tied from the start, and runs them in
+  parallel, at most ``PULSE_JOBS`` at once (or ``--jobs``; one a code when neither is given).
+  Each deck powers up as ``fe`` does and sends one symbol at the outer level (+0.4 V a side
+  at the source, 400 mV at a matched load, from a zero baseline, with 25 ps ramps) at the
+  launch through the transmitter and the channel of ``link.spice``. The termination is at the
+  trim code that ``rl`` finds at the corner (5, 11, 9 and 2 at tt, ss_hot, ss_cold and
+  ff_cold), and clkbuf is held as in ``ctle``, so no clock kickback adds to the response.
+  Each deck runs to 4.5 ns after the launch with KLU and a 2 ps maximum step. The Python code
+  resamples the differential slicer inputs of both banks at 1 ps from the launch, takes away
+  their mean over the first nanosecond after the launch, before the pulse arrives, and writes
+  them to ``pulse_cN.txt`` in the run folder (columns ``time_s``, ``bank_a_v``,
+  ``bank_b_v``), for the model. The main cursor is the peak at bank A, and the other cursors
+  are taken at whole symbols from it. It prints ``pulse_cN_main_mv``, ``pulse_cN_main_ps``
+  (the main cursor's time after the launch), ``pulse_cN_hm1``, ``pulse_cN_h1`` to
+  ``pulse_cN_h4``, ``pulse_cN_sim_ns`` and ``pulse_cN_cpu_s`` for each code N, and
+  ``ctle_code``, the code chosen on the residual ISI (see the results). For each deck it also
+  reports ``vbdac`` at the main cursor and at the end, the centre tap and the transmitter's
+  common mode at the launch, and how far the CTLE code gates still are from their final
+  levels there. A deck that fails or stops short, an output that is missing or garbled, or a
+  response whose largest excursion is negative fails the bench. ``tests/test_pulse.py`` holds
+  the arithmetic to known pulses.
 
-A step study on one ``pulse`` deck (code 5, tt, launch at 8 ns, schematic) gave the main
-cursor, h1 and the cost below. The 2 ps step is kept.
+A step study on one ``pulse`` deck (code 5, tt, launch at 8 ns, former slicer DACs,
+schematic) gave the main cursor, h1 and the cost below. The 2 ps step is kept.
 
 ============  =========  ======  =======
 Step          main (mV)  h1      CPU (s)
@@ -255,7 +262,10 @@ peaking and noise rows from ``ctle``, the code from ``pulse`` and the rest from 
 with the slicer load and the wire loads in the cells. ``ctle`` and ``rl`` carry the operating
 point guesses of ``doc/failures/frontend-slicer-load-op.rst`` at ff_cold only. ``fe`` starts
 from zero supplies at every corner, and the trim search of ``rl`` at every corner but
-ff_cold, where it starts from the operating point. The launch is at 30 ns.
+ff_cold, where it starts from the operating point. The ``fe`` and ``pulse`` figures are with
+the reworked slicer DACs and the launch at 12 ns. The ``rl`` and ``ctle`` figures are from
+the slicer DACs before the rework, because with the reworked ones neither bench reaches an
+operating point (``doc/failures/frontend-op-slicer-dacs.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -306,15 +316,15 @@ ff_cold, where it starts from the operating point. The launch is at 30 ns.
      - 4
      - 5
    * - outer level through the channel at that code (mV)
-     - 133.4
-     - 155.7
-     - 167.5
-     - 126.8
+     - 133.6
+     - 155.9
+     - 167.3
+     - 126.7
    * - level mismatch ratio, channel at that code
-     - 0.992
-     - 0.991
-     - 0.996
-     - 0.986
+     - 0.994
+     - 0.988
+     - 0.985
+     - 0.971
    * - level mismatch ratio, direct, code 7
      - 0.962
      - 0.960
@@ -326,40 +336,40 @@ ff_cold, where it starts from the operating point. The launch is at 30 ns.
      - 0.377
      - 0.319
    * - smallest tail Vce, CTLE1 / CTLE2 (V)
-     - 0.50 / 0.78
+     - 0.50 / 0.77
      - 0.43 / 0.63
-     - 0.34 / 0.53
-     - 0.59 / 0.95
+     - 0.34 / 0.52
+     - 0.59 / 0.94
    * - largest Vce, CTLE1 / CTLE2 (V)
-     - 1.42 / 1.42
+     - 1.42 / 1.43
      - 1.30 / 1.42
      - 1.41 / 1.54
      - 1.51 / 1.40
    * - largest forward Vbc, CTLE1 / CTLE2 (V)
      - 0.11 / 0.16
      - 0.23 / 0.15
-     - 0.23 / 0.19
+     - 0.23 / 0.18
      - 0.00 / 0.14
    * - smallest slicer tail Vce, preamplifier / master / slave (V)
      - 1.13 / 0.54 / 0.53
      - 1.02 / 0.49 / 0.48
      - 0.90 / 0.30 / 0.29
-     - 1.26 / 0.64 / 0.63
+     - 1.27 / 0.64 / 0.63
    * - slicer clock swing, single-ended (V)
      - 0.29
      - 0.30
      - 0.31
      - 0.27
    * - vbdac before the launch, at the end of the run (V)
-     - 0.800, 0.811
-     - 0.795, 0.814
-     - 0.850, 0.883
-     - 0.773, 0.783
+     - 0.911, 0.920
+     - 0.920, 0.942
+     - 0.968, 0.982
+     - 0.878, 0.881
    * - bank A error slicer's preamplifier current before the launch against the end (%)
-     - -5.4
-     - -7.4
-     - -14.3
-     - -5.1
+     - +0.9
+     - +2.8
+     - -1.8
+     - -0.3
    * - ESD diode conduction
      - none
      - none
@@ -379,10 +389,11 @@ code 7 from the start. A scratch copy of the new deck with code 7 held from the 
 gave 0.962 at tt, so the code step is not the cause; the difference was not traced further. The former deck with only the centre-tap
 capacitor moved to vcc gave the figures of the former table at tt (``fe`` and ``rl``).
 
-At the launch ``vbdac`` is still 1.3 to 3.7 % under its value at the end of the run, and the
-error slicer's preamplifier current 5 to 14 % under, most at ss_cold, so the pulse responses
-and the channel run are taken with the slicer DAC currents still settling
-(``dacbias_settle`` in ``signoff/pending``).
+At the launch at 12 ns ``vbdac`` is 0.4 to 2.3 % under its value at the end of the run, most
+at ss_hot, and the error slicer's preamplifier current within 2.8 % of it. With the former
+DAC gate line and the launch at 30 ns the same figures were 1.3 to 3.7 % and 5 to 14 % under.
+The end of the run falls in the direct run, so the preamplifier current there carries the
+data's large swing.
 
 Peaking at each code (dB, gain at 8 GHz over gain at 10 MHz, pads to slicer input):
 
@@ -436,7 +447,7 @@ Peaking at each code (dB, gain at 8 GHz over gain at 10 MHz, pads to slicer inpu
      - -11.9
 
 Pulse responses through the lane's channel at the slicer load (``pulse``, schematic, each at
-the corner of its rows, launch at 30 ns, trim at the corner's code). The main cursor is the
+the corner of its rows, launch at 12 ns, trim at the corner's code). The main cursor is the
 peak of the bank A slicer input for one symbol of 400 mV at a matched load, with its time
 after the launch. The other cursors are relative to it. The last column is the largest of
 \|h-1\|, \|h1\| and \|h2\|. The model reads the whole responses that the bench writes.
@@ -444,60 +455,63 @@ after the launch. The other cursors are relative to it. The last column is the l
 ============  =========  =========  =====  ======  =====  =====  ======  =======
 Corner, code  main (mV)  time (ps)  h-1    h1      h2     h3     h4      largest
 ============  =========  =========  =====  ======  =====  =====  ======  =======
-tt, 0         181.3      1372       0.034  0.187   0.071  0.038  0.028   0.187
-tt, 1         166.8      1370       0.026  0.169   0.069  0.036  0.028   0.169
-tt, 2         153.3      1368       0.019  0.145   0.064  0.034  0.027   0.145
-tt, 3         140.0      1364       0.008  0.115   0.061  0.035  0.026   0.115
-tt, 4         139.7      1356       0.001  0.058   0.035  0.021  0.004   0.058
-tt, 5         131.6      1352       0.000  -0.027  0.028  0.021  0.000   0.028
-tt, 6         126.1      1348       0.000  -0.130  0.018  0.018  -0.004  0.130
-tt, 7         121.4      1346       0.000  -0.246  0.012  0.015  -0.005  0.246
-ss_hot, 0     165.3      1372       0.026  0.185   0.070  0.037  0.028   0.185
-ss_hot, 1     154.9      1370       0.019  0.156   0.066  0.036  0.027   0.156
-ss_hot, 2     145.4      1368       0.013  0.118   0.059  0.034  0.025   0.118
-ss_hot, 3     136.8      1362       0.003  0.067   0.055  0.037  0.021   0.067
-ss_hot, 4     138.6      1358       0.001  0.007   0.033  0.023  0.004   0.033
-ss_hot, 5     133.5      1354       0.000  -0.081  0.025  0.022  0.001   0.081
+tt, 0         183.0      1372       0.035  0.186   0.070  0.037  0.028   0.186
+tt, 1         168.2      1370       0.026  0.169   0.068  0.036  0.028   0.169
+tt, 2         154.5      1368       0.019  0.145   0.063  0.034  0.027   0.145
+tt, 3         141.0      1364       0.008  0.114   0.061  0.034  0.025   0.114
+tt, 4         140.8      1356       0.000  0.057   0.035  0.021  0.004   0.057
+tt, 5         132.7      1350       0.000  -0.030  0.028  0.021  -0.001  0.030
+tt, 6         127.1      1348       0.000  -0.132  0.018  0.018  -0.004  0.132
+tt, 7         122.3      1346       0.000  -0.248  0.012  0.014  -0.006  0.248
+ss_hot, 0     165.2      1372       0.027  0.185   0.070  0.037  0.028   0.185
+ss_hot, 1     154.8      1370       0.019  0.156   0.066  0.036  0.027   0.156
+ss_hot, 2     145.3      1368       0.013  0.118   0.059  0.034  0.025   0.118
+ss_hot, 3     136.7      1362       0.003  0.067   0.055  0.037  0.021   0.067
+ss_hot, 4     138.6      1358       0.001  0.007   0.033  0.023  0.005   0.033
+ss_hot, 5     133.5      1354       0.000  -0.080  0.025  0.022  0.001   0.080
 ss_hot, 6     130.0      1352       0.000  -0.179  0.017  0.018  -0.002  0.179
-ss_hot, 7     127.1      1350       0.000  -0.286  0.013  0.016  -0.004  0.286
-ss_cold, 0    187.2      1372       0.030  0.190   0.071  0.038  0.028   0.190
-ss_cold, 1    173.1      1370       0.022  0.164   0.067  0.036  0.028   0.164
-ss_cold, 2    160.1      1368       0.016  0.131   0.061  0.034  0.026   0.131
-ss_cold, 3    148.0      1362       0.004  0.085   0.057  0.036  0.022   0.085
-ss_cold, 4    149.9      1356       0.001  0.019   0.031  0.021  0.002   0.031
-ss_cold, 5    143.3      1352       0.000  -0.079  0.022  0.020  -0.002  0.079
-ss_cold, 6    138.8      1350       0.000  -0.189  0.013  0.016  -0.005  0.189
-ss_cold, 7    135.2      1348       0.000  -0.311  0.009  0.013  -0.007  0.311
-ff_cold, 0    191.1      1370       0.029  0.193   0.072  0.038  0.029   0.193
-ff_cold, 1    173.4      1370       0.033  0.174   0.069  0.037  0.029   0.174
-ff_cold, 2    157.2      1368       0.025  0.158   0.066  0.035  0.028   0.158
-ff_cold, 3    140.7      1366       0.018  0.139   0.064  0.034  0.028   0.139
-ff_cold, 4    137.9      1362       0.007  0.094   0.033  0.012  0.011   0.094
-ff_cold, 5    125.8      1350       0.000  0.026   0.030  0.021  0.000   0.030
-ff_cold, 6    118.0      1346       0.000  -0.073  0.020  0.018  -0.004  0.073
-ff_cold, 7    111.2      1342       0.000  -0.191  0.012  0.014  -0.005  0.191
+ss_hot, 7     127.0      1350       0.000  -0.286  0.013  0.016  -0.003  0.286
+ss_cold, 0    185.1      1372       0.030  0.191   0.071  0.038  0.029   0.191
+ss_cold, 1    171.3      1370       0.022  0.166   0.068  0.037  0.028   0.166
+ss_cold, 2    158.5      1368       0.016  0.133   0.062  0.034  0.026   0.133
+ss_cold, 3    146.5      1362       0.004  0.087   0.058  0.037  0.023   0.087
+ss_cold, 4    148.4      1356       0.000  0.022   0.031  0.021  0.002   0.031
+ss_cold, 5    141.8      1352       0.000  -0.076  0.023  0.020  -0.001  0.076
+ss_cold, 6    137.3      1350       0.000  -0.185  0.013  0.016  -0.005  0.185
+ss_cold, 7    133.7      1348       0.000  -0.307  0.009  0.013  -0.006  0.307
+ff_cold, 0    190.4      1370       0.029  0.193   0.072  0.038  0.028   0.193
+ff_cold, 1    172.9      1370       0.033  0.173   0.069  0.036  0.028   0.173
+ff_cold, 2    156.8      1368       0.025  0.158   0.066  0.035  0.028   0.158
+ff_cold, 3    140.3      1366       0.018  0.138   0.064  0.033  0.028   0.138
+ff_cold, 4    137.5      1362       0.007  0.094   0.033  0.012  0.010   0.094
+ff_cold, 5    125.5      1350       0.000  0.026   0.029  0.021  0.000   0.029
+ff_cold, 6    117.7      1346       0.000  -0.072  0.020  0.018  -0.004  0.072
+ff_cold, 7    110.9      1342       0.000  -0.190  0.012  0.013  -0.005  0.190
 ============  =========  =========  =====  ======  =====  =====  ======  =======
 
 Each corner's CTLE code is the one with the smallest largest of \|h-1\|, \|h1\| and \|h2\|,
-which ``pulse`` prints as ``ctle_code``: 5 at tt (0.028, against 0.058 at code 4), 4 at ss_hot
-(0.033, against 0.067 at code 3 and 0.081 at code 5), 4 at ss_cold (0.031, against 0.079 at
-code 5) and 5 at ff_cold (0.030, against 0.073 at code 6). Through the lumped stand-in line
-code 5 had the smallest h1 at every corner. Through the channel model code 5 over-equalises
-both slow corners (h1 of -0.081 and -0.079), and codes 6 and 7 over-equalise every corner.
+which ``pulse`` prints as ``ctle_code``: 5 at tt (0.030, against 0.057 at code 4), 4 at ss_hot
+(0.033, against 0.067 at code 3 and 0.080 at code 5), 4 at ss_cold (0.031, against 0.076 at
+code 5) and 5 at ff_cold (0.029, against 0.072 at code 6). The runs with the launch at 30 ns
+and the former DACs chose the same codes, and their cursors differ by at most 2.1 mV in the
+main cursor and 0.004 in the others. Through the lumped stand-in line code 5 had the smallest
+h1 at every corner. Through the channel model code 5 over-equalises both slow corners (h1 of
+-0.080 and -0.076), and codes 6 and 7 over-equalise every corner.
 
 The peak comes 1342 to 1372 ps after the launch, against 1370 ps for the channel alone at the
 pads, because the peaking moves it onto the leading edge. From the chosen code up the
-response rises from 1 % of the main cursor to its peak in less than one UI (49 to 53 ps at the
+response rises from 1 % of the main cursor to its peak in less than one UI (47 to 53 ps at the
 chosen codes), so h-1, one UI before the peak, falls before the pulse arrives and reads under
-0.002. In the
-written responses at the chosen codes, h-1 and h1 are equal 13 to 21 ps after the peak, at
-0.029 to 0.061 of the response there, which is where a Mueller-Muller loop settles. The
-cursors from h2 to h44 add up to 12 to 14 % of the main cursor at the chosen codes. Bank B
-follows bank A within 0.1 %.
+0.002. In the written responses at the chosen codes, h-1 and h1 are equal 13 to 21 ps after
+the peak, at 0.029 to 0.060 of the response there, which is where a Mueller-Muller loop
+settles. The cursors from h2 to h44 add up to 12 to 14 % of the main cursor at the chosen
+codes. Bank B follows bank A within 0.1 %. At the launch the CTLE code gates are within 47 mV
+of their final levels at every corner.
 
-Each ``pulse`` deck took 4.6 to 6.2 CPU-minutes for 34.5 simulated ns, and the eight decks of a
-corner 40 to 48 CPU-minutes (2388 to 2858 CPU-s). A run of ``fe`` took 11 to 13 CPU-minutes
-(642 to 796 CPU-s), ``rl`` 5 to 6 (300 to 369 CPU-s) and ``ctle`` 17 to 300 CPU-s.
+Each ``pulse`` deck took 1.9 to 3.2 CPU-minutes for 16.5 simulated ns, and the eight decks of
+a corner 19 to 23 CPU-minutes (1128 to 1356 CPU-s); with the launch at 30 ns they took 40 to 48.
+A run of ``fe`` took 6 to 7 CPU-minutes (347 to 426 CPU-s), ``rl`` 5 to 6 (300 to 369 CPU-s)
+and ``ctle`` 17 to 300 CPU-s, the last two before the DAC rework.
 
 Currents
 --------
@@ -525,10 +539,12 @@ Open points
 -----------
 
 - The pad capacitance is an estimate.
-- ``fe`` and ``pulse`` start from zero supplies and launch at 30 ns, when ``vbdac`` is still
-  1.3 to 3.7 % low. ``pulse`` costs 40 to 48 CPU-minutes a corner, against the 10
-  CPU-minutes planned for characterising and training a corner. Of each deck's 34.5
-  simulated ns, 30 come before the launch.
+- With the reworked slicer DACs neither ``ctle`` nor ``rl`` reaches an operating point
+  (``doc/failures/frontend-op-slicer-dacs.rst``), so their figures are from before the rework.
+- ``fe`` and ``pulse`` start from zero supplies and launch at 12 ns, when ``vbdac`` is within
+  1 % at tt but 2.3 % low at ss_hot. ``pulse`` costs 19 to 23 CPU-minutes a corner, against
+  the 10 CPU-minutes planned for characterising and training a corner. Of each deck's 16.5
+  simulated ns, 12 come before the launch.
 - The slicer master and slave tails fall to 0.296 and 0.286 V Vce at ss_cold (``fe``), under
   the 0.3 V to which a tail holds its current.
 - The cursors from h2 on add up to 12 to 14 % of the main cursor at the chosen codes (written
@@ -537,6 +553,6 @@ Open points
 - The trim switches sit on the pads with no series resistor, so their drain junctions see
   the ESD stress behind the primary diodes.
 - Code 7 peaks 8.16 dB at ff_cold, where the peaking is not held.
-- The outer level through the channel at the chosen code is 127 to 168 mV, inside the range
+- The outer level through the channel at the chosen code is 127 to 167 mV, inside the range
   of 100 to 250 mV but under the 150 mV aimed for at tt and ff_cold. Raising it needs more
   CTLE2 gain, which the CTLE2 Vce at ss_cold (1.54 V) has little room for.

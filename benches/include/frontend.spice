@@ -26,12 +26,12 @@ xctle2 m1p m1n oap oan obp obn eq0 eq1 eq2 vbn vcc vdd 0 ctle2
 xclkbuf pip pin ckp ckn cdp cdn vbn vcc 0 clkbuf
 
 * SLICERS
-* thresholds at the lane's tt codes (-38, 0, +38 and +57 steps), no offset trim
+* thresholds at the lane's tt codes (-38, 0, +38 and +47 steps), no offset trim
 xa1 oap oan ckp ckn a1p a1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
 xa2 oap oan ckp ckn a2p a2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
 xa3 oap oan ckp ckn a3p a3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xae oap oan ckp ckn aep aen vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xae oap oan ckp ckn aep aen vdd vdd vdd vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
 xb1 obp obn ckn ckp b1p b1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
 xb2 obp obn ckn ckp b2p b2n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
 xb3 obp obn ckn ckp b3p b3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
-xbe obp obn ckn ckp bep ben vdd 0 0 vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
+xbe obp obn ckn ckp bep ben vdd vdd vdd vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer

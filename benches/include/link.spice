@@ -7,9 +7,10 @@
 
 * LAUNCH
 * The data waits for the slicer DAC gate line vbdac, which sets the preamplifier currents and
-* so their input capacitance on CTLE2. It comes within 1 % 27 to 33 ns after the reference
-* (dacbias bench, four corners).
-.param launch=30n
+* so their input capacitance on CTLE2. A threshold current comes within 1 % 8.1 to 10.8 ns
+* after the reference (dacbias bench, four corners), and at 12 ns vbdac and the preamplifier
+* current of the error slicer are within 1 % of their values 20 ns later (fe, tt).
+.param launch=12n
 
 * TRANSMITTER AND CHANNEL
 * The sources sit on a copy of the termination's centre-tap divider, so the channel's 100 nF

@@ -26,6 +26,6 @@ Fix
 The transmitter sources now sit on a copy of the divider alone (two rppd resistors as
 ``term``'s, behind a unity voltage source), which follows vcc and has no path back from the
 pads. The tap was then at 1.60 V at 3 ns and at 1.70 V from 4 ns on (scratch ``pulse`` deck
-with the launch at 8 ns, schematic, tt). At the launch of the ``pulse`` bench at 30 ns the tap
-is 1.7195 V and the transmitter's common mode 1.7241 V (``pulse``, schematic, tt), so the
-coupling capacitors hold about 5 mV, a common-mode offset at the pads only.
+with the launch at 8 ns, schematic, tt). The tap then creeps on towards the copy: at tt it is
+1.7081 V at 12 ns and 1.7195 V at 30 ns against the copy's 1.7241 V (``pulse``, schematic, tt,
+launches at 12 and 30 ns), a common-mode offset at the pads only.

@@ -30,7 +30,8 @@ CURSORS = (-1, 1, 2, 3, 4)
 # termination trim at each corner: the code rl finds nearest 100 ohm there
 TRIM = {"tt": 5, "ss_hot": 11, "ss_cold": 9, "ff_cold": 2}
 
-PROBES = ("v(oap)", "v(oan)", "v(obp)", "v(obn)", "v(vbdac)", "v(xterm.ct)", "v(tapl)")
+GATES = tuple(f"v(x{stage}.g{bit}{side})" for stage in ("ctle1", "ctle2") for bit in range(3) for side in ("", "b"))
+PROBES = ("v(oap)", "v(oan)", "v(obp)", "v(obn)", "v(vbdac)", "v(xterm.ct)", "v(tapl)") + GATES
 
 
 class PulseError(RuntimeError):
@@ -288,9 +289,11 @@ def main(argv=None):
             at_main = float(np.interp(launch + found["time"], raw["time"], raw["v(vbdac)"]))
             tap = float(np.interp(launch, raw["time"], raw["v(xterm.ct)"]))
             source = float(np.interp(launch, raw["time"], raw["v(tapl)"]))
+            gates = max(abs(float(raw[gate][-1]) - float(np.interp(launch, raw["time"], raw[gate]))) for gate in GATES)
             notes.append(
                 f"code {code}: vbdac {at_main:.4f} V at the main cursor, {settled:.4f} V at the end; "
-                f"centre tap {tap:.4f} V and transmitter common mode {source:.4f} V at the launch"
+                f"centre tap {tap:.4f} V and transmitter common mode {source:.4f} V at the launch; "
+                f"CTLE code gates within {1e3 * gates:.1f} mV of their end values at the launch"
             )
     except (PulseError, spice.SpiceError) as error:
         print(f"pulse: {error}", file=sys.stderr)
