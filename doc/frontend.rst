@@ -265,7 +265,9 @@ from zero supplies at every corner, and the trim search of ``rl`` at every corne
 ff_cold, where it starts from the operating point. The ``fe`` and ``pulse`` figures are with
 the reworked slicer DACs and the launch at 12 ns. The ``rl`` and ``ctle`` figures are from
 the slicer DACs before the rework, because with the reworked ones neither bench reaches an
-operating point (``doc/failures/frontend-op-slicer-dacs.rst``).
+operating point at tt, ss_hot or ss_cold (``doc/failures/frontend-op-slicer-dacs.rst``). At
+ff_cold, with the guesses taken again, both run with the reworked DACs and give the figures
+of the table within 0.01 dB, 0.01 mV and 0.1 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -539,8 +541,9 @@ Open points
 -----------
 
 - The pad capacitance is an estimate.
-- With the reworked slicer DACs neither ``ctle`` nor ``rl`` reaches an operating point
-  (``doc/failures/frontend-op-slicer-dacs.rst``), so their figures are from before the rework.
+- With the reworked slicer DACs neither ``ctle`` nor ``rl`` reaches an operating point at tt,
+  ss_hot or ss_cold (``doc/failures/frontend-op-slicer-dacs.rst``), so their figures there are
+  from before the rework.
 - ``fe`` and ``pulse`` start from zero supplies and launch at 12 ns, when ``vbdac`` is within
   1 % at tt but 2.3 % low at ss_hot. ``pulse`` costs 19 to 23 CPU-minutes a corner, against
   the 10 CPU-minutes planned for characterising and training a corner. Of each deck's 16.5

@@ -9,8 +9,10 @@ on ``vbdac``), the operating point of ``ctle`` at tt no longer converges. The te
 limiting function receives NaN, and dynamic gmin stepping, true gmin stepping, source
 stepping and the transient operating point all fail (``ctle``, schematic, tt). ``rl`` at tt
 still finds trim code 5 at 100.87 ohm in its transient, and then fails the same way in the
-operating point of its first AC run. Before the rework both benches ran at all four corners
-with the same front end, includes and wire loads (see ``doc/frontend.rst``).
+operating point of its first AC run. With the guesses of ``benches/include/guesses.spice``
+taken again from the reworked circuit, both benches run at ff_cold, but at ss_hot and ss_cold
+``ctle`` fails as at tt with or without them. Before the rework both benches ran at all four
+corners with the same front end, includes and wire loads (see ``doc/frontend.rst``).
 
 Cause
 -----
@@ -46,5 +48,7 @@ fallback method.
 Status
 ------
 
-``ctle`` and ``rl`` are reported from their runs before the rework. Both need a way to an
-operating point with the reworked slicers before they can run again.
+The guesses now hold the reworked ``dacbias`` nodes, and ``ctle`` and ``rl`` run at ff_cold
+(``ctle`` 0.98 and 8.16 dB, 0.77 mV; ``rl`` trim code 2, 99.5 ohm, -14.5 dB; schematic). At tt,
+ss_hot and ss_cold they are reported from their runs before the rework, and they need a way to
+an operating point with the reworked slicers before they can run there again.
