@@ -44,7 +44,8 @@ vt3 t3 s3 dc 0
 
 * FRONT END AND SLICER LOAD
 .include $ROOT/benches/include/frontend.spice
-.include $ROOT/benches/include/guesses.spice
+* Every slicer at threshold code 0, as in ctle, for the operating points of the AC runs
+vthv thv 0 0
 vcal cal 0 0
 veq0 eq0 0 dc {vdd} pwl(0 0 0.5n {vdd})
 veq1 eq1 0 dc {vdd} pwl(0 0 0.5n {vdd})
@@ -59,16 +60,6 @@ eckn ckin 0 vcc 0 {1 - 0.03/vcc}
 rckp ckip pip 50
 rckn ckin pin 50
 
-* FROM THE OPERATING POINT AT FF_COLD
-* The AC runs need an operating point at the code found, and at ff_cold Newton from zero
-* needs the guesses of benches/include/guesses.spice. A uic transient takes nodesets as its
-* initial state, and with the supplies at 0 they stopped its first time point, so at ff_cold
-* the supplies are held at their dc values and the search starts from the operating point
-* instead (fromop).
-.csparam fromop = {vcc > 2.6}
-.csparam vddset = {vdd}
-.csparam vccset = {vcc}
-
 .control
 set num_threads=1
 
@@ -79,17 +70,7 @@ set num_threads=1
 * 1 uF would charge through 50 ohm for microseconds.
 alter csp = 1e-18
 alter csn = 1e-18
-if fromop
-  alter @vdd[pwl] = [ 0 $&vddset 0.5n $&vddset ]
-  alter @vcc[pwl] = [ 0 $&vccset 0.5n $&vccset 1.5n $&vccset ]
-  alter @iref[pwl] = [ 0 100u 1.5n 100u 2n 100u ]
-  alter @veq0[pwl] = [ 0 $&vddset 0.5n $&vddset ]
-  alter @veq1[pwl] = [ 0 $&vddset 0.5n $&vddset ]
-  alter @veq2[pwl] = [ 0 $&vddset 0.5n $&vddset ]
-  tran 20p 276n 0 20p
-else
-  tran 20p 276n 0 20p uic
-end
+tran 20p 276n 0 20p uic
 linearize v(rxp) v(rxn) v(vdd)
 let vd = v(rxp) - v(rxn)
 let points = length(vd)

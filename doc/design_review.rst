@@ -380,3 +380,85 @@ it, added T1 to T5.
      - Statistical-eye target 0.18 UI a side, limit cycle of 2 steps, margin at the lock point.
      - the model bench at both ss corners
      - open (model not built)
+
+Review of the lane at typical
+-----------------------------
+
+A review of the landed lane at tt read its cells, benches and notes, worked the cases below by
+hand, simulated V4 in a scratch deck and V6 in an AC run of the channel model. The figures in
+the state column are from the schematic, each from the run it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - V1
+     - The lane's CTLE code over-equalised the channel: code 6 was taken for its outer level,
+       with h1 of -0.117 to -0.167, and the behavioural CTLE's zero boosted 9.6 dB against a
+       6.7 dB line.
+     - blocks eye_width at the slow corners and prbs at ss_hot
+     - The CTLE code of each corner is the one with the least residual ISI in that corner's
+       pulse responses through the lane's channel; the behavioural CTLE's zero sits at
+       2.9 GHz, a 7.4 dB boost against the 7.38 dB that the line with both dies loses at
+       8 GHz above DC.
+     - ``pulse`` at four corners; the behavioural lane; the lane at four corners at the
+       chosen codes
+     - partly: ``pulse`` chooses codes 5, 4, 4 and 5 (tt, ss_hot, ss_cold, ff_cold); the
+       behavioural lane gives 0 errors, 81.7 mV and 0.64 UI; the lane at code 5 gives
+       0 errors, 74.6 mV and 0.656 UI at tt and 0 errors, 65.5 mV and 0.594 UI at ff_cold
+       (``lane``); ss_hot and ss_cold still run at code 5 and not at the 4 that ``pulse``
+       chooses there (``lane_codes``)
+   * - V2
+     - The pulse responses came from a lumped stand-in line without the package, and h-1 read
+       0.000 at every corner.
+     - blocks model_agreement, model_margin
+     - ``pulse`` runs through the lane's own transmitter and channel (``benches/include/
+       link.spice``), from the lane's launch, and scores each code on h-1, h1 and h2.
+     - ``pulse`` at four corners
+     - fixed for the bench: at the chosen codes the largest of abs(h-1), abs(h1) and abs(h2)
+       is 0.029 to 0.033 of the main cursor at the four corners (``pulse``); the model that
+       reads the responses is not built (``model``)
+   * - V3
+     - Every bench waited 30 ns for the DAC gate line.
+     - blocks CI landing once the model joins
+     - Cascoded DAC units of 2.2/2.2 um in place of 8/4 um, the trim DAC as its own cell, and
+       ``vbdac`` driven by a follower loop; the lane, ``fe``, ``pulse`` and ``sampling`` launch
+       or take their first trial at 12 ns.
+     - ``dacbias`` at four corners; ``lane`` prints the threshold-current error at the first
+       compared symbol, its simulated length and CPU time
+     - partly: a threshold current comes within 1 % 8.1 to 10.8 ns after the reference
+       (``dacbias``); the lane simulates 24.1 ns in 1046 CPU-s at tt and 852 CPU-s at
+       ff_cold, and its threshold current is 1.5 % low at the first compared symbol at tt,
+       from a slow rise of ``vbdac`` between 14 and 24 ns (``lane``); CI time is in
+       ``ci_time``
+   * - V4
+     - ``vbdac`` was soft in operation: one slicer's code step from 64 to 127 moved another
+       slicer's DAC current by 3.3 % at its peak and 0.6 % 0.9 us later.
+     - risk to slicer_threshold and calibration time
+     - ``vbdac`` is driven by a follower loop and ``vbcas`` by a buffer, both always on.
+     - ``dacbias`` with one slicer's code stepped from 64 to 127
+     - open: another slicer's DAC current moves 3.6 to 4.8 % for about 0.15 ns and about 2 %
+       for 2 ns, and is back within 0.1 % in 7.3 to 8.9 ns (``dacbias``, four corners),
+       against the 0.5 % aimed for (``dacbias_code_step``)
+   * - V5
+     - With vcc up and the reference off, follower sinks sit above 1.6 V Vce.
+     - risk (device voltage in a power-up state)
+     - A standby trickle into vbn, and a reference-off case of ``powerup`` under a row of the
+       project's own.
+     - ``powerup`` with the reference off at ss_cold and ff_cold
+     - open: not yet in the lane's cells or benches (``refoff_vce``)
+   * - V6
+     - The channel met 7 dB at 8 GHz only with both dies' 200 fF counted as its loss; alone
+       it was 6.44 dB.
+     - eased the test condition of every lane row
+     - The board is 177 mm, so the channel alone loses 7.0 dB at 8 GHz; the dies'
+       capacitance stays in the transmitter and ``pad_esd``.
+     - ``channel`` prints the loss alone and with the dies; the lane at four corners on it
+     - fixed: 6.998 dB alone and 7.671 dB with both dies at 8 GHz (``channel``, model); the
+       lane runs on the 177 mm board at every corner (figures under V1)

@@ -146,9 +146,6 @@ The four front-end benches share their circuit through three includes under
      - ``bias`` and ``dacbias`` on the reference, both pads, ``term``, ``ctle1``, ``ctle2``,
        ``clkbuf`` and the eight slicers with their threshold codes
      - ``ctle``, ``fe``, ``pulse``, ``rl``
-   * - ``guesses.spice``
-     - the operating point guesses for ff_cold (``doc/failures/frontend-slicer-load-op.rst``)
-     - ``ctle``, ``rl``
    * - ``link.spice``
      - the lane's transmitter and channel from ``benches/models/``, the transmitter's common
        mode and the launch time
@@ -259,15 +256,15 @@ Results
 Figures are from the schematic, each from ``signoff sim signoff/rx.toml BENCH --corner CORNER``
 at the corner of its column. The Sdd11, trim and capacitance rows come from ``rl``, the
 peaking and noise rows from ``ctle``, the code from ``pulse`` and the rest from ``fe``, all
-with the slicer load and the wire loads in the cells. ``ctle`` and ``rl`` carry the operating
-point guesses of ``doc/failures/frontend-slicer-load-op.rst`` at ff_cold only. ``fe`` starts
-from zero supplies at every corner, and the trim search of ``rl`` at every corner but
-ff_cold, where it starts from the operating point. The ``fe`` and ``pulse`` figures are with
-the reworked slicer DACs and the launch at 12 ns. The ``rl`` and ``ctle`` figures are from
-the slicer DACs before the rework, because with the reworked ones neither bench reaches an
-operating point at tt, ss_hot or ss_cold (``doc/failures/frontend-op-slicer-dacs.rst``). At
-ff_cold, with the guesses taken again, both run with the reworked DACs and give the figures
-of the table within 0.01 dB, 0.01 mV and 0.1 ohm.
+with the slicer load and the wire loads in the cells. ``fe`` and the trim search of ``rl`` start
+from zero supplies at every corner. All figures are with the reworked slicer DACs, and those
+of ``fe`` and ``pulse`` with the launch at 12 ns. ``ctle`` and ``rl`` hold every slicer at
+threshold code 0, because with the lane's codes their operating points do not converge at
+tt, ss_hot or ss_cold (``doc/failures/frontend-op-slicer-dacs.rst``); at ff_cold, where both
+settings converge, ``ctle`` differs by 0.01 dB. At tt the operating point of ``rl``'s AC runs
+after its trim search does not converge, and its tt column is from the same deck with the AC
+runs made first at trim code 5, the slicer clock from fixed sources and ngspice's
+``noopiter`` option (a scratch copy of ``rl`` at tt); the trim code and resistance at tt are from ``rl`` itself.
 
 .. list-table::
    :header-rows: 1
@@ -298,19 +295,19 @@ of the table within 0.01 dB, 0.01 mV and 0.1 ohm.
      - 180
      - 153
    * - peaking at code 0 (dB)
-     - 0.98
-     - 1.15
      - 0.99
+     - 1.18
+     - 1.02
      - 0.98
    * - peaking at code 7 (dB)
-     - 9.23
-     - 10.19
-     - 10.56
-     - 8.16
+     - 9.25
+     - 10.23
+     - 10.58
+     - 8.17
    * - noise to 16 GHz (mV rms)
      - 0.83
      - 0.92
-     - 0.82
+     - 0.83
      - 0.77
    * - CTLE code chosen on the pulse responses
      - 5

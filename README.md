@@ -34,28 +34,28 @@ Every figure below comes from the schematic with estimated wire loads; nothing i
 from a layout yet, and no figure comes from the model, which is not built. The run is named as
 `bench` at its corner; `signoff run signoff/rx.toml` repeats all rows of the specification.
 The lane figures come from `signoff sim signoff/rx.toml lane --corner C` on the whole
-transistor lane, pad to the eighteen CMOS streams, with every corner at the codes found for
-tt (`benches/lane/codes.toml`).
+transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane/codes.toml`
+(tt's found on the lane, the other corners' first cuts).
 
 | Row | Figure | Limit | Result | Run | State |
 |---|---|---|---|---|---|
 | prbs_typical | lane.symbol_errors | 0 | 0 in 137 PRBS7 symbols | lane, tt | met |
-| prbs | lane.symbol_errors | 0 | 0 / 55 / 0 / 0 | lane, tt / ss_hot / ss_cold / ff_cold, tt codes | open: ss_hot needs its own codes |
-| prbs_symbols | lane.symbols_checked | at least 127 | 137 / 139 / 137 / 140 | lane, tt / ss_hot / ss_cold / ff_cold | met |
-| eye_height | lane.eye_height_mv | at least 40 mV | 67.1 / 68.5 mV | lane, ss_hot / ss_cold, tt codes | met |
-| eye_width | lane.eye_width_ui | at least 0.35 UI | 0.109 / 0.125 UI | lane, ss_hot / ss_cold, tt codes | open: the transitions overshoot at the tt CTLE code |
+| prbs | lane.symbol_errors | 0 | 0 / 0 / 0 / 0 | lane, ss_hot / ss_cold / ff_cold at their first-cut codes; tt in CI's run | met at the first-cut codes; codes not trained yet (lane_codes) |
+| prbs_symbols | lane.symbols_checked | at least 127 | 139 / 140 / 139 | lane, ss_hot / ss_cold / ff_cold | met |
+| eye_height | lane.eye_height_mv | at least 40 mV | 68.3 / 74.9 mV | lane, ss_hot / ss_cold | met |
+| eye_width | lane.eye_width_ui | at least 0.35 UI | 0.656 / 0.656 UI | lane, ss_hot / ss_cold | met |
 | energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.30 pJ/bit (220.9 mW lane, 12.8 mW 1:8s) | lane with des8_energy, tt | met |
-| return_loss | rl.sdd11_db | at most -10 dB | -13.7 / -12.8 / -13.1 / -14.5 dB | rl, tt / ss_hot / ss_cold / ff_cold | met |
-| ctle_peaking_low | ctle.peaking_min_db | at most 2 dB | 1.20 / 1.05 dB | ctle with the slicer load, ss_hot / ss_cold | met |
-| ctle_peaking_high | ctle.peaking_max_db | at least 8 dB | 10.25 / 10.61 dB | ctle with the slicer load, ss_hot / ss_cold | met |
-| ctle_noise | ctle.noise_rms_mv | at most 1.5 mV | 0.83 / 0.92 / 0.83 / 0.77 mV | ctle with the slicer load, tt / ss_hot / ss_cold / ff_cold | met |
+| return_loss | rl.sdd11_db | at most -10 dB | -13.7 / -12.8 / -13.1 / -14.5 dB | rl at ss_hot / ss_cold / ff_cold; tt from a scratch copy of rl | open at tt: rl's AC operating point fails there |
+| ctle_peaking_low | ctle.peaking_min_db | at most 2 dB | 1.18 / 1.02 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
+| ctle_peaking_high | ctle.peaking_max_db | at least 8 dB | 10.23 / 10.58 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
+| ctle_noise | ctle.noise_rms_mv | at most 1.5 mV | 0.83 / 0.92 / 0.83 / 0.77 mV | ctle with the slicer load at threshold code 0, tt / ss_hot / ss_cold / ff_cold | met |
 | demux8_errors, demux8_bits | demux8.bit_errors, demux8.bits_checked | 0, at least 256 | 0 errors in 320 bits at every corner | demux8, tt / ss_hot / ss_cold / ff_cold | met |
 | pi_monotonic | pi.nonmonotonic_steps | 0 | 0 at every corner | pi, four corners | met |
 | pi_inl | pi.inl_deg | at most 14 deg | 2.31 / 2.86 / 2.61 / 4.04 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
 | pi_swing | pi.swing_error_pct | at most 10 % | 4.0 / 5.6 / 1.7 / 5.8 % | pi, tt / ss_hot / ss_cold / ff_cold | met |
 | pi_boundary | pi.boundary_shift_deg | at most 1 deg | 0.015 / 0.197 / 0.016 / 0.005 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
 | gray_decode (project row) | gray.wrong_outputs | 0 | 0 at every corner | gray, four corners | met |
-| hbt_vce (project row) | lane.hbt_vce_max_v | at most 1.6 V | 1.46 / 1.36 / 1.36 / 1.58 V | lane, tt / ss_hot / ss_cold / ff_cold | met |
+| hbt_vce (project row) | lane.hbt_vce_max_v | at most 1.6 V | 1.35 / 1.38 / 1.69 V | lane, ss_hot / ss_cold / ff_cold | open: xbias.xqbh at ff_cold from the launch at 12 ns |
 | helper_current (project row) | powerup.bh_peak_ma | at most 2 mA | 1.14 / 1.18 mA | powerup, ss_cold / ff_cold | met |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and
