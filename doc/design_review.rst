@@ -347,8 +347,8 @@ it, added T1 to T5.
        after 56 CPU-minutes) on a machine under outside load; CI's critical path is the build and tests
        (26 s), one corner's lane and the gray fault (7 s); the whole of ``.ci/run`` took 50.5
        minutes on a clean clone with an empty HOME on 8 cores, 50 of them the four lanes in
-       parallel; the aim of 30 minutes is missed while the lane waits 30 ns for ``vbdac``
-       (``ci_time`` and ``dacbias_settle`` in ``signoff/pending``)
+       parallel; with the launch at 12 ns (V3) it took 27.0 minutes, its critical path one
+       corner's lane and then ``powerup`` (README, Commands)
    * - T2
      - The clock coupling capacitors cannot be settled by waiting (79 ns through qbuf's centre
        tap).
@@ -435,8 +435,8 @@ the state column are from the schematic, each from the run it names.
      - partly: a threshold current comes within 1 % 8.1 to 10.8 ns after the reference
        (``dacbias``); the lane simulates 24.1 ns in 1046 CPU-s at tt and 852 CPU-s at
        ff_cold, and its threshold current is 1.5 % low at the first compared symbol at tt,
-       from a slow rise of ``vbdac`` between 14 and 24 ns (``lane``); CI time is in
-       ``ci_time``
+       from a slow rise of ``vbdac`` between 14 and 24 ns (``lane``); CI took 27.0 minutes on
+       8 cores, about 90 minutes by its CPU time on 2 (README, Commands)
    * - V4
      - ``vbdac`` was soft in operation: one slicer's code step from 64 to 127 moved another
        slicer's DAC current by 3.3 % at its peak and 0.6 % 0.9 us later.

@@ -39,12 +39,12 @@ transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane
 
 | Row | Figure | Limit | Result | Run | State |
 |---|---|---|---|---|---|
-| prbs_typical | lane.symbol_errors | 0 | 0 in 137 PRBS7 symbols | lane, tt | met |
-| prbs | lane.symbol_errors | 0 | 0 / 0 / 0 / 0 | lane, ss_hot / ss_cold / ff_cold at their first-cut codes; tt in CI's run | met at the first-cut codes; codes not trained yet (lane_codes) |
-| prbs_symbols | lane.symbols_checked | at least 127 | 139 / 140 / 139 | lane, ss_hot / ss_cold / ff_cold | met |
+| prbs_typical | lane.symbol_errors | 0 | 0 in 135 PRBS7 symbols | lane, tt | met |
+| prbs | lane.symbol_errors | 0 | 0 / 0 / 0 / 0 | lane, tt / ss_hot / ss_cold / ff_cold | met at the hand-found codes; no code trained yet (lane_codes) |
+| prbs_symbols | lane.symbols_checked | at least 127 | 135 / 139 / 140 / 139 | lane, tt / ss_hot / ss_cold / ff_cold | met |
 | eye_height | lane.eye_height_mv | at least 40 mV | 68.3 / 74.9 mV | lane, ss_hot / ss_cold | met |
 | eye_width | lane.eye_width_ui | at least 0.35 UI | 0.656 / 0.656 UI | lane, ss_hot / ss_cold | met |
-| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.30 pJ/bit (220.9 mW lane, 12.8 mW 1:8s) | lane with des8_energy, tt | met |
+| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.34 pJ/bit (222.0 mW lane, 12.9 mW 1:8s) | lane with des8_energy, tt | met |
 | return_loss | rl.sdd11_db | at most -10 dB | -13.7 / -12.8 / -13.1 / -14.5 dB | rl at ss_hot / ss_cold / ff_cold; tt from a scratch copy of rl | open at tt: rl's AC operating point fails there |
 | ctle_peaking_low | ctle.peaking_min_db | at most 2 dB | 1.18 / 1.02 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
 | ctle_peaking_high | ctle.peaking_max_db | at least 8 dB | 10.23 / 10.58 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
@@ -55,7 +55,7 @@ transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane
 | pi_swing | pi.swing_error_pct | at most 10 % | 4.0 / 5.6 / 1.7 / 5.8 % | pi, tt / ss_hot / ss_cold / ff_cold | met |
 | pi_boundary | pi.boundary_shift_deg | at most 1 deg | 0.015 / 0.197 / 0.016 / 0.005 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
 | gray_decode (project row) | gray.wrong_outputs | 0 | 0 at every corner | gray, four corners | met |
-| hbt_vce (project row) | lane.hbt_vce_max_v | at most 1.6 V | 1.35 / 1.38 / 1.69 V | lane, ss_hot / ss_cold / ff_cold | open: xbias.xqbh at ff_cold from the launch at 12 ns |
+| hbt_vce (project row) | lane.hbt_vce_max_v | at most 1.6 V | 1.53 / 1.35 / 1.38 / 1.69 V | lane, tt / ss_hot / ss_cold / ff_cold | open: xbias.xqbh at ff_cold from the launch at 12 ns |
 | helper_current (project row) | powerup.bh_peak_ma | at most 2 mA | 1.14 / 1.18 mA | powerup, ss_cold / ff_cold | met |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and
@@ -73,14 +73,14 @@ The tests:
     make test
 
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
-corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 56.4 minutes on a clean
-clone on 8 cores with an empty HOME; its critical path is one corner's lane (about 42 simulated ns at 1.6 to
-2.1 CPU-s a bit, the four corners in parallel), the build and tests take under a minute and
-the one fault (the gray bench) 7 s. A second clean-clone run on the same machine ran the same
-lane decks at about half that speed under outside load, so the lane bench may take 150
-minutes. The `powerup` bench, which signoff runs at ss_cold and ff_cold for the row
-`helper_current`, runs two 20 ns decks of the whole lane in parallel at each corner and ends
-well inside one lane's time. `make startup` runs the clock and dacbias benches, which time
+corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 27.0 minutes on a clean
+clone on 8 cores with an empty HOME, with up to four other simulations on the machine in its
+last 10 minutes; the spec check took 26.8 of them. Its critical path is one corner's lane
+(24.1 simulated ns, 11 to 17 minutes of wall time a corner, the four in parallel) and then the
+`powerup` bench (two decks of the whole lane at each of ss_cold and ff_cold, about 13
+minutes); the build and tests take under a minute. The runs add up to about 180 CPU-minutes
+(lane about 60, powerup about 50, rl about 24, pi about 20, demux8 about 16, ctle 5, thdac 3,
+from the run folders' times), so on 2 cores CI would take about 90 minutes. `make startup` runs the clock and dacbias benches, which time
 the start-up of the interpolator loop and of the DAC gate lines, at the four corners.
 
 Tools
