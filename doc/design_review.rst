@@ -30,11 +30,13 @@ First review
        interpolator, clkbuf and one slicer on the time origin of the pulse response.
      - ``sampling`` bench at every corner; the lane error-free at the chosen code
      - table at four corners: ``sampling`` with the lane's power-up and the real loads on
-       clkbuf, path delay at code 0 of 59.3, 70.6, 63.1 and 50.9 ps (tt, ss_hot, ss_cold,
-       ff_cold), codes 0 to 48 within 0.4 to 1.4 ps of each other; the lane ran error-free at
-       tt at the code chosen from the first table (16) and runs the other corners at that
-       code, so open until the logic trains each corner; the clock wander after a quadrant
-       change is open (``clock_settling``)
+       clkbuf, path delay at code 0 of 61.0, 73.6, 66.1 and 53.6 ps (tt, ss_hot, ss_cold,
+       ff_cold), codes 16 to 48 within 0.1 to 2.2 ps of each other (``sampling``); the lane
+       runs error-free at tt and ff_cold at the codes taken from the table and its own eye
+       centre (25 and 23), while at ss_hot and ss_cold those codes (20 and 22) failed and the
+       rising and falling steps' instants differ by 12.1 and 10.3 ps (``step_direction``), so
+       open until the logic trains each corner; the clock wander after a quadrant change is
+       open (``clock_settling``)
    * - R2
      - An emitter follower between CTLE2 and the preamplifiers leaves 0.22 V for a tail that
        needs 0.3 V at ss_cold, and an undegenerated tail reaches 1.6 V Vce at ff_cold.
@@ -409,11 +411,11 @@ the state column are from the schematic, each from the run it names.
        8 GHz above DC.
      - ``pulse`` at four corners; the behavioural lane; the lane at four corners at the
        chosen codes
-     - partly: ``pulse`` chooses codes 5, 4, 4 and 5 (tt, ss_hot, ss_cold, ff_cold); the
-       behavioural lane gives 0 errors, 81.7 mV and 0.64 UI; the lane at code 5 gives
-       0 errors, 74.6 mV and 0.656 UI at tt and 0 errors, 65.5 mV and 0.594 UI at ff_cold
-       (``lane``); ss_hot and ss_cold still run at code 5 and not at the 4 that ``pulse``
-       chooses there (``lane_codes``)
+     - fixed by hand: ``pulse`` chooses codes 5, 4, 4 and 5 (tt, ss_hot, ss_cold, ff_cold),
+       and the lane at those codes gives 0 symbol errors at every corner, eyes of 74.4, 76.0,
+       79.6 and 65.8 mV and 0.609, 0.578, 0.578 and 0.609 UI (``lane``); the behavioural lane
+       gives 0 errors, 81.7 mV and 0.64 UI; the codes are found by hand until the logic
+       trains them (``lane_codes``)
    * - V2
      - The pulse responses came from a lumped stand-in line without the package, and h-1 read
        0.000 at every corner.

@@ -118,38 +118,41 @@ Results
 Figures from ``signoff sim signoff/rx.toml sampling --corner CORNER`` on the schematic, with
 estimated wire loads in the cells. Instants are modulo 125 ps from the ck0 crossing.
 
-The bench runs 68 simulated ns at 32 to 36 CPU-s per ns, about 30 minutes a corner on a quiet
-machine. Every column comes from a whole run of the bench (all four codes).
+The bench takes its first trial at 12 ns and runs 50 simulated ns in 478, 548, 654 and 555
+s of analysis time (tt, ss_hot, ss_cold, ff_cold), with the reworked slicer DACs. Every column
+comes from a whole run of the bench (all four codes).
 
 ============================  ======  ======  =======  =======
 Figure                        tt      ss_hot  ss_cold  ff_cold
 ============================  ======  ======  =======  =======
-sampling_code0_ps             59.3    70.6    63.1     50.9
-sampling_code16_ps            90.7    102.2   95.3     83.2
-sampling_code32_ps            122.2   8.2     1.0      114.8
-sampling_code48_ps            28.3    39.9    32.0     20.0
-ps_per_code                   1.958   1.962   1.954    1.961
-path_delay_code0_ps           59.3    70.6    63.1     50.9
-path_delay_code16_ps          59.5    70.9    64.0     51.9
-path_delay_code32_ps          59.7    70.7    63.5     52.3
-path_delay_code48_ps          59.5    71.2    63.3     51.2
-sampling_before_clock_ps      14.9    18.2    17.7     11.8
+sampling_code0_ps             61.0    73.6    66.1     53.6
+sampling_code16_ps            90.8    102.3   95.5     83.7
+sampling_code32_ps            122.7   8.7     1.5      115.7
+sampling_code48_ps            28.2    39.8    31.8     19.7
+ps_per_code                   1.929   1.906   1.894    1.909
+path_delay_code0_ps           61.0    73.6    66.1     53.6
+path_delay_code16_ps          59.5    71.1    64.3     52.5
+path_delay_code32_ps          60.2    71.2    64.0     53.2
+path_delay_code48_ps          59.5    71.1    63.0     51.0
+sampling_before_clock_ps      14.6    17.6    16.9     11.5
 source_to_pin_ps              5.7     6.1     6.0      5.3
-input_edge_ps                 16.8    17.3    17.1     16.5
-step_direction_spread_ps      0.86    0.85    1.26     2.63
-clock_drift_ps                1.38    0.72    1.52     2.21
+input_edge_ps                 16.8    17.2    17.1     16.5
+step_direction_spread_ps      3.17    12.05   10.31    2.22
+clock_drift_ps                1.42    0.77    1.48     2.99
 bisection_failures            0       0       0        0
-slicer_clock_swing_v          0.289   0.308   0.312    0.269
-tap_at_first_trial_v          1.51    1.39    1.26     1.57
-vbdac_at_first_trial_v        0.798   0.796   0.850    0.770
+slicer_clock_swing_v          0.291   0.310   0.312    0.270
+tap_at_first_trial_v          1.89    1.67    1.56     2.17
+vbdac_at_first_trial_v        0.910   0.922   0.969    0.877
 ============================  ======  ======  =======  =======
 
-Over the four codes the path delay stays within 0.4 ps at tt, 0.5 ps at ss_hot, 0.9 ps at
-ss_cold and 1.4 ps at ff_cold. The path delay at code 0 runs from 50.9 ps at ff_cold to 70.6 ps at ss_hot, so it moves by
-19.7 ps between corners, about ten codes. The real loads put it 1.0 ps (tt) and 0.9 ps
-(ss_hot) earlier than the clock bench's stand-in pairs did (60.4 and 71.5 ps). The instant
-lies 12 to 18 ps ahead of the clock crossing at the slicer, because the step reaches the master
-latch through the preamplifier.
+Over codes 16 to 48 the path delay stays within 0.7 ps at tt, 0.1 ps at ss_hot, 1.3 ps at
+ss_cold and 2.2 ps at ff_cold; code 0, the first trial at 12 ns, reads 1.3 to 2.5 ps later
+than code 16. The path delay runs from about 52.8 ps at ff_cold to 71.1 ps at ss_hot, about
+nine codes between corners. The instant lies 11.5 to 17.6 ps ahead of the clock crossing at
+the slicer, because the step reaches the master latch through the preamplifier. The rising
+and falling steps' instants differ by 12.1 ps at ss_hot and 10.3 ps at ss_cold against 0.85
+and 1.26 ps before the DAC rework; the cause is not traced yet, and the lane's codes use the
+mean (``step_direction`` in ``signoff/pending``).
 
 Notes
 -----

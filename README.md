@@ -35,16 +35,16 @@ from a layout yet, and no figure comes from the model, which is not built. The r
 `bench` at its corner; `signoff run signoff/rx.toml` repeats all rows of the specification.
 The lane figures come from `signoff sim signoff/rx.toml lane --corner C` on the whole
 transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane/codes.toml`
-(tt's found on the lane, the other corners' first cuts).
+(each corner's own, found by hand as that file says).
 
 | Row | Figure | Limit | Result | Run | State |
 |---|---|---|---|---|---|
 | prbs_typical | lane.symbol_errors | 0 | 0 in 135 PRBS7 symbols | lane, tt | met |
 | prbs | lane.symbol_errors | 0 | 0 / 0 / 0 / 0 | lane, tt / ss_hot / ss_cold / ff_cold | met at the hand-found codes; no code trained yet (lane_codes) |
-| prbs_symbols | lane.symbols_checked | at least 127 | 135 / 139 / 140 / 139 | lane, tt / ss_hot / ss_cold / ff_cold | met |
-| eye_height | lane.eye_height_mv | at least 40 mV | 68.3 / 74.9 mV | lane, ss_hot / ss_cold | met |
-| eye_width | lane.eye_width_ui | at least 0.35 UI | 0.656 / 0.656 UI | lane, ss_hot / ss_cold | met |
-| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.34 pJ/bit (222.0 mW lane, 12.9 mW 1:8s) | lane with des8_energy, tt | met |
+| prbs_symbols | lane.symbols_checked | at least 127 | 135 / 137 / 140 / 137 | lane, tt / ss_hot / ss_cold / ff_cold | met |
+| eye_height | lane.eye_height_mv | at least 40 mV | 76.0 / 79.6 mV | lane, ss_hot / ss_cold | met |
+| eye_width | lane.eye_width_ui | at least 0.35 UI | 0.578 / 0.578 UI | lane, ss_hot / ss_cold | met |
+| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.36 pJ/bit (222.5 mW lane, 12.9 mW 1:8s) | lane with des8_energy, tt | met |
 | return_loss | rl.sdd11_db | at most -10 dB | -13.7 / -12.8 / -13.1 / -14.5 dB | rl at ss_hot / ss_cold / ff_cold; tt from a scratch copy of rl | open at tt: rl's AC operating point fails there |
 | ctle_peaking_low | ctle.peaking_min_db | at most 2 dB | 1.18 / 1.02 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
 | ctle_peaking_high | ctle.peaking_max_db | at least 8 dB | 10.23 / 10.58 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
@@ -102,7 +102,7 @@ own, whose figures are in the block's note under `doc/`, and the lane bench
 streams. It powers the lane up from zero supplies and carries PRBS7 data in one transient
 (KLU, 2 ps maximum step; `doc/failures/lane-operating-point.rst`): vdd, then vcc, then the
 reference current, the clocks toggling from 6 ns and the first symbol leaving the transmitter
-at 30 ns, once the DAC gate line has settled (`doc/slicer.rst`).
+at 12 ns, once the DAC gate line is within about 2 % (`doc/slicer.rst`); it runs 24.1 ns.
 
 The `powerup` bench (`python/alster/powerup.py`) runs the same lane with the reference on
 from t = 0 and vcc ramped under it over 10 ns, once with vdd at 0 and once at 1.14 V, and
@@ -112,27 +112,25 @@ every block that draws more than 100 uA from vdd while vdd is held at 0
 
 | Figure (lane, schematic) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| symbol errors / symbols compared | 0 / 137 | 55 / 139 | 0 / 137 | 0 / 140 |
-| eye height at the slicer inputs (mV) | 63.9 | 66.9 | 68.4 | 65.2 |
-| eye width (UI) | 0.406 | 0.109 | 0.125 | 0.703 |
-| outer level at the slicer inputs (mV) | 112.9 | 114.6 | 120.2 | 106.5 |
-| qbuf centre tap at the launch (V) | 1.509 | 1.426 | 1.314 | 1.618 |
-| interpolator / slicer clock swing (V) | 0.314 / 0.287 | 0.329 / 0.306 | 0.333 / 0.308 | 0.286 / 0.267 |
-| vbdac at the launch (V) | 0.797 | 0.792 | 0.844 | 0.771 |
-| largest HBT Vce from the launch on (V) | 1.46 | 1.36 | 1.36 | 1.58 |
-| lane power + 1:8s (mW) | 220.9 + 12.8 | 207.5 + 11.1 | 207.4 + 11.1 | 234.0 + 14.5 |
-| energy (pJ/bit) | 7.30 | 6.83 | 6.83 | 7.77 |
-| cost (CPU-s a simulated bit, run under load) | 1.91 | 1.81 | 2.31 | 2.59 |
+| codes: CTLE / interpolator / data and error thresholds | 5 / 25 / 43, 54 | 4 / 23 / 38, 47 | 4 / 27 / 38, 47 | 5 / 23 / 42, 53 |
+| symbol errors / symbols compared | 0 / 135 | 0 / 137 | 0 / 140 | 0 / 137 |
+| error streams' symbol phases (designed 5, 4) | 5, 4 | 5, 4 | 5, 4 | 5, 4 |
+| eye height at the slicer inputs (mV) | 74.4 | 76.0 | 79.6 | 65.8 |
+| eye width (UI) | 0.609 | 0.578 | 0.578 | 0.609 |
+| outer level at the slicer inputs (mV) | 129.5 | 139.3 | 150.0 | 125.7 |
+| qbuf centre tap at the launch (V) | 1.501 | 1.405 | 1.299 | 1.613 |
+| interpolator / slicer clock swing (V) | 0.339 / 0.261 | 0.316 / 0.310 | 0.336 / 0.320 | 0.315 / 0.278 |
+| vbdac at the launch (V) | 0.907 | 0.918 | 0.962 | 0.875 |
+| error slicer's threshold current at the first compared symbol (%) | -1.58 | -0.78 | -0.27 | -1.97 |
+| largest HBT Vce from the launch on (V) | 1.53 | 1.35 | 1.38 | 1.69 |
+| lane power + 1:8s (mW) | 222.5 + 12.9 | 208.4 + 11.3 | 207.9 + 11.2 | 235.1 + 14.6 |
+| energy (pJ/bit) | 7.36 | 6.86 | 6.85 | 7.80 |
+| cost (CPU-s a simulated bit) | 0.85 | 0.81 | 0.98 | 1.01 |
 
-In the previous runs at ss_hot and ss_cold (before the collector resistors and the level-A ck2
-pair) each transition overshot the outer level by about 80 mV in the eye at the tt codes, which
-points at too much CTLE peaking for those corners (no other CTLE code has been tried there
-yet), and the eye is only 0.109 and 0.125 UI wide; at ss_hot the tt interpolator code then
-samples outside it. The lane on ideal blocks measures 0.125 UI as well (below), so the width
-measure on such eyes is still to be checked against a plot. Until the logic trains each corner
-these rows stay in `signoff/pending`. The error streams' ones are too few in about 140 symbols
-to fix their symbol phase at tt, ss_hot and ss_cold (one or two ones each, which fit more
-than one phase) and for e0 at ff_cold; e1 lands on its designed phase (4) at ff_cold.
+The threshold current at the first symbol is low by up to 2 %, because vbdac still rises
+slowly between 14 and 24 ns (lane, tt). The eye at ss_hot and ss_cold is narrower at
+CTLE code 4 (0.578 UI) than at code 5 (0.656 UI in the runs before), and taller (76.0 and
+79.6 mV against 68.3 and 74.9 mV); code 4 is the one with the least residual ISI there.
 
 ![Eye at the slicer inputs, tt](doc/plots/lane_eye_tt.png)
 
@@ -140,24 +138,25 @@ than one phase) and for e0 at ff_cold; e1 lands on its designed phase (4) at ff_
 folder; otherwise it runs the lane). The plot above is from the tt run of the table.
 
 On ideal blocks (`make lane-behavioural`, about 20 s) the same bench carried its 140 PRBS7
-symbols with no symbol error, which checks its stimulus, channel and stream plan. Its eye
-at the ideal slicer inputs is 0.125 UI wide as well, and one of its error streams does not
-land on its designed symbol phase (13 against 1; the other's phase is not found).
+symbols with no symbol error, which checks its stimulus, channel and stream plan. With its
+CTLE zero at 2.9 GHz (a 7.4 dB boost against the 7.38 dB that the channel with both dies
+loses at 8 GHz) its eye at the ideal slicer inputs is 81.7 mV high and 0.64 UI wide, and both
+error streams land on their designed symbol phases.
 
 Codes of the transistor lane
 ----------------------------
 
 Until the calibration and CDR logic trains the lane on the model, the lane runs at fixed codes
-held in `benches/lane/codes.toml`, which says how each was found: the termination trim and
-CTLE code from the front-end runs; the interpolator code (16) from the slicer's sampling
-instant, which the `sampling` bench measures through qbuf, pi_core, clkbuf and one slicer
-(60.4 ps after the ck0 crossing at code 0 and 1.953 ps a code at tt), and from the eye centre
-that the lane measures at the slicer inputs (28.3 ps); the thresholds (-38, 0, +38 and 57 for
-the error slicers) from the outer level that the lane measures at the slicer inputs
-(113.0 mV) and the slicer bench's DAC step (1.993 mV). The sampling bench with the lane's
-power-up and the real loads on clkbuf later put the instant at code 0 at 59.4 ps (tt), which
-still rounds to code 16. The other corners run at the tt codes.
-None of these codes is trained, and `signoff/pending` says so.
+held in `benches/lane/codes.toml`, one section a corner, which says how each was found: the
+termination trim from `rl` at the corner; the CTLE code with the least residual ISI in the
+corner's pulse responses through the lane's channel (`pulse`); the interpolator code whose
+sampling instant (`sampling`, path delay 59.8, 71.1, 64.1 and 52.8 ps near codes 16 to 32)
+falls on the eye centre that the lane measures at the slicer inputs; the thresholds at two
+thirds and, for the error slicers, five sixths of the outer level that the lane measures, in
+DAC steps of 1.993 mV (`slicer`). At ss_hot and ss_cold those rules gave symbol errors or too
+few ones for an error stream's phase, where the sampling bench's rising and falling steps
+differ by 10 to 12 ps, so both slow corners run at their earlier interpolator codes and
+thresholds. None of these codes is trained, and `signoff/pending` says so.
 
 Faults
 ------
