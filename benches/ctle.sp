@@ -20,8 +20,9 @@ csn snc rxn 1u
 .include $ROOT/benches/include/frontend.spice
 * Every slicer at threshold code 0. With the lane's codes no operating point of this deck
 * converges at tt, ss_hot or ss_cold, and ngspice's transient operating point, which does
-* reach the state, leaves the ac and noise runs after it wrong (-32 dB flat where Newton's
-* operating point gives -11.9 dB at 10 MHz; doc/failures/frontend-op-slicer-dacs.rst). A
+* reach the state, leaves the ac and noise runs after it wrong (-32.7 dB at 10 MHz where
+* Newton's operating point gives -11.9 dB, in a scratch copy without the slicers;
+* doc/failures/frontend-op-slicer-dacs.rst). A
 * threshold moves the current between the two sides of each preamplifier pair and keeps
 * their sum, so the load on CTLE2 changes little.
 vthv thv 0 0

@@ -21,7 +21,7 @@ vt1 t1 0 0
 vt2 t2 vdd 0
 vt3 t3 0 0
 vcal cal 0 0
-vthv thv vdd 0                                ; the lane's threshold codes
+vthv thv vdd 0                                ; the threshold codes of frontend.spice
 
 * SUPPLY CURRENTS
 * Only this bench reads them. Zero-volt sources in these supply lines sent the operating point

@@ -435,9 +435,10 @@ the state column are from the schematic, each from the run it names.
      - ``dacbias`` at four corners; ``lane`` prints the threshold-current error at the first
        compared symbol, its simulated length and CPU time
      - partly: a threshold current comes within 1 % 8.1 to 10.8 ns after the reference
-       (``dacbias``); the lane simulates 24.1 ns in 1046 CPU-s at tt and 852 CPU-s at
-       ff_cold, and its threshold current is 1.5 % low at the first compared symbol at tt,
-       from a slow rise of ``vbdac`` between 14 and 24 ns (``lane``); CI took 27.0 minutes on
+       (``dacbias``); the lane simulates 24.1 ns in 655, 622, 753 and 781 CPU-s (tt,
+       ss_hot, ss_cold, ff_cold), and the error slicer's threshold current is 1.58, 0.78,
+       0.27 and 1.97 % low at the first compared symbol, from a slow rise of ``vbdac``
+       between 14 and 24 ns (``lane``); CI took 27.0 minutes on
        8 cores, about 90 minutes by its CPU time on 2 (README, Commands)
    * - V4
      - ``vbdac`` was soft in operation: one slicer's code step from 64 to 127 moved another

@@ -146,13 +146,13 @@ vbdac_at_first_trial_v        0.910   0.922   0.969    0.877
 ============================  ======  ======  =======  =======
 
 Over codes 16 to 48 the path delay stays within 0.7 ps at tt, 0.1 ps at ss_hot, 1.3 ps at
-ss_cold and 2.2 ps at ff_cold; code 0, the first trial at 12 ns, reads 1.3 to 2.5 ps later
+ss_cold and 2.2 ps at ff_cold; code 0, the first trial at 12 ns, reads 1.1 to 2.5 ps later
 than code 16. The path delay runs from about 52.8 ps at ff_cold to 71.1 ps at ss_hot, about
 nine codes between corners. The instant lies 11.5 to 17.6 ps ahead of the clock crossing at
 the slicer, because the step reaches the master latch through the preamplifier. The rising
 and falling steps' instants differ by 12.1 ps at ss_hot and 10.3 ps at ss_cold against 0.85
-and 1.26 ps before the DAC rework; the cause is not traced yet, and the lane's codes use the
-mean (``step_direction`` in ``signoff/pending``).
+and 1.26 ps before the DAC rework; the cause is not traced yet, and the lane's codes take the
+path delays above as they are (``step_direction`` in ``signoff/pending``).
 
 Notes
 -----

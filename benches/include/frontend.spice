@@ -27,7 +27,8 @@ xctle2 m1p m1n oap oan obp obn eq0 eq1 eq2 vbn vcc vdd 0 ctle2
 xclkbuf pip pin ckp ckn cdp cdn vbn vcc 0 clkbuf
 
 * SLICERS
-* The threshold codes are the lane's tt codes (-38, 0, +38 and +47 steps) with no offset trim.
+* The threshold codes are the lane's earlier tt codes (-38, 0, +38 and +47 steps), with no
+* offset trim; benches/lane/codes.toml now holds -43, 0, +43 and +54 at tt.
 * Their high bits hang on thv, which the bench joins to vdd for the lane's codes or to 0 for
 * code 0 in every slicer.
 xa1 oap oan ckp ckn a1p a1n 0 thv thv 0 0 thv 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer

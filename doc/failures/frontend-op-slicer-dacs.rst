@@ -59,11 +59,11 @@ Fix
 ---
 
 ``ctle`` and ``rl`` set every slicer's threshold code to 0 through the ``thv`` net of
-``benches/include/frontend.spice`` (``fe`` and ``pulse`` join it to vdd and keep the lane's
-codes). A threshold moves the current between the two sides of a preamplifier and keeps
+``benches/include/frontend.spice`` (``fe`` and ``pulse`` join it to vdd and keep the codes
+of that include, the lane's earlier tt codes). A threshold moves the current between the two sides of a preamplifier and keeps
 their sum, so the load on CTLE2 changes little: at ff_cold, where both settings converge,
-``ctle`` gives 0.98 and 8.16 dB and 0.77 mV with the lane's codes and 0.98 and 8.17 dB and
-0.77 mV at code 0. The guesses are gone. With code 0 ``ctle`` converges at all four corners
+``ctle`` gave 0.98 and 8.16 dB and 0.77 mV with the include's codes (and the guesses of that
+time) and gives 0.98 and 8.17 dB and 0.77 mV at code 0 (``ctle``, ff_cold). The guesses are gone. With code 0 ``ctle`` converges at all four corners
 from zero with no guesses.
 
 Status

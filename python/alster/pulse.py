@@ -67,7 +67,7 @@ def code_sources(trim, code):
     for position, bit in enumerate(bits(trim, 4)):
         lines.append(f"vt{position} t{position} {'vdd' if bit else '0'} 0")
     lines.append("vcal cal 0 0")
-    lines.append("vthv thv vdd 0")
+    lines.append("vthv thv vdd 0")  # the threshold codes of frontend.spice
     for position, bit in enumerate(bits(code, 3)):
         lines.append(f"veq{position} eq{position} {'vdd' if bit else '0'} 0")
     return lines

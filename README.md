@@ -102,7 +102,8 @@ own, whose figures are in the block's note under `doc/`, and the lane bench
 streams. It powers the lane up from zero supplies and carries PRBS7 data in one transient
 (KLU, 2 ps maximum step; `doc/failures/lane-operating-point.rst`): vdd, then vcc, then the
 reference current, the clocks toggling from 6 ns and the first symbol leaving the transmitter
-at 12 ns, once the DAC gate line is within about 2 % (`doc/slicer.rst`); it runs 24.1 ns.
+at 12 ns, when the DAC gate line is within about 2 % (the threshold-current row below); it
+runs 24.1 ns.
 
 The `powerup` bench (`python/alster/powerup.py`) runs the same lane with the reference on
 from t = 0 and vcc ramped under it over 10 ns, once with vdd at 0 and once at 1.14 V, and
