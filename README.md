@@ -73,9 +73,10 @@ The tests:
     make test
 
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
-corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 27.0 minutes on a clean
-clone on 8 cores with an empty HOME, with up to four other simulations on the machine in its
-last 10 minutes; the spec check took 26.8 of them. Its critical path is one corner's lane
+corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 27.1 minutes on a clean
+sibling clone on 8 cores with an empty HOME and nothing else running (27.0 minutes in an
+earlier run with up to four other simulations in its last 10 minutes); the spec check took
+26.8 of them. Its critical path is one corner's lane
 (24.1 simulated ns, 11 to 17 minutes of wall time a corner, the four in parallel) and then the
 `powerup` bench (two decks of the whole lane at each of ss_cold and ff_cold, about 13
 minutes); the build and tests take under a minute. The runs add up to about 180 CPU-minutes
