@@ -42,7 +42,8 @@ XWyn yn vss cparasitic c=8f                     ; 80 um
 XRm vcc vmid vss rppd w=1u l=13.2u              ; 3.5 kohm: vmid 0.35 V under vcc, midway between the s levels
 XQm vmc vbn vme vss npn13G2 Nx=1                ; 100 uA
 XRme vme vss vss rppd w=1u l=5.3u
-XRmc vmid vmc vss rppd w=1u l=33u               ; 8.6 kohm keeps the sink Vce between 0.5 and 1.5 V
+XQmd vmid vmid dm vss npn13G2 Nx=1              ; one Vbe off XQm's Vce, which holds at low current
+XRmc dm vmc vss rppd w=1u l=11.27u              ; 3 kohm: XQm at 0.7 to 1.1 V Vce over the corners
 XCm vmid vcc cap_cmim w=25u l=25u               ; 0.94 pF to vcc, so vmid follows vcc as it ramps
 
 * GAIN STAGE
@@ -85,14 +86,14 @@ XCc m vss cap_cmim w=13u l=13u                  ; 0.26 pF: dominant pole of the 
 
 * START-UP
 * While the replica carries well under its target, rl sits near vcc and this follower pulls m
-* to one threshold under rl. At the target rl is 0.3 V lower and the follower is off, so it adds
-* nothing to the loop. Without the reference it holds the tails at 10 to 75 % of their current,
-* and the loop starts from there.
-XMk vcc rl m vss sg13_hv_nmos w=10u l=0.45u     ; minimum length, wide enough for mA into m
+* to one Vbe under rl, so m follows vcc as it ramps. At the target rl is 0.2 to 0.6 V above m
+* and the follower is off, so it adds nothing to the loop.
+XQk vcc rl m vss npn13G2 Nx=1                   ; an NMOS here held m 1.1 V under rl at ss_cold
 
 * BIAS LINE FOLLOWER
 XQhb vhb m vbpi vss npn13G2 Nx=1
-XRhb vcc vhb vss rppd w=1u l=3.75u              ; 1 kohm: Vce under 1.6 V at ff_cold, unsaturated at start-up
+XRhb vcc vhb vss rppd w=1u l=3.75u              ; 1 kohm: unsaturated at start-up
+XRhbl vhb vss vss rppd w=0.5u l=19u             ; 10 kohm: 0.2 V more across XRhb, Vce under 1.6 V at ff_cold
 XQhp vbpi vbn hpe vss npn13G2 Nx=1              ; 100 uA standing current
 XRhp hpe vss vss rppd w=1u l=5.3u
 XCb vbpi vss cap_cmim w=12u l=12u               ; 0.22 pF holds vbpi against tail kickback

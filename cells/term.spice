@@ -10,7 +10,7 @@ xrmn inn ct vss rppd w=8u l=1.538u
 * current small.
 xrtop vcc ct vss rppd w=1u l=7.19u            ; 1.94 kohm
 xrbot ct vss vss rppd w=1u l=16.31u           ; 4.31 kohm
-xcct ct vss cap_cmim w=30u l=30u              ; 1.35 pF
+xcct ct vcc cap_cmim w=30u l=30u              ; 1.35 pF
 
 * TRIM LEGS
 * Each leg is a thick-oxide PMOS across the pads, sized for its binary share of

@@ -62,29 +62,73 @@ ibdac             out         100 uA sink for the slicer DAC reference
 ibpi              out         100 uA sink for the interpolator replica reference
 ================  ==========  ======================================================
 
-The reference unit, the beta helper and the two current outputs have collector resistors
-(3, 1 and 8.6 kohm), so that each stays under 1.6 V Vce at ff_cold. The helper's resistor also
-limits the current it can feed into vbn.
+The reference unit, the beta helper and the two current outputs each have something in their
+collector that takes part of vcc off their Vce, so that each stays under 1.6 V at ff_cold. The
+reference unit has 3 kohm and the helper 1 kohm, which also limits the current it can feed into
+vbn. The ibpi sink has a diode-connected HBT with 3 kohm, which keeps its drop at a small
+current, and the ibdac sink has 2 kohm.
+
+A standby bias in ``bias`` holds vbn at 42 to 75 % of its reference level while the reference
+is off (see Power-up). With the reference on, its follower only shares the helper's load. With
+it and the other power-up changes, the bias bench's tail currents moved by 0.04 % or less
+(bias, schematic, four corners).
 
 Power-up
 --------
 
 We expect vdd first, then vcc, then the reference, each ramp monotonic, and the lane bench
 powers up in that order. The reference has no enable, so the lane must also survive it being
-present before vcc, with vdd up or down:
+present before vcc, with vdd up or down, and being late, with vcc up:
 
 - While vcc passes about 1.8 V with the reference on, the latch tails saturate and draw their
-  emitter current through their bases. The helper XQbh then feeds vbn through its 1 kohm
-  collector resistor, which holds it near 1.2 mA. The ``powerup`` bench ramps vcc over
-  10 ns under the reference and prints the helper's peak current, held to 2 mA by the
-  project row ``helper_current`` at ss_cold and ff_cold.
+  emitter current through their bases. The helper XQbh and the standby follower XQsf then feed
+  vbn through their shared 1 kohm collector resistor, which holds them near 1.1 mA.
 - With vcc up and vdd at 0, no thin-oxide well on vdd may have its source driven from the vcc
   domain, or it clamps that node one diode above vdd. The switch PMOS of pi_select sit in a
-  well on vbn for this reason. The ``powerup`` bench prints every block whose vdd current
-  passes 100 uA in that state.
-- During the ramp some HBTs see more than 1.6 V Vce for a short time (the ``powerup``
-  figures are in ``signoff/pending``). In operation the lane prints the largest Vce of its 1053
-  HBTs, held to 1.6 V by the project row ``hbt_vce``.
+  well on vbn for this reason.
+- With vcc up and the reference off, the standby bias in ``bias`` holds vbn at 42 to 75 % of its
+  reference level (42 % at ss_cold, 75 % at ff_cold, where vcc is highest), so no HBT waits at
+  vcc with its current gone. The lane then runs at part of its current until the reference
+  arrives.
+- Nodes that set an HBT's emitter follow vcc as it ramps: the termination's centre tap and the
+  interpolator's switch lines and cascode level have their capacitors to vcc, and pi_core's
+  start-up follower holds its loop node one Vbe under vcc until the replica loop takes over.
+
+The ``powerup`` bench runs the whole lane in three decks at ss_cold and ff_cold. vcc ramps from
+1 to 11 ns, the clocks start at 12 ns and each deck ends at 15 ns.
+
+==========  ======================  ==========  ==================  ==========================
+Case        Reference               vdd         Vce counted from    Also prints
+==========  ======================  ==========  ==================  ==========================
+vdd0        on from 0 to 0.5 ns     0 V         0 ns                blocks over 100 uA on vdd
+vdd114      on from 0 to 0.5 ns     1.14 V      0 ns
+refoff      off                     corner's    11 ns
+==========  ======================  ==========  ==================  ==========================
+
+Each case prints the helper's peak current, vbn at the end, the largest HBT Vce with its
+device, every HBT over 1.6 V with the time of its peak, and the deck's simulated length and
+CPU time.
+
+=============================================  ====================  ====================
+Figure (powerup, schematic)                    ss_cold               ff_cold
+=============================================  ====================  ====================
+helper peak current, vdd at 0 / 1.14 V         0.964 / 0.951 mA      1.085 / 1.065 mA
+blocks over 100 uA on vdd, vdd at 0            none                  none
+largest Vce of the ramp                        1.689 V (bias XQref)  1.681 V (bias XQref)
+largest Vce with the reference off             1.666 V (pi XQlt)     1.619 V (clkbuf XQpt)
+vbn at 15 ns, reference off                    0.886 V               0.912 V
+CPU per deck, vdd0 / vdd114 / refoff           699 / 735 / 704 s     720 / 804 / 766 s
+=============================================  ====================  ====================
+
+Every Vce peak of the ramp falls before 11.3 ns. With the reference off, the interpolator's
+loop at ss_cold is still rising at 15 ns (vbpi from 0.860 to 0.878 V between 14 and 15 ns),
+which only raises its tails' current and lowers their Vce.
+
+The project row ``helper_current`` holds the helper's peak to 2 mA and ``refoff_vce`` the Vce
+with the reference off to 1.6 V, both at ss_cold and ff_cold. The devices still over 1.6 V are
+in ``signoff/pending``, ``doc/failures/powerup-vce.rst`` and
+``doc/failures/bias-reference-off.rst``. In operation the lane prints the largest Vce of its
+HBTs, held to 1.6 V by the project row ``hbt_vce``.
 
 Timing
 ------

@@ -163,21 +163,22 @@ Start-up
 
 The loop has two start-up paths. One is the amplifier: while the replica carries less than its
 target, the NMOS on the replica side takes more of the tail current and the mirror pushes it
-into ``m``. The other is ``XMk``, a thick-oxide NMOS follower from vcc into ``m`` with its gate on
-the replica load ``rl``. While the replica carries well under its target, ``rl`` sits near vcc and
-``XMk`` pulls ``m`` to one threshold under it, with milliamperes at first. As the replica current
-comes up, ``rl`` falls and ``XMk`` turns itself off. At the target its Vgs is 0.2 V (ss_cold) to
-0.6 V (ff_cold), under its threshold, and the loop-gain run gives the same DC gain and static
-error with and without it (tt, ss_hot).
+into ``m``. The other is ``XQk``, an HBT follower from vcc into ``m`` with its base on the replica
+load ``rl``. While the replica carries well under its target, ``rl`` sits near vcc and ``XQk``
+pulls ``m`` to one Vbe under it, with milliamperes at first, so ``m`` follows vcc as it ramps. As
+the replica current comes up, ``rl`` falls and ``XQk`` turns itself off. At the target ``rl`` sits
+0.2 to 0.6 V above ``m``. The first follower was a thick-oxide NMOS, which held ``m`` about 1.1 V
+under ``rl`` at ss_cold. During a power-up ramp that left the bias line follower over 1.6 V Vce
+(``doc/failures/powerup-vce.rst``). The loop-gain table above was taken with the NMOS, which the
+loop-gain run showed to change neither the DC gain nor the static error (tt, ss_hot). It has not
+been run again with the HBT.
 
-Without the reference, ``XMk`` and the replica settle together and the tails idle at part of
-their current: 53 % at tt, 11 % at ss_cold, 73 % at ff_cold and 51 % at ss_hot, which is 4.6,
-0.9, 6.4 and 4.4 mA on the core supply (operating points with iref at 0, hand-run copies of the
-clock deck). There is no state with the tails off, and the loop starts from a partly biased core
-when the reference arrives. A ramp of vcc from 0 V for every block, with vdd and the reference
-current present, and a 50 mV step of the core supply are run at every corner in
-``benches/clock.sp`` (``doc/failures/clock-power-up.rst``), and so is a step of the reference
-itself.
+Without the reference, the standby bias of ``bias`` gives ``ibpi`` 42 to 75 % of its current
+(``doc/blocks.rst``), and the loop settles on that. There is no state with the tails off, and
+the loop starts from a partly biased core when the reference arrives. A ramp of vcc from 0 V for
+every block, with vdd and the reference current present, and a 50 mV step of the core supply
+are run at every corner in ``benches/clock.sp`` (``doc/failures/clock-power-up.rst``), and so is
+a step of the reference itself.
 
 The start-up run steps iref from 0 to 100 uA in 0.1 ns from the operating point without it, with
 the clocks running (see `Bench sources and loads`_). ``pi_startup_ns`` is the time from iref
@@ -190,15 +191,23 @@ before the run ends. ``pi_startup_reference_ns`` is the same time for the refere
 ==============================  =======  =======  =======  =======
 Figure                          tt       ss_cold  ff_cold  ss_hot
 ==============================  =======  =======  =======  =======
-pi_startup_ns                   4.28     4.28     4.28     3.53
-pi_startup_reference_ns         4.66     3.78     4.78     1.53
-pi_startup_overshoot_pct        9.2      0.3      30.7     0.0
+pi_startup_ns                   4.16     7.41     2.28     3.28
+pi_startup_reference_ns         4.03     6.78     3.16     3.41
+pi_startup_overshoot_pct        12.8     23.5     9.7      11.6
+NMOS start-up follower          4.28     4.28     4.28     3.53
 first cut, pi_startup_ns        9.16     11.03    7.03     12.66
 ==============================  =======  =======  =======  =======
 
-The first three rows are from the clock bench. The last row is the same run with the first cut
-of pi_core (0.94 pF, no ``XMk``), in hand-run copies of the clock deck, the ss_cold and ss_hot
+The first three rows are from the clock bench with the HBT start-up follower and the standby
+bias, so the run starts from vbn at 42 to 75 % of its level. The fourth is ``pi_startup_ns``
+from the same bench with the NMOS follower and no standby bias. The last row is the same run
+with the first cut
+of pi_core (0.94 pF, no start-up follower), in hand-run copies of the clock deck, the ss_cold and ss_hot
 runs lengthened to 40 ns because the 15 ns run ends before the swing settles.
+
+With the standby bias the reference settles later at ss_cold (6.78 ns against 3.78 ns) and the
+swing overshoots by 23.5 % there; this has not been traced yet. The paragraphs below describe
+the runs with the NMOS follower.
 
 The reference is the limit at tt, ss_cold and ff_cold. The 100 uA step makes the beta helper in
 ``bias`` overshoot ``vbn``, and the 0.3 V reference drop rings between about 0.2 and 0.5 V (tt)
@@ -298,9 +307,9 @@ Bench sources and loads
   the corner, and the circuit is reparsed before every run
   (``doc/failures/clock-pi-guesses.rst``). Both benches use KLU, and the pi bench adds a 1 pS
   shunt on every node for one operating point at ss_hot (``doc/failures/clock-pi-klu-op.rst``).
-- The pi bench took 397 s of CPU at tt, 374 s at ss_cold, 468 s at ff_cold and 602 s at
-  ss_hot, where every operating point needs gmin stepping, and the clock bench 478, 534, 519 and
-  475 s, of which the start-up run is about 80 s. The machine was busy with other runs, which
+- The pi bench took 452 s of CPU at tt, 361 s at ss_cold, 484 s at ff_cold and 481 s at
+  ss_hot, where every operating point needs gmin stepping, and the clock bench 323, 355, 397 and
+  396 s, of which the start-up run is about 80 s. The machine was busy with other runs, which
   can make the same run take up to half as long again.
 
 Power and size
@@ -333,7 +342,7 @@ Notes for the lane
   about 80 C, and not at 60 C.
 - The select stage passes vbn to its tail bases through thin-oxide PMOS whose well is on vbn,
   their own source. On vdd, that well diode clamped vbn to about 0.7 V while vdd was down and
-  vcc up. With vdd held at 0 and vcc up, vbn now settles at 1.00 V (ss_cold) and 0.96 V
+  vcc up. With vdd held at 0 and vcc up, vbn ends the 15 ns deck at 1.00 V (ss_cold) and 0.94 V
   (ff_cold), and no block draws more than 100 uA from vdd (``powerup``, schematic). No terminal
   pair exceeds 1.32 V in any state.
 - The code inputs must be static; a unit's switch line settles with a time constant of about
@@ -342,8 +351,7 @@ Notes for the lane
   ac grounds for the cascode bases either way, but to vss the lines lagged vcc by up to 6 ns
   after a power-up ramp (whole lane at tt), which kept the interpolator's output down long after
   its loop was up.
-- Without the reference, pi_core idles with its tails at 11 to 73 % of their current (see
-  `Start-up`_). After a step of the reference, the limiter swing stays within 10 % of its final
+- Without the reference, pi_core idles on the standby bias (see `Start-up`_). After a step of the reference, the limiter swing stays within 10 % of its final
   value from 3.5 to 4.3 ns on (clock), set at tt, ss_cold and ff_cold by the ringing reference
   drop of ``bias``. A lane that steps iref must wait at least that long, plus the settling of its
   own, more heavily loaded ``vbn``, before it trusts the clock swing.
@@ -358,9 +366,9 @@ rising and falling edges both counted):
 Figure                      tt       ss_cold  ff_cold  ss_hot   Limit
 ==========================  =======  =======  =======  =======  ===========
 nonmonotonic_steps          0        0        0        0        0
-inl_deg                     2.38     2.61     3.88     2.90     14 (aim 7)
-swing_error_pct             4.22     2.11     5.62     5.12     10
-boundary_shift_deg          0.014    0.016    0.005    0.199    1
+inl_deg                     2.31     2.61     4.08     2.87     14 (aim 7)
+swing_error_pct             3.94     1.78     5.72     5.59     10
+boundary_shift_deg          0.015    0.017    0.005    0.195    1
 ==========================  =======  =======  =======  =======  ===========
 
 Bench ``clock``, with the smallest Vce over every tail and the largest over the devices nearest
@@ -369,38 +377,42 @@ the 1.6 V limit:
 ==============================  =======  =======  =======  =======
 Figure                          tt       ss_cold  ff_cold  ss_hot
 ==============================  =======  =======  =======  =======
-qbuf edge, ps (0 to 100 %)      28.5     31.0     22.5     31.9
-edge at unit pairs, ps          52.6     51.5     55.1     49.2
-amplitude at unit pairs, mV     87       76       106      67
+qbuf edge, ps (0 to 100 %)      28.7     31.3     22.7     32.1
+edge at unit pairs, ps          52.7     51.6     55.2     49.3
+amplitude at unit pairs, mV     89       78       109      69
 sum node time constant, ps      4.9      5.8      4.0      5.9
-line to sum, ps                 6.3      7.2      5.0      8.1
-clkbuf swing, V                 0.276    0.297    0.251    0.286
-clkbuf edge, ps (20 to 80 %)    17.4     19.6     14.4     20.0
+line to sum, ps                 6.4      7.2      5.1      8.2
+clkbuf swing, V                 0.284    0.305    0.259    0.295
+clkbuf edge, ps (20 to 80 %)    17.3     19.5     14.4     19.9
 clkbuf delay, ps                9.2      10.7     7.2      12.0
 delay, code 0, ps               75.2     82.0     64.0     89.8
-delay, code 16, ps              105.9    113.7    94.6     121.5
+delay, code 16, ps              105.9    113.6    94.6     121.4
 delay, code 32, ps              137.6    144.9    125.9    152.5
-delay, code 48, ps              168.5    175.0    157.4    183.0
-qbuf vcc, mA                    0.90     0.89     0.90     0.90
-pi_core vcc, mA                 11.45    11.14    11.55    11.37
-clkbuf vcc, mA                  6.60     6.58     6.61     6.60
+delay, code 48, ps              168.5    175.0    157.4    182.9
+qbuf vcc, mA                    0.90     0.90     0.90     0.90
+pi_core vcc, mA                 11.55    11.27    11.67    11.44
+clkbuf vcc, mA                  6.62     6.60     6.62     6.61
 smallest tail Vce, V            0.48     0.23     0.57     0.45
-largest HBT Vce, V              1.46     1.29     1.57     1.35
+largest HBT Vce, V              1.40     1.29     1.52     1.27
 switch margin, w low, V         0.31     0.32     0.30     0.28
 switch margin, w high, V        0.36     0.29     0.45     0.22
-loop error before the step, %   -0.78    -3.56    0.41     -1.47
-loop step peak error, mV        13.5     14.4     13.7     12.8
-loop step settling, ns          0.90     0.89     0.78     1.05
-loop error after power-up, %    -0.78    -3.56    0.42     -1.45
-start-up to 90 % swing, ns      4.28     4.28     4.28     3.53
-reference within 10 %, ns       4.66     3.78     4.78     1.53
-start-up overshoot, %           9.2      0.3      30.7     0.0
-start-up final swing, V         0.637    0.669    0.586    0.671
-tap after start-up, mV          7.3      8.9      5.3      9.1
+loop error before the step, %   -0.82    -3.59    0.38     -1.46
+loop step peak error, mV        12.3     12.8     12.2     11.3
+loop step settling, ns          1.82     2.09     1.64     1.37
+loop error after power-up, %    -0.83    -3.59    0.39     -1.43
+start-up to 90 % swing, ns      4.16     7.41     2.28     3.28
+reference within 10 %, ns       4.03     6.78     3.16     3.41
+start-up overshoot, %           12.8     23.5     9.7      11.6
+start-up final swing, V         0.629    0.667    0.578    0.662
+tap after start-up, mV          2.2      3.7      1.4      3.1
 ==============================  =======  =======  =======  =======
 
-The largest HBT Vce at ff_cold (1.57 V) is the bias line follower, whose collector resistor is
-1 kohm so that it does not saturate while it charges ``vbpi`` at start-up. The loop rows come from
+The largest HBT Vce at ff_cold was 1.57 V, on the bias line follower, whose collector resistor
+is 1 kohm so that it does not saturate while it charges ``vbpi`` at start-up. A 10 kohm bleed now
+puts 0.2 V more across that resistor, and the largest is 1.52 V. With the power-up changes in
+pi_core and ``bias`` (``doc/failures/powerup-vce.rst``) the loop's settling after the supply step
+went from 0.78 to 1.05 ns to 1.37 to 2.09 ns while its peak fell by 1 to 2 mV; the cause has not
+been traced. The loop rows come from
 runs that hold the clocks at their mean; the same rows of the first cut, measured with the clocks
 held at one polarity, read -0.98, -2.41, -2.04 and -1.78 % before the step, 13.5, 8.5, 8.5 and
 10.1 mV of peak and 5.3, 6.0, 4.4 and 2.7 ns of settling (clock, tt, ss_cold, ff_cold, ss_hot).
