@@ -15,8 +15,8 @@ IREF_RISE = (0.0, 0.5e-9)
 VCC_RISE = (1.0e-9, 11.0e-9)
 CLOCK_START = 12e-9
 TAP_RUN = 20e-9
-# Every Vce peak of the ramp falls before 11.3 ns. The decks end 4 ns after the ramp, with the
-# clocks running for the last 3 ns.
+# The Vce peaks of the ramp fall before 11.3 ns. The decks end 4 ns after the ramp, with the
+# clocks running for the last 3 ns, long enough for the peaks that the clocks bring.
 STOP = 15e-9
 STEP_MAX = 2e-12
 # vdd (None for the corner's) and whether the reference is on
