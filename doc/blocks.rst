@@ -122,9 +122,10 @@ CPU per deck, vdd0 / vdd114 / refoff           699 / 735 / 704 s     720 / 804 /
 
 The Vce peaks of the ramp fall before 11.3 ns. Those that the clocks bring, clkbuf XQpt's at
 ff_cold, reach their steady value in the clocks' first 3 ns: with the reference off it read
-1.619 V in decks ending at 15, 16 and 20 ns. With the reference off, the interpolator's
-loop at ss_cold is still rising at 15 ns (vbpi from 0.860 to 0.878 V between 14 and 15 ns),
-which only raises its tails' current and lowers their Vce.
+1.619 V in decks ending at 15, 16 and 20 ns, the longer two with earlier bias and pi_core
+cells. With the reference off, the interpolator's loop at ss_cold is still rising at 15 ns
+(vbpi from 0.860 to 0.878 V between 14 and 15 ns), which only raises its tails' current and
+lowers their Vce.
 
 The project row ``helper_current`` holds the helper's peak to 2 mA and ``refoff_vce`` the Vce
 with the reference off to 1.6 V, both at ss_cold and ff_cold. The devices still over 1.6 V are
