@@ -264,14 +264,18 @@ they are open until the runs that cover them exist.
      - The interpolator output stayed at vcc for 9 ns after the reference and its swing grew
        until 27 ns.
      - lane start-up, lock time on silicon
-     - A start-up follower (XMk) pulls the amplifier output ``m`` while the replica carries
+     - A start-up follower pulls the amplifier output ``m`` while the replica carries
        well under its target; the dominant-pole capacitor is 0.26 pF and the amplifier's PMOS
-       mirror 30/0.5 um (``doc/failures/clock-pi-startup-current.rst``).
+       mirror 30/0.5 um (``doc/failures/clock-pi-startup-current.rst``). The follower was a
+       thick-oxide NMOS (XMk) and is now an HBT (XQk), which holds ``m`` one Vbe under vcc
+       during a ramp (``doc/failures/powerup-vce.rst``).
      - ``clock`` prints the time from the reference to 90 % of the output swing at four
        corners (``make startup``; no row uses the clock bench, so CI does not run it);
        ``lane`` prints the interpolator swing at the launch
-     - fixed: 4.28, 4.28, 4.28 and 3.53 ns from the reference to 90 % of the output swing
-       (``clock``, schematic, tt, ss_cold, ff_cold, ss_hot), against 7.0 to 12.7 ns in the first cut
+     - fixed: 4.16, 7.41, 2.28 and 3.28 ns from the reference to 90 % of the output swing
+       (``clock``, schematic, tt, ss_cold, ff_cold, ss_hot, with XQk and the standby bias),
+       against 4.28, 4.28, 4.28 and 3.53 ns with XMk and 7.0 to 12.7 ns in the first cut; the
+       swing overshoots by 23.5 % at ss_cold, not traced yet (``doc/clock.rst``)
    * - S8
      - The DAC gate line vbdac needed about half a microsecond, so every threshold was off in
        the first lane trials.
@@ -452,10 +456,15 @@ the state column are from the schematic, each from the run it names.
    * - V5
      - With vcc up and the reference off, follower sinks sit above 1.6 V Vce.
      - risk (device voltage in a power-up state)
-     - A standby trickle into vbn, and a reference-off case of ``powerup`` under a row of the
-       project's own.
-     - ``powerup`` with the reference off at ss_cold and ff_cold
-     - open: not yet in the lane's cells or benches (``refoff_vce``)
+     - A standby bias in ``bias`` holds vbn at 42 to 75 % of its level without the reference
+       (a trickle into vbn cannot give ss_cold enough without taking over ff_cold); diodes and
+       bleeds take Vce off the sinks and followers on vbn; a reference-off case of
+       ``powerup`` under the project row ``refoff_vce``
+       (``doc/failures/bias-reference-off.rst``).
+     - ``powerup``, refoff case, at ss_cold and ff_cold
+     - open: 1.666 V (pi_core XQlt, at the end of the ramp) at ss_cold and 1.619 V (clkbuf
+       XQpt, with the clocks running) at ff_cold, against 2.63 V and 41 HBTs over 1.6 V before
+       the fix (``powerup``, schematic; ``rx:spec:refoff_vce``)
    * - V6
      - The channel met 7 dB at 8 GHz only with both dies' 200 fF counted as its loss; alone
        it was 6.44 dB.

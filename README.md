@@ -56,7 +56,8 @@ transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane
 | pi_boundary | pi.boundary_shift_deg | at most 1 deg | 0.015 / 0.197 / 0.016 / 0.005 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
 | gray_decode (project row) | gray.wrong_outputs | 0 | 0 at every corner | gray, four corners | met |
 | hbt_vce (project row) | lane.hbt_vce_max_v | at most 1.6 V | 1.53 / 1.35 / 1.38 / 1.69 V | lane, tt / ss_hot / ss_cold / ff_cold | open: xbias.xqbh at ff_cold from the launch at 12 ns |
-| helper_current (project row) | powerup.bh_peak_ma | at most 2 mA | 1.14 / 1.18 mA | powerup, ss_cold / ff_cold | met |
+| helper_current (project row) | powerup.bh_peak_ma | at most 2 mA | 0.964 / 1.085 mA | powerup, the larger of vdd at 0 and 1.14 V, ss_cold / ff_cold | met |
+| refoff_vce (project row) | powerup.hbt_vce_refoff_v | at most 1.6 V | 1.666 / 1.619 V | powerup, reference off, ss_cold / ff_cold | open: pi_core XQlt at the end of the ramp (ss_cold), clkbuf XQpt with the clocks running (ff_cold) |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and
 every row, cell and fault of the specification that is not built.
@@ -106,11 +107,13 @@ reference current, the clocks toggling from 6 ns and the first symbol leaving th
 at 12 ns, when the DAC gate line is within about 2 % (the threshold-current row below); it
 runs 24.1 ns.
 
-The `powerup` bench (`python/alster/powerup.py`) runs the same lane with the reference on
-from t = 0 and vcc ramped under it over 10 ns, once with vdd at 0 and once at 1.14 V, and
-prints the beta helper's peak current and power, vbn, the largest HBT Vce of the ramp and
-every block that draws more than 100 uA from vdd while vdd is held at 0
-(`doc/blocks.rst`, Power-up).
+The `powerup` bench (`python/alster/powerup.py`) runs the same lane in three 15 ns decks at
+ss_cold and ff_cold: with the reference on from t = 0 and vcc ramped under it over 10 ns, once
+with vdd at 0 and once at 1.14 V, and with vcc up and the reference held off, which the bias
+cell's standby bias carries (`doc/failures/bias-reference-off.rst`). It prints the beta
+helper's peak current, vbn, the largest HBT Vce of the ramp and of the reference-off state, and
+every block that draws more than 100 uA from vdd while vdd is held at 0 (`doc/blocks.rst`,
+Power-up).
 
 | Figure (lane, schematic) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
