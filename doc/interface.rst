@@ -65,3 +65,11 @@ The model stands in for the analog lane in the logic bench. Once a word it takes
 and returns the 144 bits of the next word, from the channel and front-end pulse response at the
 CTLE code, each slicer's threshold, offset and DAC gain, and the sampling instant of the
 interpolator code at the corner.
+
+``model/receiver.hpp`` declares it. ``Receiver::next_word`` takes the codes and returns the next
+word's 144 bits, sampled with those codes. The lane hands each word to the logic one word after
+its symbols were sampled, and the logic bench adds that register, so the loop latency that the
+RTL states includes it. ``Conditions`` holds what a bench case varies around the characterised
+lane: noise, random and sinusoidal jitter, a phase drift, the front-end gain, and each slicer's
+offset and DAC gain. With ``cal`` set the model gives the slicers a shorted input, so only
+their offsets, thresholds and noise decide.
