@@ -73,3 +73,35 @@ RTL states includes it. ``Conditions`` holds what a bench case varies around the
 lane: noise, random and sinusoidal jitter, a phase drift, the front-end gain, and each slicer's
 offset and DAC gain. With ``cal`` set the model gives the slicers a shorted input, so only
 their offsets, thresholds and noise decide.
+
+Model parameters
+----------------
+
+The characterisation at a corner writes the model's parameters into one folder, and the model
+reads nothing else from the corner. Times run from the transmitter's launch of a symbol, which
+the lane and the pulse bench place on a rising crossing of ck0, so the pulse responses and the
+sampling instants share one origin.
+
+=====================  ==========================================  ===========================
+File                   Columns                                     Content
+=====================  ==========================================  ===========================
+``pulse_c<N>.txt``     ``time_s bank_a_v bank_b_v``                response at the slicer
+                                                                   inputs (differential) to one
+                                                                   symbol at +3 from a zero
+                                                                   baseline, CTLE code N, on a
+                                                                   1 ps grid from the launch
+``sampling.txt``       ``code instant_s``                          bank A's sampling instant
+                                                                   after a rising ck0 crossing,
+                                                                   modulo 125 ps; bank B's is
+                                                                   62.5 ps later
+``slicers.txt``        ``slicer offset_v threshold_step_v          each slicer's input offset
+                       trim_step_v``                               at codes 0 and its DAC and
+                                                                   trim steps
+``corner.txt``         ``name value``                              corner name, trim code and
+                                                                   what else the model needs
+=====================  ==========================================  ===========================
+
+The pulse files hold every CTLE code that was characterised, and the model trains over those.
+The sampling table holds at least codes 0, 16, 32 and 48, and the model interpolates between
+them. Each file begins with its column names on one line, and a file with a missing column, a
+non-rising time axis or a value that is not finite is an error.
