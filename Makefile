@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 RUN := env PYTHONPATH=python $(PY)
 CORNER ?= tt
 
-.PHONY: all venv test lane lane-behavioural lane-eye startup bench signoff plots clean
+.PHONY: all venv test lane lane-behavioural lane-eye startup bench signoff plots clean synth rtl-test logic-reset
 
 all: venv
 
@@ -18,6 +18,17 @@ $(VENV)/.done: requirements.txt
 # TESTS
 test: venv
 	$(RUN) -m pytest -q tests
+
+# LOGIC
+synth:
+	sh flow/synth.sh
+
+rtl-test:
+	sh benches/logic/unit.sh
+
+logic-reset:
+	sh benches/logic/reset.sh
+	grep -q '^unknown_outputs = 0$$' build/logic-reset/vvp.log
 
 # LANE AND BENCHES
 lane: venv
