@@ -1,0 +1,205 @@
+Receiver logic
+==============
+
+The logic (``rtl/``, top ``rx_logic``) takes the 144 bits of the eighteen CMOS 1:8s on every
+250 MHz word, delivers a 256-bit word at 125 MHz and sets every code of the lane. It has two
+clock domains. The word domain runs on ``clk250`` from the shared divide-by-8 and holds the
+capture, the 1:2, the aligner, the PRBS7 checker, the threshold calibration and the CDR. The
+host domain runs on ``pclk`` and holds the APB registers and the sequencer, so a clock path
+that never starts is still reported. The bit numbering and the codes are those of
+``doc/interface.rst``.
+
+Design
+------
+
+- **Capture.** The 144 bits are registered on the rising edge of ``clk250``. The 1:8 outputs
+  change after the falling edge, so the capture sits half a word period from either change.
+  ``capture`` also sorts the bits by symbol (``msb``, ``lsb``, and the error bits at symbols
+  8 j + 5 for bank A and 8 j + 4 for bank B).
+- **1:2.** ``demux2`` pairs two captured words into 128 symbols (bit 2 k is the MSB of symbol
+  k, bit 2 k + 1 its LSB) and 32 error bits, with a valid flag every second ``clk250`` cycle.
+  ``word_clk`` falls with each new ``dout`` and rises 4 ns later, in the middle of the word.
+- **Aligner.** The word starts on one of four odd symbol phases mod 8, set by the divider start
+  states. The aligner takes symbol 0 from the PRBS7 pattern: the marker is the symbol after the
+  run ``0 1111111 0`` (the register state 0x7F, once a period), and only a marker on a bank A
+  symbol counts, because only those fall on one of the four start positions. After the request
+  (the ALIGN command) the first such marker sets the position, and the output words then start
+  2 position + 1 symbols into the words of the 1:2. The position is held until the sequencer
+  restarts. The aligner has no input from the CDR, so an interpolator wrap from 63 to 0 is an
+  ordinary step and nothing shifts per 32 codes.
+- **PRBS7.** ``prbs7`` holds a generator (seed 0x7F, 256 bits a word, bit 0 first) that can
+  replace ``dout`` for the host's own test, and a checker on the aligned word. The checker
+  loads its history from the data until a whole word is error-free, then predicts every word
+  from its own history, so a flipped bit is counted once. More than 32 errors in one word drop
+  the sync. The count is of bit errors, saturates at 2^32 - 1, and is cleared at the start of
+  mission and by the host.
+- **Offset calibration.** With ``cal`` set and every threshold at 0, each slicer's 7-bit trim
+  is found by a binary search in offset binary, most significant bit first: a trial bit is
+  kept when the slicer reads more ones than zeros over 2^average words after settle words.
+  A first pass searches a1, a2, ae, b1, b2 and be with a3 and b3 parked at +127, so LSB =
+  t1 xor t3 shows t1 alone. A second pass searches a3 and b3 with a1 and b1 parked at +127.
+  A slicer whose search ends at either end of the range (trim -63 still reads zero, or +63
+  still reads one) is flagged in the calibration fault mask.
+- **Level tracking.** Each error slicer follows the +3 level by sign-sign votes at its own
+  error bits: on a +3 symbol, an error bit high raises its level by 1/16 of a DAC step, a low
+  one lowers it. The data thresholds follow at 0 and at plus and minus 2/3 of the error level
+  times a gain that is 1 until the levels have been measured.
+- **Level measurement after lock.** Bank A and then bank B are measured while the other bank's
+  error slicer drives the CDR. The error slicer stands in for t3 at 2/3 of its own level, and
+  t3 tracks the +3 level with its own DAC (a +3 symbol is MSB high with the error bit high, and
+  t3 reads not-LSB there). Then the error slicer stands in for t1 at -2/3 and t1 tracks the -3
+  level. After each, a restoring divider stores gain = 2/3 x own level / error level (1/1024
+  units), so the DAC gain of each outer data slicer cancels in its threshold, and in mission
+  its threshold follows the tracked error level through that gain.
+- **CDR.** ``mm_cdr`` votes at every error bit whose symbol is +3: the error sign times
+  d(k-1) - d(k+1), with d the data sign, which is positive when h1 exceeds h-1, that is when
+  the sampling instant is early. The votes of the counted words are summed and the 6-bit code
+  moves one step later on a positive sum and one earlier on a negative sum, once every N words.
+  The code and its decode (``w0`` .. ``w15``, ``qi``, ``qq``) are registered together.
+  Lock is declared once the code has stayed within a span of one code for a number of
+  decisions.
+- **Sequencer.** On ``pclk`` it steps through the states below. Every step that waits on the
+  word domain has a time-out in pclk cycles, and a time-out ends in the fault state with its
+  code. A heartbeat (bit 5 of a ``clk250`` counter, so pclk must exceed about 8 MHz) is
+  synchronised into ``pclk`` and watched: the word clock is alive after two edges and lost after
+  a set number of pclk cycles without one.
+- **Crossings.** Every register and command reaches the word domain through one toggle
+  handshake (``cdc_bus``), whose data is held still from the request until the acknowledge
+  returns, and the status returns the same way. Single bits pass two-flop synchronisers, and
+  each domain has its own reset synchroniser (asynchronous assert, synchronous release). No
+  combinational path crosses a domain.
+
+CDR latency and update rate
+---------------------------
+
+The loop latency is D = 2 words of 4 ns (``clk250``). A word sampled with code c reaches
+``din`` one word later, sits in the capture register during the next word, and its votes move
+the code at the end of that word, so the third word after it is the first one sampled with a
+code that it changed. The code moves once every N words with N from D + 1 = 3 to 4 (register
+CDR, held within that range), and only the last N - D words of each period are counted, the
+first D having been sampled before the last step.
+
+Register map
+------------
+
+The APB block has no wait states (``pready`` is tied high) and decodes ``paddr[7:0]``. Codes
+are two's complement in the registers and sign-magnitude on the lane pins.
+
+=======  ==============  ====  =====================================================  ==========
+Address  Name            Type  Fields                                                 Reset
+=======  ==============  ====  =====================================================  ==========
+0x00     CONTROL         RW    [0] run, [1] restart (write 1), [2] clear error        run = 1
+                               count (write 1), [3] dout from the PRBS7 generator
+0x04     STATUS          RO    [3:0] state, [7:4] fault code, [8] word clock alive,
+                               [9] CDR locked, [10] aligned, [11] PRBS7 sync,
+                               [13:12] align position, [23:16] calibration fault
+                               mask (bit k for slicer k)
+0x08     ERRORS          RO    PRBS7 bit errors since mission or clear
+0x0C     LANE            RW    [3:0] trim, [6:4] CTLE, [8] trim override, [9] CTLE    0
+                               override, [12] cal override, [13] cal value
+0x10     PI              RW    [5:0] override code, [8] override; [21:16] present     0
+                               code (read only)
+0x14     BIAS_WAIT       RW    [23:0] pclk cycles before the first step               1024
+0x18     STEP_TIMEOUT    RW    [23:0] pclk cycles a step may take                     0x100000
+0x1C     CLOCK_TIMEOUT   RW    [15:0] pclk cycles without a word clock edge           1024
+0x20     CAL             RW    [7:0] settle words, [11:8] average words as a power    16, 4, 48
+                               of 2 (at most 10), [23:16] initial outer level in DAC
+                               steps
+0x24     WORDS           RW    [15:0] words of level tracking before lock, [31:16]    2048, 2048
+                               words of each level measurement
+0x28     CDR             RW    [2:0] N, [6:4] lock span, [15:8] lock decisions        3, 2, 64
+0x40+4k  SLICER_SET k    RW    [7:0] threshold override code, [14:8] offset           0
+                               override code, [16] threshold override, [17] offset
+                               override
+0x60+4k  SLICER k        RO    [7:0] threshold, [14:8] offset, [27:16] level in 1/16
+                               step (own level for a1, a3, b1, b3, error level for
+                               ae, be)
+=======  ==============  ====  =====================================================  ==========
+
+Slicers are k = 0 .. 7 in the order a1, a2, a3, ae, b1, b2, b3, be. An override applies on the
+next word whatever the sequencer does, and the loops keep running behind it. Trim and CTLE
+follow their register from the load step on, or at once with their override.
+
+Sequencer
+---------
+
+=====  ==============  ==============================================  ==================
+State  Name            Leaves when                                     Fault on time-out
+=====  ==============  ==============================================  ==================
+0      IDLE            run is set                                      none
+1      BIAS_WAIT       BIAS_WAIT pclk cycles have passed               none
+2      CLOCK_WAIT      the word clock is alive                         1
+3      TRIM_LOAD       trim and CTLE are on the lane                   3
+4      OFFSET_CAL      every trim is searched                          4
+5      LEVEL_TRACK     the levels have tracked for the set words       6
+6      CDR_LOCK        the CDR reports lock                            7
+7      LEVEL_MEASURE   both banks' outer levels are measured           8
+8      ALIGN           the aligner has taken its position              9
+9      MISSION         (stays)
+15     FAULT           restart, or run cleared                         
+=====  ==============  ==============================================  ==================
+
+The wait for the bias covers the DAC gate line, which needs about 11 ns after the reference
+on the transistors. The default of 1024 pclk cycles is far longer at any usual pclk. A restart
+or a cleared run returns every state to IDLE and clears the fault code.
+
+====  ==================  ======================================================
+Code  Name                Cause
+====  ==================  ======================================================
+0     none
+1     WORD_CLOCK          no word clock within the step time-out after the wait
+2     WORD_CLOCK_LOST     the word clock stopped in a later state
+3     LOAD_TIMEOUT        trim load not acknowledged
+4     OFFSET_TIMEOUT      offset calibration did not finish
+5     OFFSET_RANGE        a slicer that no trim code nulls (see STATUS [23:16])
+6     TRACK_TIMEOUT       level tracking did not finish
+7     LOCK_TIMEOUT        no CDR lock
+8     MEASURE_TIMEOUT     level measurement did not finish
+9     ALIGN_TIMEOUT       no marker on a bank A symbol
+====  ==================  ======================================================
+
+Checks
+------
+
+``make synth`` runs ``flow/synth.sh``: Yosys with its built-in ``read_slang`` synthesises each
+of the twelve modules on its own (``synth -flatten``, no cell library) and fails on a latch,
+a logic loop, a warning or a failed ``check``. ``make logic-reset`` runs the Icarus reset test
+(``benches/logic/reset.sh``), which counts every output bit of ``rx_logic`` that is X or Z in
+reset with both clocks running, and 8 pclk and 200 ``clk250`` cycles after release, and prints
+``unknown_outputs``. ``make rtl-test`` runs the Icarus unit testbenches in ``benches/logic/``,
+and ``tests/test_logic.py`` runs all three under ``make test``. Each script fails when its tool
+is missing or its result line is absent.
+
+The figures below are from those runs. The testbenches model the slicers and the lane
+themselves, so none of this comes from the model, the schematic or a layout.
+
+===============  ============================================================================
+Run              Result
+===============  ============================================================================
+synth            12 modules synthesised, 0 latches, 0 loops, 0 warnings
+logic-reset      442 output bits, 0 unknown
+prbs7_tb         0 failures: generator against the serial rule, sync from an odd start,
+                 one flipped bit counted once (also in the last seven bits of a word), two
+                 flips counted twice, sync lost on garbage and regained, no sync on zeros
+aligner_tb       0 failures: 16 start offsets through capture and the 1:2, all four positions
+                 taken and held over 12 words, output continuous with the marker at 0 mod 8
+mm_cdr_tb        0 failures: steps every 3 and 4 words, N of 1 and 7 held at 3 and 4, both
+                 banks and the bank mask, D = 2 measured (a single word's votes first show in
+                 the third word), one-step limit cycle at targets 40.5, 63.5 and 0.4 with
+                 lock, the decode of all 64 codes, 62 to 1 through the wrap
+thr_cal_tb       0 failures: offsets of -15.0 to +20.0 mV found within one trim step, a1 and
+                 a3 of opposite sign; +40 and -35 mV flagged as a2 and be; with DAC gains
+                 0.95 to 1.05 every threshold within 1.2 mV of 0, 2/3 and the outer level at
+                 120 mV, and within 1.6 mV after the level falls to 100 mV
+===============  ============================================================================
+
+Not built yet
+-------------
+
+- The closed-loop bench in Verilator around the C++ model. ``rx_logic`` takes ``clk250``,
+  ``pclk`` and ``din`` and presents every code on its own register, so a harness can step the
+  model once a word.
+- A testbench of the sequencer, the registers and the crossings on their own; they are only
+  exercised by the reset test so far.
+- The OpenROAD flow, and the signoff rows of the logic.
+- The 32 error bits of the 1:2 are formed but not used by any block.
