@@ -191,6 +191,11 @@ thr_cal_tb       0 failures: offsets of -15.0 to +20.0 mV found within one trim 
                  a3 of opposite sign; +40 and -35 mV flagged as a2 and be; with DAC gains
                  0.95 to 1.05 every threshold within 1.2 mV of 0, 2/3 and the outer level at
                  120 mV, and within 1.6 mV after the level falls to 100 mV
+rx_logic_tb      0 failures: with the word clock held after reset the sequencer ends in
+                 fault 1 (word clock) and reports the clock dead over APB; with the clock
+                 running and every slicer reading zero it ends in fault 5 with all eight
+                 slicers in the fault mask and a1's trim at -63; trim, CTLE, interpolator
+                 and slicer overrides reach the pins, and the present code reads back
 ===============  ============================================================================
 
 Not built yet
@@ -198,8 +203,9 @@ Not built yet
 
 - The closed-loop bench in Verilator around the C++ model. ``rx_logic`` takes ``clk250``,
   ``pclk`` and ``din`` and presents every code on its own register, so a harness can step the
-  model once a word.
-- A testbench of the sequencer, the registers and the crossings on their own; they are only
-  exercised by the reset test so far.
+  model once a word. The harness must take ``rst_n`` from high to low, because the
+  asynchronous resets act on its falling edge in simulation and ``clk250`` may not yet run.
+- A run of the whole sequence to mission. The top-level testbench covers the two fault paths
+  and the overrides only, and the loops are tested in their own testbenches.
 - The OpenROAD flow, and the signoff rows of the logic.
 - The 32 error bits of the 1:2 are formed but not used by any block.

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-BENCHES = ["prbs7", "aligner", "mm_cdr", "thr_cal"]
+BENCHES = ["prbs7", "aligner", "mm_cdr", "thr_cal", "rx_logic"]
 
 
 def run(*command, env=None):

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 module reset_tb;
 
-    logic         rst_n = 1'b0;
+    // rst_n falls at 1 ns, so the asynchronous resets see an edge without a clock
+    logic         rst_n = 1'b1;
     logic         pclk = 1'b0;
     logic         clk250 = 1'b0;
     logic         psel = 1'b0;
@@ -29,6 +30,8 @@ module reset_tb;
     logic [7:0]   offset_sign;
 
     rx_logic dut (.*);
+
+    initial #1 rst_n = 1'b0;
 
     always #5 pclk = ~pclk;
     always #2 clk250 = ~clk250;

@@ -16,11 +16,12 @@ sources() {
         aligner) echo rtl/capture.sv rtl/demux2.sv rtl/aligner.sv ;;
         mm_cdr) echo rtl/capture.sv rtl/mm_cdr.sv ;;
         thr_cal) echo rtl/rx_pkg.sv rtl/thr_cal.sv ;;
+        rx_logic) echo rtl/rx_pkg.sv $(ls rtl/*.sv | grep -v rx_pkg.sv) ;;
         *) echo "unit: no bench $1" >&2; return 1 ;;
     esac
 }
 
-benches=${*:-prbs7 aligner mm_cdr thr_cal}
+benches=${*:-prbs7 aligner mm_cdr thr_cal rx_logic}
 status=0
 for bench in $benches; do
     files=$(sources "$bench") || exit 1
