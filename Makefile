@@ -4,9 +4,9 @@ PY := $(VENV)/bin/python
 RUN := env PYTHONPATH=python $(PY)
 CORNER ?= tt
 
-.PHONY: all venv test lane lane-behavioural lane-eye startup bench signoff plots clean
+.PHONY: all venv test model model-test lane lane-behavioural lane-eye startup bench signoff plots clean
 
-all: venv
+all: venv model
 
 venv: $(VENV)/.done
 
@@ -18,6 +18,30 @@ $(VENV)/.done: requirements.txt
 # TESTS
 test: venv
 	$(RUN) -m pytest -q tests
+
+# LINK MODEL
+# MODEL_BUILD may name another folder, so that corners running at once do not share one
+CXX := g++
+CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -pedantic
+MODEL_BUILD ?= build/model
+MODEL_LIBRARY := parameters link statistical training figures
+MODEL_HEADERS := $(wildcard model/*.hpp)
+MODEL_OBJECTS := $(MODEL_LIBRARY:%=$(MODEL_BUILD)/%.o)
+
+model: $(MODEL_BUILD)/model
+
+model-test: $(MODEL_BUILD)/model_test
+	$(MODEL_BUILD)/model_test tests/cases
+
+$(MODEL_BUILD)/%.o: model/%.cpp $(MODEL_HEADERS)
+	@mkdir -p $(MODEL_BUILD)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(MODEL_BUILD)/model: model/model.cpp $(MODEL_OBJECTS) $(MODEL_HEADERS)
+	$(CXX) $(CXXFLAGS) model/model.cpp $(MODEL_OBJECTS) -o $@
+
+$(MODEL_BUILD)/model_test: tests/model_test.cpp $(MODEL_OBJECTS) $(MODEL_HEADERS)
+	$(CXX) $(CXXFLAGS) -Imodel tests/model_test.cpp $(MODEL_OBJECTS) -o $@
 
 # LANE AND BENCHES
 lane: venv

@@ -1,0 +1,499 @@
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <string>
+
+#include "figures.hpp"
+#include "link.hpp"
+#include "parameters.hpp"
+#include "statistical.hpp"
+#include "training.hpp"
+
+using namespace alster;
+namespace fs = std::filesystem;
+
+namespace {
+
+int failures = 0;
+int checks = 0;
+fs::path cases;
+
+void check(bool condition, const std::string& what)
+{
+    ++checks;
+    if (!condition) {
+        ++failures;
+        std::cout << "FAIL: " << what << "\n";
+    }
+}
+
+void near(double got, double expected, double tolerance, const std::string& what)
+{
+    char text[160];
+    std::snprintf(text, sizeof text, " (got %.6g, expected %.6g within %.3g)", got, expected, tolerance);
+    check(std::fabs(got - expected) <= tolerance, what + text);
+}
+
+void fails_with(const std::function<void()>& action, const std::string& words, const std::string& what)
+{
+    try {
+        action();
+    } catch (const std::exception& error) {
+        const std::string message = error.what();
+        check(message.find(words) != std::string::npos, what + ": message '" + message + "' lacks '" + words + "'");
+        return;
+    }
+    check(false, what + ": no error");
+}
+
+// PULSES AND PARAMETERS
+
+Pulse shaped(const std::function<double(double)>& shape, double length_ps = 2500.0)
+{
+    Pulse pulse;
+    for (int which = 0; which < 2; ++which)
+        for (double t = 0.0; t < length_ps; t += 1.0)
+            pulse.bank[which].push_back(shape(t));
+    return pulse;
+}
+
+// rises linearly over `rise` ps to `peak` volts at `at`, falls linearly over `fall` ps
+std::function<double(double)> triangle(double peak, double at, double rise, double fall)
+{
+    return [=](double t) {
+        if (t <= at)
+            return std::max(0.0, peak * (1.0 - (at - t) / rise));
+        return std::max(0.0, peak * (1.0 - (t - at) / fall));
+    };
+}
+
+// flat main cursor and a flat h1, so the eye is exact within 10 ps of the peak
+std::function<double(double)> plateaus(double main, double h1, double at)
+{
+    return [=](double t) {
+        const double u = t - at;
+        if (u < -30.0 || u > 2 * unit_interval_ps - 30.0)
+            return 0.0;
+        if (u < -10.0)
+            return main * (u + 30.0) / 20.0;
+        if (u <= 10.0)
+            return main;
+        if (u < unit_interval_ps - 10.0)
+            return main + (h1 - main) * (u - 10.0) / (unit_interval_ps - 20.0);
+        if (u <= unit_interval_ps + 10.0)
+            return h1;
+        return h1 * (2 * unit_interval_ps - 30.0 - u) / (unit_interval_ps - 40.0);
+    };
+}
+
+Parameters analytic(const Pulse& pulse, double delay_ps = 0.0)
+{
+    Parameters parameters;
+    parameters.folder = "analytic";
+    parameters.corner = "analytic";
+    parameters.pulses[0] = pulse;
+    parameters.sampling = SamplingTable({0, 16, 32, 48}, {delay_ps, delay_ps + 31.25, delay_ps + 62.5, delay_ps + 93.75});
+    return parameters;
+}
+
+Conditions quiet()
+{
+    Conditions conditions;
+    conditions.noise_mv = 0.0;
+    conditions.jitter_ui = 0.0;
+    return conditions;
+}
+
+// SYMBOLS
+
+void test_prbs_and_gray()
+{
+    const std::array<int, prbs_period> symbols = prbs7_symbols();
+    const int known[16] = {-3, -3, -3, 3, -3, -3, 1, -3, -3, 3, 3, -3, 1, 1, -3, 3};
+    for (int k = 0; k < 16; ++k)
+        check(symbols[k] == known[k], "PRBS7 symbol " + std::to_string(k) + " from seed 0x7F");
+    check(gray_level(1, 0) == 3 && gray_level(1, 1) == 1 && gray_level(0, 1) == -1 && gray_level(0, 0) == -3, "Gray levels");
+    check(msb_of(3) == 1 && lsb_of(3) == 0 && msb_of(-1) == 0 && lsb_of(-1) == 1, "bits of a level");
+}
+
+// PARAMETER FILES
+
+fs::path scratch(const std::string& name)
+{
+    const fs::path folder = fs::temp_directory_path() / ("alster_model_test_" + name);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    for (const auto& entry : fs::directory_iterator(cases / "model"))
+        fs::copy_file(entry.path(), folder / entry.path().filename());
+    return folder;
+}
+
+void test_reader()
+{
+    const Parameters parameters = read_parameters((cases / "model").string());
+    check(parameters.pulses.size() == 3 && parameters.pulses.count(4) == 1, "three pulse responses, codes 3 to 5");
+    check(parameters.corner == "analytic" && parameters.trim == 5, "corner name and trim");
+    near(parameters.slicer[0].offset_v, 3.1e-3, 1e-12, "a1 offset");
+    near(parameters.slicer[7].offset_v, 3.5e-3, 1e-12, "be offset");
+    near(parameters.pulse(4).step_ps, 1.0, 0.0, "pulse resampled to 1 ps");
+    near(parameters.pulse(4).at(0, 700.0), 1.283776e-01, 1e-9, "main cursor of code 4, as written");
+    near(parameters.pulse(4).at(1, 701.0), 0.5 * (1.282492e-01 + 1.288438e-01), 1e-9, "bank B between two rows");
+
+    const std::map<std::string, std::string> broken = {
+        {"pulse_missing_column.txt", "missing column bank_b_v"},
+        {"pulse_not_rising.txt", "time does not rise"},
+        {"pulse_nan.txt", "not finite"},
+        {"pulse_short_row.txt", "2 values under 3 column names"},
+        {"pulse_text.txt", "not a number"},
+    };
+    for (const auto& [name, words] : broken) {
+        const fs::path folder = scratch("broken");
+        fs::copy_file(cases / "model_broken" / name, folder / "pulse_c4.txt", fs::copy_options::overwrite_existing);
+        fails_with([&] { read_parameters(folder.string()); }, words, name);
+    }
+    const std::map<std::string, std::pair<std::string, std::string>> others = {
+        {"sampling.txt", {"sampling_no_code_48.txt", "no instant for code 48"}},
+        {"slicers.txt", {"slicers_missing_be.txt", "no row for slicer be"}},
+        {"corner.txt", {"corner_no_trim.txt", "no row trim"}},
+    };
+    for (const auto& [target, entry] : others) {
+        const fs::path folder = scratch("broken");
+        fs::copy_file(cases / "model_broken" / entry.first, folder / target, fs::copy_options::overwrite_existing);
+        fails_with([&] { read_parameters(folder.string()); }, entry.second, entry.first);
+    }
+    for (const char* name : {"sampling.txt", "slicers.txt", "corner.txt"}) {
+        const fs::path folder = scratch("missing");
+        fs::remove(folder / name);
+        fails_with([&] { read_parameters(folder.string()); }, "missing or unreadable", std::string("without ") + name);
+    }
+    {
+        const fs::path folder = scratch("nopulse");
+        for (int code : {3, 4, 5})
+            fs::remove(folder / ("pulse_c" + std::to_string(code) + ".txt"));
+        fails_with([&] { read_parameters(folder.string()); }, "no pulse_c<N>.txt", "no pulse file");
+    }
+    fails_with([&] { read_parameters((cases / "no_such_folder").string()); }, "no such parameter folder", "missing folder");
+    fails_with([&] { parameters.pulse(6); }, "no pulse response for CTLE code 6", "an uncharacterised code");
+}
+
+// SAMPLING TABLE
+
+void test_sampling()
+{
+    // the ss_hot instants of the sampling bench, as an example of a table that wraps
+    const SamplingTable table({0, 16, 32, 48}, {73.6, 102.3, 8.7, 39.8});
+    near(table.instant_ps(8), 0.5 * (73.6 + 102.3), 1e-9, "between codes 0 and 16");
+    near(table.instant_ps(40), 0.5 * (133.7 + 164.8), 1e-9, "between codes 32 and 48, unwrapped");
+    near(table.instant_ps(56), 0.5 * (164.8 + 198.6), 1e-9, "between code 48 and code 0 of the next period");
+    near(table.instant_ps(64), 73.6 + 125.0, 1e-9, "code 64 is one period after code 0");
+    near(table.instant_ps(-1), 164.8 + 15.0 / 16.0 * (198.6 - 164.8) - 125.0, 1e-9, "code -1 is code 63 of the period before");
+    check(table.instant_ps(63) < table.instant_ps(64), "the wrap from 63 to 0 moves later");
+    fails_with([] { SamplingTable({0, 16, 16, 48}, {0, 1, 2, 3}); }, "must rise", "repeated code");
+    fails_with([] { SamplingTable({0, 16, 32, 48}, {10.0, 50.0, 30.0, 100.0}); }, "within one clock period", "instants that fall back");
+}
+
+// THRESHOLDS AND DECISIONS
+
+void test_thresholds()
+{
+    Parameters parameters = analytic(shaped(triangle(0.06, 1000.0, 30.0, 30.0)));
+    parameters.slicer[1].offset_v = 3e-3;
+    Conditions conditions;
+    conditions.offset_mv[1] = 1.0;
+    Codes codes;
+    codes.threshold[1] = 10;
+    codes.offset[1] = -4;
+    near(slicer_threshold(parameters, conditions, codes, 1), 20e-3 - 2e-3 - 4e-3, 1e-12, "threshold from codes and offsets");
+    conditions.dac_gain[1] = 1.1;
+    near(slicer_threshold(parameters, conditions, codes, 1), 22e-3 - 2e-3 - 4e-3, 1e-12, "threshold with a DAC gain");
+
+    // with the input shorted a2 reads 1 while its offset code is under 6 (3 mV / 0.5 mV)
+    Link link(parameters);
+    link.set_conditions(quiet());
+    Codes shorted;
+    shorted.cal = true;
+    for (int offset : {5, 7}) {
+        shorted.offset[1] = offset;
+        const Word word = link.next_word(shorted);
+        const int expected = offset < 6 ? 0xFF : 0x00;
+        check(word[1] == expected && word[3] == expected && word[5] == expected && word[7] == expected,
+              "a2 with the input shorted at offset code " + std::to_string(offset));
+        check(word[0] == 0 && word[2] == 0, "bank B's t2 at offset code 0 and no input reads 0");
+    }
+}
+
+// WORD PACKING
+
+Codes packing_codes()
+{
+    Codes codes;
+    for (int bank = 0; bank < 2; ++bank) {
+        codes.threshold[4 * bank + 0] = -20;  // -40 mV
+        codes.threshold[4 * bank + 1] = 0;
+        codes.threshold[4 * bank + 2] = 20;
+        codes.threshold[4 * bank + 3] = 25;  // between +1 (20 mV) and +3 (60 mV)
+    }
+    return codes;
+}
+
+void test_packing()
+{
+    // no ISI, sampled on the peak: every slot decides its symbol exactly
+    Link link(analytic(shaped(triangle(0.06, 1000.0, 30.0, 30.0))));
+    link.set_conditions(quiet());
+    const Codes codes = packing_codes();
+    int wrong = 0;
+    for (int w = 0; w < 4; ++w) {
+        const Word word = link.next_word(codes);
+        for (int j = 0; j < 8; ++j) {
+            for (int s = 0; s < 8; ++s) {
+                wrong += ((word[s] >> j) & 1) != msb_of(link.sent()[8 * j + s]);
+                wrong += ((word[8 + s] >> j) & 1) != lsb_of(link.sent()[8 * j + s]);
+            }
+            wrong += ((word[16] >> j) & 1) != (link.sent()[8 * j + 5] == 3);
+            wrong += ((word[17] >> j) & 1) != (link.sent()[8 * j + 4] == 3);
+        }
+        near(link.phase_ps()[1], 1000.0, 1e-6, "slot 1 sampled on the peak");
+    }
+    check(wrong == 0, "din[8s+j] holds the symbol doc/interface.rst names (" + std::to_string(wrong) + " wrong bits)");
+
+    // a2's offset raised by 100 mV forces bank A's MSBs, and only the odd slots'
+    Conditions conditions = quiet();
+    conditions.offset_mv[1] = 100.0;
+    link.set_conditions(conditions);
+    const Word word = link.next_word(codes);
+    int odd = 0, even = 0;
+    for (int j = 0; j < 8; ++j)
+        for (int s = 0; s < 8; ++s) {
+            const int msb = (word[s] >> j) & 1;
+            if (s % 2)
+                odd += msb;
+            else
+                even += msb != msb_of(link.sent()[8 * j + s]);
+        }
+    check(odd == 32 && even == 0, "bank A decides the odd slots, bank B the even ones");
+
+    // the error streams come from the error slicer of their own bank
+    conditions = quiet();
+    conditions.offset_mv[7] = 200.0;
+    link.set_conditions(conditions);
+    const Word forced = link.next_word(codes);
+    int e0_wrong = 0;
+    for (int j = 0; j < 8; ++j)
+        e0_wrong += ((forced[16] >> j) & 1) != (link.sent()[8 * j + 5] == 3);
+    check(forced[17] == 0xFF && e0_wrong == 0, "e1 is bank B's error slicer, e0 bank A's");
+}
+
+// STATISTICAL EYE
+
+void test_gaussian_tail()
+{
+    // no ISI, thresholds at 0 and 2/3 of the outer level: every inner level has the distance
+    // p0/3 on both sides and the outer ones on one side, so SER = 1.5 Q(p0 / 3 sigma)
+    const Pulse pulse = shaped(triangle(0.06, 1000.0, 30.0, 30.0));
+    EyeConditions conditions;
+    conditions.noise_v = 3e-3;
+    conditions.jitter_ps = 0.0;
+    conditions.thresholds_v = {-0.04, 0.0, 0.04, 0.06, -0.04, 0.0, 0.04, 0.06};
+    StatisticalEye eye(pulse, conditions);
+    const double expected = 0.75 * std::erfc((0.02 / 0.003) / std::sqrt(2.0));
+    near(eye.bank_error_rate(0, 1000.0) / expected, 1.0, 1e-3, "Gaussian tail at p0/3 (bank A)");
+    near(eye.bank_error_rate(1, 1000.0) / expected, 1.0, 1e-3, "Gaussian tail at p0/3 (bank B)");
+    near(eye.error_rate(1000.0) / expected, 1.0, 1e-3, "both banks, no jitter");
+
+    // thresholds moved by their budgeted error in either direction give the same rate
+    conditions.thresholds_v = {-0.04, 0.005, 0.04, 0.06, -0.04, -0.005, 0.04, 0.06};
+    StatisticalEye shifted(pulse, conditions);
+    const double one_side = 0.25 * (0.5 * std::erfc((0.02 / 0.003) / std::sqrt(2.0)) * 3 + 0.5 * std::erfc((0.015 / 0.003) / std::sqrt(2.0)) +
+                                    0.5 * std::erfc((0.025 / 0.003) / std::sqrt(2.0)) + 0.5 * std::erfc((0.02 / 0.003) / std::sqrt(2.0)) * 2 +
+                                    0.5 * std::erfc((0.02 / 0.003) / std::sqrt(2.0)));
+    near(shifted.bank_error_rate(0, 1000.0) / one_side, 1.0, 1e-3, "t2 5 mV high (bank A)");
+    near(shifted.bank_error_rate(1, 1000.0) / one_side, 1.0, 1e-3, "t2 5 mV low (bank B)");
+}
+
+void test_eye_height()
+{
+    EyeConditions conditions;
+    conditions.noise_v = 0.0;
+    conditions.jitter_ps = 0.0;
+    for (double h1 : {0.015, -0.015}) {
+        StatisticalEye eye(shaped(plateaus(0.15, h1, 1000.0)), conditions);
+        const Cursors cursors = eye.cursors(0, 1000.0);
+        near(cursors.main, 0.15, 1e-12, "main cursor");
+        near(cursors.others.at(1), h1, 1e-12, "h1 is the symbol before");
+        near(cursors.others.at(-1), 0.0, 1e-12, "h-1 is the symbol after");
+        near(eye.eye_height(1000.0), 2 * 0.15 / 3 - 2 * 0.015, 1e-9, "eye height 2 h0 / 3 - 2 |h1|");
+    }
+
+    // the smaller bank in both orders
+    for (int small : {0, 1}) {
+        Pulse pulse = shaped(plateaus(0.15, 0.015, 1000.0));
+        pulse.bank[small] = shaped(plateaus(0.15, 0.03, 1000.0)).bank[small];
+        StatisticalEye eye(pulse, conditions);
+        near(eye.eye_height(1000.0), 2 * 0.15 / 3 - 2 * 0.03, 1e-9, "the smaller eye, bank " + std::to_string(small));
+    }
+}
+
+void test_margin()
+{
+    // the smaller side in both orders: a symmetric eye with the lock point 5 ps off its centre
+    const Pulse pulse = shaped(triangle(0.12, 1000.0, 50.0, 50.0));
+    EyeConditions conditions;
+    conditions.thresholds_v = {-0.08, 0.0, 0.08, 0.12, -0.08, 0.0, 0.08, 0.12};
+    StatisticalEye eye(pulse, conditions);
+    const Margin centred = eye.margin({{1000.0, 1.0}});
+    check(centred.open, "the eye is open at its centre");
+    near(centred.left_ps, centred.right_ps, 0.26, "a symmetric eye has equal sides");
+    for (double offset : {5.0, -5.0}) {
+        const Margin margin = eye.margin({{1000.0 + offset, 1.0}});
+        const double smaller = std::min(margin.left_ps, margin.right_ps);
+        near(smaller, centred.right_ps - 5.0, 0.26, "the smaller side with the lock " + std::to_string(offset) + " ps off");
+        near(offset > 0 ? margin.right_ps : margin.left_ps, smaller, 0.0, "the side towards the offset is the smaller");
+        near(margin.centre_shift_ps, -offset, 0.26, "the eye centre against the lock point");
+    }
+
+    // a histogram of two codes closes the eye by their spread
+    const Margin spread = eye.margin({{997.0, 1.0}, {1003.0, 1.0}});
+    near(std::min(spread.left_ps, spread.right_ps), centred.right_ps - 3.0, 0.26, "histogram of two phases 6 ps apart");
+}
+
+// MUELLER-MULLER LOCK
+
+double locked_phase(const Pulse& pulse, double delay_ps, long* range = nullptr, bool clean = true)
+{
+    const Parameters parameters = analytic(pulse, delay_ps);
+    LoopSettings settings;
+    settings.start_code = 0;
+    std::array<int, slicers> offsets{};
+    Link link(parameters);
+    const Training training = train(link, parameters, 0, offsets, settings);
+    check(training.locked, "the loop locks: " + training.failure);
+    check(!clean || training.symbol_errors == 0, "no symbol error in lock (" + std::to_string(training.symbol_errors) + " of " +
+                                           std::to_string(training.symbols) + ")");
+    if (range)
+        *range = training.code_range;
+    return mean_phase(phases_of(parameters, training.code_counts, link.reference_ps()));
+}
+
+void test_lock()
+{
+    long range = 0;
+    for (double delay : {0.0, 17.0, 40.0}) {
+        const double phase = locked_phase(shaped(triangle(0.2, 1000.0, 70.0, 70.0)), delay, &range);
+        near(phase, 1000.0, 2.0, "a symmetric pulse locks at its peak (path delay " + std::to_string(delay) + " ps)");
+        check(range <= 8, "limit cycle of the symmetric pulse: " + std::to_string(range) + " codes");
+    }
+
+    // h-1 = h1 where 1 - (62.5 - d) / 45 = 1 - (62.5 + d) / 90, so d = 62.5 / 3 after the peak
+    // the steep sides move h-1 by 4.4 mV a ps, so the limit cycle gives a few symbol errors
+    const double after = locked_phase(shaped(triangle(0.2, 1000.0, 45.0, 90.0)), 0.0, nullptr, false);
+    near(after, 1000.0 + unit_interval_ps / 3.0, 2.0, "rising over 45 ps and falling over 90 ps");
+    const double before = locked_phase(shaped(triangle(0.2, 1000.0, 90.0, 45.0)), 0.0, nullptr, false);
+    near(before, 1000.0 - unit_interval_ps / 3.0, 2.0, "rising over 90 ps and falling over 45 ps");
+}
+
+void test_offset_calibration()
+{
+    Parameters parameters = analytic(shaped(triangle(0.2, 1000.0, 70.0, 70.0)));
+    const double offsets[slicers] = {3.1e-3, -2.4e-3, 1.2e-3, -4.1e-3, -1.7e-3, 0.6e-3, 2.8e-3, 12.0e-3};
+    for (int k = 0; k < slicers; ++k)
+        parameters.slicer[k].offset_v = offsets[k];
+    Link link(parameters);
+    const std::array<int, slicers> found = calibrate_offsets(link, parameters, 0);
+    for (int k = 0; k < slicers; ++k)
+        near(found[k], offsets[k] / 0.5e-3, 1.0, std::string("offset code of ") + slicer_names[k]);
+
+    parameters.slicer[2].offset_v = 40e-3;
+    Link beyond(parameters);
+    fails_with([&] { calibrate_offsets(beyond, parameters, 0); }, "a3: no offset code", "an offset beyond the trim");
+    parameters.slicer[2].offset_v = -40e-3;
+    Link below(parameters);
+    fails_with([&] { calibrate_offsets(below, parameters, 0); }, "a3: no offset code", "an offset beyond the trim, negative");
+}
+
+// CTLE CODE
+
+void test_choice()
+{
+    // the better equalised code wins in both orders
+    const Pulse good = shaped(triangle(0.2, 1000.0, 66.0, 66.0));
+    const Pulse poor = shaped(triangle(0.2, 1000.0, 69.0, 69.0));
+    for (int order = 0; order < 2; ++order) {
+        Parameters parameters = analytic(good);
+        parameters.pulses[3] = order ? good : poor;
+        parameters.pulses[5] = order ? poor : good;
+        std::vector<CodeResult> results;
+        LoopSettings settings;
+        for (int code : {3, 5})
+            results.push_back(evaluate(parameters, code, {}, settings));
+        const CodeResult* chosen = choose(results);
+        check(chosen && chosen->ctle == (order ? 3 : 5), "the code with the larger margin, order " + std::to_string(order));
+        check(chosen && chosen->rate < 1e-12, "the chosen code's error rate");
+        check(margin_ps(results[order ? 1 : 0].margin) > 0.0, "the poorer code still has a margin, order " + std::to_string(order));
+    }
+    std::vector<CodeResult> none(2);
+    check(choose(none) == nullptr, "no code chosen when none locks");
+}
+
+void test_unlocked()
+{
+    // a pulse that no phase can open leaves the code walking or the levels at the rail
+    Parameters parameters = analytic(shaped(triangle(0.2, 1000.0, 200.0, 200.0)));
+    Link link(parameters);
+    LoopSettings settings;
+    const Training training = train(link, parameters, 0, {}, settings);
+    check(!training.locked && !training.failure.empty(), "a closed eye does not lock: " + training.failure);
+}
+
+// WAVEFORM
+
+void test_waveform()
+{
+    const Pulse pulse = shaped(triangle(0.06, 1000.0, 30.0, 30.0));
+    const std::vector<int> symbols = {3, -1, 1};
+    near(superposed(pulse, symbols, 0, 1000.0), 0.06, 1e-12, "first symbol at its peak");
+    near(superposed(pulse, symbols, 0, 1000.0 + unit_interval_ps), -0.02, 1e-12, "second symbol at -1");
+    near(superposed(pulse, symbols, 1, 1000.0 + 2 * unit_interval_ps), 0.02, 1e-12, "third symbol at +1");
+    near(superposed(pulse, symbols, 0, 1000.0 + 0.5 * unit_interval_ps), 0.0, 1e-12, "between symbols, no overlap");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::cerr << "usage: model_test CASES_FOLDER\n";
+        return 2;
+    }
+    cases = argv[1];
+    const std::pair<const char*, void (*)()> tests[] = {
+        {"prbs and gray", test_prbs_and_gray},
+        {"reader", test_reader},
+        {"sampling", test_sampling},
+        {"thresholds", test_thresholds},
+        {"packing", test_packing},
+        {"gaussian tail", test_gaussian_tail},
+        {"eye height", test_eye_height},
+        {"margin", test_margin},
+        {"lock", test_lock},
+        {"offset calibration", test_offset_calibration},
+        {"choice", test_choice},
+        {"unlocked", test_unlocked},
+        {"waveform", test_waveform},
+    };
+    for (const auto& [name, test] : tests) {
+        const int before = failures;
+        try {
+            test();
+        } catch (const std::exception& error) {
+            ++failures;
+            std::cout << "FAIL: " << name << " threw: " << error.what() << "\n";
+        }
+        std::cout << (failures == before ? "ok   " : "FAIL ") << name << "\n";
+    }
+    std::cout << checks << " checks, " << failures << " failed\n";
+    return failures ? 1 : 0;
+}
