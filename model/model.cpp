@@ -112,7 +112,7 @@ int figures(const Options& options)
     std::cout << "parameters: " << parameters.folder << " (" << parameters.corner << ", trim " << parameters.trim << ")\n";
     for (const auto& [name, value] : printed) {
         char text[64];
-        std::snprintf(text, sizeof text, "%.6g", value);
+        std::snprintf(text, sizeof text, "%.6g", value == 0.0 ? 0.0 : value);
         std::cout << name << " = " << text << "\n";
     }
     return 0;

@@ -1,14 +1,18 @@
-"""Writes tests/cases/model/, a parameter folder for the C++ model made from an analytic pulse.
+"""Writes tests/cases/model/ and tests/cases/model_eye/, parameter folders for the C++ model
+made from analytic pulses.
 
     python3 tests/cases/model_params.py
 
-Each pulse is a piecewise-linear response through chosen cursors, smoothed by a Gaussian of 6 ps,
-at 2 ps steps (the model takes any rising time axis). Code 4 is the best equalised.
+In model/ each pulse is a piecewise-linear response through chosen cursors, smoothed by a
+Gaussian of 6 ps, at 2 ps steps (the model takes any rising time axis). Code 4 is the best
+equalised. In model_eye/ code 0 has a flat main cursor of 150 mV and a flat h1 of 15 mV, each
+20 ps wide, so its eye is 2/3 x 150 - 2 x 15 = 70 mV high.
 """
 import math
 from pathlib import Path
 
 FOLDER = Path(__file__).parent / "model"
+EYE_FOLDER = Path(__file__).parent / "model_eye"
 UI = 62.5e-12
 STEP = 2e-12
 STOP = 3.0e-9
@@ -62,18 +66,36 @@ def pulse(main, h1, h2):
     return smooth
 
 
+def plateaus(main, h1, peak, when):
+    times = [peak - 30e-12, peak - 10e-12, peak + 10e-12, peak + UI - 10e-12, peak + UI + 10e-12, peak + 2 * UI - 30e-12]
+    values = [0.0, main, main, h1, h1, 0.0]
+    return interpolate(times, values, when)
+
+
+def common_files(folder):
+    rows = "".join(f"{code} {instant:.4e}\n" for code, instant in SAMPLING.items())
+    (folder / "sampling.txt").write_text(NOTE + "code instant_s\n" + rows)
+    rows = "".join(f"{name} {offset:.4e} 2.0e-3 0.5e-3\n" for name, offset in OFFSETS.items())
+    (folder / "slicers.txt").write_text(NOTE + "slicer offset_v threshold_step_v trim_step_v\n" + rows)
+    (folder / "corner.txt").write_text(NOTE + "name value\ncorner analytic\ntrim 5\n")
+
+
 def main():
+    EYE_FOLDER.mkdir(exist_ok=True)
+    lines = [NOTE, "time_s bank_a_v bank_b_v\n"]
+    for k in range(801):
+        volts = plateaus(0.15, 0.015, 400e-12, k * 1e-12)
+        lines.append(f"{k * 1e-12:.4e} {volts:.6e} {volts:.6e}\n")
+    (EYE_FOLDER / "pulse_c0.txt").write_text("".join(lines))
+    common_files(EYE_FOLDER)
+
     FOLDER.mkdir(exist_ok=True)
     for code, (main_v, h1, h2) in CODES.items():
         lines = [NOTE, "time_s bank_a_v bank_b_v\n"]
         for when, volts in pulse(main_v, h1, h2):
             lines.append(f"{when:.4e} {volts:.6e} {BANK_B * volts:.6e}\n")
         (FOLDER / f"pulse_c{code}.txt").write_text("".join(lines))
-    rows = "".join(f"{code} {instant:.4e}\n" for code, instant in SAMPLING.items())
-    (FOLDER / "sampling.txt").write_text(NOTE + "code instant_s\n" + rows)
-    rows = "".join(f"{name} {offset:.4e} 2.0e-3 0.5e-3\n" for name, offset in OFFSETS.items())
-    (FOLDER / "slicers.txt").write_text(NOTE + "slicer offset_v threshold_step_v trim_step_v\n" + rows)
-    (FOLDER / "corner.txt").write_text(NOTE + "name value\ncorner analytic\ntrim 5\n")
+    common_files(FOLDER)
 
 
 if __name__ == "__main__":
