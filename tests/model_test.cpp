@@ -448,6 +448,32 @@ void test_unlocked()
     check(!training.locked && !training.failure.empty(), "a closed eye does not lock: " + training.failure);
 }
 
+// STATISTICAL AGAINST TIME-DOMAIN
+
+void test_agreement()
+{
+    // at 12 mV of noise the rate is high enough to count: the estimate must match the count
+    const Parameters parameters = read_parameters((cases / "model").string());
+    Conditions conditions;
+    conditions.noise_mv = 12.0;
+    Codes codes;
+    codes.ctle = 4;
+    codes.pi = 10;
+    codes.threshold = {-43, 0, 43, 64, -43, 0, 43, 64};
+    Link link(parameters);
+    link.set_conditions(conditions);
+    long errors = 0, symbols = 0;
+    for (int w = 0; w < 4000; ++w) {
+        const Word word = link.next_word(codes);
+        for (int slot = 0; slot < word_symbols; ++slot, ++symbols)
+            errors += slot_level(word, slot) != link.sent()[slot];
+    }
+    StatisticalEye eye(parameters.pulse(4), eye_conditions(parameters, conditions, codes));
+    const double estimate = eye.error_rate({{link.phase_ps()[1], 1.0}});
+    check(errors > 150, "enough errors to compare: " + std::to_string(errors));
+    near(static_cast<double>(errors) / static_cast<double>(symbols) / estimate, 1.0, 0.15, "counted errors against the estimate");
+}
+
 // WAVEFORM
 
 void test_waveform()
@@ -482,6 +508,7 @@ int main(int argc, char** argv)
         {"offset calibration", test_offset_calibration},
         {"choice", test_choice},
         {"unlocked", test_unlocked},
+        {"agreement", test_agreement},
         {"waveform", test_waveform},
     };
     for (const auto& [name, test] : tests) {
