@@ -79,7 +79,8 @@ First review
      - model_ser, model_margin
      - The CTLE target is the statistical eye, with residual ISI beyond one UI near 3 %.
      - model bench at both ss corners
-     - open (model not built)
+     - open: the ``model`` bench prints ser_log10, timing_margin_ui and residual_isi
+       (``doc/model.rst``), but no corner's parameters exist until the characterisation is in
    * - R7
      - DAC gain mismatch between slicers and quantisation push the worst threshold error to
        12 mV against 10.
@@ -93,7 +94,10 @@ First review
      - model_margin
      - Votes are summed and the code moves once every N words, N from D + 1 to 4.
      - model bench with the RTL latency; a logic case with D = 3
-     - open (logic and model not built)
+     - open: the model applies its code histogram in lock and prints cdr_pp_codes at D = 3 and
+       N = 4 until the RTL states its latency; on the analytic test parameters the code spans
+       5 codes (0.89 rms), from the vote noise of about 3 votes a word rather than from the
+       latency; no corner run and no logic yet
    * - R9
      - The aligner acts on an interpolator wrap, where nothing slipped.
      - PRBS in the logic bench
@@ -385,7 +389,8 @@ it, added T1 to T5.
      - model_margin
      - Statistical-eye target 0.18 UI a side, limit cycle of 2 steps, margin at the lock point.
      - the model bench at both ss corners
-     - open (model not built)
+     - open: the ``model`` bench prints the lock point, the code's peak to peak and the margin at
+       the lock point (``doc/model.rst``); no corner's parameters yet
 
 Review of the lane at typical
 -----------------------------
@@ -428,8 +433,8 @@ the state column are from the schematic, each from the run it names.
        link.spice``), from the lane's launch, and scores each code on h-1, h1 and h2.
      - ``pulse`` at four corners
      - fixed for the bench: at the chosen codes the largest of abs(h-1), abs(h1) and abs(h2)
-       is 0.029 to 0.033 of the main cursor at the four corners (``pulse``); the model that
-       reads the responses is not built (``model``)
+       is 0.029 to 0.033 of the main cursor at the four corners (``pulse``); the model reads
+       the whole responses (``doc/model.rst``) but has run on no corner's parameters yet
    * - V3
      - Every bench waited 30 ns for the DAC gate line.
      - blocks CI landing once the model joins

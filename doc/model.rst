@@ -1,0 +1,235 @@
+Link model
+==========
+
+The link model is one C++17 program of channel and receiver (``model/``). It reads the
+parameter folder that the characterisation writes at a corner (``doc/interface.rst``, Model
+parameters), stands in for the analog lane behind ``alster::Receiver`` (``model/receiver.hpp``),
+trains its own calibration and CDR on it, and estimates the symbol error rate and the timing
+margin at 1e-12 from a statistical eye. The receiver's set-up (``Link``'s constructor and
+``set_conditions``) and its waveform step (``next_word``) hold no bench code, so the same
+sources can be built as the AMI library.
+
+=============================  ==================================================================
+File                           Contents
+=============================  ==================================================================
+``model/parameters.*``         reader of the parameter files, pulse response, sampling table
+``model/link.*``               PRBS7 symbols, slicer thresholds, the time-domain ``Link``
+``model/training.*``           offset calibration, level tracking and Mueller-Muller loop
+``model/statistical.*``        statistical eye of both banks
+``model/figures.*``            CTLE choice, lock figures, sinusoidal jitter sweep
+``model/model.cpp``            the ``model`` command
+``benches/model.sh``           the ``model`` bench of ``signoff/rx.toml``
+``python/alster/model_eye.py`` the model's eye on given symbols, measured as the lane measures
+``tests/model_test.cpp``       C++ tests (``make model-test``), run by ``tests/test_model.py``
+=============================  ==================================================================
+
+Parameters
+----------
+
+The reader takes ``pulse_c<N>.txt`` for every CTLE code N present, ``sampling.txt``,
+``slicers.txt`` and ``corner.txt`` (rows ``corner`` and ``trim`` at least). A missing file, a
+missing column, a row with the wrong number of values, a value that is not a finite number, a
+time axis that does not rise, a missing slicer or a sampling table without codes 0, 16, 32
+and 48 stops it with the file, line and reason. Lines starting with ``#`` ahead of the column
+names are skipped, so a generated file can say where it comes from.
+
+Each pulse response is resampled to 1 ps from the launch by linear interpolation and taken as
+zero outside the written time. The sampling table is unwrapped so that the instant rises with
+the code, and it is interpolated linearly between measured codes, from the last measured code
+to the first code of the next period. Code c + 64 samples exactly 125 ps after code c. Bank B
+samples 62.5 ps after bank A.
+
+Time-domain receiver
+--------------------
+
+Symbol n (Gray-coded PRBS7, ``doc/channel.rst``, periodic over 127 symbols) leaves the
+transmitter at n T, with T = 62.5 ps. The input of bank b is the superposition
+
+  v_b(t) = g / 3 x sum over n of a_n p_b(t - n T)
+
+with a_n in {-3, -1, +1, +3}, p_b the bank's response to one +3 symbol and g the front-end gain
+of ``Conditions``. Slot i (0 to 63) of word w is sampled at
+
+  t = 64 T w + t_A(c) + (i - 1) T + drift + SJ + RJ
+
+where t_A(c) is bank A's instant of interpolator code c, unwrapped across 63 and 0. Odd slots
+are therefore bank A's and even slots bank B's. The drift is ``drift_ui_per_word`` x T x
+(w + i / 64), the sinusoidal jitter is ``sj_ui`` x T x sin(2 pi f t) from the moment it was set,
+and the random jitter is Gaussian with ``jitter_ui`` x T rms. One Gaussian noise sample of
+``noise_mv`` rms is added to the bank's input, shared by its four slicers. With ``cal`` set
+the input is zero and only the noise is left.
+
+Slicer k reads 1 when the input exceeds
+
+  s_k G_k T_k + r_k O_k - (o_k + d_k)
+
+with s_k and r_k the threshold and trim steps of ``slicers.txt``, G_k the DAC gain of
+``Conditions``, T_k and O_k the threshold and offset codes, o_k the slicer's own offset and
+d_k the offset that ``Conditions`` adds. The decoder gives MSB = t2 and LSB = t1 xor t3, and
+the 18 streams are packed as ``doc/interface.rst`` says: slot 8 j + s on bit j of streams s and
+s + 8, bank A's error slicer at slot 8 j + 5 on stream 16 and bank B's at 8 j + 4 on stream 17.
+Noise and jitter come from a fixed seed (xoshiro256** and Box-Muller), so a run repeats on any
+compiler.
+
+Training
+--------
+
+The model trains as the logic is planned to, using nothing but the 144 bits of each word:
+
+- Offsets. With ``cal`` set and every threshold at 0, each slicer's offset code is bisected
+  over -63 to 63, 8 words a step, to the code whose share of ones is nearest one half. t1 is
+  searched with t3 parked at +127 and t3 with t1 parked at -127, because LSB = t1 xor t3. A
+  slicer that no code can null stops the run.
+- Levels. For every error bit whose symbol is decided +3, the bank's level moves up when the
+  error slicer reads 1 and down when it reads 0, by the sign of the word's votes. It moves a
+  whole DAC step a word for the first quarter of the acquisition and a sixteenth of a step
+  after that. The data thresholds are 0 and +-2/3 of the level, each rounded to its own DAC
+  step.
+- CDR. On the same symbols each vote is sign(e) x sign(d(k-1) - d(k+1)), which is positive
+  when h1 exceeds h-1, so the sampling is early. The votes of both banks are summed and the
+  code moves one step by their sign every N words. A code decided after word w is used from
+  word w + D on, and the level codes take the same latency.
+
+We run D = 3 and N = 4, the worst the plan allows, until the RTL states its own values
+(``--latency`` and ``--update`` change them). Training starts at interpolator code 0 and error
+level code 16, acquires for 3000 words and is then observed for 8000 words (512,000 symbols).
+The loop is locked when the code spans at most 8 codes over the observation, the means of its
+two halves differ by at most one code, and each bank's level code spans at most 4 codes without
+touching 1 or 127. A run with no locked CTLE code fails and prints no figure.
+
+Statistical eye
+---------------
+
+For a sampling phase tau after the launch of the decided symbol, bank b sees the main cursor
+h_0 = g p_b(tau) and the cursors h_m = g p_b(tau + m T) of every other symbol that the written
+response reaches (m = 1 is h1, the symbol before). The ISI is the convolution of the
+distributions of a_m h_m / 3 over every m, each level with probability 1/4, on bins of 1/64 of
+the noise rms; a shift that falls between bins shares its mass between the two, which keeps
+the mean exact. Given the symbol a_0, the error rate adds, over every ISI value x, the
+Gaussian probability that a_0 h_0 / 3 + x + noise falls in a region that decodes to another
+level, with the bank's effective thresholds from the trained codes. Every symbol level is
+equally likely, and the rate of both banks is their mean:
+
+  SER_0(tau) = 1/2 x sum over banks of 1/4 x sum over a_0 of P(decision != a_0)
+
+Random jitter is applied by convolving SER_0 with a Gaussian of 0.01 UI rms out to 8 sigma on
+a 0.25 ps grid, and the CDR's code histogram in lock is applied as a weighted sum of the
+instants t_A(c) of the codes it visited, each counted in words:
+
+  SER = sum over codes of w_c x (SER_0 * jitter)(t_A(c) - n T + shift)
+
+n being the one symbol offset that brings the histogram's mean phase within half a UI of the
+mean peak of bank A's responses. The estimate is taken with shift = 0, at the lock point that
+the Mueller-Muller loop found, not at the eye centre. A rate under 1e-300 is printed as -300.
+
+Figures
+-------
+
+The ``model`` command prints, for the CTLE code it chooses:
+
+==========================  =====================================================================
+Figure                      Meaning
+==========================  =====================================================================
+ser_log10                   log10 of the estimated symbol error rate at the lock point
+timing_margin_ui            the smaller of the two shifts below
+timing_margin_early_ui      how far the whole code histogram can move earlier, in 0.25 ps steps,
+                            with the estimate under 1e-12 at every step; 0 when it is not under
+                            1e-12 at the lock point
+timing_margin_late_ui       the same, later
+lock_offset_ui              lock point less the eye centre, the centre being the middle of the
+                            range of shifts with the estimate under 1e-12
+lock_phase_ps               mean sampling phase in lock after the decided symbol's launch
+lock_code                   most frequent interpolator code in lock
+cdr_pp_codes, _rms_codes    peak to peak and rms of the code in lock
+ctle_code                   the chosen CTLE code
+residual_isi                sum of abs(h_m) for abs(m) >= 2 over h_0, bank A, at the lock point
+h1, hm1                     h1 and h-1 over h_0 at the lock point
+eye_height_worst_mv         smallest eye of both banks with every cursor at its worst, no noise
+outer_level_a_mv, _b_mv     error slicers' effective thresholds after training
+sj_tolerance_ui             largest peak amplitude of 1 MHz sinusoidal jitter tolerated, see below
+jitter_rms_ui, noise_rms_mv the random jitter and noise that every figure assumes
+symbols_simulated           symbols compared in the observation of the chosen code
+symbol_errors               symbol errors among them
+ctle_cN_margin_ui, _ser     margin and log10 rate of every CTLE code that locked
+==========================  =====================================================================
+
+Every characterised CTLE code is trained and judged, and the chosen one has the largest
+margin, then the lowest estimate, then the lowest code. A code whose loop does not lock is
+printed as ``ctle_cN: no lock`` with the reason and is not a candidate. We choose on the
+statistical eye and not on the outer level, because the code that gives the right outer level
+over-equalises the channel at the slow corners.
+
+The sinusoidal jitter sweep trains the loop without jitter, then adds 1 MHz jitter of peak
+amplitude A (sj_ui of ``Conditions``, half the peak-to-peak) and runs one jitter period (250
+words) to settle and four to be judged. A is tolerated when those four periods give no symbol
+error and the estimate, with the histogram of the sampling phase of those words in place of
+the code histogram, stays under 1e-12. A rises in steps of 0.02 UI up to 1 UI, and the figure
+is the last A tolerated with every smaller one tolerated.
+
+Eye on given symbols
+--------------------
+
+``model waveform --params DIR --ctle N --symbols FILE --out FILE`` writes the slicer inputs
+of both banks (``time_s bank_a_v bank_b_v``, 1 ps steps, the first symbol launched at 0) for
+a list of levels, with no symbol before or after them. ``alster.model_eye.measure(params,
+ctle, symbols, first, last)`` runs it and measures the eye with ``alster.eye.measure`` over the
+lane's lags, so the lane can compare the model's eye heights with its own on the same symbols
+(``model_agreement``). There is no noise or jitter in this mode.
+
+Assumptions and omissions
+-------------------------
+
+- The lane is linear from the transmitter to the slicer inputs, which the pulse responses
+  describe at the characterised trim. The trim code of ``Codes`` is not modelled.
+- The slicers are ideal comparators at the sampling instant. Their aperture, hysteresis,
+  metastability and sensitivity (``slicer_sensitivity`` in ``signoff/pending``) are left out.
+- Noise is white and Gaussian, one sample a decision, the same for the four slicers of a bank.
+  Random jitter is Gaussian and independent from one sample to the next.
+- Bank B samples exactly half a clock period after bank A. Duty-cycle error of the clock and the
+  difference between rising and falling steps in the sampling table (``step_direction``) are
+  left out.
+- The statistical eye takes every symbol level as equally likely and independent, and the ISI
+  ends where the written response ends. The time-domain loop runs PRBS7.
+- The model's training follows the logic's rules but is not the RTL. The logic bench closes the
+  RTL's own loops around ``Link``.
+
+Tests
+-----
+
+``make model-test`` builds ``tests/model_test.cpp`` and runs it on ``tests/cases/``, and
+``tests/test_model.py`` runs that target, the ``model`` command and the eye on given symbols.
+The known answers:
+
+- a pulse with no ISI, 3 mV of noise and thresholds at 0 and +-2/3 of the outer level gives
+  1.5 Q(p_0 / 3 sigma), within 0.1 %, and a 5 mV error of t2 in either direction its own sum;
+- a pulse with flat cursors h_0 = 150 mV and h1 = +-15 mV gives an eye of 2/3 x 150 - 2 x 15 =
+  70 mV, in the worst-case eye and in the lane's measurement of the waveform, and the bank
+  with the larger h1 sets it in either order;
+- a symmetric triangle locks at its peak within 2 ps at three path delays, and triangles
+  rising over 45 ps and falling over 90 ps (and the reverse) lock T / 3 after (before) the
+  peak, where h-1 = h1;
+- the word packing puts every slot's symbol on the bits ``doc/interface.rst`` names, bank A on
+  the odd slots and each error stream on its own bank;
+- the statistical estimate matches the errors counted in 256,000 time-domain symbols at 12 mV of
+  noise within 15 %;
+- the margin is the smaller side with the lock point 5 ps early or late, and the better
+  equalised CTLE code is chosen in either order;
+- missing and garbled parameter files, an offset beyond the trim range and a pulse on which
+  the loop cannot lock all fail.
+
+Results
+-------
+
+No corner's parameters have been written yet, because the characterisation
+(``python -m alster.characterise``) is not in this branch, so the ``model`` bench fails at
+every corner and its rows stay pending. The bench's ``MODEL_PARAMS`` names a finished
+parameter folder in place of the characterisation, but signoff refuses such a run's figures
+because it never reads ``$SIGNOFF_NETLIST``.
+
+On the analytic test parameters (``tests/cases/model``, written by
+``tests/cases/model_params.py``, no corner), ``build/model/model figures --params
+tests/cases/model`` chooses CTLE code 4 and gives, from the model: ser_log10 = -25.4, a timing
+margin of 0.052 UI (0.052 early and late), the code in lock over 5 codes peak to peak (0.89
+rms), lock code 10, residual ISI 0.043, sj_tolerance_ui = 0.08, and no symbol error in 512,000
+simulated symbols. Code 3 is under-equalised (log10 rate -5.4) and code 5 does not lock: with
+h1 negative and h-1 zero the Mueller-Muller votes never balance, and the code walks.

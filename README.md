@@ -4,8 +4,9 @@ alster-lane
 alster-lane is the receiver slice of a 32 Gb/s accelerator-to-accelerator link: a 16 GBd PAM4
 lane in IHP SG13G2, from the pad to sixteen data and two error streams at 2 Gb/s and on to a
 256-bit word at 125 MHz. It is built as product IP: hand-sized HBT current-mode circuits for the
-data and clock path, CMOS 1:8 deserialisers, and (still to come) the calibration and CDR logic,
-a C++ link model, an IBIS file and an AMI library checked against the transistors.
+data and clock path, CMOS 1:8 deserialisers, a C++ link model of channel and receiver
+(`doc/model.rst`), and (still to come) the calibration and CDR logic, an IBIS file and an AMI
+library checked against the transistors.
 
 Block diagram
 -------------
@@ -31,7 +32,8 @@ Results
 -------
 
 Every figure below comes from the schematic with estimated wire loads; nothing is extracted
-from a layout yet, and no figure comes from the model, which is not built. The run is named as
+from a layout yet, and no figure comes from the model, which has no corner's parameters until
+the characterisation lands (`doc/model.rst`, Results). The run is named as
 `bench` at its corner; `signoff run signoff/rx.toml` repeats all rows of the specification.
 The lane figures come from `signoff sim signoff/rx.toml lane --corner C` on the whole
 transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane/codes.toml`
@@ -72,6 +74,14 @@ The typical lane on its own:
 The tests:
 
     make test
+
+The link model and its own C++ tests (both also run by `make test`):
+
+    make model
+    make model-test
+
+`build/model/model figures --params DIR` trains the model on a parameter folder and prints its
+statistical figures, which is what the `model` bench does after characterising the corner.
 
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
 corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 27.1 minutes on a clean
@@ -178,8 +188,9 @@ Layout of the repository
 | `cells/` | one SPICE subcircuit a block, sizes explained beside the devices |
 | `benches/` | ngspice decks, one a block, and the lane bench in `benches/lane/` |
 | `benches/models/` | the bench-side channel and transmitter |
+| `model/` | the C++ link model: parameter reader, time-domain receiver, training, statistical eye |
 | `benches/include/` | the front end, slicer load and link that the front-end benches share |
-| `python/alster/` | stimulus, channel check, and the measurements of the lane, power-up and pulse benches |
-| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs |
+| `python/alster/` | stimulus, channel check, the measurements of the lane, power-up and pulse benches, and the model's eye on given symbols |
+| `tests/` | tests of the measurement code and of the model; `tests/cases/` holds their inputs |
 | `doc/` | design notes per block, the design review and `doc/failures/`, one note a design failure |
 | `signoff/` | the configuration, the locked limits and the pending list |
