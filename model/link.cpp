@@ -130,7 +130,11 @@ void Link::set_conditions(const Conditions& conditions)
 
 double Link::input(int ctle, int bank, double time_ps) const
 {
-    const Pulse& pulse = parameters_.pulse(ctle);
+    return input(parameters_.pulse(ctle), bank, time_ps);
+}
+
+double Link::input(const Pulse& pulse, int bank, double time_ps) const
+{
     const long first = static_cast<long>(std::ceil((time_ps - pulse.length_ps()) / unit_interval_ps));
     const long last = static_cast<long>(std::floor(time_ps / unit_interval_ps));
     double sum = 0.0;
@@ -151,7 +155,7 @@ Word Link::next_word(const Codes& codes)
         if (codes.offset[k] < -63 || codes.offset[k] > 63)
             throw std::invalid_argument(std::string("offset code of ") + slicer_names[k] + " is outside -63 to 63");
     }
-    parameters_.pulse(codes.ctle);
+    const Pulse& pulse = parameters_.pulse(codes.ctle);
 
     // a step across 63 and 0 is one code, and the clock moves on by a period
     if (last_pi_ >= 0) {
@@ -181,7 +185,7 @@ Word Link::next_word(const Codes& codes)
 
         const int bank = slot % 2 == 1 ? 0 : 1;
         const double when = nominal + conditions_.jitter_ui * unit_interval_ps * random_.gaussian();
-        double volts = codes.cal ? 0.0 : conditions_.gain * input(codes.ctle, bank, when);
+        double volts = codes.cal ? 0.0 : conditions_.gain * input(pulse, bank, when);
         volts += 1e-3 * conditions_.noise_mv * random_.gaussian();
 
         std::array<int, 4> decision;

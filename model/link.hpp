@@ -59,6 +59,8 @@ public:
     double reference_ps() const { return reference_ps_; }
 
 private:
+    double input(const Pulse& pulse, int bank, double time_ps) const;
+
     Parameters parameters_;
     Conditions conditions_;
     Random random_;

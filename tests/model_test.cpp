@@ -398,13 +398,16 @@ void test_lock()
 void test_offset_calibration()
 {
     Parameters parameters = analytic(shaped(triangle(0.2, 1000.0, 70.0, 70.0)));
-    const double offsets[slicers] = {3.1e-3, -2.4e-3, 1.2e-3, -4.1e-3, -1.7e-3, 0.6e-3, 2.8e-3, 12.0e-3};
+    // offsets on whole trim steps, so the bisection ends on the step or one above it and the
+    // nearer of the two must be the step itself
+    const int steps[slicers] = {6, -5, 2, -8, -3, 1, 7, 24};
     for (int k = 0; k < slicers; ++k)
-        parameters.slicer[k].offset_v = offsets[k];
+        parameters.slicer[k].offset_v = steps[k] * 0.5e-3;
     Link link(parameters);
     const std::array<int, slicers> found = calibrate_offsets(link, parameters, 0);
     for (int k = 0; k < slicers; ++k)
-        near(found[k], offsets[k] / 0.5e-3, 1.0, std::string("offset code of ") + slicer_names[k]);
+        check(found[k] == steps[k], std::string("offset code of ") + slicer_names[k] + ": " + std::to_string(found[k]) + " for " +
+                                        std::to_string(steps[k]));
 
     parameters.slicer[2].offset_v = 40e-3;
     Link beyond(parameters);
