@@ -1,12 +1,12 @@
 #!/bin/sh
-# MODEL_PARAMS may name a finished parameter folder of the same corner, which skips the
-# characterisation; the model checks the corner written in it.
 set -eu
 cd "$(dirname "$0")/.."
 : "${SIGNOFF_DIR:?model: SIGNOFF_DIR is unset; run the bench through signoff}"
 : "${SIGNOFF_CORNER:?model: SIGNOFF_CORNER is unset; run the bench through signoff}"
 
 # PARAMETERS
+# MODEL_PARAMS may name a finished parameter folder of the same corner in place of the
+# characterisation; the model checks the corner written in it
 if [ -n "${MODEL_PARAMS:-}" ]; then
     params="$MODEL_PARAMS"
 else

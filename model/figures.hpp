@@ -1,4 +1,3 @@
-// Figures of the model at one corner: the CTLE code, lock, statistical eye and jitter tolerance.
 #pragma once
 
 #include <array>

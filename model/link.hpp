@@ -1,4 +1,3 @@
-// Time-domain link: PRBS7 symbols through the pulse responses to the eight slicers.
 #pragma once
 
 #include <array>

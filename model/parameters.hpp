@@ -1,4 +1,3 @@
-// Parameters of the lane at one corner, as the characterisation writes them.
 #pragma once
 
 #include <array>

@@ -1,4 +1,3 @@
-// Statistical eye of both banks from the pulse response at one CTLE code.
 #pragma once
 
 #include <array>

@@ -1,4 +1,3 @@
-// The model's own calibration and CDR: offset null, outer level tracking and Mueller-Muller.
 #pragma once
 
 #include <array>
