@@ -99,11 +99,11 @@ Tools
 -----
 
 The project needs ngspice 45 with the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, Python 3 with
-`venv`, GNU make, g++ with C++17 for the link model, and `signoff`, the sign-off tool of this workplace. `signoff` judges the rows
-of `signoff/rx.limits.toml`, the specification's locked limits; only a run that ends in
-`SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has all its failures on the
-pending list. `.ci/run` installs what is missing, runs the tests and runs `signoff` on every
-configuration in `signoff/`.
+`venv`, GNU make, g++ with C++17 for the link model, and `signoff`, the sign-off tool of this
+workplace. `signoff` judges the rows of `signoff/rx.limits.toml`, the specification's locked
+limits; only a run that ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN`
+has all its failures on the pending list. `.ci/run` installs what is missing, runs the tests and
+runs `signoff` on every configuration in `signoff/`.
 
 State of the transistor lane
 ----------------------------
