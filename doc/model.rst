@@ -9,19 +9,19 @@ margin at 1e-12 from a statistical eye. The receiver's set-up (``Link``'s constr
 ``set_conditions``) and its waveform step (``next_word``) hold no bench code, so the same
 sources can be built as the AMI library.
 
-=============================  ==================================================================
+===============================  ================================================================
 File                           Contents
-=============================  ==================================================================
-``model/parameters.*``         reader of the parameter files, pulse response, sampling table
-``model/link.*``               PRBS7 symbols, slicer thresholds, the time-domain ``Link``
-``model/training.*``           offset calibration, level tracking and Mueller-Muller loop
-``model/statistical.*``        statistical eye of both banks
-``model/figures.*``            CTLE choice, lock figures, sinusoidal jitter sweep
-``model/model.cpp``            the ``model`` command
-``benches/model.sh``           the ``model`` bench of ``signoff/rx.toml``
-``python/alster/model_eye.py`` the model's eye on given symbols, measured as the lane measures
-``tests/model_test.cpp``       C++ tests (``make model-test``), run by ``tests/test_model.py``
-=============================  ==================================================================
+===============================  ================================================================
+``model/parameters.*``           reader of the parameter files, pulse response, sampling table
+``model/link.*``                 PRBS7 symbols, slicer thresholds, the time-domain ``Link``
+``model/training.*``             offset calibration, level tracking and Mueller-Muller loop
+``model/statistical.*``          statistical eye of both banks
+``model/figures.*``              CTLE choice, lock figures, sinusoidal jitter sweep
+``model/model.cpp``              the ``model`` command
+``benches/model.sh``             the ``model`` bench of ``signoff/rx.toml``
+``python/alster/model_eye.py``   the model's eye on given symbols, measured as the lane measures
+``tests/model_test.cpp``         C++ tests (``make model-test``), run by ``tests/test_model.py``
+===============================  ================================================================
 
 Parameters
 ----------
@@ -127,31 +127,31 @@ Figures
 
 The ``model`` command prints, for the CTLE code it chooses:
 
-==========================  =====================================================================
-Figure                      Meaning
-==========================  =====================================================================
-ser_log10                   log10 of the estimated symbol error rate at the lock point
-timing_margin_ui            the smaller of the two shifts below
-timing_margin_early_ui      how far the whole code histogram can move earlier, in 0.25 ps steps,
-                            with the estimate under 1e-12 at every step; 0 when it is not under
-                            1e-12 at the lock point
-timing_margin_late_ui       the same, later
-lock_offset_ui              lock point less the eye centre, the centre being the middle of the
-                            range of shifts with the estimate under 1e-12
-lock_phase_ps               mean sampling phase in lock after the decided symbol's launch
-lock_code                   most frequent interpolator code in lock
-cdr_pp_codes, _rms_codes    peak to peak and rms of the code in lock
-ctle_code                   the chosen CTLE code
-residual_isi                sum of abs(h_m) for abs(m) >= 2 over h_0, bank A, at the lock point
-h1, hm1                     h1 and h-1 over h_0 at the lock point
-eye_height_worst_mv         smallest eye of both banks with every cursor at its worst, no noise
-outer_level_a_mv, _b_mv     error slicers' effective thresholds after training
-sj_tolerance_ui             largest peak amplitude of 1 MHz sinusoidal jitter tolerated, see below
-jitter_rms_ui, noise_rms_mv the random jitter and noise that every figure assumes
-symbols_simulated           symbols compared in the observation of the chosen code
-symbol_errors               symbol errors among them
-ctle_cN_margin_ui, _ser     margin and log10 rate of every CTLE code that locked
-==========================  =====================================================================
+============================  ===================================================================
+Figure                        Meaning
+============================  ===================================================================
+ser_log10                     log10 of the estimated symbol error rate at the lock point
+timing_margin_ui              the smaller of the two shifts below
+timing_margin_early_ui        how far the whole code histogram can move earlier, in 0.25 ps steps,
+                              with the estimate under 1e-12 at every step; 0 when it is not under
+                              1e-12 at the lock point
+timing_margin_late_ui         the same, later
+lock_offset_ui                lock point less the eye centre, the centre being the middle of the
+                              range of shifts with the estimate under 1e-12
+lock_phase_ps                 mean sampling phase in lock after the decided symbol's launch
+lock_code                     most frequent interpolator code in lock
+cdr_pp_codes, _rms_codes      peak to peak and rms of the code in lock
+ctle_code                     the chosen CTLE code
+residual_isi                  sum of abs(h_m) for abs(m) >= 2 over h_0, bank A, at the lock point
+h1, hm1                       h1 and h-1 over h_0 at the lock point
+eye_height_worst_mv           smallest eye of both banks with every cursor at its worst, no noise
+outer_level_a_mv, _b_mv       error slicers' effective thresholds after training
+sj_tolerance_ui               largest peak amplitude of 1 MHz sinusoidal jitter tolerated, see below
+jitter_rms_ui, noise_rms_mv   the random jitter and noise that every figure assumes
+symbols_simulated             symbols compared in the observation of the chosen code
+symbol_errors                 symbol errors among them
+ctle_cN_margin_ui, _ser_log10 margin and log10 rate of every CTLE code that locked
+============================  ===================================================================
 
 Every characterised CTLE code is trained and judged, and the chosen one has the largest
 margin, then the lowest estimate, then the lowest code. A code whose loop does not lock is
