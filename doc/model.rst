@@ -150,7 +150,8 @@ sj_tolerance_ui               largest peak amplitude of 1 MHz sinusoidal jitter 
 jitter_rms_ui, noise_rms_mv   the random jitter and noise that every figure assumes
 symbols_simulated             symbols compared in the observation of the chosen code
 symbol_errors                 symbol errors among them
-ctle_cN_margin_ui, _ser_log10 margin and log10 rate of every CTLE code that locked
+ctle_cN_margin_ui             margin of every CTLE code N that locked
+ctle_cN_ser_log10             log10 rate of every CTLE code N that locked
 ============================  ===================================================================
 
 Every characterised CTLE code is trained and judged, and the chosen one has the largest
