@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 RUN := env PYTHONPATH=python $(PY)
 CORNER ?= tt
 
-.PHONY: all venv test model model-test synth rtl-test logic-reset lane lane-behavioural lane-eye startup bench signoff plots clean
+.PHONY: all venv test model model-test synth rtl-test logic-reset logic-harness logic-measure-test logic logic-train training-trace lane lane-behavioural lane-eye startup bench signoff plots clean
 
 all: venv model
 
@@ -54,6 +54,41 @@ logic-reset:
 	sh benches/logic/reset.sh
 	grep -q '^unknown_outputs = 0$$' build/logic-reset/vvp.log
 
+# CLOSED-LOOP BENCH
+# rx_logic in Verilator with the link model as its lane. LOGIC_PARAMS names the model's
+# parameter folder: the analytic test set until a characterised tt set is committed.
+VERILATOR ?= verilator
+LOGIC_BUILD ?= build/logic
+LOGIC_PARAMS ?= tests/cases/model
+RTL_SOURCES := rtl/rx_pkg.sv $(filter-out rtl/rx_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+HARNESS_SOURCES := benches/logic/harness.cpp benches/logic/lane_bench.cpp benches/logic/measure.cpp
+HARNESS_MODEL := model/parameters.cpp model/link.cpp model/training.cpp model/statistical.cpp
+
+logic-harness: $(LOGIC_BUILD)/harness
+
+$(LOGIC_BUILD)/harness: $(RTL_SOURCES) $(HARNESS_SOURCES) $(HARNESS_MODEL) $(wildcard benches/logic/*.hpp) $(MODEL_HEADERS)
+	@mkdir -p $(LOGIC_BUILD)
+	$(VERILATOR) --cc --exe --build -j 2 --top-module rx_logic -Mdir $(LOGIC_BUILD)/obj -o ../harness \
+	    -MAKEFLAGS "OPT_FAST=-O2" -CFLAGS "-std=c++17 -O2 -I$(abspath model) -I$(abspath benches/logic)" \
+	    $(RTL_SOURCES) $(abspath $(HARNESS_SOURCES) $(HARNESS_MODEL)) > $(LOGIC_BUILD)/verilator.log
+
+$(LOGIC_BUILD)/measure_test: tests/logic_measure_test.cpp benches/logic/measure.cpp benches/logic/measure.hpp $(MODEL_OBJECTS) $(MODEL_HEADERS)
+	@mkdir -p $(LOGIC_BUILD)
+	$(CXX) $(CXXFLAGS) -Imodel -Ibenches/logic tests/logic_measure_test.cpp benches/logic/measure.cpp $(MODEL_OBJECTS) -o $@
+
+logic-measure-test: $(LOGIC_BUILD)/measure_test
+	$(LOGIC_BUILD)/measure_test
+
+# every case of the closed-loop bench, as the logic bench runs them
+logic: logic-harness
+	$(LOGIC_BUILD)/harness cases --params $(LOGIC_PARAMS)
+
+# the codes the logic finds at one CTLE code, as a section of benches/lane/codes.toml
+LOGIC_CTLE ?= 4
+LOGIC_CODES ?= $(LOGIC_BUILD)/codes.toml
+logic-train: logic-harness
+	$(LOGIC_BUILD)/harness train --params $(LOGIC_PARAMS) --ctle $(LOGIC_CTLE) --out $(LOGIC_CODES)
+
 # LANE AND BENCHES
 lane: venv
 	signoff sim signoff/rx.toml lane --corner $(CORNER)
@@ -74,6 +109,12 @@ signoff: venv
 plots: venv
 	$(VENV)/bin/pip install -q -r requirements-plots.txt
 	$(RUN) -m alster.plot_channel
+
+# interpolator code, error level and a3's threshold against words in the bring-up case
+training-trace: venv logic-harness
+	$(VENV)/bin/pip install -q -r requirements-plots.txt
+	$(LOGIC_BUILD)/harness cases --params $(LOGIC_PARAMS) --only bring_up --trace $(LOGIC_BUILD)/trace.txt
+	$(RUN) -m alster.plot_training $(LOGIC_BUILD)/trace.txt doc/plots/training_trace.png
 
 # the transistor lane's eye at the slicer inputs, from its own run at tt; LANE_RUN may name
 # the folder of a finished `signoff sim ... lane --corner tt --out` run

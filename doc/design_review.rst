@@ -73,7 +73,10 @@ First review
      - slicer_threshold, prbs
      - The calibration parks the other outer slicer at its highest code while it searches one.
      - logic bench cases with opposite offsets of t1 and t3
-     - open (logic not built)
+     - met in ``offset_search`` (logic bench on the model, analytic parameters): a1 +12 and
+       a3 -9 mV, b1 -14 and b3 +0.6 mV with 1.5 mV of noise, every trim within one step of the
+       true offset (ae 1.0 step, the others 0.6 or less); ``offset_range`` flags a2 at +40 mV
+       and be at -36 mV with fault 5
    * - R6
      - The eye budget covered 127 symbols, not the 1e-12 statistical eye of the model.
      - model_ser, model_margin
@@ -88,29 +91,39 @@ First review
      - Each outer data slicer measures its own level with its own DAC; a separate 0.5 mV trim
        DAC; DAC units from one shared bias.
      - slicers bench with mismatch; a logic case with DAC gains 5 % apart
-     - open (slicers bench and logic not built)
+     - logic case met in ``dac_gain`` (logic bench on the model): a1 0.95 and a3 1.05 against
+       ae 1.0, b1 1.025 against be 0.975, every threshold within 1.82 mV of its target; the
+       slicers bench is not built
    * - R8
      - Loop latency gives the bang-bang CDR a limit cycle that uses up the timing margin.
      - model_margin
      - Votes are summed and the code moves once every N words, N from D + 1 to 4.
      - model bench with the RTL latency; a logic case with D = 3
-     - open: the model applies its code histogram in lock and prints cdr_pp_codes at D = 3 and
-       N = 4 until the RTL states its latency; on the analytic test parameters the code spans
-       5 codes (0.89 rms), from the vote noise of about 3 votes a word rather than from the
-       latency; no corner run and no logic yet
+     - logic case met in ``latency`` (logic bench on the model): D = 3 with N = 4 set over APB
+       reaches MISSION after 13,994 words, inside a 20,000 pclk cycle lock time-out, with no
+       error in 8000 words. The model now runs the RTL's loop (D = 2, N = 3). On the analytic
+       parameters both span 6 codes in lock with noise and jitter, and the RTL 4 without
+       (``cdr_histogram``, a listed miss, ``doc/failures/logic-cdr-code-spread.rst``); no
+       corner run yet
    * - R9
      - The aligner acts on an interpolator wrap, where nothing slipped.
      - PRBS in the logic bench
      - Superseded by Q1: the alignment is fixed after lock and a wrap is an ordinary step.
      - logic bench cases with lock near code 0 and near 32, and drift over 2 UI
-     - open (logic not built)
+     - met in ``drift`` (logic bench on the model): 2.5 UI one way, 5 back and 2.5 again after
+       MISSION, 74 wraps each way through 63 and 0, alignment held, no error in 42,000 words;
+       ``start_codes`` starts from all 64 codes. The lock sits near code 10 on these
+       parameters, so a lock near 0 or 32 is crossed by the drift, not held
    * - R10
      - The sequencer and the register bus ran on the recovered word clock, so a clock path that
        never starts sets no fault code.
      - bring-up
      - pclk for the register block and sequencer, a word-clock-alive counter and synchronisers.
      - logic bench case with the word clock held; the Icarus reset test
-     - open (logic not built)
+     - met: ``word_clock`` (logic bench) reads fault 1 and the clock dead over APB after
+       1,049,734 pclk cycles, within the bias wait and step time-out at their reset values;
+       the reset test counts 0 unknown outputs of 442 (``logic``, Icarus); the flow is not
+       built
    * - R11
      - An ESD up diode to vdd conducts, because the pad sits near 1.6 V.
      - front end
@@ -140,7 +153,7 @@ Second review
      - The alignment is made once after lock and then held; the interpolator code may wrap
        freely.
      - logic bench case drifting the data by more than 2 UI each way
-     - open (logic not built)
+     - met in ``drift`` (logic bench on the model), as R9
    * - Q2
      - The outer level is measured once before CDR lock. From a start midway between symbols the
        outer threshold settles about 33 mV low and stays there.
@@ -148,14 +161,19 @@ Second review
      - The outer levels are measured again after lock and before mission, one bank at a time
        while the other bank's error slicer drives the CDR.
      - logic bench with starting phases across all 64 codes
-     - open (logic not built)
+     - met in ``start_codes`` (logic bench on the model): all 64 start codes reach MISSION
+       with every threshold within 3.8 mV of target and no error in 1000 words, after a
+       re-track before the measurement (``doc/failures/logic-stale-level-ratio.rst``); before
+       it four start codes left a1 40 to 53 mV off
    * - Q3
      - Thresholds set at -20 C do not follow the CTLE's gain, which falls about 17 % at 105 C.
      - slicer_threshold over temperature
      - At bring-up the ratio of each data slicer's level code to the error slicer's is stored,
        and in mission the data thresholds follow the tracked error level through that ratio.
      - logic bench gain-drift case
-     - open (logic not built)
+     - met in ``gain_drift`` (logic bench on the model): the gain falls 17 % over 20,400 words
+       in mission, ae and a3 fall to 0.83 of their codes, every threshold within 1.21 mV, no
+       error in 24,400 words
    * - Q4
      - The 1:8 outputs change on a 250 MHz edge and the RTL captures on the same edge after its
        clock tree, so the registers can race the new word.
@@ -164,7 +182,9 @@ Second review
        delays taken from demux8's measured output delays over the corners.
      - ``demux8`` prints the output delays at each corner; the flow constrains the RTL inputs
      - ``demux8`` prints the output delays (0.24 to 0.30 ns at tt, 0.17 to 0.42 ns over the
-       corners); the capture edge and the input constraints wait for the logic and the flow
+       corners); the RTL captures on the rising edge of ``clk250``, half a word from the 1:8's
+       change after the falling edge, and the logic bench delivers its words so; the input
+       constraints wait for the flow
    * - Q5
      - The lane's energy ends at the 18 CMOS streams, so the 1:8s and their divider could push a
        met row over 10 pJ/bit.

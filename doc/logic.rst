@@ -44,8 +44,10 @@ Design
   error bits: on a +3 symbol, an error bit high raises its level by 1/16 of a DAC step, a low
   one lowers it. The data thresholds follow at 0 and at plus and minus 2/3 of the error level
   times a gain that is 1 until the levels have been measured.
-- **Level measurement after lock.** Bank A and then bank B are measured while the other bank's
-  error slicer drives the CDR. The error slicer stands in for t3 at 2/3 of its own level, and
+- **Level measurement after lock.** Both error levels first track at the lock point for the
+  words of level tracking, with both banks driving the CDR, because the lock step can end before
+  they have left the levels of the start phase (``doc/failures/logic-stale-level-ratio.rst``).
+  Then bank A and then bank B are measured while the other bank's error slicer drives the CDR. The error slicer stands in for t3 at 2/3 of its own level, and
   t3 tracks the +3 level with its own DAC (a +3 symbol is MSB high with the error bit high, and
   t3 reads not-LSB there). Then the error slicer stands in for t1 at -2/3 and t1 tracks the -3
   level. After each, a restoring divider stores gain = 2/3 x own level / error level (1/1024
@@ -198,14 +200,143 @@ rx_logic_tb      0 failures: with the word clock held after reset the sequencer 
                  and slicer overrides reach the pins, and the present code reads back
 ===============  ============================================================================
 
+Closed-loop bench
+-----------------
+
+``benches/logic/harness.cpp`` runs ``rx_logic`` in Verilator with the link model
+(``model/link.hpp``, ``Link``) as its lane. ``make logic-harness`` builds it into
+``build/logic/harness`` with ``verilator --cc --exe --build`` and no machine-specific flags.
+``benches/logic/lane_bench.cpp`` drives the clocks, the reset and the bus:
+
+- ``clk250`` runs at 250 MHz and ``pclk`` at 50.08 MHz from an unrelated start, so the two
+  are asynchronous and their edges slide past each other.
+- ``rst_n`` starts high, falls with both clocks stopped, and rises after four pclk cycles.
+- In the middle of every word the codes are read from the lane pins (the interpolator code from
+  ``w0`` .. ``w15``, ``qi`` and ``qq``, and checked against ``pi_code``; signed codes from sign
+  and magnitude), ``Link::next_word`` samples the next word with them, and the word sampled
+  one word earlier reaches ``din``. A second delivery register makes D = 3.
+- An APB master writes and reads on pclk with a set-up and an access phase.
+- A word sampled while the logic holds a CTLE code that the parameters do not hold (code 0 before
+  the trim load) is delivered as zeros, and such a word after calibration has begun is an error.
+
+Each case prints a PASS or FAIL line for every check and ``case NAME: pass`` or ``FAIL``. A case
+that throws is one failure. Errors in mission are counted three ways, and each must be zero:
+the RTL's PRBS7 checker (ERRORS, with sync held), the PRBS7 rule applied by the harness to every
+bit of ``dout`` (so a slipped word is caught as well as a flipped bit), and the lane's own
+decisions against the symbols sent. A threshold's target is 0 or plus or minus 2/3 of the outer
+level for a data slicer and the outer level for the error slicer. The outer level is the median
+noiseless +3 input of the bank at its mean sampling phase over the words observed, times the
+front-end gain. A threshold is the input at which the slicer reads one half the time
+(``slicer_threshold``, offsets included).
+
+Every case runs at CTLE code 4 with 1.5 mV of noise and 0.01 UI of jitter unless it says
+otherwise, from a fixed seed. The cases set BIAS_WAIT to 64 and STEP_TIMEOUT to 20,000 pclk
+cycles (about 100,000 words), except ``bring_up`` and ``word_clock``, which keep every register
+at its reset value.
+
+The parameters are those of ``LOGIC_PARAMS`` (a make variable and an environment variable of
+``benches/logic/run.sh``). Until the characterisation commits a tt set under
+``tests/cases/model-tt/``, it is the analytic test set ``tests/cases/model``, written by
+``tests/cases/model_params.py``, which stands for no corner. Every figure below is from that
+set.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/rx.toml logic --corner tt --out build/sim/logic`` (logic bench on the
+model, analytic parameters): 10 cases, 1 failure, 0 unknown outputs after reset.
+
+==============  =======================================================  ========================
+Case            What it does                                             Result
+==============  =======================================================  ========================
+bring_up        reset to MISSION with the reset values, then 20,000      pass: MISSION after
+                words of PRBS7                                           18,607 words, 0 errors
+                                                                         in 2,560,000 bits,
+                                                                         worst threshold 2.1 mV
+offset_range    a2 at +40 mV and be at -36 mV, beyond the 31.5 mV trim   pass: fault 5 after 993
+                                                                         words, mask 0x82, trims
+                                                                         +63 and -63
+offset_search   a1 +12 and a3 -9 mV, b1 -14 and b3 +0.6 mV, the others   pass: every trim within
+                between -20 and +7 mV, with noise                        one step of the true
+                                                                         offset (ae 1.0, the
+                                                                         others 0.6 or less),
+                                                                         0 errors
+dac_gain        a1 0.95, a3 1.05 against ae 1.0; b1 1.025, b3 and be     pass: every threshold
+                0.975                                                    within 1.82 mV (a1)
+latency         D = 3 by a second delivery register, N = 4 over APB      pass: MISSION after
+                                                                         13,994 words, lock
+                                                                         time-out 20,000 pclk
+                                                                         cycles, 0 errors in
+                                                                         8000 words
+drift           after MISSION the data drift 2.5 UI one way, 5 UI back   pass: 163 codes (5.1 UI)
+                and 2.5 UI again at 2.5e-4 UI a word                     followed, 74 wraps each
+                                                                         way through 63 and 0,
+                                                                         position held, 0 errors
+                                                                         in 42,000 words
+start_codes     the loop started from each of the 64 codes by the PI     pass: 64 of 64 reach
+                override                                                 MISSION, worst
+                                                                         threshold 3.8 mV, 0
+                                                                         errors in 1000 words
+                                                                         each
+gain_drift      the front-end gain falls by 17 % over 20,400 words in    pass: ae 64 to 53, a3
+                mission                                                  42 to 35 codes, worst
+                                                                         threshold 1.2 mV,
+                                                                         0 errors
+word_clock      clk250 held from reset, reset values                     pass: fault 1, clock
+                                                                         dead over APB after
+                                                                         1,049,734 of at most
+                                                                         1,051,648 pclk cycles
+cdr_histogram   the RTL's code in mission against the model's loop, both listed miss: 4 codes peak
+                without noise or jitter, then with them, 16,000 words    to peak without noise
+                                                                         (RTL; model 3) against
+                                                                         3; with noise both 6,
+                                                                         lock code 10 in both,
+                                                                         histograms 0.01 apart
+==============  =======================================================  ========================
+
+``cdr_histogram`` fails its first check, which holds the code without noise or jitter to the
+plan's 3 codes (``doc/failures/logic-cdr-code-spread.rst``). It stays in the bench as a listed
+miss, and ``logic_failures`` stays in ``signoff/pending`` with it. With noise and jitter the
+RTL's code sits at 7 to 13 (0.6, 8.3, 33.5, 39.7, 15.8, 2.0 and 0.1 % of words), 0.93 codes rms.
+
+The bring-up of ``bring_up`` is plotted in ``doc/plots/training_trace.png`` (``make
+training-trace``, logic bench on the model, analytic parameters ``tests/cases/model``, the
+``bring_up`` case). The first 5000 words are the bias wait at its reset value of 1024 pclk
+cycles.
+
+Training mode
+~~~~~~~~~~~~~
+
+``harness train --params DIR --ctle N --out FILE [--corner NAME]`` (``make logic-train
+LOGIC_PARAMS=DIR LOGIC_CTLE=N``) brings the logic up at CTLE code N from the reset values, with
+the corner's trim, runs 4096 words of mission, and writes and prints the codes that it found as
+a section of ``benches/lane/codes.toml``: trim, ctle, pi (the most frequent code over those
+words), and each slicer's threshold and offset from the SLICER registers. It fails if the
+logic does not reach MISSION, if the parameters hold no response at code N, or if ``--corner``
+names another corner. On ``tests/cases/model`` at code 4 it writes pi = 10, data thresholds of
+-42 and 42 or 43 steps, error thresholds of 65 and 63 steps, and trims of -9 to +7 steps for
+the slicers' own offsets of -4.0 to +3.5 mV.
+
+Logic bench
+~~~~~~~~~~~
+
+The ``logic`` bench of ``signoff/rx.toml`` runs ``benches/logic/run.sh``: it builds the harness in
+its run folder, runs every case, runs the Icarus reset test, and prints ``failures``, ``cases``
+and ``unknown_outputs`` for the rows ``logic_failures``, ``logic_cases`` and ``logic_reset``.
+It fails when Verilator, Icarus, make or g++ is missing, when the harness does not build or
+stops, or when a summary line is absent. It takes about a minute on one core. ``make test``
+runs the ``bring_up`` and ``offset_range`` cases, the training mode and the tests of the
+bench's measurements (``tests/test_logic_bench.py``, ``tests/logic_measure_test.cpp``).
+
+The fault ``mm_vote_sign`` (``tests/faults/mm_vote_sign.patch``) swaps the sign of the
+Mueller-Muller vote. Applied to a copy of the project, the bench printed ``failures = 23``:
+the loop still declared lock and reached MISSION, but at a phase with half the symbols wrong.
+
 Not built yet
 -------------
 
-- The closed-loop bench in Verilator around the C++ model. ``rx_logic`` takes ``clk250``,
-  ``pclk`` and ``din`` and presents every code on its own register, so a harness can step the
-  model once a word. The harness must take ``rst_n`` from high to low, because the
-  asynchronous resets act on its falling edge in simulation and ``clk250`` may not yet run.
-- A run of the whole sequence to mission. The top-level testbench covers the two fault paths
-  and the overrides only, and the loops are tested in their own testbenches.
-- The OpenROAD flow, and the signoff rows of the logic.
+- The OpenROAD flow, and the flow's signoff rows.
 - The 32 error bits of the 1:2 are formed but not used by any block.
+- A characterised tt parameter set for the bench.
+- The lane bench does not call the training mode yet, so ``benches/lane/codes.toml`` still
+  holds the hand-found codes.

@@ -54,7 +54,8 @@ of ``Conditions``. Slot i (0 to 63) of word w is sampled at
 
 where t_A(c) is bank A's instant of interpolator code c, unwrapped across 63 and 0. Odd slots
 are therefore bank A's and even slots bank B's. The drift is ``drift_ui_per_word`` x T x
-(w + i / 64), the sinusoidal jitter is ``sj_ui`` x T x sin(2 pi f t) from the moment it was set,
+(w + i / 64) plus a constant that keeps the phase continuous when the rate is changed
+(``doc/failures/model-drift-phase-step.rst``), the sinusoidal jitter is ``sj_ui`` x T x sin(2 pi f t) from the moment it was set,
 and the random jitter is Gaussian with ``jitter_ui`` x T rms. One Gaussian noise sample of
 ``noise_mv`` rms is added to the bank's input, shared by its four slicers. With ``cal`` set
 the input is zero and only the noise is left.
@@ -85,13 +86,15 @@ The model trains as the logic is planned to, using nothing but the 144 bits of e
   whole DAC step a word for the first quarter of the acquisition and a sixteenth of a step
   after that. The data thresholds are 0 and +-2/3 of the level, each rounded to its own DAC
   step.
-- CDR. On the same symbols each vote is sign(e) x sign(d(k-1) - d(k+1)), which is positive
-  when h1 exceeds h-1, so the sampling is early. The votes of both banks are summed and the
-  code moves one step by their sign every N words. A code decided after word w is used from
-  word w + D on, and the level codes take the same latency.
+- CDR. The loop is ``mm_cdr``'s. On the same symbols each vote is sign(e) x (d(k-1) - d(k+1)),
+  with d the data sign (the MSB), which is positive when h1 exceeds h-1, so the sampling is
+  early. The votes of both banks are summed and the code moves one step by their sign every N
+  words. The votes of word w first move the code of word w + D + 1, and the first D words of
+  each period, sampled before the last step, are not counted. The level codes take the same
+  latency.
 
-We run D = 3 and N = 4, the worst the plan allows, until the RTL states its own values
-(``--latency`` and ``--update`` change them). Training starts at interpolator code 0 and error
+We run the RTL's D = 2 and its reset value N = 3 (``--latency`` and ``--update`` change them;
+N must lie from D + 1 to 4 and D from 0 to 3). Training starts at interpolator code 0 and error
 level code 16, acquires for 3000 words and is then observed for 8000 words (512,000 symbols).
 The loop is locked when the code spans at most 8 codes over the observation, the means of its
 two halves differ by at most one code, and each bank's level code spans at most 4 codes without
@@ -211,6 +214,10 @@ The known answers:
   peak, where h-1 = h1;
 - the word packing puts every slot's symbol on the bits ``doc/interface.rst`` names, bank A on
   the odd slots and each error stream on its own bank;
+- with scripted words whose every error bit votes early, the code first moves at word 5 and
+  then every 3 words (D = 2, N = 3), the same when only the last word of each period votes, and
+  not at all when only the first two do;
+- a change of drift rate moves the phase by one word's drift, not by a step;
 - the statistical estimate matches the errors counted in 256,000 time-domain symbols at 12 mV of
   noise within 15 %;
 - the margin is the smaller side with the lock point 5 ps early or late, and the better
@@ -229,8 +236,35 @@ because it never reads ``$SIGNOFF_NETLIST``.
 
 On the analytic test parameters (``tests/cases/model``, written by
 ``tests/cases/model_params.py``, no corner), ``build/model/model figures --params
-tests/cases/model`` chooses CTLE code 4 and gives, from the model: ser_log10 = -25.4, a timing
-margin of 0.052 UI (0.052 early and late), the code in lock over 5 codes peak to peak (0.89
-rms), lock code 10, residual ISI 0.043, sj_tolerance_ui = 0.08, and no symbol error in 512,000
-simulated symbols. Code 3 is under-equalised (log10 rate -5.4) and code 5 does not lock: with
-h1 negative and h-1 zero the Mueller-Muller votes never balance, and the code walks.
+tests/cases/model`` chooses CTLE code 4 and gives, from the model with the RTL's loop (D = 2,
+N = 3): ser_log10 = -17.3, a timing margin of 0.024 UI (0.048 early, 0.024 late), the code in
+lock over 6 codes peak to peak (0.95 rms), lock code 10, lock offset 0.012 UI,
+sj_tolerance_ui = 0.10, and no symbol error in 512,000 simulated symbols. Code 3 is
+under-equalised (log10 rate -4.6, no margin) and code 5 does not lock: with h1 negative and h-1
+zero the Mueller-Muller votes never balance, and the code walks. With the earlier loop (D = 3,
+N = 4, every word counted) the same run gave -25.4, 0.052 UI and 5 codes. The RTL's loop
+decides each step on one word of votes, so its code spreads wider and the margin at the lock
+point is smaller.
+
+The model against the RTL
+-------------------------
+
+The logic bench's ``cdr_histogram`` case (``doc/logic.rst``) runs the RTL in Verilator and the
+model's own loop on the same parameters (``tests/cases/model``, CTLE code 4, N = 3 read from
+the RTL's CDR register), 16,000 words each after lock. Both calibrate their own offsets, and
+the model's levels start at its own value, so only the CDR is the same algorithm.
+
+===========================  ==========================  ==========================
+Condition                    RTL (logic bench)           model (training.cpp)
+===========================  ==========================  ==========================
+no noise or jitter           lock code 9, 4 codes peak   lock code 9, 3 codes peak
+                             to peak, 0.89 rms           to peak, 0.76 rms
+1.5 mV noise, 0.01 UI        lock code 10, 6 codes peak  lock code 10, 6 codes peak
+jitter                       to peak, 0.93 rms           to peak, 0.94 rms
+===========================  ==========================  ==========================
+
+With noise and jitter the histograms are 0.01 apart (total variation over the code's share of
+words): codes 7 to 13 hold 0.6, 8.3, 33.5, 39.7, 15.8, 2.0 and 0.1 % of the RTL's words and
+0.5, 8.7, 32.9, 39.4, 16.4, 2.1 and 0.1 % of the model's. The plan aims for 2 codes and allows
+3; neither loop meets that on these parameters, without noise in the RTL's case and with noise
+in both (``doc/failures/logic-cdr-code-spread.rst``). No corner's parameters have been run.

@@ -125,6 +125,7 @@ void Link::set_conditions(const Conditions& conditions)
 {
     if (conditions.sj_ui != conditions_.sj_ui || conditions.sj_hz != conditions_.sj_hz)
         sj_start_ps_ = static_cast<double>(words_) * word_ps;
+    drift_origin_ui_ += (conditions_.drift_ui_per_word - conditions.drift_ui_per_word) * static_cast<double>(words_);
     conditions_ = conditions;
 }
 
@@ -176,7 +177,8 @@ Word Link::next_word(const Codes& codes)
     for (int slot = 0; slot < word_symbols; ++slot) {
         // odd slots are bank A's, at the code's instant; even slots bank B's, half a period later
         double nominal = start + instant + (slot - 1) * unit_interval_ps +
-                         conditions_.drift_ui_per_word * unit_interval_ps * (static_cast<double>(words_) + slot / double(word_symbols));
+                         unit_interval_ps * (drift_origin_ui_ + conditions_.drift_ui_per_word *
+                                                                    (static_cast<double>(words_) + slot / double(word_symbols)));
         const double elapsed_s = 1e-12 * (nominal - sj_start_ps_);
         nominal += conditions_.sj_ui * unit_interval_ps * std::sin(two_pi * conditions_.sj_hz * elapsed_s);
         const long symbol = std::lround((nominal - reference_ps_) / unit_interval_ps);

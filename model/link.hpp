@@ -69,6 +69,7 @@ private:
     long turns_ = 0;
     int last_pi_ = -1;
     double sj_start_ps_ = 0.0;
+    double drift_origin_ui_ = 0.0;  // keeps the drift's phase continuous when its rate changes
     std::array<int, word_symbols> sent_{};
     std::array<double, word_symbols> phase_{};
 };

@@ -145,11 +145,13 @@ TrainingLoop::TrainingLoop(Receiver& receiver, const Parameters& parameters, int
                            const LoopSettings& settings)
     : receiver_(receiver), parameters_(parameters), ctle_(ctle), offsets_(offsets), settings_(settings)
 {
-    if (settings_.latency_words < 1 || settings_.update_words < 1)
-        throw TrainingError("the loop needs a latency and an update period of at least one word");
+    if (settings_.latency_words < 0 || settings_.latency_words > 3)
+        throw TrainingError("the loop latency must be 0 to 3 words");
+    if (settings_.update_words <= settings_.latency_words || settings_.update_words > 4)
+        throw TrainingError("the update period must be from the latency plus one to 4 words");
     level_sixteenths_.fill(16L * settings_.start_level);
     code_ = settings_.start_code;
-    for (int k = 0; k < settings_.latency_words; ++k)
+    for (int k = 0; k <= settings_.latency_words; ++k)
         pending_.emplace_back(codes_for(code_), code_);
 }
 
@@ -179,7 +181,9 @@ Word TrainingLoop::step()
     pending_.pop_front();
     const Word word = receiver_.next_word(applied_);
 
-    // votes on the error slicers' symbols decided at +3
+    // votes on the error slicers' symbols decided at +3; the first D words of each update
+    // period were sampled before the last step and are not counted, as in mm_cdr
+    const bool fresh = period_word_ >= settings_.latency_words;
     std::array<long, 2> level_votes{};
     for (int bank = 0; bank < 2; ++bank) {
         for (int j = 0; j < 8; ++j) {
@@ -188,8 +192,12 @@ Word TrainingLoop::step()
                 continue;
             const int error = error_bit(word, bank, j) ? 1 : -1;
             level_votes[bank] += error;
-            // sampling late makes h-1 larger than h1, and the error then follows the next symbol
-            votes_ += error * sign(slot_level(word, slot - 1) - slot_level(word, slot + 1));
+            // sampling late makes h-1 larger than h1, and the error then follows the next symbol;
+            // the data are signs, as the logic sees them
+            const int earlier = msb_of(slot_level(word, slot - 1));
+            const int later = msb_of(slot_level(word, slot + 1));
+            if (fresh)
+                votes_ += error * (earlier - later);
         }
     }
 
@@ -199,9 +207,10 @@ Word TrainingLoop::step()
         level_sixteenths_[bank] = std::clamp<long>(level_sixteenths_[bank] + gear * sign(level_votes[bank]), 16, 16 * 127);
 
     ++steps_;
-    if (steps_ % settings_.update_words == 0) {
+    if (++period_word_ == settings_.update_words) {
         code_ += sign(votes_);
         votes_ = 0;
+        period_word_ = 0;
     }
     pending_.emplace_back(codes_for(code_), code_);
     return word;

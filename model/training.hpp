@@ -18,8 +18,8 @@ public:
 };
 
 struct LoopSettings {
-    int latency_words = 3;  // D: votes of word w move the codes of word w + D
-    int update_words = 4;  // N: the interpolator code moves once every N words
+    int latency_words = 2;  // D: votes of word w move the codes of word w + D + 1, as in mm_cdr
+    int update_words = 3;  // N: the code moves once every N words, held within D + 1 .. 4
     int acquire_words = 3000;
     int observe_words = 8000;
     int start_code = 0;
@@ -56,6 +56,7 @@ private:
     long code_ = 0;
     long votes_ = 0;
     long steps_ = 0;
+    int period_word_ = 0;
     std::deque<std::pair<Codes, long>> pending_;
     Codes applied_;
     long applied_code_ = 0;

@@ -52,10 +52,11 @@ module thr_cal
     localparam logic [3:0] PHASE_SEARCH_COUNT  = 4'd3;
     localparam logic [3:0] PHASE_SEARCH_DECIDE = 4'd4;
     localparam logic [3:0] PHASE_TRACK         = 4'd5;
-    localparam logic [3:0] PHASE_UPPER         = 4'd6;
-    localparam logic [3:0] PHASE_UPPER_DIVIDE  = 4'd7;
-    localparam logic [3:0] PHASE_LOWER         = 4'd8;
-    localparam logic [3:0] PHASE_LOWER_DIVIDE  = 4'd9;
+    localparam logic [3:0] PHASE_RETRACK       = 4'd6;
+    localparam logic [3:0] PHASE_UPPER         = 4'd7;
+    localparam logic [3:0] PHASE_UPPER_DIVIDE  = 4'd8;
+    localparam logic [3:0] PHASE_LOWER         = 4'd9;
+    localparam logic [3:0] PHASE_LOWER_DIVIDE  = 4'd10;
 
     // slicer numbers
     localparam int LOWER = 0, MIDDLE = 1, UPPER = 2, ERROR = 3;
@@ -278,9 +279,8 @@ module thr_cal
                         end
                     end
                     COMMAND_MEASURE: begin
-                        phase <= PHASE_UPPER;
+                        phase <= PHASE_RETRACK;
                         bank <= 1'b0;
-                        own_upper[0] <= error_level[0];
                     end
                     COMMAND_LOCK, COMMAND_ALIGN, COMMAND_MISSION: begin
                         phase <= PHASE_TRACK;
@@ -341,6 +341,18 @@ module thr_cal
                         if (!done) begin
                             word_count <= word_count + 16'd1;
                             if (word_count + 16'd1 >= track_words) done <= 1'b1;
+                        end
+                    end
+
+                    // Both error levels track at the lock point before a bank is measured,
+                    // because a lock step can end before they have left the levels of the
+                    // start phase, and each stored ratio divides by its bank's error level.
+                    PHASE_RETRACK: begin
+                        word_count <= word_count + 16'd1;
+                        if (word_count + 16'd1 >= track_words) begin
+                            word_count <= '0;
+                            own_upper[0] <= error_level[0];
+                            phase <= PHASE_UPPER;
                         end
                     end
 

@@ -5,6 +5,7 @@
 #include <functional>
 #include <iostream>
 #include <string>
+#include <vector>
 
 #include "figures.hpp"
 #include "link.hpp"
@@ -417,13 +418,104 @@ void test_offset_calibration()
     fails_with([&] { calibrate_offsets(below, parameters, 0); }, "a3: no offset code", "an offset beyond the trim, negative");
 }
 
+// LOOP TIMING
+
+// a receiver that returns scripted words and records the interpolator code of each
+class Scripted : public Receiver {
+public:
+    explicit Scripted(std::function<bool(long)> voting) : voting_(std::move(voting)) {}
+
+    Word next_word(const Codes& codes) override
+    {
+        const long index = static_cast<long>(codes_.size());
+        codes_.push_back(codes.pi);
+        Word word{};
+        if (!voting_(index))
+            return word;  // every slot at -3, no vote
+        // bank A's error slots at +3 with the error bit high, the symbol before at +3 and the
+        // one after at -3: one early vote each; bank B's error slots see +3 on both sides
+        for (int j = 0; j < 8; ++j) {
+            for (int slot : {8 * j + 3, 8 * j + 4, 8 * j + 5})
+                word[slot % 8] |= static_cast<std::uint8_t>(1U << (slot / 8));
+            word[16] |= static_cast<std::uint8_t>(1U << j);
+        }
+        return word;
+    }
+
+    void set_conditions(const Conditions&) override {}
+    const std::vector<int>& codes() const { return codes_; }
+
+private:
+    std::function<bool(long)> voting_;
+    std::vector<int> codes_;
+};
+
+std::vector<int> loop_codes(const std::function<bool(long)>& voting, int words)
+{
+    const Parameters parameters = analytic(shaped(triangle(0.2, 1000.0, 60.0, 60.0)));
+    Scripted receiver(voting);
+    LoopSettings settings;
+    settings.latency_words = 2;
+    settings.update_words = 3;
+    TrainingLoop loop(receiver, parameters, 0, {}, settings);
+    for (int w = 0; w < words; ++w)
+        loop.step();
+    return receiver.codes();
+}
+
+void test_loop_timing()
+{
+    // the votes of word w move the code of word w + 3, and only the last N - D = 1 word of
+    // each period counts
+    const std::vector<int> every = loop_codes([](long) { return true; }, 12);
+    const std::vector<int> expected = {0, 0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 3};
+    check(every == expected, "early votes in every word step the code from word 5 on, one step every 3 words");
+    const std::vector<int> counted = loop_codes([](long w) { return w % 3 == 2; }, 12);
+    check(counted == expected, "the last word of each period alone moves the code the same way");
+    const std::vector<int> stale = loop_codes([](long w) { return w % 3 != 2; }, 12);
+    check(stale == std::vector<int>(12, 0), "votes in the first two words of each period are not counted");
+
+    LoopSettings settings;
+    settings.update_words = 2;
+    const Parameters parameters = analytic(shaped(triangle(0.2, 1000.0, 60.0, 60.0)));
+    Scripted receiver([](long) { return false; });
+    fails_with([&] { TrainingLoop(receiver, parameters, 0, {}, settings); }, "latency plus one", "N of D");
+    settings.update_words = 5;
+    fails_with([&] { TrainingLoop(receiver, parameters, 0, {}, settings); }, "latency plus one", "N of 5");
+}
+
+void test_drift_continuity()
+{
+    // a change of drift rate turns the phase ramp without a step; the ramp from the absolute
+    // word count would jump by 2 x 100 words x 1e-3 UI here
+    const Parameters parameters = analytic(shaped(triangle(0.2, 1000.0, 60.0, 60.0)));
+    Link link(parameters);
+    Conditions conditions = quiet();
+    Codes codes;
+    codes.pi = 20;
+    link.next_word(codes);
+    conditions.drift_ui_per_word = 1e-3;
+    link.set_conditions(conditions);
+    double last = 0.0;
+    for (int w = 0; w < 100; ++w) {
+        link.next_word(codes);
+        last = link.phase_ps()[1];
+    }
+    conditions.drift_ui_per_word = -1e-3;
+    link.set_conditions(conditions);
+    link.next_word(codes);
+    // up by 63/64 of a word's drift to the start of the word, down by 1/64 to slot 1
+    near(link.phase_ps()[1] - last, 1e-3 * unit_interval_ps * (1.0 - 2.0 / word_symbols), 1e-9,
+         "phase step at a change of drift rate");
+}
+
 // CTLE CODE
 
 void test_choice()
 {
     // the better equalised code wins in both orders
-    const Pulse good = shaped(triangle(0.2, 1000.0, 66.0, 66.0));
-    const Pulse poor = shaped(triangle(0.2, 1000.0, 69.0, 69.0));
+    const Pulse good = shaped(triangle(0.2, 1000.0, 63.0, 63.0));
+    const Pulse poor = shaped(triangle(0.2, 1000.0, 65.0, 65.0));
     for (int order = 0; order < 2; ++order) {
         Parameters parameters = analytic(good);
         parameters.pulses[3] = order ? good : poor;
@@ -509,6 +601,8 @@ int main(int argc, char** argv)
         {"margin", test_margin},
         {"lock", test_lock},
         {"offset calibration", test_offset_calibration},
+        {"loop timing", test_loop_timing},
+        {"drift continuity", test_drift_continuity},
         {"choice", test_choice},
         {"unlocked", test_unlocked},
         {"agreement", test_agreement},

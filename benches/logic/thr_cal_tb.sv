@@ -141,7 +141,7 @@ module thr_cal_tb
         reset_lane();
         run(COMMAND_OFFSET, 5000);
         run(COMMAND_TRACK, 4000);
-        run(COMMAND_MEASURE, 14000);
+        run(COMMAND_MEASURE, 17000);
         check(cdr_banks == 2'b11, "a bank left out of the CDR after the measurement");
         for (int k = 0; k < 8; k++) begin
             expected = (k % 4 == 0) ? -outer_mv * 2 / 3 : (k % 4 == 1) ? 0.0
