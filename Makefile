@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 RUN := env PYTHONPATH=python $(PY)
 CORNER ?= tt
 
-.PHONY: all venv test lane lane-behavioural lane-eye startup bench signoff plots clean
+.PHONY: all venv test lane lane-behavioural lane-eye startup bench signoff plots model-tt clean
 
 all: venv
 
@@ -55,6 +55,15 @@ startup:
 		signoff sim signoff/rx.toml clock --corner $$corner --out build/startup/clock-$$corner || exit 1; \
 		signoff sim signoff/rx.toml dacbias --corner $$corner --out build/startup/dacbias-$$corner || exit 1; \
 	done
+
+# MODEL PARAMETERS
+# the logic bench's parameter set at tt, trimmed from a characterisation run at tt;
+# MODEL_TT_RUN may name a finished `signoff sim ... characterise --corner tt --out` run
+MODEL_TT_RUN ?= build/sim/char-tt
+MODEL_TT_CODES ?= 4 5 6
+model-tt: venv
+	test -f $(MODEL_TT_RUN)/spec/characterise/tt/model/corner.txt || signoff sim signoff/rx.toml characterise --corner tt --out $(MODEL_TT_RUN)
+	$(RUN) -m alster.model_set --source $(MODEL_TT_RUN)/spec/characterise/tt/model --target tests/cases/model-tt --codes $(MODEL_TT_CODES)
 
 clean:
 	rm -rf build spec
