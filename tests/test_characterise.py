@@ -29,16 +29,6 @@ def test_interpolator_code_out_of_range_fails():
         ch.pi_pins(64)
 
 
-def test_slicer_pins_carry_sign_and_magnitude():
-    pins = ch.slicer_pins(5, -63)
-    assert [pins[f"th{bit}"] for bit in range(7)] == [1, 0, 1, 0, 0, 0, 0] and pins["ths"] == 1
-    assert all(pins[f"of{bit}"] for bit in range(6)) and pins["ofs"] == 0
-    pins = ch.slicer_pins(-5, 0)
-    assert pins["th0"] == 1 and pins["ths"] == 0
-    with pytest.raises(ch.CharacteriseError):
-        ch.slicer_pins(128, 0)
-
-
 def test_phase_delay_puts_the_crossing_on_the_grid():
     for phase in (0, 90, 180, 270):
         delay = ch.phase_delay(phase, 4e-9)
@@ -182,6 +172,35 @@ def test_threshold_with_a_missing_column_fails():
         ch.threshold(data)
 
 
+def whole_sweep(thresholds):
+    """A sweep as the deck writes it, with the given threshold in each setting's rising part."""
+    parts = {name: [] for name in ("v(s)", "v(inp)", "v(inn)", "v(xs.pap)", "v(xs.pan)")}
+    for k, value in enumerate(thresholds):
+        s = np.linspace(k, k + 1, 1501)[1:]
+        vin = np.interp(s, [k, k + ch.RETURN, k + ch.MOVE, k + 1], [0.3, -0.3, -0.3, 0.3])
+        data = sweep(0.0)
+        vout = 1.5 * (vin - value)
+        for name, column in (("v(s)", s), ("v(inp)", 2.15 + vin / 2), ("v(inn)", 2.15 - vin / 2),
+                             ("v(xs.pap)", 2.1 + vout / 2), ("v(xs.pan)", 2.1 - vout / 2)):
+            parts[name].append(column)
+    return {name: np.concatenate(columns) for name, columns in parts.items()}
+
+
+def test_thresholds_of_each_setting_of_a_sweep():
+    values = [-0.0001, 0.2511, -0.2509, 0.0321, -0.0323]
+    found = ch.segment_thresholds(whole_sweep(values))
+    assert list(found) == list(ch.SETTINGS)
+    for name, value in zip(ch.SETTINGS, values):
+        assert found[name] == pytest.approx(value, abs=1e-6)
+
+
+def test_a_sweep_that_stops_early_fails():
+    data = whole_sweep([0.0, 0.25, -0.25, 0.03, -0.03])
+    keep = data["v(s)"] < 4.05
+    with pytest.raises(ch.CharacteriseError, match="trim_low"):
+        ch.segment_thresholds({name: values[keep] for name, values in data.items()})
+
+
 def test_slicer_steps_and_offset():
     found = ch.slicer_figures({
         "zero": -0.0001, "threshold_high": 0.2511, "threshold_low": -0.2509,
@@ -281,11 +300,21 @@ def test_sampling_deck_sets_its_code(tmp_path):
     assert "xs inp inn ckp ckn sp sn" in text and " uic" in text
 
 
-def test_slicer_deck_sweeps_every_setting(tmp_path):
+def test_slicer_deck_sweeps_once(tmp_path):
     text = ch.slicer_deck(values(tmp_path))
-    for name in ch.SETTINGS:
-        assert f"wrdata slicer_{name}.txt" in text
-    assert text.count("dc vd ") == len(ch.SETTINGS)
+    assert text.count("\ndc ") == 1 and "wrdata slicer_sweep.txt v(s)" in text
+    assert "thm thm thm thm thm thm thm ths ofm ofm ofm ofm ofm ofm ofs" in text
+
+
+def test_sweep_plan_reaches_each_setting_with_the_input_low():
+    input_points, groups = ch.sweep_plan()
+    for k, levels in enumerate(ch.SETTINGS.values()):
+        at = k + ch.MOVE
+        assert np.interp(at, *zip(*input_points)) == pytest.approx(-ch.SWEEP)
+        assert np.interp(k + 1.0, *zip(*input_points)) == pytest.approx(ch.SWEEP)
+        for group, level in zip(ch.GROUPS, levels):
+            assert np.interp(at, *zip(*groups[group])) == level
+            assert np.interp(k + 0.5, *zip(*groups[group])) == level
 
 
 # RUNS

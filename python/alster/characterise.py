@@ -53,7 +53,6 @@ CROSSING_SLIP = 5e-12
 THRESHOLD_END = 127
 TRIM_END = 63
 SWEEP = 0.3                                     # V, differential input swept either way
-SWEEP_STEP = 0.5e-3
 # slicer input common mode below vcc, as the CTLE2 output sets it: 1.236 vcc - 0.938
 CM_GAIN = (1.236, -0.938)
 
@@ -105,17 +104,6 @@ def pi_pins(code):
     pins = {f"w{unit}": int(unit < units) for unit in range(16)}
     pins["qi"] = int(quadrant in (1, 2))
     pins["qq"] = int(quadrant in (2, 3))
-    return pins
-
-
-def slicer_pins(threshold, trim):
-    """Levels of th0..th6, ths, of0..of5 and ofs for signed threshold and trim codes."""
-    if not -THRESHOLD_END <= threshold <= THRESHOLD_END or not -TRIM_END <= trim <= TRIM_END:
-        raise CharacteriseError(f"slicer codes {threshold}, {trim} out of range")
-    pins = {f"th{bit}": (abs(threshold) >> bit) & 1 for bit in range(7)}
-    pins["ths"] = int(threshold > 0)
-    pins |= {f"of{bit}": (abs(trim) >> bit) & 1 for bit in range(6)}
-    pins["ofs"] = int(trim > 0)
     return pins
 
 
@@ -340,18 +328,44 @@ def sampling_deck(values, code, first=SAMPLING_FIRST, clocks=SAMPLING_CLOCKS, st
     return "\n".join(parts)
 
 
+# Settings of the slicer deck in sweep order, as levels of the threshold magnitude bits, the
+# threshold sign, the trim magnitude bits and the trim sign. Every setting has all its
+# magnitude bits on or off, so one source drives each group.
 SETTINGS = {
-    "zero": (0, 0),
-    "threshold_high": (THRESHOLD_END, 0),
-    "threshold_low": (-THRESHOLD_END, 0),
-    "trim_high": (0, TRIM_END),
-    "trim_low": (0, -TRIM_END),
+    "zero": (0, 0, 0, 0),
+    "threshold_high": (1, 1, 0, 0),
+    "threshold_low": (1, 0, 0, 0),
+    "trim_high": (0, 0, 1, 1),
+    "trim_low": (0, 0, 1, 0),
 }
+GROUPS = ("thm", "ths", "ofm", "ofs")
+# Each setting takes one unit of the sweep variable: the input returns to -SWEEP, the codes
+# move to the setting, and the input rises to +SWEEP, where the threshold is read.
+RETURN, MOVE = 0.05, 0.1
+SWEEP_POINTS = 1500                             # a unit
+
+
+def sweep_plan(settings=SETTINGS):
+    """Breakpoints (s, value) of the input and of each code group against the sweep variable s."""
+    input_points = [(0.0, -SWEEP)]
+    groups = {group: [(0.0, 0.0)] for group in GROUPS}
+    previous = (0, 0, 0, 0)
+    for k, levels in enumerate(settings.values()):
+        input_points += [(k + RETURN, -SWEEP), (k + MOVE, -SWEEP), (k + 1.0, SWEEP)]
+        for group, old, new in zip(GROUPS, previous, levels):
+            groups[group] += [(k + RETURN, float(old)), (k + MOVE, float(new)), (k + 1.0, float(new))]
+        previous = levels
+    return input_points, groups
+
+
+def pwl_expression(points, scale=1.0):
+    pairs = ", ".join(f"{s:g}, {value * scale:g}" for s, value in points)
+    return f"pwl(v(s), {pairs})"
 
 
 def slicer_deck(values):
     vdd, vcc = values["vdd"], values["vcc"]
-    pins = slicer_pins(0, 0)
+    input_points, groups = sweep_plan()
     lines = [
         f"* characterisation slicer thresholds at {values['name']}",
         f".include {values['header']}",
@@ -372,33 +386,34 @@ def slicer_deck(values):
         "rckn ckin pin 50",
         "xk pip pin ckp ckn cdp cdn vbn vcc 0 clkbuf",
         "",
+        "* SWEEP",
+        "* One DC sweep of s carries the input and the codes through every setting. Each dc",
+        "* command starts from a fresh operating point, and at ss_hot the fourth of five failed.",
+        "vs s 0 0",
+        f"bvd d 0 v = {pwl_expression(input_points)}",
+        *(f"b{group} {group} 0 v = {pwl_expression(points, vdd)}" for group, points in groups.items()),
+        "",
         "* INPUT",
         "* behind the CTLE2 output loads at the CTLE2 output common mode",
         f"ecm cm 0 vcc 0 {{{CM_GAIN[0]} + {CM_GAIN[1]}/vcc}}",
-        "vd d 0 0",
         "esp srcp cm d 0 0.5",
         "esn srcn cm d 0 -0.5",
         "rsp srcp inp 140",
         "rsn srcn inn 140",
         "",
-        "* CODE PINS",
-        *(f"v{pin} {pin} 0 {vdd if level else 0}" for pin, level in pins.items()),
-        "",
         "* SLICER",
-        "xs inp inn ckp ckn qp qn th0 th1 th2 th3 th4 th5 th6 ths of0 of1 of2 of3 of4 of5 ofs vbn vbdac vbcas vcc 0 slicer",
+        "xs inp inn ckp ckn qp qn thm thm thm thm thm thm thm ths ofm ofm ofm ofm ofm ofm ofs vbn vbdac vbcas vcc 0 slicer",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "op",
+        f"dc vs 0 {len(SETTINGS)} {1 / SWEEP_POINTS:.6g}",
+        "wrdata slicer_sweep.txt v(s) v(inp) v(inn) v(xs.pap) v(xs.pan)",
+        "rusage time",
+        ".endc",
+        ".end",
     ]
-    for name, (threshold, trim) in SETTINGS.items():
-        for pin, level in slicer_pins(threshold, trim).items():
-            lines.append(f"alter v{pin} dc = {vdd if level else 0}")
-        lines.append(f"dc vd {-SWEEP} {SWEEP} {SWEEP_STEP}")
-        lines.append(f"wrdata slicer_{name}.txt v(inp) v(inn) v(xs.pap) v(xs.pan)")
-    lines += ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -498,6 +513,20 @@ def threshold(data):
         raise CharacteriseError(f"the preamplifier output crosses zero {len(crossings)} times, not once")
     k = crossings[0]
     return float(vin[k] - vout[k] * (vin[k + 1] - vin[k]) / (vout[k + 1] - vout[k]))
+
+
+def segment_thresholds(data, settings=SETTINGS):
+    """The threshold of every setting, each from its rising part of the sweep."""
+    if "v(s)" not in data:
+        raise CharacteriseError("the slicer sweep lacks v(s)")
+    s = data["v(s)"]
+    found = {}
+    for k, name in enumerate(settings):
+        keep = (s > k + MOVE + 1e-9) & (s <= k + 1.0 + 1e-9)
+        if np.count_nonzero(keep) < 3:
+            raise CharacteriseError(f"the slicer sweep does not reach the {name} setting")
+        found[name] = threshold({key: values[keep] for key, values in data.items()})
+    return found
 
 
 def slicer_figures(thresholds):
@@ -623,10 +652,7 @@ def measure_pulse(folder, code, launch=PULSE_LAUNCH, after=PULSE_AFTER):
 
 
 def measure_slicer(folder):
-    thresholds = {}
-    for name in SETTINGS:
-        thresholds[name] = threshold(spice.read_columns(Path(folder) / f"slicer_{name}.txt"))
-    return thresholds
+    return segment_thresholds(spice.read_columns(Path(folder) / "slicer_sweep.txt"))
 
 
 def main(argv=None):
