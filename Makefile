@@ -56,10 +56,10 @@ logic-reset:
 
 # CLOSED-LOOP BENCH
 # rx_logic in Verilator with the link model as its lane. LOGIC_PARAMS names the model's
-# parameter folder: the analytic test set until a characterised tt set is committed.
+# parameter folder, the characterised tt set by default.
 VERILATOR ?= verilator
 LOGIC_BUILD ?= build/logic
-LOGIC_PARAMS ?= tests/cases/model
+LOGIC_PARAMS ?= tests/cases/model-tt
 RTL_SOURCES := rtl/rx_pkg.sv $(filter-out rtl/rx_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 HARNESS_SOURCES := benches/logic/harness.cpp benches/logic/lane_bench.cpp benches/logic/measure.cpp
 HARNESS_MODEL := model/parameters.cpp model/link.cpp model/training.cpp model/statistical.cpp

@@ -55,11 +55,13 @@ Design
   its threshold follows the tracked error level through that gain.
 - **CDR.** ``mm_cdr`` votes at every error bit whose symbol is +3: the error sign times
   d(k-1) - d(k+1), with d the data sign, which is positive when h1 exceeds h-1, that is when
-  the sampling instant is early. The votes of the counted words are summed and the 6-bit code
-  moves one step later on a positive sum and one earlier on a negative sum, once every N words.
-  The code and its decode (``w0`` .. ``w15``, ``qi``, ``qq``) are registered together.
-  Lock is declared once the code has stayed within a span of one code for a number of
-  decisions.
+  the sampling instant is early. The votes of the counted words are summed, and the 6-bit code
+  moves one step later once the sum reaches the vote threshold (8 by default) and one step
+  earlier once it reaches minus the threshold. Otherwise the code holds and the sum is kept.
+  The code moves at most once every N words. For the first 1024 words after the loop starts
+  the threshold is 1. The code and its decode (``w0`` .. ``w15``, ``qi``, ``qq``) are
+  registered together. Lock is declared once the code has stayed within 3 codes peak to peak
+  for 255 periods of N words.
 - **Sequencer.** On ``pclk`` it steps through the states below. Every step that waits on the
   word domain has a time-out in pclk cycles, and a time-out ends in the fault state with its
   code. A heartbeat (bit 5 of a ``clk250`` counter, so pclk must exceed about 8 MHz) is
@@ -77,9 +79,26 @@ CDR latency and update rate
 The loop latency is D = 2 words of 4 ns (``clk250``). A word sampled with code c reaches
 ``din`` one word later, sits in the capture register during the next word, and its votes move
 the code at the end of that word, so the third word after it is the first one sampled with a
-code that it changed. The code moves once every N words with N from D + 1 = 3 to 4 (register
-CDR, held within that range), and only the last N - D words of each period are counted, the
-first D having been sampled before the last step.
+code that it changed. The D words after a step were sampled before it and are not counted.
+Every later word is counted, including the words of an N-word period in which the code held,
+because they were all sampled with the present code.
+
+A word holds about two votes (16 error bits, a quarter of them on +3 symbols and half of those
+between data of unlike sign). On the characterised pulses h1 - h-1 stays within 3 % of the
+main cursor over about 25 ps around the peak, so near lock the sum of one or two words is
+mostly noise and residual ISI. A loop that stepped on the sign of each period's sum walked
+over 8 to 10 codes at tt and ss_cold (``doc/failures/logic-cdr-code-spread.rst``). With a
+threshold of 8 a step needs a clear majority, and near lock one step takes a few tens of
+words. Far from lock the votes agree, and the code moves about every 4 to 6 words.
+
+The fast start at a threshold of 1 carries the loop out of weak Mueller-Muller zero crossings
+between symbols. Without it, 10 of 64 start codes on the analytic set settled 18 codes from the
+lock point with the error levels tracked there, and failed the threshold and error checks.
+
+The lock detector compares the code with a reference every N words. The window restarts at the
+present code when its peak to peak exceeds the lock span, and lock is declared after the set
+number of periods within it. Lock then holds until the loop is stopped or overridden, so a slow
+frequency offset in mission does not clear it.
 
 Register map
 ------------
@@ -109,7 +128,10 @@ Address  Name            Type  Fields                                           
                                steps
 0x24     WORDS           RW    [15:0] words of level tracking before lock, [31:16]    2048, 2048
                                words of each level measurement
-0x28     CDR             RW    [2:0] N, [6:4] lock span, [15:8] lock decisions        3, 2, 64
+0x28     CDR             RW    [2:0] N, [6:4] lock span in codes peak to peak,       3, 3, 255,
+                               [15:8] lock periods of N words, [21:16] vote         8, 10
+                               threshold (0 acts as 1), [27:24] fast start of
+                               2^k words at a threshold of 1 (0 for none)
 0x40+4k  SLICER_SET k    RW    [7:0] threshold override code, [14:8] offset           0
                                override code, [16] threshold override, [17] offset
                                override
@@ -186,9 +208,12 @@ prbs7_tb         0 failures: generator against the serial rule, sync from an odd
 aligner_tb       0 failures: 16 start offsets through capture and the 1:2, all four positions
                  taken and held over 12 words, output continuous with the marker at 0 mod 8
 mm_cdr_tb        0 failures: steps every 3 and 4 words, N of 1 and 7 held at 3 and 4, both
-                 banks and the bank mask, D = 2 measured (a single word's votes first show in
-                 the third word), one-step limit cycle at targets 40.5, 63.5 and 0.4 with
-                 lock, the decode of all 64 codes, 62 to 1 through the wrap
+                 banks and the bank mask; at a threshold of 8, three votes a word step every
+                 5 words and eight every 3, votes of +4 and -4 in turn hold the code, and
+                 threshold 0 acts as 1; D = 2 at all four word positions while the code
+                 holds; one-step limit cycle at targets 40.5, 63.5 and 0.4 with lock; no
+                 lock on a ramp or a random walk, lock on a held code; the decode of all 64
+                 codes, 62 to 1 through the wrap
 thr_cal_tb       0 failures: offsets of -15.0 to +20.0 mV found within one trim step, a1 and
                  a3 of opposite sign; +40 and -35 mV flagged as a2 and be; with DAC gains
                  0.95 to 1.05 every threshold within 1.2 mV of 0, 2/3 and the outer level at
@@ -235,74 +260,79 @@ cycles (about 100,000 words), except ``bring_up`` and ``word_clock``, which keep
 at its reset value.
 
 The parameters are those of ``LOGIC_PARAMS`` (a make variable and an environment variable of
-``benches/logic/run.sh``). Until the characterisation commits a tt set under
-``tests/cases/model-tt/``, it is the analytic test set ``tests/cases/model``, written by
-``tests/cases/model_params.py``, which stands for no corner. Every figure below is from that
-set.
+``benches/logic/run.sh``), by default the characterised tt set ``tests/cases/model-tt/``
+(schematic characterisation at tt, trimmed to CTLE codes 4 to 6). The analytic test set
+``tests/cases/model``, written by ``tests/cases/model_params.py``, stands for no corner and is
+kept for ``make test``.
 
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/rx.toml logic --corner tt --out build/sim/logic`` (logic bench on the
-model, analytic parameters): 10 cases, 1 failure, 0 unknown outputs after reset.
+From ``SIGNOFF_DIR=build/logic-bench sh benches/logic/run.sh`` (logic bench on the model,
+characterised tt set ``tests/cases/model-tt``): 10 cases, 1 failure, 0 unknown outputs after
+reset.
 
 ==============  =======================================================  ========================
 Case            What it does                                             Result
 ==============  =======================================================  ========================
 bring_up        reset to MISSION with the reset values, then 20,000      pass: MISSION after
-                words of PRBS7                                           18,607 words, 0 errors
+                words of PRBS7                                           20,144 words, 0 errors
                                                                          in 2,560,000 bits,
-                                                                         worst threshold 2.1 mV
+                                                                         worst threshold 2.6 mV
 offset_range    a2 at +40 mV and be at -36 mV, beyond the 31.5 mV trim   pass: fault 5 after 993
                                                                          words, mask 0x82, trims
                                                                          +63 and -63
 offset_search   a1 +12 and a3 -9 mV, b1 -14 and b3 +0.6 mV, the others   pass: every trim within
-                between -20 and +7 mV, with noise                        one step of the true
-                                                                         offset (ae 1.0, the
-                                                                         others 0.6 or less),
-                                                                         0 errors
-dac_gain        a1 0.95, a3 1.05 against ae 1.0; b1 1.025, b3 and be     pass: every threshold
-                0.975                                                    within 1.82 mV (a1)
+                between -20 and +7 mV, with noise                        0.96 steps of the true
+                                                                         offset, 0 errors
+dac_gain        a1 0.95, a3 1.05 against ae 1.0; b1 1.025, b3 and be     listed miss: worst
+                0.975                                                    threshold 2.34 mV (b3,
+                                                                         be 2.10) against 2 mV
 latency         D = 3 by a second delivery register, N = 4 over APB      pass: MISSION after
-                                                                         13,994 words, lock
-                                                                         time-out 20,000 pclk
-                                                                         cycles, 0 errors in
-                                                                         8000 words
-drift           after MISSION the data drift 2.5 UI one way, 5 UI back   pass: 163 codes (5.1 UI)
-                and 2.5 UI again at 2.5e-4 UI a word                     followed, 74 wraps each
+                                                                         15,531 words, 0 errors
+                                                                         in 8000 words, 3 codes
+                                                                         peak to peak
+drift           after MISSION the data drift 2.5 UI one way, 5 UI back   pass: 160 codes (5.0 UI)
+                and 2.5 UI again at 2.5e-4 UI a word                     followed, 13 wraps each
                                                                          way through 63 and 0,
                                                                          position held, 0 errors
                                                                          in 42,000 words
 start_codes     the loop started from each of the 64 codes by the PI     pass: 64 of 64 reach
                 override                                                 MISSION, worst
-                                                                         threshold 3.8 mV, 0
+                                                                         threshold 3.4 mV, 0
                                                                          errors in 1000 words
                                                                          each
-gain_drift      the front-end gain falls by 17 % over 20,400 words in    pass: ae 64 to 53, a3
-                mission                                                  42 to 35 codes, worst
-                                                                         threshold 1.2 mV,
+gain_drift      the front-end gain falls by 17 % over 20,400 words in    pass: ae 67 to 56, a3
+                mission                                                  45 to 37 codes, worst
+                                                                         threshold 1.9 mV,
                                                                          0 errors
 word_clock      clk250 held from reset, reset values                     pass: fault 1, clock
                                                                          dead over APB after
                                                                          1,049,734 of at most
                                                                          1,051,648 pclk cycles
-cdr_histogram   the RTL's code in mission against the model's loop, both listed miss: 4 codes peak
-                without noise or jitter, then with them, 16,000 words    to peak without noise
-                                                                         (RTL; model 3) against
-                                                                         3; with noise both 6,
-                                                                         lock code 10 in both,
-                                                                         histograms 0.01 apart
+cdr_histogram   the RTL's code in mission against the model's loop, both pass: 1 code peak to
+                without noise or jitter, then with them, 16,000 words    peak without noise in
+                                                                         both; with noise 2 in
+                                                                         both, lock code 0,
+                                                                         histograms 0.037 apart
 ==============  =======================================================  ========================
 
-``cdr_histogram`` fails its first check, which holds the code without noise or jitter to the
-plan's 3 codes (``doc/failures/logic-cdr-code-spread.rst``). It stays in the bench as a listed
-miss, and ``logic_failures`` stays in ``signoff/pending`` with it. With noise and jitter the
-RTL's code sits at 7 to 13 (0.6, 8.3, 33.5, 39.7, 15.8, 2.0 and 0.1 % of words), 0.93 codes rms.
+``dac_gain`` fails by 0.34 mV and stays in the bench as a listed miss. It passed at 1.87 mV
+with the earlier loop on the same set. We expect the cause to be the narrower code histogram
+on a steep flank of the pulse: the loop locks 0.2 UI before the eye centre, where the +3 level
+changes by about 2.7 mV a code. With the code at 0 and 1 in about 56 and 44 % of words, the
+sign-sign level loop settles near the median, close to the level at code 0, while the bench's
+target is the level at the mean phase. This has not been checked by a run yet.
+
+With noise and jitter the RTL's code sits at 63, 0 and 1 (0.2, 56.2 and 43.6 % of words),
+0.50 codes rms. On the analytic set the same bench gave ``cdr_histogram`` 1 and 2 codes peak to
+peak and ``start_codes`` 64 of 64 (runs of those two cases alone). The fault ``mm_vote_sign``
+still fails the bench (below).
 
 The bring-up of ``bring_up`` is plotted in ``doc/plots/training_trace.png`` (``make
 training-trace``, logic bench on the model, analytic parameters ``tests/cases/model``, the
-``bring_up`` case). The first 5000 words are the bias wait at its reset value of 1024 pclk
-cycles.
+``bring_up`` case, from the loop before the vote threshold). The first 5000 words are the bias
+wait at its reset value of 1024 pclk cycles.
 
 Training mode
 ~~~~~~~~~~~~~
@@ -314,7 +344,7 @@ a section of ``benches/lane/codes.toml``: trim, ctle, pi (the most frequent code
 words), and each slicer's threshold and offset from the SLICER registers. It fails if the
 logic does not reach MISSION, if the parameters hold no response at code N, or if ``--corner``
 names another corner. On ``tests/cases/model`` at code 4 it writes pi = 10, data thresholds of
--42 and 42 or 43 steps, error thresholds of 65 and 63 steps, and trims of -9 to +7 steps for
+-42 and 42 or 43 steps, error thresholds of 64 steps in both banks, and trims of -9 to +7 steps for
 the slicers' own offsets of -4.0 to +3.5 mV.
 
 Logic bench
@@ -329,14 +359,14 @@ runs the ``bring_up`` and ``offset_range`` cases, the training mode and the test
 bench's measurements (``tests/test_logic_bench.py``, ``tests/logic_measure_test.cpp``).
 
 The fault ``mm_vote_sign`` (``tests/faults/mm_vote_sign.patch``) swaps the sign of the
-Mueller-Muller vote. Applied to a copy of the project, the bench printed ``failures = 23``:
-the loop still declared lock and reached MISSION, but at a phase with half the symbols wrong.
+Mueller-Muller vote. Applied to a copy of the project with the vote threshold, the ``bring_up``
+and ``cdr_histogram`` cases on ``tests/cases/model-tt`` gave ``failures = 6`` and both failed.
+Before the threshold the whole bench printed ``failures = 23``.
 
 Not built yet
 -------------
 
 - The OpenROAD flow, and the flow's signoff rows.
 - The 32 error bits of the 1:2 are formed but not used by any block.
-- A characterised tt parameter set for the bench.
 - The lane bench does not call the training mode yet, so ``benches/lane/codes.toml`` still
   holds the hand-found codes.

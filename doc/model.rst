@@ -88,17 +88,22 @@ The model trains as the logic is planned to, using nothing but the 144 bits of e
   step.
 - CDR. The loop is ``mm_cdr``'s. On the same symbols each vote is sign(e) x (d(k-1) - d(k+1)),
   with d the data sign (the MSB), which is positive when h1 exceeds h-1, so the sampling is
-  early. The votes of both banks are summed and the code moves one step by their sign every N
-  words. The votes of word w first move the code of word w + D + 1, and the first D words of
-  each period, sampled before the last step, are not counted. The level codes take the same
-  latency.
+  early. The votes of both banks are summed, and the code moves one step by their sign once
+  the sum reaches the vote threshold either way, at most once every N words. Below the
+  threshold the code holds and the sum is kept. The votes of word w first move the code of
+  word w + D + 1, and the D words after a step, sampled before it, are not counted. For the
+  first 1024 words the threshold is 1. The level codes take the same latency.
+- Lock. The RTL's detector is run on the code: every N words the code is compared with a
+  reference, the window restarts when its peak to peak exceeds 3 codes, and lock is declared
+  after 255 periods within it.
 
-We run the RTL's D = 2 and its reset value N = 3 (``--latency`` and ``--update`` change them;
-N must lie from D + 1 to 4 and D from 0 to 3). Training starts at interpolator code 0 and error
-level code 16, acquires for 3000 words and is then observed for 8000 words (512,000 symbols).
-The loop is locked when the code spans at most 8 codes over the observation, the means of its
-two halves differ by at most one code, and each bank's level code spans at most 4 codes without
-touching 1 or 127. A run with no locked CTLE code fails and prints no figure.
+We run the RTL's D = 2, its reset value N = 3 and its vote threshold of 8 (``--latency``,
+``--update`` and ``--threshold`` change them; N must lie from D + 1 to 4 and D from 0 to 3).
+Training starts at interpolator code 0 and error level code 16, acquires for 3000 words and is
+then observed for 8000 words (512,000 symbols). The loop is locked when the detector has
+declared lock within the acquisition, the code spans at most 8 codes over the observation, the
+means of its two halves differ by at most one code, and each bank's level code spans at most 4
+codes without touching 1 or 127. A run with no locked CTLE code fails and prints no figure.
 
 Statistical eye
 ---------------
@@ -144,6 +149,7 @@ lock_offset_ui                lock point less the eye centre, the centre being t
 lock_phase_ps                 mean sampling phase in lock after the decided symbol's launch
 lock_code                     most frequent interpolator code in lock
 cdr_pp_codes, _rms_codes      peak to peak and rms of the code in lock
+cdr_threshold_votes           the vote threshold of the loop
 ctle_code                     the chosen CTLE code
 residual_isi                  sum of abs(h_m) for abs(m) >= 2 over h_0, bank A, at the lock point
 h1, hm1                       h1 and h-1 over h_0 at the lock point
@@ -214,9 +220,12 @@ The known answers:
   peak, where h-1 = h1;
 - the word packing puts every slot's symbol on the bits ``doc/interface.rst`` names, bank A on
   the odd slots and each error stream on its own bank;
-- with scripted words whose every error bit votes early, the code first moves at word 5 and
-  then every 3 words (D = 2, N = 3), the same when only the last word of each period votes, and
-  not at all when only the first two do;
+- with scripted words of eight early votes each and a threshold of 8, the code first moves at
+  word 5 and then every 3 words (D = 2, N = 3); votes only in the two words after a step do not
+  move it again; at a threshold of 16 two voting words 5 words apart move it once and one
+  alone does not; a fast start of 6 words steps twice and then holds;
+- the lock detector locks on a held code after the fast start and lock periods + 1 periods,
+  and never on a code that steps every 3 words;
 - a change of drift rate moves the phase by one word's drift, not by a step;
 - the statistical estimate matches the errors counted in 256,000 time-domain symbols at 12 mV of
   noise within 15 %;
@@ -228,43 +237,69 @@ The known answers:
 Results
 -------
 
-No corner's parameters have been written yet, because the characterisation
-(``python -m alster.characterise``) is not in this branch, so the ``model`` bench fails at
-every corner and its rows stay pending. The bench's ``MODEL_PARAMS`` names a finished
-parameter folder in place of the characterisation, but signoff refuses such a run's figures
-because it never reads ``$SIGNOFF_NETLIST``.
+The figures below are model figures on parameter sets from the schematic characterisation
+(``python -m alster.characterise``), from ``build/model/model figures --params DIR`` with the
+RTL's loop (D = 2, N = 3, vote threshold 8, 1024 words of fast start). The sets are
+``/work/params/tt`` and ``/work/params/ss_cold``, CTLE codes 3 to 6. No other corner's set was
+run. They are not committed, except the trimmed tt set ``tests/cases/model-tt``.
+
+=====================  ==============  ==============
+Figure                 tt              ss_cold
+=====================  ==============  ==============
+ctle_code              5               4
+lock_code              49              61
+cdr_pp_codes           1               3
+cdr_rms_codes          0.50            0.52
+lock_offset_ui         -0.200          +0.192
+ser_log10              -21.5           -13.1
+timing_margin_ui       0.028           0.004
+residual_isi           0.127           0.128
+sj_tolerance_ui        0.10            0.02
+symbol_errors          0 in 512,000    0 in 512,000
+CTLE codes that lock   3, 4, 5, 6      3, 4, 5, 6
+=====================  ==============  ==============
+
+Per CTLE code, log10 rate and margin were -2.1, -9.2, -21.5 and -6.4 with margin only at code
+5 (0.028 UI) at tt, and -2.7, -13.1, -10.7 and -4.9 with margin only at code 4 (0.004 UI) at
+ss_cold. The same runs with the earlier loop (the sign of each period's sum) locked only at
+codes 3 to 5 at tt (code 5: 8 codes peak to peak, lock offset -0.152 UI, log10 rate -4.9, no
+margin) and only at code 3 at ss_cold (codes 4 and 5 spanned 10 and 17 codes).
+
+At ss_cold the estimate meets ``model_ser`` (-13.1 against -12), but the margin misses
+``model_margin`` (0.004 against 0.1 UI), and the lock point is the main reason. On these pulses h1 - h-1 stays within 3 % of the main cursor over
+about 25 ps around the peak and crosses zero two or three times, so the Mueller-Muller loop has
+two stable points about 0.35 UI apart, one on each side of the eye centre. At tt code 5 the
+loop settled at code 49 (-0.200 UI) in this run, and at code 62 (+0.174 UI, margin 0.04 UI) in
+a run without the fast start. The residual ISI of 0.13 is far above the 3 % that the CTLE aims for.
 
 On the analytic test parameters (``tests/cases/model``, written by
-``tests/cases/model_params.py``, no corner), ``build/model/model figures --params
-tests/cases/model`` chooses CTLE code 4 and gives, from the model with the RTL's loop (D = 2,
-N = 3): ser_log10 = -17.3, a timing margin of 0.024 UI (0.048 early, 0.024 late), the code in
-lock over 6 codes peak to peak (0.95 rms), lock code 10, lock offset 0.012 UI,
-sj_tolerance_ui = 0.10, and no symbol error in 512,000 simulated symbols. Code 3 is
-under-equalised (log10 rate -4.6, no margin) and code 5 does not lock: with h1 negative and h-1
-zero the Mueller-Muller votes never balance, and the code walks. With the earlier loop (D = 3,
-N = 4, every word counted) the same run gave -25.4, 0.052 UI and 5 codes. The RTL's loop
-decides each step on one word of votes, so its code spreads wider and the margin at the lock
-point is smaller.
+``tests/cases/model_params.py``, no corner) the same command chooses CTLE code 4 and gives
+ser_log10 = -37.5, a timing margin of 0.084 UI (0.104 early, 0.084 late), 2 codes peak to peak
+(0.46 rms), lock code 10, lock offset 0.010 UI, sj_tolerance_ui = 0.12, and no symbol error in
+512,000 simulated symbols. The earlier loop gave -17.3, 0.024 UI, 6 codes and 0.10 UI. None of
+these reaches the 0.3 UI of sinusoidal jitter at 1 MHz. A scratch run of the loop on the
+analytic set, tracking 0.3 UI peak after 3000 words of acquisition, lagged by up to 0.30 UI
+at a threshold of 8 and by 0.53 UI with the earlier loop, with symbol errors in both.
 
 The model against the RTL
 -------------------------
 
 The logic bench's ``cdr_histogram`` case (``doc/logic.rst``) runs the RTL in Verilator and the
-model's own loop on the same parameters (``tests/cases/model``, CTLE code 4, N = 3 read from
-the RTL's CDR register), 16,000 words each after lock. Both calibrate their own offsets, and
-the model's levels start at its own value, so only the CDR is the same algorithm.
+model's own loop on the same parameters (``tests/cases/model-tt``, CTLE code 4, N, threshold
+and fast start read from the RTL's CDR register), 16,000 words each after lock. Both calibrate
+their own offsets, and the model's levels start at its own value, so only the CDR is the same
+algorithm.
 
 ===========================  ==========================  ==========================
 Condition                    RTL (logic bench)           model (training.cpp)
 ===========================  ==========================  ==========================
-no noise or jitter           lock code 9, 4 codes peak   lock code 9, 3 codes peak
-                             to peak, 0.89 rms           to peak, 0.76 rms
-1.5 mV noise, 0.01 UI        lock code 10, 6 codes peak  lock code 10, 6 codes peak
-jitter                       to peak, 0.93 rms           to peak, 0.94 rms
+no noise or jitter           lock code 0, 1 code peak    lock code 33, 1 code peak
+                             to peak, 0.50 rms           to peak, 0.46 rms
+1.5 mV noise, 0.01 UI        lock code 0, 2 codes peak   lock code 0, 2 codes peak
+jitter                       to peak, 0.50 rms           to peak, 0.51 rms
 ===========================  ==========================  ==========================
 
-With noise and jitter the histograms are 0.01 apart (total variation over the code's share of
-words): codes 7 to 13 hold 0.6, 8.3, 33.5, 39.7, 15.8, 2.0 and 0.1 % of the RTL's words and
-0.5, 8.7, 32.9, 39.4, 16.4, 2.1 and 0.1 % of the model's. The plan aims for 2 codes and allows
-3; neither loop meets that on these parameters, without noise in the RTL's case and with noise
-in both (``doc/failures/logic-cdr-code-spread.rst``). No corner's parameters have been run.
+Without noise the model's loop settled one UI (32 codes) from the RTL's, on the same phase of
+the next symbol. With noise and jitter the histograms are 0.037 apart (total variation over
+the code's share of words): codes 63, 0 and 1 hold 0.2, 56.2 and 43.6 % of the RTL's words and
+0.3, 52.5 and 47.2 % of the model's.

@@ -87,6 +87,7 @@ int figures(const Options& options)
     printed["cdr_rms_codes"] = training.code_rms;
     printed["cdr_latency_words"] = options.loop.latency_words;
     printed["cdr_update_words"] = options.loop.update_words;
+    printed["cdr_threshold_votes"] = options.loop.threshold_votes;
     printed["residual_isi"] = residual / cursors.main;
     printed["h1"] = cursors.others.count(1) ? cursors.others.at(1) / cursors.main : 0.0;
     printed["hm1"] = cursors.others.count(-1) ? cursors.others.at(-1) / cursors.main : 0.0;
@@ -159,7 +160,7 @@ int waveform(const Options& options)
 }
 
 const char* usage =
-    "usage: model figures --params DIR [--corner NAME] [--ctle N] [--latency D] [--update N] [--no-sweep]\n"
+    "usage: model figures --params DIR [--corner NAME] [--ctle N] [--latency D] [--update N] [--threshold T] [--no-sweep]\n"
     "       model waveform --params DIR --ctle N --symbols FILE --out FILE\n";
 
 Options parse(int argc, char** argv)
@@ -194,6 +195,8 @@ Options parse(int argc, char** argv)
             options.loop.latency_words = integer();
         else if (name == "--update")
             options.loop.update_words = integer();
+        else if (name == "--threshold")
+            options.loop.threshold_votes = integer();
         else if (name == "--symbols")
             options.symbols = value;
         else if (name == "--out")

@@ -149,8 +149,11 @@ TrainingLoop::TrainingLoop(Receiver& receiver, const Parameters& parameters, int
         throw TrainingError("the loop latency must be 0 to 3 words");
     if (settings_.update_words <= settings_.latency_words || settings_.update_words > 4)
         throw TrainingError("the update period must be from the latency plus one to 4 words");
+    if (settings_.threshold_votes < 1)
+        throw TrainingError("the vote threshold must be at least 1");
     level_sixteenths_.fill(16L * settings_.start_level);
     code_ = settings_.start_code;
+    reference_ = code_;
     for (int k = 0; k <= settings_.latency_words; ++k)
         pending_.emplace_back(codes_for(code_), code_);
 }
@@ -181,9 +184,9 @@ Word TrainingLoop::step()
     pending_.pop_front();
     const Word word = receiver_.next_word(applied_);
 
-    // votes on the error slicers' symbols decided at +3; the first D words of each update
-    // period were sampled before the last step and are not counted, as in mm_cdr
-    const bool fresh = period_word_ >= settings_.latency_words;
+    // votes on the error slicers' symbols decided at +3; the D words after a step were sampled
+    // before it and are not counted, as in mm_cdr
+    const bool fresh = since_step_ >= settings_.latency_words;
     std::array<long, 2> level_votes{};
     for (int bank = 0; bank < 2; ++bank) {
         for (int j = 0; j < 8; ++j) {
@@ -206,11 +209,35 @@ Word TrainingLoop::step()
     for (int bank = 0; bank < 2; ++bank)
         level_sixteenths_[bank] = std::clamp<long>(level_sixteenths_[bank] + gear * sign(level_votes[bank]), 16, 16 * 127);
 
+    // at most one step every N words, and only once the votes since the last step reach the
+    // threshold; while the code holds, its votes are kept
     ++steps_;
-    if (++period_word_ == settings_.update_words) {
+    const bool fast = steps_ <= settings_.fast_words;
+    if (++since_step_ >= settings_.update_words && std::labs(votes_) >= (fast ? 1 : settings_.threshold_votes)) {
         code_ += sign(votes_);
         votes_ = 0;
+        since_step_ = 0;
+    }
+
+    // lock detector: the code within the span peak to peak for the set number of N-word periods
+    if (fast) {
         period_word_ = 0;
+        reference_ = code_;
+    } else if (++period_word_ >= settings_.update_words) {
+        period_word_ = 0;
+        const long low = std::min(low_, code_ - reference_), high = std::max(high_, code_ - reference_);
+        if (high - low > settings_.lock_span_codes) {
+            reference_ = code_;
+            low_ = high_ = 0;
+            steady_ = 0;
+        } else {
+            low_ = low;
+            high_ = high;
+            if (steady_ >= settings_.lock_periods)
+                locked_ = true;
+            else
+                ++steady_;
+        }
     }
     pending_.emplace_back(codes_for(code_), code_);
     return word;
@@ -222,12 +249,17 @@ Training train(Receiver& receiver, const Parameters& parameters, int ctle, const
                const LoopSettings& settings)
 {
     TrainingLoop loop(receiver, parameters, ctle, offsets, settings);
-    for (int word = 0; word < settings.acquire_words; ++word)
+    long lock_word = -1;
+    for (int word = 0; word < settings.acquire_words; ++word) {
         loop.step();
+        if (lock_word < 0 && loop.locked())
+            lock_word = word;
+    }
 
     if (settings.observe_words < 2)
         throw TrainingError("the loop needs at least two words of observation");
     Training result;
+    result.lock_word = lock_word;
     Link* link = dynamic_cast<Link*>(&receiver);
     std::vector<long> codes;
     std::array<int, 2> level_low = {127, 127}, level_high = {0, 0};
@@ -271,7 +303,9 @@ Training train(Receiver& receiver, const Parameters& parameters, int ctle, const
         (k < half ? first : second) += static_cast<double>(codes[k]);
     first /= static_cast<double>(half);
     second /= static_cast<double>(codes.size() - half);
-    if (result.code_range > settings.lock_range_codes)
+    if (lock_word < 0)
+        result.failure = "the lock detector declares no lock in " + std::to_string(settings.acquire_words) + " words";
+    else if (result.code_range > settings.lock_range_codes)
         result.failure = "the interpolator code spans " + std::to_string(result.code_range) + " codes in lock, more than " +
                          std::to_string(settings.lock_range_codes);
     else if (std::fabs(second - first) > 1.0)

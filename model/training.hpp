@@ -19,7 +19,11 @@ public:
 
 struct LoopSettings {
     int latency_words = 2;  // D: votes of word w move the codes of word w + D + 1, as in mm_cdr
-    int update_words = 3;  // N: the code moves once every N words, held within D + 1 .. 4
+    int update_words = 3;  // N: the code moves at most once every N words, held within D + 1 .. 4
+    int threshold_votes = 8;  // the code moves once the counted votes sum to this or more either way
+    int fast_words = 1024;  // words after the start at a threshold of 1, with the lock detector held
+    int lock_span_codes = 3;  // peak to peak of the lock detector's window
+    int lock_periods = 255;  // N-word periods within the span before lock is declared
     int acquire_words = 3000;
     int observe_words = 8000;
     int start_code = 0;
@@ -43,6 +47,7 @@ public:
     long code() const { return applied_code_; }  // unwrapped; the lane sees it modulo 64
     const Codes& applied() const { return applied_; }
     long steps() const { return steps_; }
+    bool locked() const { return locked_; }
 
 private:
     Codes codes_for(long code) const;
@@ -56,7 +61,13 @@ private:
     long code_ = 0;
     long votes_ = 0;
     long steps_ = 0;
+    int since_step_ = 0;  // words since the code last moved
     int period_word_ = 0;
+    long reference_ = 0;
+    long low_ = 0;
+    long high_ = 0;
+    int steady_ = 0;
+    bool locked_ = false;
     std::deque<std::pair<Codes, long>> pending_;
     Codes applied_;
     long applied_code_ = 0;
@@ -65,6 +76,7 @@ private:
 struct Training {
     bool locked = false;
     std::string failure;
+    long lock_word = -1;  // word of the acquisition at which the lock detector declared lock
     Codes codes;  // at the end of the run
     std::map<long, long> code_counts;  // unwrapped code, words in the observation
     long code_range = 0;  // peak to peak

@@ -12,8 +12,10 @@ module mm_cdr (
     input  logic        enable,
     input  logic [1:0]  banks,            // bank B, bank A: error slicer at the outer level
     input  logic [2:0]  words_per_step,   // N, held within LATENCY + 1 .. 4
-    input  logic [2:0]  lock_span,
-    input  logic [7:0]  lock_decisions,
+    input  logic [5:0]  vote_threshold,   // 0 counts as 1
+    input  logic [3:0]  fast_log2,        // 2^fast_log2 words at a threshold of 1, 0 for none
+    input  logic [2:0]  lock_span,        // peak to peak, codes
+    input  logic [7:0]  lock_periods,
     input  logic        override,
     input  logic [5:0]  override_code,
 
@@ -28,9 +30,8 @@ module mm_cdr (
     // D = 2 words. A word sampled with code c reaches din one word later (the lane's
     // delivery), sits in the capture register during the next word, and its votes move the
     // code register at the end of that word, so the third word after it is the first one
-    // sampled with a code that it changed. The first D words of each period of N were
-    // sampled before the last step and are not counted, so every decision rests on the
-    // N - D words sampled since; N below D + 1 would leave it nothing fresh.
+    // sampled with a code that it changed. The D words after a step were sampled before it
+    // and are not counted.
     localparam int LATENCY = 2;
     localparam int N_MIN = LATENCY + 1;
     localparam int N_MAX = 4;
@@ -59,37 +60,61 @@ module mm_cdr (
         end
     end
 
-    // STEP EVERY N WORDS
+    // STEP ON A THRESHOLD
+    // A word carries about two votes and near lock their sum is mostly noise, so the sum is
+    // kept while the code holds and the code moves only once it reaches vote_threshold either
+    // way. Every word since the last step was sampled with the present code, so none is
+    // dropped by holding. The code moves at most once every N words.
     logic [2:0] step_words;
-    logic [2:0] word_count;
+    logic [15:0] fast_count;              // words since the start, held at 2^15
+    logic fast;
+    logic [2:0] since_step;               // words since the last step, held at N_MAX
     logic signed [8:0] sum;
     logic signed [8:0] total;
-    logic decide;
+    logic signed [8:0] threshold;
     logic fresh;
+    logic ready;
+    logic step_up;
+    logic step_down;
     logic [5:0] next_code;
 
     assign step_words = words_per_step < 3'(N_MIN) ? 3'(N_MIN)
                       : words_per_step > 3'(N_MAX) ? 3'(N_MAX) : words_per_step;
-    assign fresh = word_count >= 3'(LATENCY);
+    assign fast = fast_log2 != '0 && fast_count < 16'd1 << fast_log2;
+    assign threshold = fast || vote_threshold == '0 ? 9'sd1 : $signed({3'd0, vote_threshold});
+    assign fresh = since_step >= 3'(LATENCY);
     assign total = fresh ? sum + {{3{word_votes[5]}}, word_votes} : sum;
-    assign decide = enable && !override && word_count == step_words - 3'd1;
+    assign ready = enable && !override && since_step >= step_words - 3'd1;
+    assign step_up = ready && total >= threshold;
+    assign step_down = ready && total <= -threshold;
 
     always_comb
         if (override) next_code = override_code;
-        else if (decide && total > 0) next_code = code + 6'd1;
-        else if (decide && total < 0) next_code = code - 6'd1;
+        else if (step_up) next_code = code + 6'd1;
+        else if (step_down) next_code = code - 6'd1;
         else next_code = code;
 
+    // FAST START
+    // From the start the loop runs at a threshold of 1 for 2^fast_log2 words. Its wider walk
+    // carries it out of the weak Mueller-Muller zero crossings between symbols, where a loop
+    // at the full threshold can settle with the levels tracked there.
+    always_ff @(posedge clk250 or negedge rst_n)
+        if (!rst_n) fast_count <= '0;
+        else if (!enable || override) fast_count <= '0;
+        else if (!fast_count[15]) fast_count <= fast_count + 16'd1;
+
+    // The sum stays under the threshold once ready, and before that it takes at most the
+    // votes of N - 1 - D words, so nine bits hold it.
     always_ff @(posedge clk250 or negedge rst_n)
         if (!rst_n) begin
-            word_count <= '0;
+            since_step <= '0;
             sum <= '0;
-        end else if (!enable || override || decide) begin
-            word_count <= '0;
+        end else if (!enable || override || step_up || step_down) begin
+            since_step <= '0;
             sum <= '0;
         end else begin
-            word_count <= word_count + 3'd1;
-            if (fresh) sum <= total;
+            if (since_step != 3'(N_MAX)) since_step <= since_step + 3'd1;
+            sum <= total;
         end
 
     // INTERPOLATOR PINS
@@ -115,34 +140,58 @@ module mm_cdr (
         end
 
     // LOCK
-    // Locked once the code has stayed within lock_span of one code for lock_decisions
-    // decisions in a row; a wrap from 63 to 0 counts as one step.
+    // Every N words the code is compared with a reference, the code at which the window
+    // began. Lock is declared once the code has stayed within lock_span codes peak to peak
+    // for lock_periods periods in a row after the fast start, and a wider excursion starts the window again at
+    // the present code. Offsets are taken modulo 64, so a wrap from 63 to 0 is one step.
+    // Lock holds until the loop is stopped or overridden.
+    logic [2:0] period_word;
+    logic tick;
     logic [5:0] reference;
+    logic signed [5:0] offset;
+    logic signed [5:0] low;
+    logic signed [5:0] high;
+    logic signed [5:0] new_low;
+    logic signed [5:0] new_high;
+    logic [5:0] spread;
     logic [7:0] steady;
-    logic [5:0] distance;
-    logic [5:0] magnitude;
 
-    assign distance = next_code - reference;
-    assign magnitude = distance[5] ? -distance : distance;
+    assign tick = enable && !override && !fast && period_word >= step_words - 3'd1;
+    assign offset = $signed(next_code - reference);
+    assign new_low = offset < low ? offset : low;
+    assign new_high = offset > high ? offset : high;
+    assign spread = new_high - new_low;
 
     always_ff @(posedge clk250 or negedge rst_n)
         if (!rst_n) begin
+            period_word <= '0;
             reference <= '0;
+            low <= '0;
+            high <= '0;
             steady <= '0;
             locked <= 1'b0;
-        end else if (!enable || override) begin
+        end else if (!enable || override || fast) begin
+            period_word <= '0;
             reference <= next_code;
+            low <= '0;
+            high <= '0;
             steady <= '0;
             locked <= 1'b0;
-        end else if (decide) begin
-            if (magnitude > {3'd0, lock_span}) begin
+        end else if (tick) begin
+            period_word <= '0;
+            if (spread > {3'd0, lock_span}) begin
                 reference <= next_code;
+                low <= '0;
+                high <= '0;
                 steady <= '0;
-            end else if (steady >= lock_decisions) begin
-                locked <= 1'b1;
             end else begin
-                steady <= steady + 8'd1;
+                low <= new_low;
+                high <= new_high;
+                if (steady >= lock_periods) locked <= 1'b1;
+                else steady <= steady + 8'd1;
             end
+        end else begin
+            period_word <= period_word + 3'd1;
         end
 
 endmodule

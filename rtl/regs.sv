@@ -39,7 +39,9 @@ module regs (
     output logic [15:0]  measure_words,
     output logic [2:0]   cdr_words,
     output logic [2:0]   lock_span,
-    output logic [7:0]   lock_decisions,
+    output logic [7:0]   lock_periods,
+    output logic [5:0]   vote_threshold,
+    output logic [3:0]   fast_log2,
 
     // STATUS
     input  logic [3:0]   state,
@@ -107,8 +109,10 @@ module regs (
             track_words <= 16'd2048;
             measure_words <= 16'd2048;
             cdr_words <= 3'd3;
-            lock_span <= 3'd2;
-            lock_decisions <= 8'd64;
+            lock_span <= 3'd3;
+            lock_periods <= 8'd255;
+            vote_threshold <= 6'd8;
+            fast_log2 <= 4'd10;
         end else begin
             restart <= 1'b0;
             if (write)
@@ -146,7 +150,9 @@ module regs (
                     ADDRESS_CDR: begin
                         cdr_words <= pwdata[2:0];
                         lock_span <= pwdata[6:4];
-                        lock_decisions <= pwdata[15:8];
+                        lock_periods <= pwdata[15:8];
+                        vote_threshold <= pwdata[21:16];
+                        fast_log2 <= pwdata[27:24];
                     end
                     default:
                         if (paddr[7:5] == ADDRESS_SLICER_SET[7:5] && paddr[1:0] == 2'd0) begin
@@ -199,7 +205,9 @@ module regs (
             ADDRESS_CDR: begin
                 prdata[2:0] = cdr_words;
                 prdata[6:4] = lock_span;
-                prdata[15:8] = lock_decisions;
+                prdata[15:8] = lock_periods;
+                prdata[21:16] = vote_threshold;
+                prdata[27:24] = fast_log2;
             end
             default:
                 if (paddr[1:0] == 2'd0 && paddr[7:5] == ADDRESS_SLICER_SET[7:5]) begin

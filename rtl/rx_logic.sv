@@ -52,7 +52,9 @@ module rx_logic
     logic [55:0] offset_value;
     logic [23:0] bias_wait, step_timeout;
     logic [15:0] clock_timeout;
-    logic [7:0]  settle_words, level_init, lock_decisions;
+    logic [7:0]  settle_words, level_init, lock_periods;
+    logic [5:0]  vote_threshold;
+    logic [3:0]  fast_log2;
     logic [3:0]  average_log2;
     logic [15:0] track_words, measure_words;
     logic [2:0]  cdr_words, lock_span;
@@ -86,7 +88,8 @@ module rx_logic
         .bias_wait(bias_wait), .step_timeout(step_timeout), .clock_timeout(clock_timeout),
         .settle_words(settle_words), .average_log2(average_log2), .level_init(level_init),
         .track_words(track_words), .measure_words(measure_words),
-        .cdr_words(cdr_words), .lock_span(lock_span), .lock_decisions(lock_decisions),
+        .cdr_words(cdr_words), .lock_span(lock_span), .lock_periods(lock_periods),
+        .vote_threshold(vote_threshold), .fast_log2(fast_log2),
         .state(state), .fault_code(fault_code), .clock_alive(clock_alive),
         .locked(host_locked), .aligned(host_aligned), .position(host_position),
         .prbs_sync(host_prbs_sync), .cal_fault(host_cal_fault), .error_count(host_errors),
@@ -113,7 +116,7 @@ module rx_logic
 
     // PCLK TO WORD DOMAIN
     localparam int CONTROL_WIDTH = 3 + 4 + 4 + 3 + 5 + 6 + 8 + 64 + 8 + 56 + 8 + 4 + 16 + 16
-                                 + 8 + 3 + 3 + 8 + 1 + 1;
+                                 + 8 + 3 + 3 + 8 + 6 + 4 + 1 + 1;
 
     logic [CONTROL_WIDTH-1:0] control_host, control_word;
 
@@ -122,7 +125,7 @@ module rx_logic
         trim_override, ctle_override, cal_override, cal_value, pi_override, pi_value,
         threshold_override, threshold_value, offset_override, offset_value,
         settle_words, average_log2, track_words, measure_words, level_init,
-        cdr_words, lock_span, lock_decisions, pattern, clear_toggle
+        cdr_words, lock_span, lock_periods, vote_threshold, fast_log2, pattern, clear_toggle
     };
 
     cdc_bus #(.WIDTH(CONTROL_WIDTH)) control_crossing (
@@ -141,7 +144,9 @@ module rx_logic
     logic [7:0]  word_threshold_override, word_offset_override;
     logic [63:0] word_threshold_value;
     logic [55:0] word_offset_value;
-    logic [7:0]  word_settle_words, word_level_init, word_lock_decisions;
+    logic [7:0]  word_settle_words, word_level_init, word_lock_periods;
+    logic [5:0]  word_vote_threshold;
+    logic [3:0]  word_fast_log2;
     logic [3:0]  word_average_log2;
     logic [15:0] word_track_words, word_measure_words;
     logic [2:0]  word_cdr_words, word_lock_span;
@@ -153,7 +158,7 @@ module rx_logic
         word_pi_override, word_pi_value,
         word_threshold_override, word_threshold_value, word_offset_override, word_offset_value,
         word_settle_words, word_average_log2, word_track_words, word_measure_words,
-        word_level_init, word_cdr_words, word_lock_span, word_lock_decisions,
+        word_level_init, word_cdr_words, word_lock_span, word_lock_periods, word_vote_threshold, word_fast_log2,
         word_pattern, word_clear_toggle
     } = control_word;
 
@@ -258,7 +263,8 @@ module rx_logic
         .clk250(clk250), .rst_n(word_rst_n),
         .msb(msb), .lsb(lsb), .error_a(error_a), .error_b(error_b),
         .enable(cdr_enable), .banks(cdr_banks), .words_per_step(word_cdr_words),
-        .lock_span(word_lock_span), .lock_decisions(word_lock_decisions),
+        .vote_threshold(word_vote_threshold), .fast_log2(word_fast_log2),
+        .lock_span(word_lock_span), .lock_periods(word_lock_periods),
         .override(word_pi_override), .override_code(word_pi_value),
         .code(pi_code), .weights(pi_weights), .quadrant_i(pi_qi), .quadrant_q(pi_qq),
         .locked(cdr_locked)

@@ -450,13 +450,20 @@ private:
     std::vector<int> codes_;
 };
 
-std::vector<int> loop_codes(const std::function<bool(long)>& voting, int words)
+LoopSettings loop_settings(int threshold, int fast)
 {
-    const Parameters parameters = analytic(shaped(triangle(0.2, 1000.0, 60.0, 60.0)));
-    Scripted receiver(voting);
     LoopSettings settings;
     settings.latency_words = 2;
     settings.update_words = 3;
+    settings.threshold_votes = threshold;
+    settings.fast_words = fast;
+    return settings;
+}
+
+std::vector<int> loop_codes(const std::function<bool(long)>& voting, int words, const LoopSettings& settings)
+{
+    const Parameters parameters = analytic(shaped(triangle(0.2, 1000.0, 60.0, 60.0)));
+    Scripted receiver(voting);
     TrainingLoop loop(receiver, parameters, 0, {}, settings);
     for (int w = 0; w < words; ++w)
         loop.step();
@@ -465,15 +472,25 @@ std::vector<int> loop_codes(const std::function<bool(long)>& voting, int words)
 
 void test_loop_timing()
 {
-    // the votes of word w move the code of word w + 3, and only the last N - D = 1 word of
-    // each period counts
-    const std::vector<int> every = loop_codes([](long) { return true; }, 12);
-    const std::vector<int> expected = {0, 0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 3};
-    check(every == expected, "early votes in every word step the code from word 5 on, one step every 3 words");
-    const std::vector<int> counted = loop_codes([](long w) { return w % 3 == 2; }, 12);
-    check(counted == expected, "the last word of each period alone moves the code the same way");
-    const std::vector<int> stale = loop_codes([](long w) { return w % 3 != 2; }, 12);
-    check(stale == std::vector<int>(12, 0), "votes in the first two words of each period are not counted");
+    // eight early votes a word; the votes of word w move the code of word w + 3
+    const std::vector<int> every = loop_codes([](long) { return true; }, 12, loop_settings(8, 0));
+    check(every == std::vector<int>({0, 0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 3}),
+          "early votes in every word step the code from word 5 on, one step every 3 words");
+
+    // words 3 and 4 were sampled before the step that word 2 made, so they do not count
+    const std::vector<int> stale = loop_codes([](long w) { return w >= 2 && w <= 4; }, 12, loop_settings(8, 0));
+    check(stale == std::vector<int>({0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1}), "the D words after a step are not counted");
+
+    // with a threshold of 16, words 2 and 7 together move the code, because the sum is kept
+    // while it holds
+    const std::vector<int> kept = loop_codes([](long w) { return w == 2 || w == 7; }, 12, loop_settings(16, 0));
+    check(kept == std::vector<int>({0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1}), "the sum is kept while the code holds");
+    const std::vector<int> short_sum = loop_codes([](long w) { return w == 2; }, 12, loop_settings(16, 0));
+    check(short_sum == std::vector<int>(12, 0), "a sum under the threshold holds the code");
+
+    // a threshold of 1 for the first 6 words, then one out of reach
+    const std::vector<int> fast = loop_codes([](long) { return true; }, 12, loop_settings(64, 6));
+    check(fast == std::vector<int>({0, 0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 2}), "the fast start steps at a threshold of 1, then holds");
 
     LoopSettings settings;
     settings.update_words = 2;
@@ -482,6 +499,35 @@ void test_loop_timing()
     fails_with([&] { TrainingLoop(receiver, parameters, 0, {}, settings); }, "latency plus one", "N of D");
     settings.update_words = 5;
     fails_with([&] { TrainingLoop(receiver, parameters, 0, {}, settings); }, "latency plus one", "N of 5");
+    settings.update_words = 3;
+    settings.threshold_votes = 0;
+    fails_with([&] { TrainingLoop(receiver, parameters, 0, {}, settings); }, "at least 1", "threshold of 0");
+}
+
+void test_lock_detector()
+{
+    // a held code is locked after the fast start and lock_periods + 1 periods, a ramp never
+    const Parameters parameters = analytic(shaped(triangle(0.2, 1000.0, 60.0, 60.0)));
+    LoopSettings settings = loop_settings(8, 30);
+    settings.lock_periods = 20;
+    Scripted held([](long) { return false; });
+    TrainingLoop holding(held, parameters, 0, {}, settings);
+    int first = -1;
+    for (int w = 0; w < 200 && first < 0; ++w) {
+        holding.step();
+        if (holding.locked())
+            first = w;
+    }
+    check(first == 30 + 3 * 21 - 1, "a held code locks after 30 + 3 x 21 words, not " + std::to_string(first + 1));
+
+    Scripted ramp([](long) { return true; });
+    TrainingLoop ramping(ramp, parameters, 0, {}, settings);
+    bool locked = false;
+    for (int w = 0; w < 600; ++w) {
+        ramping.step();
+        locked = locked || ramping.locked();
+    }
+    check(!locked, "a code that steps every 3 words never locks");
 }
 
 void test_drift_continuity()
@@ -602,6 +648,7 @@ int main(int argc, char** argv)
         {"lock", test_lock},
         {"offset calibration", test_offset_calibration},
         {"loop timing", test_loop_timing},
+        {"lock detector", test_lock_detector},
         {"drift continuity", test_drift_continuity},
         {"choice", test_choice},
         {"unlocked", test_unlocked},

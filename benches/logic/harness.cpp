@@ -562,7 +562,8 @@ Histograms histograms(const alster::Parameters& parameters, Report& report, cons
     Histograms result;
     if (!reach_mission(bench, report))
         throw std::runtime_error("no MISSION, so no histogram");
-    result.update = static_cast<int>(bench.read(cdr_address) & 7U);
+    const std::uint32_t cdr = bench.read(cdr_address);
+    result.update = static_cast<int>(cdr & 7U);
     bench.on_word([&result](const LaneBench& lane) { result.rtl.add(lane.codes().pi); });
     bench.run_words(words);
 
@@ -573,6 +574,9 @@ Histograms histograms(const alster::Parameters& parameters, Report& report, cons
     alster::LoopSettings loop;
     loop.latency_words = 2;
     loop.update_words = std::clamp(result.update, loop.latency_words + 1, 4);
+    loop.threshold_votes = std::max(1, static_cast<int>((cdr >> 16) & 63U));
+    const int fast_log2 = static_cast<int>((cdr >> 24) & 15U);
+    loop.fast_words = fast_log2 ? 1 << fast_log2 : 0;
     loop.observe_words = static_cast<int>(words);
     result.training = alster::train(link, parameters, setup.ctle, offsets, loop);
     for (const auto& [code, count] : result.training.code_counts)
@@ -609,6 +613,9 @@ void cdr_histogram_case(const alster::Parameters& parameters, Report& report, co
                                  std::to_string(noisy.model.mode()) + " (model) within one code");
     const double distance = histogram_distance(noisy.rtl, noisy.model);
     report.check(distance <= 0.1, "histograms " + format("%.3f", distance) + " apart (total variation), within 0.1");
+    report.check(noisy.rtl.span() <= 3 && noisy.model.span() <= 3,
+                 "with noise and jitter " + std::to_string(noisy.rtl.span()) + " (RTL) and " +
+                     std::to_string(noisy.model.span()) + " (model) codes peak to peak, within 3");
 }
 
 const std::vector<std::pair<std::string, Case>>& cases()

@@ -1,4 +1,4 @@
-// Unit testbench of mm_cdr through capture: vote direction, N, the latency D, wrap and decode.
+// Unit testbench of mm_cdr through capture: votes, threshold, N, the latency D, lock and decode.
 `timescale 1ns / 1ps
 module mm_cdr_tb;
 
@@ -8,6 +8,8 @@ module mm_cdr_tb;
     logic         enable = 1'b0;
     logic [1:0]   banks = 2'b11;
     logic [2:0]   words_per_step = 3'd3;
+    logic [5:0]   vote_threshold = 6'd1;
+    logic [7:0]   lock_periods = 8'd16;
     logic         override = 1'b0;
     logic [5:0]   override_code = '0;
 
@@ -24,7 +26,8 @@ module mm_cdr_tb;
                    .error_a(error_a), .error_b(error_b));
     mm_cdr dut (.clk250(clk), .rst_n(rst_n), .msb(msb), .lsb(lsb), .error_a(error_a),
                 .error_b(error_b), .enable(enable), .banks(banks),
-                .words_per_step(words_per_step), .lock_span(3'd2), .lock_decisions(8'd16),
+                .words_per_step(words_per_step), .vote_threshold(vote_threshold), .fast_log2(4'd0),
+                .lock_span(3'd3), .lock_periods(lock_periods),
                 .override(override), .override_code(override_code), .code(code),
                 .weights(weights), .quadrant_i(quadrant_i), .quadrant_q(quadrant_q),
                 .locked(locked));
@@ -82,7 +85,8 @@ module mm_cdr_tb;
     int step = 0;
     int sampled_code [0:4095];
     logic [143:0] pending = '0;
-    int lane_mode = 0;       // 0 votes from `level`, 1 from a target, 2 one impulse
+    int lane_mode = 0;       // 0 votes from `level`, 1 from a target, 2 one impulse, 3 random,
+                             // 4 in turn
     int level = 0;
     logic level_bank_b = 1'b0;
     real target = 0.0;
@@ -103,7 +107,9 @@ module mm_cdr_tb;
                 if (distance < -32.0) distance += 64.0;
                 votes = distance > 0.0 ? 4 : -4;
             end
-            default: votes = step == impulse_step ? 8 : 0;
+            2: votes = step == impulse_step ? 8 : 0;
+            3: votes = $urandom % 2 ? 8 : -8;
+            default: votes = step % 2 ? 4 : -4;
         endcase
         pending = vote_word(votes, level_bank_b);
         step++;
@@ -187,10 +193,29 @@ module mm_cdr_tb;
         banks = 2'b11;
         level_bank_b = 1'b0;
 
+        // THRESHOLD
+        // three votes a word against a threshold of 8: the D words after a step are not
+        // counted and the sum is kept while the code holds, so it moves on the third counted
+        // word, every 5 words
+        vote_threshold = 6'd8;
+        step_period(3, 3'd3, 5, 1, "3 votes a word, threshold 8");
+        step_period(-3, 3'd4, 5, -1, "3 votes a word, threshold 8, N = 4");
+        step_period(8, 3'd3, 3, 1, "8 votes a word, threshold 8");
+        vote_threshold = 6'd0;
+        step_period(1, 3'd3, 3, 1, "threshold 0 taken as 1");
+
+        // votes that cancel hold the code
+        vote_threshold = 6'd8;
+        lane_mode = 4;
+        restart(6'd20);
+        repeat (60) @(posedge clk);
+        #0.5;
+        check(code == 6'd20, $sformatf("votes of +4 and -4 in turn moved the code to %0d", code));
+        lane_mode = 0;
+
         // LATENCY
-        // one word of votes at step t0; the first word sampled with the code it moved is
-        // t0 + D + 1 at the earliest, and of the N words of a period only the last N - D
-        // count, since the first D were sampled before the previous step
+        // one word of votes at step t0 while the code holds; the first word sampled with the
+        // code it moved is t0 + D + 1, whatever the word's place in the period
         words_per_step = 3'd4;
         level = 0;
         latency_min = 1000;
@@ -219,10 +244,9 @@ module mm_cdr_tb;
         end
         $display("latency_words = %0d to %0d, counted words %0d of 4", latency_min - 1,
                  latency_max - 1, moved);
-        check(latency_min - 1 == 2, $sformatf("D = %0d, stated 2", latency_min - 1));
-        check(latency_max - 1 == 3, $sformatf("longest delay %0d, expected 3",
-                                              latency_max - 1));
-        check(moved == 2, $sformatf("%0d of 4 words counted, expected N - D = 2", moved));
+        check(latency_min - 1 == 2 && latency_max - 1 == 2,
+              $sformatf("D = %0d to %0d, stated 2", latency_min - 1, latency_max - 1));
+        check(moved == 4, $sformatf("%0d of 4 words counted while the code holds", moved));
 
         // CLOSED LOOP: LIMIT CYCLE AND LOCK, AWAY FROM AND ACROSS THE WRAP
         for (int trial = 0; trial < 3; trial++) begin
@@ -248,6 +272,27 @@ module mm_cdr_tb;
             check(locked, $sformatf("target %0.1f: not locked", target));
         end
         lane_mode = 0;
+
+        // NO LOCK ON A WALKING CODE
+        // a steady ramp, then a random walk of one step every 4 words (N = 4 here)
+        lock_periods = 8'd64;
+        level = 8;
+        restart(6'd10);
+        repeat (600) @(posedge clk);
+        #0.5;
+        check(!locked, "locked on a code that ramps");
+        lane_mode = 3;
+        restart(6'd10);
+        repeat (1200) @(posedge clk);
+        #0.5;
+        check(!locked, "locked on a code that walks at random");
+        lane_mode = 0;
+        level = 0;
+        restart(6'd10);
+        repeat (65 * 4 + 8) @(posedge clk);
+        #0.5;
+        check(locked, "no lock on a code that holds");
+        lock_periods = 8'd16;
 
         // DECODE OF EVERY CODE
         enable = 1'b0;

@@ -4,7 +4,7 @@
 set -eu
 cd "$(dirname "$0")/../.."
 out=${SIGNOFF_DIR:-build/logic-bench}
-params=${LOGIC_PARAMS:-tests/cases/model}
+params=${LOGIC_PARAMS:-tests/cases/model-tt}
 mkdir -p "$out"
 
 for tool in verilator iverilog vvp make g++; do
