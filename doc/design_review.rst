@@ -205,10 +205,11 @@ they are open until the runs that cover them exist.
        1 kohm collector resistor (``doc/failures/bias-supply-order.rst``).
      - ``powerup`` with iref on from t = 0 and vcc ramped under it, held by the project row
        ``helper_current`` at ss_cold and ff_cold
-     - fixed: XQbh peaks at 1.14 and 1.18 mA and at most 0.78 mW (``powerup``, schematic,
-       ss_cold, ff_cold, vdd at 0; 1.12 and 1.14 mA with vdd at 1.14 V); during the ramp some
-       HBTs pass 1.6 V Vce for a short time (up to 2.07 V, CTLE1's input pair, ss_cold), which
-       is in ``signoff/pending`` as ``powerup_vce``
+     - fixed: the current through XQbh's collector resistor, which the standby follower
+       shares, peaks at 0.964 and 1.085 mA (``powerup``, schematic, ss_cold, ff_cold, vdd at
+       0; 0.951 and 1.065 mA with vdd at 1.14 V); during the ramp some HBTs pass 1.6 V Vce for
+       a short time (up to 1.689 V, bias XQref), which is in ``signoff/pending`` as
+       ``powerup_vce``
    * - S3
      - Bias and support HBTs (XQpi, XQbh, XQref, dmx2's ck2 pair) sit above the model's 1.6 V
        Vce at tt or ff_cold.
@@ -217,9 +218,10 @@ they are open until the runs that cover them exist.
        collector resistor on its tail, XQdac measured (``doc/failures/bias-hbt-vce.rst``).
      - ``lane`` prints the largest Vce of its 1053 HBTs from the first symbol on, held by the
        project row ``hbt_vce`` at every corner
-     - fixed: the largest Vce from the first symbol on is 1.46, 1.36, 1.36 and 1.58 V
-       (``lane``, schematic, tt, ss_hot, ss_cold, ff_cold; pi_core's XQhb, CTLE1's input pair
-       and clkbuf's XQpt at ff_cold). XQdac sits at 0.94 to 1.35 V and the ck2 pair's off device
+     - fixed: the largest Vce from the launch on is 1.45, 1.34, 1.36 and 1.58 V (``lane``,
+       schematic, tt, ss_hot, ss_cold, ff_cold; clkbuf's XQpt, except CTLE1's XQn at
+       ss_cold). With the launch moved to 12 ns XQbh reached 1.687 V at ff_cold, and a 12 kohm
+       bleed on its collector (``doc/failures/bias-reference-off.rst``) brought it under. XQdac sits at 0.94 to 1.35 V and the ck2 pair's off device
        at 0.90 to 1.02 V
    * - S4
      - The PRBS run started with qbuf's centre tap at 0.70 V against 1.5 V, so no usable clock
@@ -416,8 +418,9 @@ the state column are from the schematic, each from the run it names.
      - ``pulse`` at four corners; the behavioural lane; the lane at four corners at the
        chosen codes
      - fixed by hand: ``pulse`` chooses codes 5, 4, 4 and 5 (tt, ss_hot, ss_cold, ff_cold),
-       and the lane at those codes gives 0 symbol errors at every corner, eyes of 74.4, 76.0,
-       79.6 and 65.8 mV and 0.609, 0.578, 0.578 and 0.609 UI (``lane``); the behavioural lane
+       and the lane at those codes gives 0 symbol errors at every corner, eyes of 74.3, 75.6,
+       79.7 and 65.6 mV and 0.609, 0.563, 0.578 and 0.609 UI (``lane``, schematic, with the
+       standby bias); the behavioural lane
        gives 0 errors, 81.7 mV and 0.64 UI; the codes are found by hand until the logic
        trains them (``lane_codes``)
    * - V2
@@ -439,9 +442,9 @@ the state column are from the schematic, each from the run it names.
      - ``dacbias`` at four corners; ``lane`` prints the threshold-current error at the first
        compared symbol, its simulated length and CPU time
      - partly: a threshold current comes within 1 % 8.1 to 10.8 ns after the reference
-       (``dacbias``); the lane simulates 24.1 ns in 655, 622, 753 and 781 CPU-s (tt,
-       ss_hot, ss_cold, ff_cold), and the error slicer's threshold current is 1.58, 0.78,
-       0.27 and 1.97 % low at the first compared symbol, from a slow rise of ``vbdac``
+       (``dacbias``); the lane simulates 24.1 ns in 677, 643, 784 and 806 CPU-s (tt,
+       ss_hot, ss_cold, ff_cold), and the error slicer's threshold current is 1.18, 0.76,
+       0.54 and 0.64 % low at the first compared symbol, from a slow rise of ``vbdac``
        between 14 and 24 ns (``lane``); CI took 27.0 minutes on
        8 cores, about 90 minutes by its CPU time on 2 (README, Commands)
    * - V4

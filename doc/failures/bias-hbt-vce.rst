@@ -29,3 +29,10 @@ Fix
 - XQdac sees 0.94 to 1.35 V in the lane.
 - The lane prints the largest Vce of all its HBTs from the first symbol on, and the project
   row ``hbt_vce`` holds it to 1.6 V at every corner.
+
+With the launch moved from 30 to 12 ns, XQbh read 1.687 V at ff_cold, because the window now
+includes the end of the bias line's settling. A 12 kohm bleed from the helper's collector to
+vss (``XRcbl``, added for the reference-off state in ``bias-reference-off.rst``) takes 0.2 V
+more across its 1 kohm, and the largest Vce from the launch on is now 1.45, 1.34, 1.36 and
+1.58 V at tt, ss_hot, ss_cold and ff_cold (``lane``, schematic), clkbuf's XQpt the largest
+at ff_cold.

@@ -41,10 +41,10 @@ transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane
 |---|---|---|---|---|---|
 | prbs_typical | lane.symbol_errors | 0 | 0 in 135 PRBS7 symbols | lane, tt | met |
 | prbs | lane.symbol_errors | 0 | 0 / 0 / 0 / 0 | lane, tt / ss_hot / ss_cold / ff_cold | met at the hand-found codes; no code trained yet (lane_codes) |
-| prbs_symbols | lane.symbols_checked | at least 127 | 135 / 137 / 140 / 137 | lane, tt / ss_hot / ss_cold / ff_cold | met |
-| eye_height | lane.eye_height_mv | at least 40 mV | 76.0 / 79.6 mV | lane, ss_hot / ss_cold | met |
-| eye_width | lane.eye_width_ui | at least 0.35 UI | 0.578 / 0.578 UI | lane, ss_hot / ss_cold | met |
-| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.36 pJ/bit (222.5 mW lane, 12.9 mW 1:8s) | lane with des8_energy, tt | met |
+| prbs_symbols | lane.symbols_checked | at least 127 | 135 / 140 / 140 / 140 | lane, tt / ss_hot / ss_cold / ff_cold | met |
+| eye_height | lane.eye_height_mv | at least 40 mV | 75.6 / 79.7 mV | lane, ss_hot / ss_cold | met |
+| eye_width | lane.eye_width_ui | at least 0.35 UI | 0.563 / 0.578 UI | lane, ss_hot / ss_cold | met |
+| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.38 pJ/bit (223.2 mW lane, 12.9 mW 1:8s) | lane with des8_energy, tt | met |
 | return_loss | rl.sdd11_db | at most -10 dB | -13.7 / -12.8 / -13.1 / -14.5 dB | rl at ss_hot / ss_cold / ff_cold; tt from a scratch copy of rl | open at tt: rl's AC operating point fails there |
 | ctle_peaking_low | ctle.peaking_min_db | at most 2 dB | 1.18 / 1.02 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
 | ctle_peaking_high | ctle.peaking_max_db | at least 8 dB | 10.23 / 10.58 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
@@ -55,7 +55,7 @@ transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane
 | pi_swing | pi.swing_error_pct | at most 10 % | 4.0 / 5.6 / 1.7 / 5.8 % | pi, tt / ss_hot / ss_cold / ff_cold | met |
 | pi_boundary | pi.boundary_shift_deg | at most 1 deg | 0.015 / 0.197 / 0.016 / 0.005 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
 | gray_decode (project row) | gray.wrong_outputs | 0 | 0 at every corner | gray, four corners | met |
-| hbt_vce (project row) | lane.hbt_vce_max_v | at most 1.6 V | 1.53 / 1.35 / 1.38 / 1.69 V | lane, tt / ss_hot / ss_cold / ff_cold | open: xbias.xqbh at ff_cold from the launch at 12 ns |
+| hbt_vce (project row) | lane.hbt_vce_max_v | at most 1.6 V | 1.45 / 1.34 / 1.36 / 1.58 V | lane, tt / ss_hot / ss_cold / ff_cold | met (clkbuf XQpt at ff_cold) |
 | helper_current (project row) | powerup.bh_peak_ma | at most 2 mA | 0.964 / 1.085 mA | powerup, the larger of vdd at 0 and 1.14 V, ss_cold / ff_cold | met |
 | refoff_vce (project row) | powerup.hbt_vce_refoff_v | at most 1.6 V | 1.666 / 1.619 V | powerup, reference off, ss_cold / ff_cold | open: pi_core XQlt at the end of the ramp (ss_cold), clkbuf XQpt with the clocks running (ff_cold) |
 
@@ -118,24 +118,24 @@ Power-up).
 | Figure (lane, schematic) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | codes: CTLE / interpolator / data and error thresholds | 5 / 25 / 43, 54 | 4 / 23 / 38, 47 | 4 / 27 / 38, 47 | 5 / 23 / 42, 53 |
-| symbol errors / symbols compared | 0 / 135 | 0 / 137 | 0 / 140 | 0 / 137 |
+| symbol errors / symbols compared | 0 / 135 | 0 / 140 | 0 / 140 | 0 / 140 |
 | error streams' symbol phases (designed 5, 4) | 5, 4 | 5, 4 | 5, 4 | 5, 4 |
-| eye height at the slicer inputs (mV) | 74.4 | 76.0 | 79.6 | 65.8 |
-| eye width (UI) | 0.609 | 0.578 | 0.578 | 0.609 |
-| outer level at the slicer inputs (mV) | 129.5 | 139.3 | 150.0 | 125.7 |
-| qbuf centre tap at the launch (V) | 1.501 | 1.405 | 1.299 | 1.613 |
-| interpolator / slicer clock swing (V) | 0.339 / 0.261 | 0.316 / 0.310 | 0.336 / 0.320 | 0.315 / 0.278 |
-| vbdac at the launch (V) | 0.907 | 0.918 | 0.962 | 0.875 |
-| error slicer's threshold current at the first compared symbol (%) | -1.58 | -0.78 | -0.27 | -1.97 |
-| largest HBT Vce from the launch on (V) | 1.53 | 1.35 | 1.38 | 1.69 |
-| lane power + 1:8s (mW) | 222.5 + 12.9 | 208.4 + 11.3 | 207.9 + 11.2 | 235.1 + 14.6 |
-| energy (pJ/bit) | 7.36 | 6.86 | 6.85 | 7.80 |
-| cost (CPU-s a simulated bit) | 0.85 | 0.81 | 0.98 | 1.01 |
+| eye height at the slicer inputs (mV) | 74.3 | 75.6 | 79.7 | 65.6 |
+| eye width (UI) | 0.609 | 0.563 | 0.578 | 0.609 |
+| outer level at the slicer inputs (mV) | 129.5 | 139.3 | 150.0 | 125.8 |
+| qbuf centre tap at the launch (V) | 1.500 | 1.405 | 1.298 | 1.612 |
+| interpolator / slicer clock swing (V) | 0.314 / 0.291 | 0.319 / 0.306 | 0.327 / 0.316 | 0.306 / 0.256 |
+| vbdac at the launch (V) | 0.911 | 0.920 | 0.966 | 0.877 |
+| error slicer's threshold current at the first compared symbol (%) | -1.18 | -0.76 | -0.54 | -0.64 |
+| largest HBT Vce from the launch on (V) | 1.45 | 1.34 | 1.36 | 1.58 |
+| lane power + 1:8s (mW) | 223.2 + 12.9 | 209.3 + 11.2 | 209.0 + 11.2 | 236.5 + 14.6 |
+| energy (pJ/bit) | 7.38 | 6.89 | 6.88 | 7.85 |
+| cost (CPU-s a simulated bit) | 0.88 | 0.83 | 1.02 | 1.04 |
 
-The threshold current at the first symbol is low by up to 2 %, because vbdac still rises
+The threshold current at the first symbol is low by up to 1.2 %, because vbdac still rises
 slowly between 14 and 24 ns (lane, tt). The eye at ss_hot and ss_cold is narrower at
-CTLE code 4 (0.578 UI) than at code 5 (0.656 UI in the runs before), and taller (76.0 and
-79.6 mV against 68.3 and 74.9 mV); code 4 is the one with the least residual ISI there.
+CTLE code 4 (0.563 and 0.578 UI) than at code 5 (0.656 UI in the runs before), and taller
+(75.6 and 79.7 mV against 68.3 and 74.9 mV); code 4 is the one with the least residual ISI there.
 
 ![Eye at the slicer inputs, tt](doc/plots/lane_eye_tt.png)
 
