@@ -13,7 +13,9 @@
 * BIAS
 xbias iref vbn ibdac ibpi vcc 0 bias
 xdacbias ibdac vbdac vbcas vcc 0 dacbias
-rpi vcc ibpi 2k
+* the interpolator's reference resistor (pi_core XRref) as the load of ibpi; with a 2 kohm ideal
+* resistor there, gmin and source stepping failed at tt once bias had its diode in XQpi's collector
+xrpi vcc ibpi 0 rppd w=1u l=11.27u
 
 * FRONT END
 xpadp rxp vcc 0 pad_esd
