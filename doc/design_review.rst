@@ -445,8 +445,9 @@ the state column are from the schematic, each from the run it names.
        (``dacbias``); the lane simulates 24.1 ns in 677, 643, 784 and 806 CPU-s (tt,
        ss_hot, ss_cold, ff_cold), and the error slicer's threshold current is 1.18, 0.76,
        0.54 and 0.64 % low at the first compared symbol, from a slow rise of ``vbdac``
-       between 14 and 24 ns (``lane``); CI took 27.0 minutes on
-       8 cores, about 90 minutes by its CPU time on 2 (README, Commands)
+       between 14 and 24 ns (``lane``); CI took 27.1 minutes on
+       8 cores with nothing else running and 35.7 minutes under a load near 12, about 90
+       minutes by its CPU time on 2 (README, Commands)
    * - V4
      - ``vbdac`` was soft in operation: one slicer's code step from 64 to 127 moved another
        slicer's DAC current by 3.3 % at its peak and 0.6 % 0.9 us later.

@@ -74,15 +74,15 @@ The tests:
     make test
 
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
-corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 27.1 minutes on a clean
-sibling clone on 8 cores with an empty HOME and nothing else running (27.0 minutes in an
-earlier run with up to four other simulations in its last 10 minutes); the spec check took
-26.8 of them. Its critical path is one corner's lane
-(24.1 simulated ns, 11 to 17 minutes of wall time a corner, the four in parallel) and then the
-`powerup` bench (two decks of the whole lane at each of ss_cold and ff_cold, about 13
-minutes); the build and tests take under a minute. The runs add up to about 180 CPU-minutes
-(lane about 60, powerup about 50, rl about 24, pi about 20, demux8 about 16, ctle 5, thdac 3,
-from the run folders' times), so on 2 cores CI would take about 90 minutes. `make startup` runs the clock and dacbias benches, which time
+corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 35.7 minutes on a clean
+sibling clone on 8 cores with an empty HOME, while other simulations kept the load near 12
+(27.1 minutes in an earlier run with nothing else running and the power-up bench in two
+decks a corner). Its critical path is one corner's lane (24.1 simulated ns, 693 to 874 CPU-s a
+corner in that run, the four in parallel) and then the `powerup` bench (three decks of the
+whole lane at each of ss_cold and ff_cold, 428 to 479 CPU-s each, run at once); the build and
+tests take under a minute. The runs add up to about 180 CPU-minutes (lane about 53, powerup
+about 46, rl about 24, pi about 20, demux8 about 16, ctle 5, thdac 3), so on 2 cores CI would
+take about 90 minutes. `make startup` runs the clock and dacbias benches, which time
 the start-up of the interpolator loop and of the DAC gate lines, at the four corners.
 
 Tools
