@@ -29,6 +29,7 @@ PI_CODES = (0, 16, 32, 48)
 PULSE_LAUNCH = 2 * PERIOD
 PULSE_AFTER = pulse.AFTER
 JOIN = (10e-12, 11e-12)
+STEP_MAX = 2e-12
 
 # SAMPLING DECKS
 # Power-up from zero as in the sampling bench. The first trial waits for vbcas, which sets the
@@ -53,10 +54,8 @@ CROSSING_SLIP = 5e-12
 THRESHOLD_END = 127
 TRIM_END = 63
 SWEEP = 0.3                                     # V, differential input swept either way
-# slicer input common mode below vcc, as the CTLE2 output sets it: 1.236 vcc - 0.938
+# slicer input common mode as CTLE2 sets it, 1.236 vcc - 0.938 V (vcc - 0.348 V at 2.5 V)
 CM_GAIN = (1.236, -0.938)
-
-STEP_MAX = 2e-12
 
 
 class CharacteriseError(RuntimeError):
@@ -222,10 +221,12 @@ let phase = 0
 let tdel = 0
 
 * START-UP
+* The crossing is looked for from one and a half periods before the pause, so it lies wholly
+* within the run whatever the code's phase.
 stop when time > {first:.6e}
 tran 1p {end:.6e} 0 {step_max:.3e} uic
 set tplot = $curplot
-meas tran tc0 when v(ckp)=v(ckn) rise=1 from={first - PERIOD:.6e}
+meas tran tc0 when v(ckp)=v(ckn) rise=1 from={first - 1.5 * PERIOD:.6e}
 let ckd = v(ckp) - v(ckn)
 meas tran ckswing pp ckd from={first - PERIOD:.6e} to={first:.6e}
 meas tran tapv find v(xq.vt) at={first:.6e}
@@ -696,11 +697,14 @@ def main(argv=None):
             found = instant(trials_from(log))
             instants[code] = found["instant"]
             checks = spice.figures(log)
+            missing = [name for name in ("clock_swing_v", "tap_v") if name not in checks]
+            if missing:
+                raise CharacteriseError(f"sampling_{code} printed no {', '.join(missing)}")
             figures[f"sampling_code{code}_ps"] = 1e12 * found["instant"]
             figures[f"sampling_code{code}_spread_ps"] = 1e12 * found["spread"]
             figures[f"sampling_code{code}_drift_ps"] = 1e12 * found["drift"]
-            figures[f"sampling_code{code}_clock_swing_v"] = checks.get("clock_swing_v", math.nan)
-            figures[f"sampling_code{code}_tap_v"] = checks.get("tap_v", math.nan)
+            figures[f"sampling_code{code}_clock_swing_v"] = checks["clock_swing_v"]
+            figures[f"sampling_code{code}_tap_v"] = checks["tap_v"]
         slicer = slicer_figures(measure_slicer(folder))
         figures["slicer_offset_mv"] = 1e3 * slicer["offset"]
         figures["threshold_step_mv"] = 1e3 * slicer["threshold_step"]
