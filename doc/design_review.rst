@@ -354,7 +354,9 @@ it, added T1 to T5.
        (26 s), one corner's lane and the gray fault (7 s); the whole of ``.ci/run`` took 50.5
        minutes on a clean clone with an empty HOME on 8 cores, 50 of them the four lanes in
        parallel; with the launch at 12 ns (V3) it took 27.0 minutes, its critical path one
-       corner's lane and then ``powerup`` (README, Commands)
+       corner's lane and then ``powerup`` (README, Commands); the characterisation of one
+       corner takes 524 to 619 CPU-s in nine parallel decks (``characterise``,
+       ``doc/characterisation.rst``), and the training is not built
    * - T2
      - The clock coupling capacitors cannot be settled by waiting (79 ns through qbuf's centre
        tap).

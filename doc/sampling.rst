@@ -11,7 +11,9 @@ Bench
 -----
 
 The bench holds the clock path, the eight slicers and the first divider as the lane connects
-them (``benches/lane/rx_lane.spice``), and powers up the way the lane does:
+them (``benches/lane/rx_lane.spice``). That circuit is ``benches/include/sampling.spice``, which
+the characterisation's sampling decks share (``doc/characterisation.rst``), and the bench brings
+the supplies, the clock sources, the code pins and the step. It powers up the way the lane does:
 
 - One transient from zero supplies with ``uic``: vdd ramps from 0 to 0.5 ns, vcc from 0.5 to
   1.5 ns and the 100 uA reference (10 Mohm across it) from 1.5 to 2 ns. The solver is KLU and

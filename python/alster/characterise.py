@@ -32,9 +32,9 @@ JOIN = (10e-12, 11e-12)
 STEP_MAX = 2e-12
 
 # SAMPLING DECKS
-# Power-up from zero as in the sampling bench. The first trial waits for vbcas, which sets the
-# slicer's cascodes and so the capacitance at the preamplifier emitters: at 8 ns the instant
-# read 3 ps early at tt. The step is 5 ps, which moved the instant by 0.1 ps at tt.
+# Power-up from zero as in the sampling bench. With the first trial at 8 ns the instant read
+# 3 ps early at tt with the clock crossing in place, most likely because vbcas, the gate of the
+# slicer's DAC cascodes, was still rising. The step is 5 ps, which moved the instant by 0.1 ps.
 SAMPLING_CLOCKS = 6e-9
 SAMPLING_FIRST = 12e-9
 SAMPLING_STEP_MAX = 5e-12

@@ -73,6 +73,13 @@ The tests:
 
     make test
 
+The link model's parameters at one corner (pulse responses, sampling instants and slicer
+steps, `doc/characterisation.rst`), about 8 CPU-minutes in nine parallel decks:
+
+    signoff sim signoff/rx.toml characterise --corner tt --out build/sim/char-tt
+
+`make model-tt` trims the tt set into `tests/cases/model-tt/` for the logic bench.
+
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
 corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 27.1 minutes on a clean
 sibling clone on 8 cores with an empty HOME and nothing else running (27.0 minutes in an
