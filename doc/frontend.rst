@@ -544,7 +544,8 @@ Open points
 - ``fe`` and ``pulse`` start from zero supplies and launch at 12 ns, when ``vbdac`` is within
   1 % at tt but 2.3 % low at ss_hot. ``pulse`` costs 19 to 23 CPU-minutes a corner, against
   the 10 CPU-minutes planned for characterising and training a corner. Of each deck's 16.5
-  simulated ns, 12 come before the launch.
+  simulated ns, 12 come before the launch. The characterisation's pulse decks start from an
+  operating point instead and take 19 to 30 CPU-s a code (``doc/characterisation.rst``).
 - The slicer master and slave tails fall to 0.296 and 0.286 V Vce at ss_cold (``fe``), under
   the 0.3 V to which a tail holds its current.
 - The cursors from h2 on add up to 12 to 14 % of the main cursor at the chosen codes (written

@@ -74,7 +74,7 @@ The tests:
     make test
 
 The link model's parameters at one corner (pulse responses, sampling instants and slicer
-steps, `doc/characterisation.rst`), about 8 CPU-minutes in nine parallel decks:
+steps, `doc/characterisation.rst`), 9 to 10 CPU-minutes in nine parallel decks:
 
     signoff sim signoff/rx.toml characterise --corner tt --out build/sim/char-tt
 
