@@ -682,10 +682,10 @@ def main(argv=None):
 
         figures = {}
         out = options.out
-        out.mkdir(parents=True, exist_ok=True)
+        responses = {}
         for code in options.codes:
             axis, banks, found = measure_pulse(folder, code)
-            pulse.write_response(out / f"pulse_c{code}.txt", axis, banks["a"], banks["b"])
+            responses[code] = (axis, banks)
             figures[f"pulse_c{code}_main_mv"] = 1e3 * found["main"]
             figures[f"pulse_c{code}_main_ps"] = 1e12 * found["time"]
             figures[f"pulse_c{code}_hm1"] = found[-1]
@@ -710,6 +710,10 @@ def main(argv=None):
         figures["threshold_step_mv"] = 1e3 * slicer["threshold_step"]
         figures["trim_step_mv"] = 1e3 * slicer["trim_step"]
 
+        # nothing is written until every deck has been measured
+        out.mkdir(parents=True, exist_ok=True)
+        for code, (axis, banks) in responses.items():
+            pulse.write_response(out / f"pulse_c{code}.txt", axis, banks["a"], banks["b"])
         write_sampling(out / "sampling.txt", instants)
         write_slicers(out / "slicers.txt", slicer)
         write_corner(out / "corner.txt", {"corner": values["name"], "trim": trim, "vdd_v": values["vdd"], "vcc_v": values["vcc"]})
