@@ -83,6 +83,13 @@ The link model and its own C++ tests (both also run by `make test`):
 `build/model/model figures --params DIR` trains the model on a parameter folder and prints its
 statistical figures, which is what the `model` bench does after characterising the corner.
 
+The link model's parameters at one corner (pulse responses, sampling instants and slicer
+steps, `doc/characterisation.rst`), 9 to 10 CPU-minutes in nine parallel decks:
+
+    signoff sim signoff/rx.toml characterise --corner tt --out build/sim/char-tt
+
+`make model-tt` trims the tt set into `tests/cases/model-tt/` for the logic bench.
+
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
 corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 35.7 minutes on a clean
 sibling clone on 8 cores with an empty HOME, while other simulations kept the load near 12
