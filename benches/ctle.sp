@@ -18,6 +18,9 @@ csn snc rxn 1u
 
 * FRONT END AND SLICER LOAD
 .include $ROOT/benches/include/frontend.spice
+* the interpolator's reference resistor (pi_core XRref) as the load of ibpi; with a 2 kohm ideal
+* resistor there, no operating point converged at tt
+xrpi vcc ibpi 0 rppd w=1u l=11.27u
 * Every slicer at threshold code 0. With the lane's codes no operating point of this deck
 * converges at tt, ss_hot or ss_cold, and ngspice's transient operating point, which does
 * reach the state, leaves the ac and noise runs after it wrong (-32.7 dB at 10 MHz where

@@ -16,6 +16,7 @@ rref vcc iref 10meg
 * FRONT END AND SLICER LOAD
 * termination at code 5, the code rl finds at tt
 .include $ROOT/benches/include/frontend.spice
+rpi vcc ibpi 2k                                 ; stands in for the interpolator
 vt0 t0 vdd 0
 vt1 t1 0 0
 vt2 t2 vdd 0

@@ -44,6 +44,7 @@ vt3 t3 s3 dc 0
 
 * FRONT END AND SLICER LOAD
 .include $ROOT/benches/include/frontend.spice
+rpi vcc ibpi 2k                                 ; stands in for the interpolator
 * Every slicer at threshold code 0, as in ctle, for the operating points of the AC runs
 vthv thv 0 0
 vcal cal 0 0

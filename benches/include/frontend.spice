@@ -13,9 +13,8 @@
 * BIAS
 xbias iref vbn ibdac ibpi vcc 0 bias
 xdacbias ibdac vbdac vbcas vcc 0 dacbias
-* the interpolator's reference resistor (pi_core XRref) as the load of ibpi; with a 2 kohm ideal
-* resistor there, gmin and source stepping failed at tt once bias had its diode in XQpi's collector
-xrpi vcc ibpi 0 rppd w=1u l=11.27u
+* The including deck loads ibpi, the interpolator's reference current, because the decks'
+* operating points converge with different stand-ins (doc/failures/frontend-op-ibpi-load.rst).
 
 * FRONT END
 xpadp rxp vcc 0 pad_esd

@@ -30,8 +30,17 @@ resistor ``XRref``, 3 kohm of rppd to vcc.
 Fix
 ---
 
-``benches/include/frontend.spice`` loads ``ibpi`` with the same rppd as ``XRref``. The whole
-tt deck then converges without a nodeset. ctle gives the same figures at every corner as
+``ctle`` loads ``ibpi`` with the same rppd as ``XRref``, and the whole tt deck then converges
+without a nodeset. ctle gives the same figures at every corner as
 before the bias change: peaking 0.99, 1.18, 1.02 and 0.98 dB at code 0 and 9.25, 10.23, 10.58
 and 8.17 dB at code 7, noise 0.83, 0.92, 0.83 and 0.77 mV (tt, ss_hot, ss_cold, ff_cold;
 ``ctle``, schematic).
+
+The same rppd in the shared include made the characterisation's pulse decks fail their
+operating point at ss_hot (codes 4 and 5, KLU), where the 2 kohm had converged at every corner
+and code. A nodeset on the diode's nodes, the default solver, a nodeset on ``ibpi`` too, and
+an ideal 3 kohm each failed at some code (hand-run copies of the decks at ss_hot and tt). So
+the include leaves ``ibpi`` to the deck: ``ctle`` takes the rppd, and ``fe``, ``rl``, ``pulse``
+and the characterisation keep the 2 kohm, with which each of them was run at every corner.
+The operating points of these decks have little margin either way, and the cause in the
+circuit (a diode on a node that only resistors feed) is not otherwise traced.

@@ -126,6 +126,7 @@ def pulse_deck(values, code, trim, launch=PULSE_LAUNCH, after=PULSE_AFTER, step_
         ".include cells.spice",
         pulse.expand(pulse.LINK),
         pulse.expand(pulse.FRONTEND),
+        "rpi vcc ibpi 2k",
         "* SUPPLIES AND BIAS",
         f"vdd vdd 0 {vdd}",
         f"vcc vcc 0 {vcc}",

@@ -82,6 +82,7 @@ def deck(corner, code, trim, launch, stop, step_max=STEP_MAX):
         ".include cells.spice",
         expand(LINK),
         expand(FRONTEND),
+        "rpi vcc ibpi 2k",
         "* SUPPLIES AND BIAS",
         "* vdd, then vcc, then the reference, as in the lane",
         f"vdd vdd 0 pwl(0 0 0.5n {vdd})",

@@ -4,9 +4,10 @@ alster-lane
 alster-lane is the receiver slice of a 32 Gb/s accelerator-to-accelerator link: a 16 GBd PAM4
 lane in IHP SG13G2, from the pad to sixteen data and two error streams at 2 Gb/s and on to a
 256-bit word at 125 MHz. It is built as product IP: hand-sized HBT current-mode circuits for the
-data and clock path, CMOS 1:8 deserialisers, a C++ link model of channel and receiver
-(`doc/model.rst`), and (still to come) the calibration and CDR logic, an IBIS file and an AMI
-library checked against the transistors.
+data and clock path, CMOS 1:8 deserialisers, the calibration, CDR and register logic in
+SystemVerilog (`doc/logic.rst`), a C++ link model of channel and receiver (`doc/model.rst`)
+that closes the logic's loops in Verilator, and (still to come) an IBIS file and an AMI library
+checked against the transistors.
 
 Block diagram
 -------------
@@ -31,9 +32,10 @@ ports and timing that the blocks share.
 Results
 -------
 
-Every figure below comes from the schematic with estimated wire loads; nothing is extracted
-from a layout yet, and no figure comes from the model, which has no corner's parameters until
-the characterisation lands (`doc/model.rst`, Results). The run is named as
+Every transistor figure below comes from the schematic with estimated wire loads; nothing is
+extracted from a layout yet. The model rows come from the C++ model on parameters that the
+characterisation takes from the schematic at the same corner, and the logic rows from the
+RTL in Verilator around the model on the characterised tt set. The run is named as
 `bench` at its corner; `signoff run signoff/rx.toml` repeats all rows of the specification.
 The lane figures come from `signoff sim signoff/rx.toml lane --corner C` on the whole
 transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane/codes.toml`
@@ -90,6 +92,13 @@ steps, `doc/characterisation.rst`), 9 to 10 CPU-minutes in nine parallel decks:
 
 `make model-tt` trims the tt set into `tests/cases/model-tt/` for the logic bench.
 
+The logic: `make synth` (Yosys, every module, no latch), `make rtl-test` (the unit
+testbenches), `make logic-reset` (the Icarus reset test) and, around the model,
+
+    signoff sim signoff/rx.toml logic --corner tt --out build/sim/logic
+
+which runs the Verilator bench's ten cases on `tests/cases/model-tt/` (`doc/logic.rst`).
+
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
 corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 35.7 minutes on a clean
 sibling clone on 8 cores with an empty HOME, while other simulations kept the load near 12
@@ -106,7 +115,8 @@ Tools
 -----
 
 The project needs ngspice 45 with the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, Python 3 with
-`venv`, GNU make, g++ with C++17 for the link model, and `signoff`, the sign-off tool of this
+`venv`, GNU make, g++ with C++17 for the link model, Verilator 5 and Icarus Verilog for the
+logic benches, Yosys with read_slang built in for the logic's synthesis check, and `signoff`, the sign-off tool of this
 workplace. `signoff` judges the rows of `signoff/rx.limits.toml`, the specification's locked
 limits; only a run that ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN`
 has all its failures on the pending list. `.ci/run` installs what is missing, runs the tests and
@@ -196,6 +206,9 @@ Layout of the repository
 | `benches/` | ngspice decks, one a block, and the lane bench in `benches/lane/` |
 | `benches/models/` | the bench-side channel and transmitter |
 | `model/` | the C++ link model: parameter reader, time-domain receiver, training, statistical eye |
+| `rtl/` | the receiver logic in SystemVerilog, one module a file |
+| `benches/logic/` | the Verilator logic bench around the model, the Icarus reset test and the RTL unit benches |
+| `flow/` | the logic's Yosys synthesis check |
 | `benches/include/` | the front end, slicer load and link that the front-end benches share |
 | `python/alster/` | stimulus, channel check, the measurements of the lane, power-up and pulse benches, and the model's eye on given symbols |
 | `tests/` | tests of the measurement code and of the model; `tests/cases/` holds their inputs |
