@@ -82,8 +82,9 @@ First review
      - model_ser, model_margin
      - The CTLE target is the statistical eye, with residual ISI beyond one UI near 3 %.
      - model bench at both ss corners
-     - open: the ``model`` bench prints ser_log10, timing_margin_ui and residual_isi
-       (``doc/model.rst``), but no corner's parameters exist until the characterisation is in
+     - open: residual ISI 0.132 and 0.128 of the main cursor at ss_hot and ss_cold against
+       the 3 % aim; ser_log10 -19.26 and -13.09 meet model_ser, but the margin does not
+       (``model``, on the characterisation of the schematic at each corner, CTLE code 4)
    * - R7
      - DAC gain mismatch between slicers and quantisation push the worst threshold error to
        12 mV against 10.
@@ -103,8 +104,9 @@ First review
        reaches MISSION after 13,994 words, inside a 20,000 pclk cycle lock time-out, with no
        error in 8000 words. The model now runs the RTL's loop (D = 2, N = 3). On the analytic
        parameters both span 6 codes in lock with noise and jitter, and the RTL 4 without
-       (``cdr_histogram``, a listed miss, ``doc/failures/logic-cdr-code-spread.rst``); no
-       corner run yet
+       (``doc/failures/logic-cdr-code-spread.rst``). With the vote threshold of 8 the
+       code spans 4 and 3 codes in lock at ss_hot and ss_cold (``model``, characterised
+       parameters), and 1 and 2 codes without and with noise in ``cdr_histogram``
    * - R9
      - The aligner acts on an interpolator wrap, where nothing slipped.
      - PRBS in the logic bench
@@ -413,8 +415,9 @@ it, added T1 to T5.
      - model_margin
      - Statistical-eye target 0.18 UI a side, limit cycle of 2 steps, margin at the lock point.
      - the model bench at both ss corners
-     - open: the ``model`` bench prints the lock point, the code's peak to peak and the margin at
-       the lock point (``doc/model.rst``); no corner's parameters yet
+     - open: the loop locks 0.144 and 0.192 UI from the statistical eye's centre, and the margin
+       at the lock point is 0.028 and 0.004 UI at ss_hot and ss_cold (``model``, characterised
+       parameters; ``rx:spec:model_margin``)
 
 Review of the lane at typical
 -----------------------------

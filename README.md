@@ -62,6 +62,12 @@ transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane
 | hbt_vce (project row) | lane.hbt_vce_max_v | at most 1.6 V | 1.45 / 1.34 / 1.36 / 1.58 V | lane, tt / ss_hot / ss_cold / ff_cold | met (clkbuf XQpt at ff_cold) |
 | helper_current (project row) | powerup.bh_peak_ma | at most 2 mA | 0.964 / 1.085 mA | powerup, the larger of vdd at 0 and 1.14 V, ss_cold / ff_cold | met |
 | refoff_vce (project row) | powerup.hbt_vce_refoff_v | at most 1.6 V | 1.666 / 1.619 V | powerup, reference off, ss_cold / ff_cold | open: pi_core XQlt at the end of the ramp (ss_cold), clkbuf XQpt with the clocks running (ff_cold) |
+| model_ser | model.ser_log10 | at most -12 | -19.26 / -13.09 | model, ss_hot / ss_cold, characterised parameters | met (estimate with 1.5 mV rms noise and 0.01 UI rms jitter) |
+| model_margin | model.timing_margin_ui | at least 0.1 UI | 0.028 / 0.004 UI | model, ss_hot / ss_cold | open: lock point 0.14 and 0.19 UI from the eye centre, residual ISI 0.13 |
+| model_jitter, model_noise | model.jitter_rms_ui, model.noise_rms_mv | at least 0.01 UI, 1.5 mV | 0.01 UI, 1.5 mV | model, ss_hot / ss_cold | met |
+| sj_tolerance (stretch) | model.sj_tolerance_ui | at least 0.3 UI | 0.06 / 0.02 UI | model, ss_hot / ss_cold | not met, gates nothing |
+| logic_failures | logic.failures | 0 | 1 (dac_gain: b3 2.34 mV against 2 mV) | logic, on the characterised tt set | open |
+| logic_cases, logic_reset | logic.cases, logic.unknown_outputs | at least 6, 0 | 10 cases, 0 unknown of 442 output bits | logic and its Icarus reset test | met |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and
 every row, cell and fault of the specification that is not built.
