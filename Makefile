@@ -114,7 +114,8 @@ plots: venv
 training-trace: venv logic-harness
 	$(VENV)/bin/pip install -q -r requirements-plots.txt
 	$(LOGIC_BUILD)/harness cases --params $(LOGIC_PARAMS) --only bring_up --trace $(LOGIC_BUILD)/trace.txt
-	$(RUN) -m alster.plot_training $(LOGIC_BUILD)/trace.txt doc/plots/training_trace.png
+	$(RUN) -m alster.plot_training $(LOGIC_BUILD)/trace.txt doc/plots/training_trace.png \
+	    --run "bring_up case of the logic bench, $(LOGIC_PARAMS)"
 
 # the transistor lane's eye at the slicer inputs, from its own run at tt; LANE_RUN may name
 # the folder of a finished `signoff sim ... lane --corner tt --out` run

@@ -330,8 +330,9 @@ peak and ``start_codes`` 64 of 64 (runs of those two cases alone). The fault ``m
 still fails the bench (below).
 
 The bring-up of ``bring_up`` is plotted in ``doc/plots/training_trace.png`` (``make
-training-trace``, logic bench on the model, analytic parameters ``tests/cases/model``, the
-``bring_up`` case, from the loop before the vote threshold). The first 5000 words are the bias
+training-trace``, logic bench on the model, the characterised tt set ``tests/cases/model-tt``,
+the ``bring_up`` case, with the vote-threshold loop). The interpolator code locks near code 0,
+so its dither crosses the wrap to 63. The first 5000 words are the bias
 wait at its reset value of 1024 pclk cycles.
 
 Training mode

@@ -75,7 +75,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="plot_training")
     parser.add_argument("trace", type=Path, help="the harness's trace (cases --only bring_up --trace FILE)")
     parser.add_argument("output", type=Path)
-    parser.add_argument("--run", default="bring_up case of the logic bench, tests/cases/model")
+    parser.add_argument("--run", required=True, help="the run named in the title")
     options = parser.parse_args(argv)
     try:
         plot(read_trace(options.trace), options.run, options.output)
