@@ -140,4 +140,4 @@ def test_trace_reader_refuses_garbled_input(tmp_path, text):
 def test_trace_reader_refuses_a_missing_file(tmp_path):
     with pytest.raises(plot_training.TraceError):
         plot_training.read_trace(tmp_path / "none.txt")
-    assert plot_training.main([str(tmp_path / "none.txt"), str(tmp_path / "out.png")]) == 1
+    assert plot_training.main([str(tmp_path / "none.txt"), str(tmp_path / "out.png"), "--run", "test"]) == 1
