@@ -106,15 +106,16 @@ testbenches), `make logic-reset` (the Icarus reset test) and, around the model,
 which runs the Verilator bench's ten cases on `tests/cases/model-tt/` (`doc/logic.rst`).
 
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
-corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 35.7 minutes on a clean
-sibling clone on 8 cores with an empty HOME, while other simulations kept the load near 12
-(27.1 minutes in an earlier run with nothing else running and the power-up bench in two
-decks a corner). Its critical path is one corner's lane (24.1 simulated ns, 693 to 874 CPU-s a
-corner in that run, the four in parallel) and then the `powerup` bench (three decks of the
-whole lane at each of ss_cold and ff_cold, 428 to 479 CPU-s each, run at once); the build and
-tests take under a minute. The runs add up to about 180 CPU-minutes (lane about 53, powerup
-about 46, rl about 24, pi about 20, demux8 about 16, ctle 5, thdac 3), so on 2 cores CI would
-take about 90 minutes. `make startup` runs the clock and dacbias benches, which time
+corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 28.3 minutes on a clean
+sibling clone on 8 cores with an empty HOME and nothing else running, with the logic and model
+benches and both faults. Its critical path is one corner's lane (24.1 simulated ns, 640 to 800
+CPU-s a corner, the four in parallel) and then the `powerup` bench (three decks of the whole
+lane at each of ss_cold and ff_cold, 382 to 428 CPU-s each, run at once). The `model` bench
+at ss_hot and ss_cold (556 and 635 CPU-s of characterisation in nine parallel decks, then 6 to
+7 CPU-s of model) and the `logic` bench run beside the lanes, and the build and tests take
+about 2 minutes. The runs add up to about 200 CPU-minutes (lane about 48, powerup about 40, rl
+about 24, model about 20, pi about 20, demux8 about 16, ctle 5, thdac 3, logic and the faults
+about 4), so on 2 cores CI would take about 100 minutes. `make startup` runs the clock and dacbias benches, which time
 the start-up of the interpolator loop and of the DAC gate lines, at the four corners.
 
 Tools
