@@ -560,8 +560,8 @@ void test_drift_continuity()
 void test_choice()
 {
     // the better equalised code wins in both orders
-    const Pulse good = shaped(triangle(0.2, 1000.0, 63.0, 63.0));
-    const Pulse poor = shaped(triangle(0.2, 1000.0, 65.0, 65.0));
+    const Pulse good = shaped(triangle(0.2, 1000.0, 66.0, 66.0));
+    const Pulse poor = shaped(triangle(0.2, 1000.0, 69.0, 69.0));
     for (int order = 0; order < 2; ++order) {
         Parameters parameters = analytic(good);
         parameters.pulses[3] = order ? good : poor;

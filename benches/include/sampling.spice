@@ -38,9 +38,9 @@ rbp srcbp sbp 140
 rbn srcbn sbn 140
 
 * SLICERS
-* Bank A's middle data slicer at threshold code 0 is measured. The others sit at the lane's
-* tt thresholds (benches/lane/codes.toml: -38, 0, +38 and +57 steps), and bank B takes the
-* clock pair swapped.
+* Bank A's middle data slicer at threshold code 0 is measured. The others sit at -38, 0, +38
+* and +57 steps, the lane's tt thresholds when the table was first taken (benches/lane/codes.toml
+* now holds -43, 0, +43 and +54), and bank B takes the clock pair swapped.
 xa1 inp inn ckp ckn a1p a1n 0 vdd vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
 xs inp inn ckp ckn sp sn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
 xa3 inp inn ckp ckn a3p a3n 0 vdd vdd 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vbn vbdac vbcas vcc 0 slicer
