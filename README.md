@@ -106,7 +106,7 @@ testbenches), `make logic-reset` (the Icarus reset test) and, around the model,
 which runs the Verilator bench's ten cases on `tests/cases/model-tt/` (`doc/logic.rst`).
 
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
-corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 28.3 minutes on a clean
+corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 28.3 and 28.8 minutes in two runs on a clean
 sibling clone on 8 cores with an empty HOME and nothing else running, with the logic and model
 benches and both faults. Its critical path is one corner's lane (24.1 simulated ns, 640 to 800
 CPU-s a corner, the four in parallel) and then the `powerup` bench (three decks of the whole
