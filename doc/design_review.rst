@@ -508,3 +508,25 @@ the state column are from the schematic, each from the run it names.
      - ``channel`` prints the loss alone and with the dies; the lane at four corners on it
      - fixed: 6.998 dB alone and 7.671 dB with both dies at 8 GHz (``channel``, model); the
        lane runs on the 177 mm board at every corner (figures under V1)
+
+Faults found in the landed logic and front end
+----------------------------------------------
+
+Faults found after these reviews in the landed design. Each has its note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - W1
+     - rx_logic drove each slicer's sign pin high for a negative code, against the slicer.
+     - prbs, slicer_threshold
+     - The pin is high for a positive code (``doc/failures/logic-slicer-sign-pins.rst``).
+     - ``logic``, ``slicer_override`` and ``bring_up``
+     - fixed

@@ -38,7 +38,8 @@ Codes to the lane
 -----------------
 
 All codes are static while the lane runs and change only on the word clock. Signed codes are
-sent as a sign bit and a magnitude, and a code of 0 turns every unit off whatever its sign.
+sent as a magnitude and a sign pin, which is high for a positive code and low for a negative
+one. A code of 0 turns every unit off and is sent with its sign low.
 
 =============  =====  ===========  =========================  ================================
 Code           Bits   Range        Lane pins                  Effect

@@ -104,7 +104,8 @@ Register map
 ------------
 
 The APB block has no wait states (``pready`` is tied high) and decodes ``paddr[7:0]``. Codes
-are two's complement in the registers and sign-magnitude on the lane pins.
+are two's complement in the registers and sign-magnitude on the lane pins, where a sign pin is
+high for a positive code (``doc/interface.rst``).
 
 =======  ==============  ====  =====================================================  ==========
 Address  Name            Type  Fields                                                 Reset
@@ -269,62 +270,65 @@ Results
 ~~~~~~~
 
 From ``SIGNOFF_DIR=build/logic-bench sh benches/logic/run.sh`` (logic bench on the model,
-characterised tt set ``tests/cases/model-tt``): 10 cases, 1 failure, 0 unknown outputs after
+characterised tt set ``tests/cases/model-tt``): 11 cases, 1 failure, 0 unknown outputs after
 reset.
 
-==============  =======================================================  ========================
-Case            What it does                                             Result
-==============  =======================================================  ========================
-bring_up        reset to MISSION with the reset values, then 20,000      pass: MISSION after
-                words of PRBS7                                           20,144 words, 0 errors
-                                                                         in 2,560,000 bits,
-                                                                         worst threshold 2.6 mV
-offset_range    a2 at +40 mV and be at -36 mV, beyond the 31.5 mV trim   pass: fault 5 after 993
-                                                                         words, mask 0x82, trims
-                                                                         +63 and -63
-offset_search   a1 +12 and a3 -9 mV, b1 -14 and b3 +0.6 mV, the others   pass: every trim within
-                between -20 and +7 mV, with noise                        0.96 steps of the true
-                                                                         offset, 0 errors
-dac_gain        a1 0.95, a3 1.05 against ae 1.0; b1 1.025, b3 and be     listed miss: worst
-                0.975                                                    threshold 2.34 mV (b3,
-                                                                         be 2.10) against 2 mV
-latency         D = 3 by a second delivery register, N = 4 over APB      pass: MISSION after
-                                                                         15,531 words, 0 errors
-                                                                         in 8000 words, 3 codes
-                                                                         peak to peak
-drift           after MISSION the data drift 2.5 UI one way, 5 UI back   pass: 160 codes (5.0 UI)
-                and 2.5 UI again at 2.5e-4 UI a word                     followed, 13 wraps each
-                                                                         way through 63 and 0,
-                                                                         position held, 0 errors
-                                                                         in 42,000 words
-start_codes     the loop started from each of the 64 codes by the PI     pass: 64 of 64 reach
-                override                                                 MISSION, worst
-                                                                         threshold 3.4 mV, 0
-                                                                         errors in 1000 words
-                                                                         each
-gain_drift      the front-end gain falls by 17 % over 20,400 words in    pass: ae 67 to 56, a3
-                mission                                                  45 to 37 codes, worst
-                                                                         threshold 1.9 mV,
-                                                                         0 errors
-word_clock      clk250 held from reset, reset values                     pass: fault 1, clock
-                                                                         dead over APB after
-                                                                         1,049,734 of at most
-                                                                         1,051,648 pclk cycles
-cdr_histogram   the RTL's code in mission against the model's loop, both pass: 1 code peak to
-                without noise or jitter, then with them, 16,000 words    peak without noise in
-                                                                         both; with noise 2 in
-                                                                         both, lock code 0,
-                                                                         histograms 0.037 apart
-==============  =======================================================  ========================
+===============  =======================================================  ========================
+Case             What it does                                             Result
+===============  =======================================================  ========================
+bring_up         reset to MISSION with the reset values, then 20,000      pass: MISSION after
+                 words of PRBS7                                           20,144 words, 0 errors
+                                                                          in 2,560,000 bits,
+                                                                          worst threshold 2.6 mV
+offset_range     a2 at +40 mV and be at -36 mV, beyond the 31.5 mV trim   pass: fault 5 after 993
+                                                                          words, mask 0x82, trims
+                                                                          +63 and -63
+offset_search    a1 +12 and a3 -9 mV, b1 -14 and b3 +0.6 mV, the others   pass: every trim within
+                 between -20 and +7 mV, with noise                        0.96 steps of the true
+                                                                          offset, 0 errors
+dac_gain         a1 0.95, a3 1.05 against ae 1.0; b1 1.025, b3 and be     listed miss: worst
+                 0.975                                                    threshold 2.30 mV (b3,
+                                                                          be 2.04) against 2 mV
+latency          D = 3 by a second delivery register, N = 4 over APB      pass: MISSION after
+                                                                          15,531 words, 0 errors
+                                                                          in 8000 words, 3 codes
+                                                                          peak to peak
+drift            after MISSION the data drift 2.5 UI one way, 5 UI back   pass: 160 codes (5.0 UI)
+                 and 2.5 UI again at 2.5e-4 UI a word                     followed, 16 wraps each
+                                                                          way through 63 and 0,
+                                                                          position held, 0 errors
+                                                                          in 42,000 words
+start_codes      the loop started from each of the 64 codes by the PI     pass: 64 of 64 reach
+                 override                                                 MISSION, worst
+                                                                          threshold 3.4 mV, 0
+                                                                          errors in 1000 words
+                                                                          each
+gain_drift       the front-end gain falls by 17 % over 20,400 words in    pass: ae 67 to 56, a3
+                 mission                                                  45 to 37 codes, worst
+                                                                          threshold 1.9 mV,
+                                                                          0 errors
+word_clock       clk250 held from reset, reset values                     pass: fault 1, clock
+                                                                          dead over APB after
+                                                                          1,049,734 of at most
+                                                                          1,051,648 pclk cycles
+cdr_histogram    the RTL's code in mission against the model's loop, both pass: 1 code peak to
+                 without noise or jitter, then with them, 16,000 words    peak without noise in
+                                                                          both; with noise 2 in
+                                                                          both, lock code 0,
+                                                                          histograms 0.041 apart
+slicer_override  threshold and offset overrides of +43 and +10 on a1 and   pass: +89.95 and
+                 -43 and -10 on b1 with the sequencer stopped, read from  -90.18 mV, as the
+                 the sign and magnitude pins as the slicer reads them     codes give
+===============  =======================================================  ========================
 
-``dac_gain`` fails by 0.34 mV and stays in the bench as a listed miss. It passed at 1.87 mV
+``dac_gain`` fails by 0.30 mV and stays in the bench as a listed miss. It passed at 1.87 mV
 with the earlier loop on the same set. We expect the cause to be the narrower code histogram
 on a steep flank of the pulse: the loop locks 0.2 UI before the eye centre, where the +3 level
 changes by about 2.7 mV a code. With the code at 0 and 1 in about 56 and 44 % of words, the
 sign-sign level loop settles near the median, close to the level at code 0, while the bench's
 target is the level at the mean phase. This has not been checked by a run yet.
 
-With noise and jitter the RTL's code sits at 63, 0 and 1 (0.2, 56.2 and 43.6 % of words),
+With noise and jitter the RTL's code sits at 63, 0 and 1 (0.2, 55.8 and 44.0 % of words),
 0.50 codes rms. On the analytic set the same bench gave ``cdr_histogram`` 1 and 2 codes peak to
 peak and ``start_codes`` 64 of 64 (runs of those two cases alone). The fault ``mm_vote_sign``
 still fails the bench (below).
@@ -360,9 +364,8 @@ runs the ``bring_up`` and ``offset_range`` cases, the training mode and the test
 bench's measurements (``tests/test_logic_bench.py``, ``tests/logic_measure_test.cpp``).
 
 The fault ``mm_vote_sign`` (``tests/faults/mm_vote_sign.patch``) swaps the sign of the
-Mueller-Muller vote. Applied to a copy of the project with the vote threshold, the ``bring_up``
-and ``cdr_histogram`` cases on ``tests/cases/model-tt`` gave ``failures = 6`` and both failed.
-Before the threshold the whole bench printed ``failures = 23``.
+Mueller-Muller vote. Applied to a copy of the project, the whole bench on
+``tests/cases/model-tt`` printed ``failures = 21`` in 8 of the 11 cases, against 1 without it.
 
 Not built yet
 -------------

@@ -14,8 +14,8 @@ struct Codes {
     bool cal = false;
     int ctle = 0;
     int pi = 0;
-    std::array<int, slicers> threshold{};
-    std::array<int, slicers> offset{};
+    std::array<int, slicers> threshold{};  // signed, a positive code raises the threshold
+    std::array<int, slicers> offset{};     // signed trim, the same way
 };
 
 // Byte s holds q0 (bit 0, oldest) to q7 (bit 7) of stream s.

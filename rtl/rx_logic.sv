@@ -280,16 +280,21 @@ module rx_logic
             ctle <= word_ctle_override ? word_ctle : loaded ? loaded_ctle : 3'd0;
         end
 
-    // a code of 0 is sent with its sign low
+    // A high sign pin makes the slicer sink its DAC current from inn, which raises the
+    // threshold, so the pin is high for a positive code and low for 0.
     function automatic logic [6:0] magnitude(input logic signed [7:0] value);
         return value < 0 ? 7'(-value) : value[6:0];
     endfunction
 
+    function automatic logic positive(input logic signed [7:0] value);
+        return value > 0;
+    endfunction
+
     always_comb
         for (int k = 0; k < 8; k++) begin
-            threshold_sign[k] = threshold_code[8 * k + 7];
+            threshold_sign[k] = positive(threshold_code[8 * k +: 8]);
             threshold_magnitude[7 * k +: 7] = magnitude(threshold_code[8 * k +: 8]);
-            offset_sign[k] = offset_code[7 * k + 6];
+            offset_sign[k] = positive({offset_code[7 * k + 6], offset_code[7 * k +: 7]});
             offset_magnitude[6 * k +: 6] = 6'(magnitude({offset_code[7 * k + 6],
                                                          offset_code[7 * k +: 7]}));
         end

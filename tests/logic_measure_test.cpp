@@ -46,7 +46,8 @@ void fails(const std::function<void()>& action, const std::string& what)
 
 void test_pins()
 {
-    check(signed_code(true, 5) == -5 && signed_code(false, 5) == 5 && signed_code(true, 0) == 0, "sign and magnitude");
+    check(signed_code(true, 5) == 5 && signed_code(false, 5) == -5, "sign pin high for a positive code");
+    check(signed_code(true, 0) == 0 && signed_code(false, 0) == 0, "code 0 with either sign");
 
     // every code through the decoder of mm_cdr and back
     int wrong = 0;

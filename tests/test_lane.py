@@ -153,6 +153,27 @@ def test_demultiplexer_power_fails_without_its_figure():
         lane.demultiplexer_power("window_ns = 8\n")
 
 
+# CODE PINS
+
+def test_code_pins_raise_the_threshold_with_the_sign_pin_high():
+    found = lane.codes("tt")
+    found = dict(found, threshold=dict(found["threshold"], a1=43, b1=-43, a2=0),
+                 offset=dict(found["offset"], a1=10, b1=-10, a2=0))
+    pins = lane.code_pins(found)
+    assert (pins["a1_ths"], pins["a1_ofs"], pins["b1_ths"], pins["b1_ofs"]) == (1, 1, 0, 0)
+    assert [pins[f"a1_th{n}"] for n in range(7)] == [1, 1, 0, 1, 0, 1, 0]
+    assert [pins[f"b1_of{n}"] for n in range(6)] == [0, 1, 0, 1, 0, 0]
+    assert pins["a2_ths"] == 0 and not any(pins[f"a2_th{n}"] for n in range(7))
+
+
+def test_code_pins_fail_beyond_the_dac_range():
+    found = lane.codes("tt")
+    with pytest.raises(lane.LaneError):
+        lane.code_pins(dict(found, threshold=dict(found["threshold"], a3=128)))
+    with pytest.raises(lane.LaneError):
+        lane.code_pins(dict(found, offset=dict(found["offset"], be=-64)))
+
+
 # LANE AT THE TOP LEVEL
 
 def test_inline_lane_ties_code_pins_and_ground():

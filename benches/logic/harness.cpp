@@ -544,7 +544,7 @@ void word_clock_case(const alster::Parameters& parameters, Report& report, const
     report.check(bench.words() == 0, std::to_string(bench.words()) + " words ran");
 }
 
-// the RTL's code histogram in mission against the model's own loop on the same parameters,
+// (j) the RTL's code histogram in mission against the model's own loop on the same parameters,
 // first without noise or jitter (the limit cycle), then with them
 struct Histograms {
     CodeTrack rtl;
@@ -618,6 +618,33 @@ void cdr_histogram_case(const alster::Parameters& parameters, Report& report, co
                      std::to_string(noisy.model.span()) + " (model) codes peak to peak, within 3");
 }
 
+// (k) host overrides of both signs on a stopped sequencer, read from the pins as the slicers
+// read them
+void slicer_override_case(const alster::Parameters& parameters, Report& report, const Options&)
+{
+    Setup setup;
+    LaneBench bench(parameters, setup.bench);
+    bench.link().set_conditions(setup.conditions);
+    bench.reset();
+    bench.write(control_address, 0);
+    const std::array<std::pair<int, std::array<int, 2>>, 2> overrides = {{{0, {43, 10}}, {4, {-43, -10}}}};
+    for (const auto& [slicer, code] : overrides)
+        bench.write(slicer_set_address + 4 * slicer, (static_cast<std::uint32_t>(code[0]) & 0xFF) |
+                                                         (static_cast<std::uint32_t>(code[1]) & 0x7F) << 8 | 3U << 16);
+    bench.run_words(64);
+    for (const auto& [slicer, code] : overrides) {
+        const auto& steps = parameters.slicer[slicer];
+        const double expected = steps.threshold_step_v * code[0] + steps.trim_step_v * code[1] - steps.offset_v;
+        const double found = alster::slicer_threshold(parameters, setup.conditions, bench.codes(), slicer);
+        report.check(bench.codes().threshold[slicer] == code[0] && bench.codes().offset[slicer] == code[1] &&
+                         std::fabs(found - expected) < 0.1e-3,
+                     std::string(alster::slicer_names[slicer]) + " override " + std::to_string(code[0]) + " and " +
+                         std::to_string(code[1]) + ": pins read " + std::to_string(bench.codes().threshold[slicer]) +
+                         " and " + std::to_string(bench.codes().offset[slicer]) + ", threshold " + mv(found) +
+                         " (" + mv(expected) + " expected)");
+    }
+}
+
 const std::vector<std::pair<std::string, Case>>& cases()
 {
     static const std::vector<std::pair<std::string, Case>> all = {
@@ -626,6 +653,7 @@ const std::vector<std::pair<std::string, Case>>& cases()
         {"latency", latency_case},           {"drift", drift_case},
         {"start_codes", start_code_case},    {"gain_drift", gain_drift_case},
         {"word_clock", word_clock_case},     {"cdr_histogram", cdr_histogram_case},
+        {"slicer_override", slicer_override_case},
     };
     return all;
 }

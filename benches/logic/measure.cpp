@@ -8,7 +8,7 @@ namespace logic_bench {
 
 int signed_code(bool sign, unsigned magnitude)
 {
-    return sign ? -static_cast<int>(magnitude) : static_cast<int>(magnitude);
+    return sign ? static_cast<int>(magnitude) : -static_cast<int>(magnitude);
 }
 
 int pi_from_pins(std::uint16_t weights, bool qi, bool qq)

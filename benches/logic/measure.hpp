@@ -17,6 +17,8 @@ public:
 };
 
 // LANE PINS
+// A slicer sinks its DAC current from the inn side when its sign pin is high, which raises the
+// threshold, so sign 1 is a positive code.
 int signed_code(bool sign, unsigned magnitude);
 
 // Interpolator code from w0 .. w15, qi and qq; throws on a pattern the decoder cannot make.

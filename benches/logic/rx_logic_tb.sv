@@ -105,13 +105,20 @@ module rx_logic_tb;
         apb_write(8'h0C, 32'h0000_035A);     // trim 10, CTLE 5, both overridden
         apb_write(8'h10, 32'h0000_0115);     // pi 21, overridden
         apb_write(8'h48, 32'h0003_7DF6);     // a3: threshold -10, offset -3
+        apb_write(8'h40, 32'h0003_050C);     // a1: threshold +12, offset +5
+        apb_write(8'h44, 32'h0001_0000);     // a2: threshold 0
         repeat (40) @(posedge pclk);
         check(trim == 4'd10 && ctle == 3'd5, $sformatf("trim %0d ctle %0d", trim, ctle));
         check(pi_code == 6'd21 && pi_weights == 16'h07FF && pi_qi && !pi_qq,
               $sformatf("pi %0d w %h qi %b qq %b", pi_code, pi_weights, pi_qi, pi_qq));
-        check(threshold_sign[2] && threshold_magnitude[14 +: 7] == 7'd10
-              && offset_sign[2] && offset_magnitude[12 +: 6] == 6'd3,
+        check(!threshold_sign[2] && threshold_magnitude[14 +: 7] == 7'd10
+              && !offset_sign[2] && offset_magnitude[12 +: 6] == 6'd3,
               "a3 override not on its pins");
+        check(threshold_sign[0] && threshold_magnitude[0 +: 7] == 7'd12
+              && offset_sign[0] && offset_magnitude[0 +: 6] == 6'd5,
+              "a1 override not on its pins");
+        check(!threshold_sign[1] && threshold_magnitude[7 +: 7] == 7'd0,
+              "a2 at code 0 not sent with its sign low");
         apb_read(8'h10, value);
         check(value[21:16] == 6'd21, $sformatf("PI reads code %0d", value[21:16]));
 
