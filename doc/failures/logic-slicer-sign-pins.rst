@@ -9,7 +9,7 @@ raises its threshold when the pin is high (``doc/slicer.rst``). A host override 
 on a1 set the pins to -43 and -10 as the slicer reads them, -90.2 mV instead of +90.0 mV. With
 the logic bench reading the pins as the slicer does, ``bring_up`` on the characterised tt set
 stopped in FAULT with OFFSET_RANGE (fault 5) after 5746 words, because every trim search moved
-away from its null, and 9 of 11 cases failed with 15 failures in all (logic bench on the model).
+away from its null, and 10 of 11 cases failed with 15 failures in all (logic bench on the model).
 
 Cause
 -----
