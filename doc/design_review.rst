@@ -530,3 +530,10 @@ Faults found after these reviews in the landed design. Each has its note.
      - The pin is high for a positive code (``doc/failures/logic-slicer-sign-pins.rst``).
      - ``logic``, ``slicer_override`` and ``bring_up``
      - fixed
+   * - W2
+     - With ``cal`` set, 94 % of the far end's data still reaches the slicers, so offset
+       calibration trims wrongly.
+     - slicer_threshold, prbs
+     - Not repaired yet (``doc/failures/frontend-cal-short.rst``).
+     - ``logic``, ``cal_far_end``
+     - open

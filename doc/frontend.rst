@@ -39,8 +39,12 @@ lowers the threshold by about a third. The pads swing at most 0.25 V above the t
 well junctions stay off. The step size follows the PMOS corner, which the tester's search
 absorbs (see the table of results).
 
-``cal`` turns on a 10 um PMOS across the pads. With the far end idle and the channel's AC
-coupling, the pads then have no differential source other than noise.
+``cal`` turns on a 10 um PMOS across the pads. It does not short the input. At 10 MHz it takes
+the differential resistance at the pads from 117.2 to 102.5 ohm at trim 0 and from 100.8 to
+89.7 ohm at trim 5, and at trim 5 and CTLE code 5 94.2 to 94.3 % of the data amplitude still
+reaches the slicer inputs from 0.1 to 8 GHz (AC from 50 ohm sources, a copy of the ``ctle``
+deck with ``cal`` set, schematic, tt). Offset calibration is therefore right only while the far
+end is idle (``doc/failures/frontend-cal-short.rst``).
 
 Every switch has its own level shifter from the 1.2 V code to 0 V and vcc (a thin-oxide
 inverter on vdd, two thick-oxide NMOS and a cross-coupled thick-oxide PMOS pair). The

@@ -187,7 +187,7 @@ Word Link::next_word(const Codes& codes)
 
         const int bank = slot % 2 == 1 ? 0 : 1;
         const double when = nominal + conditions_.jitter_ui * unit_interval_ps * random_.gaussian();
-        double volts = codes.cal ? 0.0 : conditions_.gain * input(pulse, bank, when);
+        double volts = (codes.cal ? conditions_.cal_share : 1.0) * conditions_.gain * input(pulse, bank, when);
         volts += 1e-3 * conditions_.noise_mv * random_.gaussian();
 
         std::array<int, 4> decision;

@@ -29,6 +29,7 @@ struct Conditions {
     double sj_ui = 0.0;  // sinusoidal jitter amplitude
     double sj_hz = 1e6;
     double gain = 1.0;  // front-end gain against its characterised value
+    double cal_share = 0.0;  // share of the input that still reaches the slicers with cal set
     std::array<double, slicers> offset_mv{};  // input-referred offset of each slicer
     std::array<double, slicers> dac_gain{1, 1, 1, 1, 1, 1, 1, 1};  // threshold step against nominal
 };

@@ -288,6 +288,41 @@ void test_packing()
     check(forced[17] == 0xFF && e0_wrong == 0, "e1 is bank B's error slicer, e0 bank A's");
 }
 
+// cal passes its share of the input to the slicers, none by default
+void test_cal_share()
+{
+    Link link(analytic(shaped(triangle(0.06, 1000.0, 30.0, 30.0))));
+    Codes codes = packing_codes();
+    codes.cal = true;
+    Conditions conditions = quiet();
+
+    conditions.cal_share = 1.0;
+    link.set_conditions(conditions);
+    Word word = link.next_word(codes);
+    int wrong = 0;
+    for (int j = 0; j < 8; ++j)
+        for (int s = 0; s < 8; ++s)
+            wrong += ((word[s] >> j) & 1) != msb_of(link.sent()[8 * j + s]);
+    check(wrong == 0, "a share of 1 decides as without cal (" + std::to_string(wrong) + " wrong MSBs)");
+
+    // +3 at half its 60 mV stays under the 50 mV error threshold
+    conditions.cal_share = 0.5;
+    link.set_conditions(conditions);
+    word = link.next_word(codes);
+    int threes = 0;
+    for (int j = 0; j < 8; ++j)
+        threes += link.sent()[8 * j + 5] == 3;
+    check(threes > 0 && word[16] == 0, "a share of 0.5 keeps +3 under the error threshold");
+
+    // no input: every slot reads -1
+    link.set_conditions(quiet());
+    word = link.next_word(codes);
+    int other = 0;
+    for (int s = 0; s < 8; ++s)
+        other += word[s] != 0 || word[8 + s] != 0xFF;
+    check(Conditions().cal_share == 0.0 && other == 0, "the default share gives the slicers no input");
+}
+
 // STATISTICAL EYE
 
 void test_gaussian_tail()
@@ -642,6 +677,7 @@ int main(int argc, char** argv)
         {"sampling", test_sampling},
         {"thresholds", test_thresholds},
         {"packing", test_packing},
+        {"cal share", test_cal_share},
         {"gaussian tail", test_gaussian_tail},
         {"eye height", test_eye_height},
         {"margin", test_margin},

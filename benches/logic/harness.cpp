@@ -320,6 +320,30 @@ void offset_range_case(const alster::Parameters& parameters, Report& report, con
                      std::to_string(bench.codes().offset[7]) + " (63 and -63 expected)");
 }
 
+// each slicer's trim code against its offset, preamplifier and condition together, in steps
+void check_trims(Report& report, const alster::Parameters& parameters, const alster::Conditions& conditions,
+                 const alster::Codes& codes, double limit_steps)
+{
+    int worst_slicer = 0;
+    double worst = 0.0;
+    std::string text;
+    for (int k = 0; k < alster::slicers; ++k) {
+        const auto& steps = parameters.slicer[k];
+        const double offset_v = steps.offset_v + 1e-3 * conditions.offset_mv[k];
+        const double error = codes.offset[k] - offset_v / steps.trim_step_v;
+        text += std::string(k ? ", " : "") + alster::slicer_names[k] + " " + std::to_string(codes.offset[k]) +
+                format(" (%.2f)", offset_v / steps.trim_step_v);
+        if (std::fabs(error) > worst) {
+            worst = std::fabs(error);
+            worst_slicer = k;
+        }
+    }
+    report.note("trim codes (true offset in steps): " + text);
+    report.check(worst <= limit_steps, "worst trim " + format("%.2f", worst) + " steps from the true offset (" +
+                                           alster::slicer_names[worst_slicer] + "), within " +
+                                           format("%.0f", limit_steps) + (limit_steps == 1.0 ? " step" : " steps"));
+}
+
 // (c) t1 and t3 of opposite sign, and t3 under 1 mV, with noise on
 void offset_search_case(const alster::Parameters& parameters, Report& report, const Options&)
 {
@@ -330,23 +354,7 @@ void offset_search_case(const alster::Parameters& parameters, Report& report, co
     prepare(bench, setup);
     if (!reach_mission(bench, report))
         return;
-    int worst_slicer = 0;
-    double worst = 0.0;
-    std::string text;
-    for (int k = 0; k < alster::slicers; ++k) {
-        const auto& steps = parameters.slicer[k];
-        const double offset_v = steps.offset_v + 1e-3 * setup.conditions.offset_mv[k];
-        const double error = bench.codes().offset[k] - offset_v / steps.trim_step_v;
-        text += std::string(k ? ", " : "") + alster::slicer_names[k] + " " + std::to_string(bench.codes().offset[k]) +
-                format(" (%.2f)", offset_v / steps.trim_step_v);
-        if (std::fabs(error) > worst) {
-            worst = std::fabs(error);
-            worst_slicer = k;
-        }
-    }
-    report.note("trim codes (true offset in steps): " + text);
-    report.check(worst <= 1.0, "worst trim " + format("%.2f", worst) + " steps from the true offset (" +
-                                   alster::slicer_names[worst_slicer] + "), within one step");
+    check_trims(report, parameters, setup.conditions, bench.codes(), 1.0);
     start_counting(bench);
     bench.run_words(4000);
     check_errors(report, stop_counting(bench), 4000);
@@ -645,6 +653,29 @@ void slicer_override_case(const alster::Parameters& parameters, Report& report, 
     }
 }
 
+// (l) the far end sends PRBS7 through offset calibration, and the slicers get the share of the
+// data that the front end passes with cal set: 94.2 to 94.3 % from 0.1 to 8 GHz (AC from the
+// pads, copy of the ctle deck with cal set, schematic, tt, trim and CTLE code 5)
+constexpr double cal_share = 0.943;
+
+void cal_far_end_case(const alster::Parameters& parameters, Report& report, const Options&)
+{
+    Setup setup;
+    setup.conditions.cal_share = cal_share;
+    setup.conditions.offset_mv = {2.5, -3.7, 1.2, 3.0, -1.8, 0.9, -2.6, 1.6};
+    LaneBench bench(parameters, setup.bench);
+    prepare(bench, setup);
+    if (!reach_mission(bench, report))
+        return;
+    check_trims(report, parameters, setup.conditions, bench.codes(), 2.0);
+    PhaseAverage phases;
+    bench.on_word([&phases](const LaneBench& lane) { phases.add(lane); });
+    start_counting(bench);
+    bench.run_words(4000);
+    check_errors(report, stop_counting(bench), 4000);
+    check_thresholds(report, thresholds(bench, phases, setup.conditions, setup.ctle), 10e-3);
+}
+
 const std::vector<std::pair<std::string, Case>>& cases()
 {
     static const std::vector<std::pair<std::string, Case>> all = {
@@ -653,7 +684,7 @@ const std::vector<std::pair<std::string, Case>>& cases()
         {"latency", latency_case},           {"drift", drift_case},
         {"start_codes", start_code_case},    {"gain_drift", gain_drift_case},
         {"word_clock", word_clock_case},     {"cdr_histogram", cdr_histogram_case},
-        {"slicer_override", slicer_override_case},
+        {"slicer_override", slicer_override_case}, {"cal_far_end", cal_far_end_case},
     };
     return all;
 }

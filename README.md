@@ -66,8 +66,8 @@ transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane
 | model_margin | model.timing_margin_ui | at least 0.1 UI | 0.028 / 0.004 UI | model, ss_hot / ss_cold | open: lock point 0.14 and 0.19 UI from the eye centre, residual ISI 0.13 |
 | model_jitter, model_noise | model.jitter_rms_ui, model.noise_rms_mv | at least 0.01 UI, 1.5 mV | 0.01 UI, 1.5 mV | model, ss_hot / ss_cold | met |
 | sj_tolerance (stretch) | model.sj_tolerance_ui | at least 0.3 UI | 0.06 / 0.02 UI | model, ss_hot / ss_cold | not met, gates nothing |
-| logic_failures | logic.failures | 0 | 1 (dac_gain: b3 2.30 mV against 2 mV) | logic, on the characterised tt set | open |
-| logic_cases, logic_reset | logic.cases, logic.unknown_outputs | at least 6, 0 | 11 cases, 0 unknown of 442 output bits | logic and its Icarus reset test | met |
+| logic_failures | logic.failures | 0 | 6 (dac_gain: b3 2.30 mV against 2 mV; cal_far_end: the far end sending during offset calibration, which the front end's calibration switch does not hold off) | logic, on the characterised tt set | open |
+| logic_cases, logic_reset | logic.cases, logic.unknown_outputs | at least 6, 0 | 12 cases, 0 unknown of 442 output bits | logic and its Icarus reset test | met |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and
 every row, cell and fault of the specification that is not built.
@@ -103,7 +103,7 @@ testbenches), `make logic-reset` (the Icarus reset test) and, around the model,
 
     signoff sim signoff/rx.toml logic --corner tt --out build/sim/logic
 
-which runs the Verilator bench's eleven cases on `tests/cases/model-tt/` (`doc/logic.rst`).
+which runs the Verilator bench's twelve cases on `tests/cases/model-tt/` (`doc/logic.rst`).
 
 `make signoff` runs `signoff run signoff/rx.toml`, which simulates every row at the four
 corners (tt, ss_hot, ss_cold, ff_cold). The whole of `.ci/run` took 28.3 and 28.8 minutes in two runs on a clean
