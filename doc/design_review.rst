@@ -537,3 +537,10 @@ Faults found after these reviews in the landed design. Each has its note.
      - Not repaired yet (``doc/failures/frontend-cal-short.rst``).
      - ``logic``, ``cal_far_end``
      - open
+   * - W3
+     - The prbs row was reported met at hand-found codes. At the codes the logic finds, the lane
+       fails at ss_hot, ss_cold and ff_cold.
+     - prbs
+     - The row is reported open (``lane_codes`` in ``signoff/pending``).
+     - ``lane``, once it runs at the logic's codes
+     - open

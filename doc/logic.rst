@@ -129,8 +129,8 @@ Address  Name            Type  Fields                                           
                                steps
 0x24     WORDS           RW    [15:0] words of level tracking before lock, [31:16]    2048, 2048
                                words of each level measurement
-0x28     CDR             RW    [2:0] N, [6:4] lock span in codes peak to peak,       3, 3, 255,
-                               [15:8] lock periods of N words, [21:16] vote         8, 10
+0x28     CDR             RW    [2:0] N, [6:4] lock span in codes peak to peak,        3, 3, 255,
+                               [15:8] lock periods of N words, [21:16] vote           8, 10
                                threshold (0 acts as 1), [27:24] fast start of
                                2^k words at a threshold of 1 (0 for none)
 0x40+4k  SLICER_SET k    RW    [7:0] threshold override code, [14:8] offset           0
@@ -141,9 +141,20 @@ Address  Name            Type  Fields                                           
                                ae, be)
 =======  ==============  ====  =====================================================  ==========
 
-Slicers are k = 0 .. 7 in the order a1, a2, a3, ae, b1, b2, b3, be. An override applies on the
-next word whatever the sequencer does, and the loops keep running behind it. Trim and CTLE
-follow their register from the load step on, or at once with their override.
+Slicers are k = 0 .. 7 in the order a1, a2, a3, ae, b1, b2, b3, be. A trim, CTLE, cal, threshold
+or offset override applies on the next word whatever the sequencer does, and the loops keep
+running behind it. The PI override stops the CDR, which then declares no lock, so a bring-up
+under it ends in LOCK_TIMEOUT. Trim and CTLE follow their register from the load step on, or at
+once with their override.
+
+LANE resets to trim 0 and CTLE code 0, and CONTROL resets with run set, so a chip left at its
+reset values trains at code 0. Code 0 is not for the specified channel: its cursors h-1 to h4
+add up to 0.35 to 0.36 of the main cursor at every corner (``pulse``, schematic,
+``doc/frontend.rst``). For that channel the host loads CTLE code 5, whose largest of \|h-1\|,
+\|h1\| and \|h2\| is at most 0.080 of the main cursor over the four corners, against 0.094 for
+code 4. The transistor lane has run at code 5 at tt and ff_cold, and at code 4 at the slow
+corners (``benches/lane/codes.toml``). LANE must be written before TRIM_LOAD, that is during
+BIAS_WAIT or with run cleared.
 
 Sequencer
 ---------

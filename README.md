@@ -44,7 +44,7 @@ transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane
 | Row | Figure | Limit | Result | Run | State |
 |---|---|---|---|---|---|
 | prbs_typical | lane.symbol_errors | 0 | 0 in 135 PRBS7 symbols | lane, tt | met |
-| prbs | lane.symbol_errors | 0 | 0 / 0 / 0 / 0 | lane, tt / ss_hot / ss_cold / ff_cold | met at the hand-found codes; no code trained yet (lane_codes) |
+| prbs | lane.symbol_errors | 0 | 0 / 0 / 0 / 0 at the hand-found codes of benches/lane/codes.toml | lane, tt / ss_hot / ss_cold / ff_cold | open: the row asks for the codes that the logic finds, and at those codes the lane fails at ss_hot, ss_cold and ff_cold (lane_codes) |
 | prbs_symbols | lane.symbols_checked | at least 127 | 135 / 140 / 140 / 140 | lane, tt / ss_hot / ss_cold / ff_cold | met |
 | eye_height | lane.eye_height_mv | at least 40 mV | 75.6 / 79.7 mV | lane, ss_hot / ss_cold | met |
 | eye_width | lane.eye_width_ui | at least 0.35 UI | 0.563 / 0.578 UI | lane, ss_hot / ss_cold | met |
