@@ -48,7 +48,8 @@ figures are from the schematic.
   In the logic case, 2 % and 5 % of the data gave trims within 1.11 and 1.36 steps.
 
 Every variant stopped in the Newton operating point of the ``ctle`` deck at one or more
-corners, where today's circuit converges at all four. Taking ``xmcal`` out alone made tt fail.
+corners, where today's circuit converges at all four by plain Newton iteration, with no gmin or
+source stepping (``ctle``, schematic). Taking ``xmcal`` out alone made tt fail.
 What each method did, on copies of the ``ctle`` deck:
 
 - Options ``gmin``, ``rshunt``, ``reltol``, ``abstol``, ``vntol``, ``itl1`` and ``itl6``,
@@ -60,7 +61,8 @@ What each method did, on copies of the ``ctle`` deck:
 - ``optran 1 1 1`` in the control block (plain Newton first, which the default skips): it
   changed which corners converged, and none of the variants converged at all four.
 - The transient operating point (10 ps steps, 20 ns, with the tap-copy sources) converges at
-  every corner in about 30 s, but AC after it is wrong. A one-transistor stage with an rppd
+  every corner in about 30 s, but AC after it is wrong. ngspice falls back on it by default
+  when the other methods fail, and one variant then printed 31.1 dB of peaking at code 0. A one-transistor stage with an rppd
   load gives a gain of 0.35 in phase where Newton gives 0.72 inverted, with and without
   self-heating, and 0.21 against 0.60 with an ideal load (ngspice 45).
 - Nodesets of every node from the transient operating point of the same state: Newton
