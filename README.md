@@ -117,8 +117,9 @@ about 2 minutes. The runs add up to about 200 CPU-minutes (lane about 48, poweru
 about 24, model about 20, pi about 20, demux8 about 16, ctle 5, thdac 3, logic and the faults
 about 4), so on 2 cores CI would take about 100 minutes. A later clean-clone run with the same lane
 took 70.8 minutes on 8 cores with nothing else running, because each corner's lane took 1560
-to 1945 CPU-s, about 2.4 times the CPU time above. At that rate 2 cores would need well over
-120 minutes (`ci_time` in `signoff/pending`). `make startup` runs the clock and dacbias benches, which time
+to 1945 CPU-s, about 2.4 times the CPU time above, and the cause was not traced. The run after
+the calibration case took 31 minutes on 8 cores with nothing else running, its lanes 685 to
+880 CPU-s a corner. No run on 2 cores has been made (`ci_time` in `signoff/pending`). `make startup` runs the clock and dacbias benches, which time
 the start-up of the interpolator loop and of the DAC gate lines, at the four corners.
 
 Tools
