@@ -27,7 +27,7 @@ vthv thv vdd 0                                ; the threshold codes of frontend.
 * SUPPLY CURRENTS
 * Only this bench reads them. Zero-volt sources in these supply lines sent the operating point
 * of ctle at ss_hot from dynamic gmin stepping into a failure, so they are added here alone.
-.probe i(xterm,8) i(xctle1,9) i(xctle2,11)
+.probe i(xterm,7) i(xctle1,10) i(xctle2,11)
 
 * CODE AND TIMING
 * code is the CTLE code chosen for the corner on its pulse responses, 5 at tt and ff_cold and

@@ -1,4 +1,4 @@
-.subckt ctle1 inp inn outp outn eq0 eq1 eq2 vbn vcc vdd vss
+.subckt ctle1 inp inn outp outn eq0 eq1 eq2 cal vbn vcc vdd vss
 
 * LOADS
 * The common resistor takes half of the 0.55 V drop, so the differential load and with it
@@ -64,11 +64,27 @@ xcxb xb en cap_cmim w=11.5u l=11.5u
 xlxa xa vss vss rppd w=0.5u l=18.96u
 xlxb xb vss vss rppd w=0.5u l=18.96u
 
+* CALIBRATION STEERING
+* With cal set the steering bases sit 0.41 to 0.54 V above the input pair's, so each tail
+* leaves the input pair and splits evenly between the outputs, whatever the pads carry. Two devices on
+* each emitter node, one to each output, cancel what the input pair's capacitance couples in.
+* Out of cal the bases sit below the emitters.
+xqsp outp sb ep vss npn13G2 Nx=1
+xqsq outn sb ep vss npn13G2 Nx=1
+xqsn outp sb en vss npn13G2 Nx=1
+xqso outn sb en vss npn13G2 Nx=1
+xrsu vcc sb vss rhigh w=0.5u l=16u            ; divider: 0.2 vcc out of cal
+xrsd sb vss vss rhigh w=0.5u l=4u
+xmss vcc gcb ss vcc sg13_hv_pmos w=10u l=0.4u ng=2   ; a few hundred ohm, small beside xrss
+xrss ss sb vss rppd w=0.5u l=1.8u             ; 0.86 to 0.90 vcc with cal set, base current included
+xcsb sb vss cap_cmim w=20u l=20u              ; holds the bases at 8 GHz
+
 * CODE LEVEL SHIFTERS
 * The emitters sit at 0.5 to 1.1 V, so the switches are thick-oxide with gates at vcc.
 xs0 eq0 g0 g0b vcc vdd vss ctle1_shift
 xs1 eq1 g1 g1b vcc vdd vss ctle1_shift
 xs2 eq2 g2 g2b vcc vdd vss ctle1_shift
+xsc cal gc gcb vcc vdd vss ctle1_shift
 
 .ends ctle1
 

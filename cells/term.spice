@@ -1,4 +1,4 @@
-.subckt term inp inn t0 t1 t2 t3 cal vcc vdd vss
+.subckt term inp inn t0 t1 t2 t3 vcc vdd vss
 
 * MAIN LEGS
 * 58.75 ohm each, the top of the trim range, reached at code 0 with every trim leg open
@@ -23,16 +23,12 @@ xmt1 inp g1 inn ct sg13_hv_pmos w=4.5u l=0.4u
 xmt2 inp g2 inn ct sg13_hv_pmos w=9u l=0.4u ng=2
 xmt3 inp g3 inn ct sg13_hv_pmos w=18u l=0.4u ng=4
 
-* CALIBRATION SHORT
-xmcal inp gc inn ct sg13_hv_pmos w=10u l=0.4u ng=2
-
 * CODE LEVEL SHIFTERS
 * outputs low when the code bit is high, which turns the PMOS on
 xs0 t0 g0 vcc vdd vss term_shift
 xs1 t1 g1 vcc vdd vss term_shift
 xs2 t2 g2 vcc vdd vss term_shift
 xs3 t3 g3 vcc vdd vss term_shift
-xsc cal gc vcc vdd vss term_shift
 
 .ends term
 

@@ -159,8 +159,8 @@ Block list
 Cell           Function
 =============  ==========================================================================
 pad_esd        pad capacitance estimate, diodevdd_2kv to vcc and diodevss_2kv
-term           50 ohm legs, 4-bit trim, centre-tap divider, calibration switch
-ctle1          first emitter-degenerated CTLE stage, 3-bit peaking code
+term           50 ohm legs, 4-bit trim, centre-tap divider
+ctle1          first emitter-degenerated CTLE stage, 3-bit peaking code, cal steering
 ctle2          second CTLE stage, one output stage per bank
 slicer         preamplifier with threshold and offset DACs, master and slave latch
 thdac          signed threshold current DAC of the slicer

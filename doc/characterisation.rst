@@ -4,8 +4,8 @@ Characterisation
 The link model takes its parameters from block simulations made at its own corner, in the same
 CI run, with nothing cached. ``python/alster/characterise.py`` writes nine short decks, runs them
 as parallel ngspice processes (one thread each) and writes the four files of
-``doc/interface.rst`` (Model parameters) into one folder. One corner costs 524 to 619 CPU-s
-(8.7 to 10.3 CPU-minutes). The ``characterise`` command bench of ``signoff/rx.toml`` runs it
+``doc/interface.rst`` (Model parameters) into one folder. One corner costs 1033 to 1152 CPU-s
+(17 to 19 CPU-minutes). The ``characterise`` command bench of ``signoff/rx.toml`` runs it
 into ``model/`` of its run folder. No row reads its figures; it serves to characterise one corner while working, and the
 ``model`` and ``lane`` commands are meant to call the module themselves.
 
@@ -22,10 +22,10 @@ Decks
      - Circuit
      - Start and run
    * - ``pulse_c3`` to ``pulse_c6``
-     - ``link.spice`` and ``frontend.spice`` as in ``pulse``, every slicer at threshold code 0,
-       clkbuf held with ckp low
-     - Newton operating point with KLU, one +3 symbol launched at 0.25 ns, 4.75 ns at a 2 ps
-       maximum step
+     - the ``pulse`` bench's deck of the code: ``link.spice`` and ``frontend.spice``, the
+       slicers at the include's threshold codes, clkbuf held with ckp low
+     - power-up from zero supplies, one +3 symbol launched at 12 ns, 16.5 ns at a 2 ps maximum
+       step, KLU
    * - ``sampling_0``, ``_16``, ``_32``, ``_48``
      - ``benches/include/sampling.spice`` as in ``sampling``, at one interpolator code
      - power-up from zero supplies, clocks from 6 ns, first trial at 12 ns, seven trials for
@@ -42,21 +42,33 @@ written then.
 Pulse responses
 ~~~~~~~~~~~~~~~
 
-Each CTLE code is one deck, written as the ``pulse`` bench writes it but started from an
-operating point instead of a 12 ns power-up. With every slicer at threshold code 0 the
-operating point converges under KLU at all four corners, through dynamic gmin stepping, as in
-``ctle`` (``doc/failures/frontend-op-slicer-dacs.rst``). A threshold moves current between the two sides
-of a preamplifier and keeps the sum, so the load on CTLE2 barely changes.
+Each CTLE code is one deck, the ``pulse`` bench's own (``pulse.deck``): it powers up from zero
+supplies, the channel joined to the pads from the start, and launches at 12 ns.
 
-With the channel joined to the pads the operating point fails at ss_hot: with KLU after 6 s,
-and with the default solver after gmin stepping, source stepping and the transient operating
-point (153 CPU-s). The deck therefore joins the channel's end to the pads through two switches
-(1 mohm on, 1 Gohm off) that close between 10 and 11 ps. At DC the channel's 100 nF coupling
-capacitors leave nothing on the pad side but the pads, so the open switches change no voltage,
-and the operating point with them open converges at ss_hot in 7 s.
+The decks started from a Newton operating point before ``cal`` steered CTLE1, and that
+converged at all sixteen decks (codes 3 to 6 at four corners). With the steering in ``ctle1``
+it converges or fails by chance. What each method did on copies of the sixteen decks, each
+with the operating point alone (KLU, schematic):
 
-The transmitter launches at 0.25 ns, two clock periods, and the run goes on 4.5 ns after the
-launch, as in ``pulse``. The responses are resampled at 1 ps from the launch, their mean over
+- Newton with dynamic gmin stepping, as before: 13 of 16, failing at ss_hot at codes 3, 5
+  and 6; with the eight slicers' latch nodes given nodesets at their balance point, 9 of 16.
+- ``gminfactor`` 2, 3 and 5: 11, 15 and 8 of 16; ``gmin`` 1e-11 and 1e-10: 12 and 11;
+  ``rshunt`` 1e12: 15. None converged at all sixteen. ``gminsteps=20``,
+  ``srcsteps=20``, ``itl1=1000`` and ``noopiter`` converged at none of the seven failing
+  decks they were tried on, with and without the latch nodesets.
+- Without the four steering transistors, the divider and switch kept: 4 of 8 at tt and
+  ss_hot failed, so the four transistors alone are not the cause.
+- Nodesets of every node from a 20 ns power-up, but the thermal nodes and four that KLU cannot
+  hold: none of the four codes at ss_hot.
+- ngspice's transient operating point alone (``optran 0 0 0``, 30 ns): with 10 ps steps it
+  converged at all sixteen in 50 to 58 CPU-s, with 20 ps steps at 12 and with 50 ps steps at
+  11. It leaves the channel's 100 nF coupling capacitors uncharged, and the slicer inputs'
+  common mode then swung by 0.44 to 0.65 V during the pulse, and the main cursor read 11 to
+  16 % high (tt, code 5: 147.3 against 132.8 mV from Newton).
+
+A Newton operating point depends on where its iteration happens to go; the power-up does not.
+
+The run goes on 4.5 ns after the launch, as in ``pulse``. The responses are resampled at 1 ps from the launch, their mean over
 the first nanosecond is taken away and they are written as ``pulse_cN.txt``. The cursors are
 measured as ``pulse`` measures them.
 
@@ -139,14 +151,14 @@ The command prints ``<deck>_cpu_s`` for each deck and ``cpu_s`` in all; for each
 ========================  ======  ======  =======  =======
 Figure                    tt      ss_hot  ss_cold  ff_cold
 ========================  ======  ======  =======  =======
-main cursor, code 3 (mV)  140.2   137.9   148.3    140.8
-main cursor, code 4 (mV)  139.9   139.7   150.2    137.9
-main cursor, code 5 (mV)  131.7   134.6   143.5    125.8
-main cursor, code 6 (mV)  126.2   131.1   139.1    117.9
-h1, code 3                0.113   0.064   0.083    0.138
-h1, code 4                0.057   0.003   0.017    0.093
-h1, code 5                -0.030  -0.085  -0.082   0.024
-h1, code 6                -0.133  -0.183  -0.192   -0.075
+main cursor, code 3 (mV)  140.5   138.0   150.4    141.6
+main cursor, code 4 (mV)  140.4   140.0   152.6    138.8
+main cursor, code 5 (mV)  132.5   134.9   146.0    127.0
+main cursor, code 6 (mV)  126.9   131.4   141.5    119.2
+h1, code 3                0.110   0.059   0.077    0.136
+h1, code 4                0.052   0.000   0.010    0.092
+h1, code 5                -0.033  -0.087  -0.088   0.019
+h1, code 6                -0.136  -0.186  -0.198   -0.080
 sampling instant, 0 (ps)  60.00   73.23   64.38    51.16
 sampling instant, 16      91.30   104.80  95.71    82.46
 sampling instant, 32      122.50  10.71   1.82     113.67
@@ -163,24 +175,30 @@ The step direction's spread is the same at every code of a corner within 0.1 ps.
 Comparison with the full benches
 --------------------------------
 
-At tt, against ``signoff sim signoff/rx.toml pulse --corner tt`` and
-``signoff sim signoff/rx.toml sampling --corner tt``, both run on the same cells as the
-characterisation (schematic). Each cell gives the characterisation first and the full bench
-second.
+The pulse decks are the ``pulse`` bench's decks of codes 3 to 6, so the two give the same
+responses. Where a Newton operating point converges, the power-up agrees with it. Each cell
+gives the power-up first (``characterise``) and Newton's operating point second (a copy of
+the same deck started from Newton's operating point with the launch at 0.25 ns, as the decks
+were before, schematic):
 
-====  ===============  ===========  ===============  =================  ===============
-Code  main (mV)        time (ps)    h-1              h1                 h2
-====  ===============  ===========  ===============  =================  ===============
-3     140.18 / 139.82  1364 / 1364  0.0080 / 0.0080  0.1135 / 0.1151    0.0612 / 0.0614
-4     139.87 / 139.48  1358 / 1358  0.0014 / 0.0014  0.0574 / 0.0597    0.0345 / 0.0347
-5     131.74 / 131.40  1352 / 1352  0.0000 / 0.0002  -0.0297 / -0.0265  0.0277 / 0.0281
-6     126.22 / 125.85  1348 / 1348  0.0000 / 0.0000  -0.1333 / -0.1298  0.0184 / 0.0186
-====  ===============  ===========  ===============  =================  ===============
+==========  ===============  ===========  =================  ===============
+Deck        main (mV)        time (ps)    h1                 h2
+==========  ===============  ===========  =================  ===============
+tt, 3       140.54 / 140.89  1364 / 1364  0.1104 / 0.1087    0.0608 / 0.0605
+tt, 5       132.45 / 132.79  1352 / 1352  -0.0334 / -0.0365  0.0274 / 0.0272
+tt, 6       126.91 / 127.28  1348 / 1348  -0.1364 / -0.1399  0.0181 / 0.0179
+ss_hot, 4   139.99 / 140.77  1358 / 1358  0.0001 / -0.0032   0.0320 / 0.0318
+ss_cold, 4  152.56 / 151.35  1356 / 1356  0.0104 / 0.0096    0.0295 / 0.0299
+ff_cold, 5  127.03 / 126.66  1350 / 1350  0.0194 / 0.0176    0.0291 / 0.0291
+==========  ===============  ===========  =================  ===============
 
-The main cursor reads 0.3 % higher and h1 0.002 to 0.004 lower, at the same time. ``pulse``
-holds the slicers at the include's threshold codes and launches at 12 ns, when ``vbdac`` is
-still about 1 % low; which of the two accounts for the difference was not traced. Code 5 keeps
-the least residual ISI at tt (0.030 against 0.028 in ``pulse``).
+The main cursors agree within 0.8 %, at the same time, and h1 within 0.004. At the launch at
+12 ns ``vbdac`` is still about 1 % low (``doc/frontend.rst``), which the Newton start does not
+have; whether it accounts for the differences was not traced.
+
+The sampling instants at tt against ``signoff sim signoff/rx.toml sampling --corner tt``
+(schematic, on the cells before the ``cal`` steering; the characterisation gives the same
+instants on both):
 
 ========================  =====  =====  ======  =====
 Sampling instant (ps)     0      16     32      48
@@ -197,25 +215,25 @@ falling step earlier.
 Cost
 ----
 
-CPU seconds of each deck from its process's own usage, two decks at a time, on a machine
-running 10 to 12 other simulations on its 8 cores:
+CPU seconds of each deck from its process's own usage, with the four corners run at once
+(``signoff sim signoff/rx.toml characterise --corner tt,ss_hot,ss_cold,ff_cold -j 4``), 36
+decks on 8 cores:
 
-==========  ==========  ===========  ======  =====  =========
-Corner      pulse       sampling     slicer  total  wall (s)
-==========  ==========  ===========  ======  =====  =========
-tt          23.8-26.9   104.8-107.6  8.8     535    273
-ss_hot      23.2-30.0   98.3-104.2   13.8    524    265
-ss_cold     25.0-28.0   113.9-123.6  10.8    589    301
-ff_cold     23.3-27.1   124.8-129.5  10.0    619    312
-==========  ==========  ===========  ======  =====  =========
+==========  ===========  ===========  ======  =====
+Corner      pulse        sampling     slicer  total
+==========  ===========  ===========  ======  =====
+tt          121.6-122.4  138.1-139.9  9.8     1055
+ss_hot      121.6-122.5  129.7-136.0  15.3    1033
+ss_cold     120.6-121.9  154.5-155.4  12.3    1118
+ff_cold     121.8-123.0  160.8-166.2  11.2    1152
+==========  ===========  ===========  ======  =====
 
-The pulse and sampling columns give the range of the four decks of each kind. An earlier run at
-tt on a less loaded machine, whose sampling decks differed only in where they looked for the
-clock crossing before the first trial, took 458 CPU-s (18.9 to 22.8, 89.8 to 91.8 and 8.6 s),
-so the load alone moves the figures by about 15 %. With a core for each deck a corner
-takes about as long as one sampling deck, about two minutes. The full benches took 72 to
-78 CPU-s a code (``pulse``, eight codes, 600 CPU-s) and 517 s of analysis (``sampling``) at tt
-in the same session.
+The pulse and sampling columns give the range of the four decks of each kind. The wall time
+was not recorded. The pulse decks took 23 to 30 CPU-s each from Newton's operating point with
+the launch at 0.25 ns (before the ``cal`` steering, two decks at a time on a machine running
+10 to 12 other simulations), so the power-up costs about 95 CPU-s a deck, and a corner about
+twice what it did. With a core for each deck a corner takes about as long as one sampling
+deck.
 
 Parameters at tt for the logic bench
 ------------------------------------
@@ -225,16 +243,20 @@ and writes a trimmed set into ``tests/cases/model-tt/`` with ``python/alster/mod
 CTLE codes 4 to 6, each pulse response from where either bank first reaches 0.1 % of its peak
 to where it last does (1.295 to about 4.1 ns after the launch) on the 1 ps grid, volts rounded
 to 10 uV, and the sampling, slicer and corner files at four significant digits. The set takes
-192 kB, and the generator fails above 200 kB. The committed set is from the tt run above.
+192 kB, and the generator fails above 200 kB. The committed set is from the tt run before the
+``cal`` steering in ``ctle1``, whose main cursors at codes 4 to 6 lie 0.4 to 0.6 % under those
+above. A set made the same way from the run above gave the logic bench 2 failures instead of
+1: ``dac_gain`` passed (worst threshold 1.74 mV) and ``cdr_histogram`` failed, its model loop
+locking with noise and jitter at code 32 against the RTL's code 0, half a clock period apart.
+The committed set was kept, and that finding is on ``signoff/pending`` (``logic_failures``).
 
 Open points
 -----------
 
-- The pulse and slicer decks depend on gmin stepping for their operating points, which has
-  converged at every corner so far but has no margin that a run can show.
-
-- The sampling decks pay the whole power-up each, 12 of their 15.8 simulated ns. An operating
-  point of the clock path with its slicers would cut them to a few nanoseconds.
+- The slicer deck depends on gmin stepping for its operating point, which has converged at
+  every corner so far but has no margin that a run can show.
+- The pulse and sampling decks pay the whole power-up each, 12 of their 16.5 and 15.8
+  simulated ns.
 - The rising and falling steps' instants differ by 2.4 to 12.2 ps over the corners, and the
   cause is not traced (``step_direction`` in ``signoff/pending``).
 - The sampling bench's own sources let qbuf's centre tap drift (above), which moves its clock

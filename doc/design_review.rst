@@ -531,12 +531,13 @@ Faults found after these reviews in the landed design. Each has its note.
      - ``logic``, ``slicer_override`` and ``bring_up``
      - fixed
    * - W2
-     - With ``cal`` set, 94 % of the far end's data still reaches the slicers, so offset
-       calibration trims wrongly.
+     - With ``cal`` set, 94 % of the far end's data reached the slicers, so offset
+       calibration trimmed wrongly.
      - slicer_threshold, prbs
-     - Not repaired yet (``doc/failures/frontend-cal-short.rst``).
-     - ``logic``, ``cal_far_end``
-     - open
+     - ``cal`` steers CTLE1's tails off its input pair; at most 2.47 % passes
+       (``doc/failures/frontend-cal-short.rst``).
+     - ``ctle`` (``cal_share_pct``), ``logic``, ``cal_far_end``
+     - fixed
    * - W3
      - The prbs row was reported met at hand-found codes. At the codes the logic finds, the lane
        fails at ss_hot, ss_cold and ff_cold.

@@ -39,12 +39,9 @@ lowers the threshold by about a third. The pads swing at most 0.25 V above the t
 well junctions stay off. The step size follows the PMOS corner, which the tester's search
 absorbs (see the table of results).
 
-``cal`` turns on a 10 um PMOS across the pads. It does not short the input. At 10 MHz it takes
-the differential resistance at the pads from 117.2 to 102.5 ohm at trim 0 and from 100.8 to
-89.7 ohm at trim 5, and at trim 5 and CTLE code 5 94.2 to 94.3 % of the data amplitude still
-reaches the slicer inputs from 0.1 to 8 GHz (AC from 50 ohm sources, a copy of the ``ctle``
-deck with ``cal`` set, schematic, tt). Offset calibration is therefore right only while the far
-end is idle (``doc/failures/frontend-cal-short.rst``).
+``cal`` does not touch the termination. It steers CTLE1 instead (see CTLE below), so the pads
+keep their resistance and return loss while the slicers see no data, whatever the far end
+sends.
 
 Every switch has its own level shifter from the 1.2 V code to 0 V and vcc (a thin-oxide
 inverter on vdd, two thick-oxide NMOS and a cross-coupled thick-oxide PMOS pair). The
@@ -78,6 +75,20 @@ halves around its switch, and 10 kohm resistors hold the switch nodes at ground.
 eq2 set, CTLE1 also switches in a low-frequency shelf (100 fF through about 2 kohm), which
 lifts the gain by about 1.5 dB near 1 GHz against the slow part of the channel loss.
 
+Calibration
+~~~~~~~~~~~
+
+With ``cal`` set, four Nx=1 HBTs on the CTLE1 emitter nodes take the tails from the input
+pair. Each emitter node has one to each output, so each output carries its usual 3 mA and
+what the input pair's capacitance couples into the emitters splits evenly between the
+outputs. A divider of ``rhigh`` resistors, switched by a thick-oxide PMOS from its own level
+shifter, lifts the four bases to 0.86 to 0.90 vcc, 0.41 to 0.54 V above the input pair's bases, and a
+0.6 pF capacitor holds them at 8 GHz. Out of ``cal`` the bases sit at 0.2 vcc, below the
+emitters, and the devices add only their junction capacitance to the CTLE1 outputs. With
+``cal`` set at most 2.47 % of the data at the pads reaches the slicer inputs between 0.1
+and 8 GHz (2.12, 2.47, 2.33 and 1.84 % at tt, ss_hot, ss_cold and ff_cold, each largest at
+8 GHz; ``ctle``, schematic).
+
 Drops and common modes
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -87,7 +98,7 @@ The input common mode, the CTLE1 drop and the peaking at code 7 were set togethe
 - the CTLE1 tails need 0.3 V at ss_cold, so the centre tap is at 0.69 vcc rather than 0.67;
 - a lower CTLE1 output lowers the CTLE2 emitters and raises the CTLE2 Vce, while a higher
   one forward-biases the CTLE1 collectors, and 0.55 V balances the two;
-- code 7 peaks about 10 dB at the slow corners, not more (10.2 to 10.6 dB with the slicer load).
+- code 7 peaks about 10 dB at the slow corners, not more (10.10 and 10.43 dB at ss_hot and ss_cold with the slicer load).
 
 Ports
 -----
@@ -100,9 +111,9 @@ Ports
    * - pad_esd
      - pad, vcc, vss
    * - term
-     - inp, inn (pads and CTLE1 input), t0 to t3 (trim, t3 MSB), cal, vcc, vdd, vss
+     - inp, inn (pads and CTLE1 input), t0 to t3 (trim, t3 MSB), vcc, vdd, vss
    * - ctle1
-     - inp, inn, outp, outn, eq0 to eq2, vbn, vcc, vdd, vss
+     - inp, inn, outp, outn, eq0 to eq2, cal, vbn, vcc, vdd, vss
    * - ctle2
      - inp, inn, oap, oan (bank A), obp, obn (bank B), eq0 to eq2, vbn, vcc, vdd, vss
 
@@ -180,20 +191,30 @@ and the launch is at 12 ns. At tt, over the last 0.25 ns before it, ``vbdac`` is
 error slicer's preamplifier current 0.86 % from their values at the end of the run, 20 ns
 later (``fe``, schematic, tt). Before the rework the launch was at 30 ns.
 
-- ``rl`` powers up from zero supplies (from the operating point at ff_cold) and, in the
-  same transient, steps the 16 trim codes with +/-1 mA between the pads, 16 ns a code. It
-  takes the code whose DC resistance is nearest 100 ohm, then takes Sdd11 from 10 MHz to
-  8 GHz at the lowest and highest CTLE code from an operating point at that code. It prints
-  ``sdd11_db`` (worst), ``trim_code`` and ``rdiff_ohm``. The first reading of a code waits
-  9.7 ns, because a trim leg takes about 10 ns to turn on at the slow corners
-  (``doc/failures/frontend-rl-trim-search.rst``).
-- ``ctle`` drives the pads from 50 ohm a side and takes the gain from the pads to the bank A
-  slicer input at 10 MHz and 8 GHz for every code, so that the pad capacitance is not
-  counted as CTLE roll-off. Noise is the differential output noise of bank A integrated
-  from 10 MHz to 16 GHz, worst of codes 0 and 7, with the source resistance noisy. The
-  slicer noise is included. The clkbuf input is held static from 50 ohm with ckp low, so
-  the bank A master latches track and the bank B master latches hold.
-  The termination is at code 5, the code found at tt, in ``ctle`` and ``fe``.
+- ``rl`` (``benches/rl.sh``) powers up from zero supplies and, in one transient, steps the 16
+  trim codes with +/-1 mA between the pads, 16 ns a code. It takes the code whose DC
+  resistance is nearest 100 ohm. A second transient powers up at that code with a floating
+  100 ohm port on the pads that carries sixteen sines of 10 mV, 0.5 to 8 GHz, and takes Sdd11
+  from the pad voltage and port current at each sine, over 2 ns at code 7 and then at code 0.
+  It prints ``sdd11_db`` (worst), ``trim_code`` and ``rdiff_ohm``. The first reading of a code
+  waits 9.7 ns, because a trim leg takes about 10 ns to turn on at the slow corners
+  (``doc/failures/frontend-rl-trim-search.rst``). Neither run needs an operating point.
+- ``ctle`` (``benches/ctle.sh``) drives the pads from a floating 100 ohm source and takes the
+  gain from the pads to the bank A slicer input, so that the pad capacitance is not counted as
+  CTLE roll-off. Three transients from zero supplies run at once. The first steps the source
+  by 20 mV and takes the settled gain 50 to 60 ns later, at code 7 and then code 0, because
+  self-heating moves the gain for tens of ns. The second takes the gain of an 8 GHz sine at
+  both codes, and the peaking is the ratio of the two. The third runs at the lane's CTLE code
+  (4 at the slow corners, 5 at the others) with eleven sines from 0.1 to 8 GHz, first with
+  ``cal`` clear and then with it set, and prints the largest ratio of the two gains as
+  ``cal_share_pct``. The noise runs (``benches/ctle_noise.sp``) need Newton's operating
+  point. Noise is the differential output noise of bank A integrated from 10 MHz to 16 GHz,
+  worst of codes 0 and 7, with the source resistance noisy, and the slicer noise is included.
+  The clkbuf input is held static from 50 ohm with ckp low, so the bank A master latches
+  track and the bank B master latches hold. The termination is at code 5, the code found at
+  tt, in ``ctle`` and ``fe``. ngspice's AC runs give the self-heating of the HBTs the wrong
+  sign, so the former AC deck read the gain at 10 MHz 0.3 to 0.7 dB low
+  (``doc/failures/frontend-cal-short.rst``).
 - ``fe`` powers up from zero supplies as the lane does (vdd, then vcc, then the reference) in
   one transient with ``uic``, because with the slicer load no operating point converges at
   every corner (``doc/failures/frontend-slicer-load-op.rst``). A PAM4 pattern of holds of six
@@ -260,15 +281,14 @@ Results
 Figures are from the schematic, each from ``signoff sim signoff/rx.toml BENCH --corner CORNER``
 at the corner of its column. The Sdd11, trim and capacitance rows come from ``rl``, the
 peaking and noise rows from ``ctle``, the code from ``pulse`` and the rest from ``fe``, all
-with the slicer load and the wire loads in the cells. ``fe`` and the trim search of ``rl`` start
-from zero supplies at every corner. All figures are with the reworked slicer DACs, and those
-of ``fe`` and ``pulse`` with the launch at 12 ns. ``ctle`` and ``rl`` hold every slicer at
-threshold code 0, because with the lane's codes their operating points do not converge at
-tt, ss_hot or ss_cold (``doc/failures/frontend-op-slicer-dacs.rst``); at ff_cold, where both
-settings converge, ``ctle`` differs by 0.01 dB. At tt the operating point of ``rl``'s AC runs
-after its trim search does not converge, and its tt column is from the same deck with the AC
-runs made first at trim code 5, the slicer clock from fixed sources and ngspice's
-``noopiter`` option (a scratch copy of ``rl`` at tt); the trim code and resistance at tt are from ``rl`` itself.
+with the slicer load and the wire loads in the cells. ``fe``, ``rl`` and the peaking of ``ctle`` come from
+transients that start from zero supplies at every corner. All figures are with the reworked
+slicer DACs, and those of ``fe`` and ``pulse`` with the launch at 12 ns. ``ctle`` and ``rl``
+hold every slicer at threshold code 0, because with the lane's codes the operating point of
+the noise runs does not converge at tt, ss_hot or ss_cold
+(``doc/failures/frontend-op-slicer-dacs.rst``). The Sdd11, trim code, capacitance, peaking and
+noise rows are from the circuit with the ``cal`` steering in ``ctle1``, the other rows from the
+circuit before it.
 
 .. list-table::
    :header-rows: 1
@@ -279,10 +299,10 @@ runs made first at trim code 5, the slicer clock from fixed sources and ngspice'
      - ss_cold
      - ff_cold
    * - Sdd11 worst to 8 GHz after trim (dB)
-     - -13.7
-     - -12.8
-     - -13.1
-     - -14.5
+     - -13.9
+     - -13.0
+     - -13.3
+     - -14.7
    * - trim code, DC resistance (ohm)
      - 5, 100.9
      - 11, 100.3
@@ -294,24 +314,24 @@ runs made first at trim code 5, the slicer clock from fixed sources and ngspice'
      - 127 to 88
      - 107 to 67
    * - capacitance a side at 8 GHz (fF)
-     - 168
-     - 187
-     - 180
-     - 153
+     - 163
+     - 182
+     - 176
+     - 149
    * - peaking at code 0 (dB)
-     - 0.99
-     - 1.18
-     - 1.02
-     - 0.98
+     - 0.34
+     - -0.28
+     - 0.19
+     - 0.12
    * - peaking at code 7 (dB)
-     - 9.25
-     - 10.23
-     - 10.58
-     - 8.17
+     - 9.05
+     - 10.10
+     - 10.43
+     - 7.85
    * - noise to 16 GHz (mV rms)
      - 0.83
      - 0.92
-     - 0.83
+     - 0.82
      - 0.77
    * - CTLE code chosen on the pulse responses
      - 5
@@ -381,12 +401,9 @@ runs made first at trim code 5, the slicer clock from fixed sources and ngspice'
 
 No ESD diode comes closer than 0.52 V to forward bias in either run of ``fe`` at any corner.
 The capacitance a side is taken from the differential admittance at 8 GHz with the pads, ESD
-and 8 fF of wire included. At tt the termination, the switches and the CTLE1 input account
-for about 34 fF of the 168 fF.
+and 8 fF of wire included.
 
-The trim codes, Sdd11 and capacitance are those of the runs before the wire loads moved into
-the cells and the centre-tap capacitor moved to vcc, within 0.01 dB and 1 fF. The peaking fell
-by 0.03 to 0.05 dB with the 8 fF now on the CTLE1 outputs. The direct run's level mismatch
+The direct run's level mismatch
 ratio reads 0.962 at tt against 0.970 in the former deck, which ran the direct run first with
 code 7 from the start. A scratch copy of the new deck with code 7 held from the start also
 gave 0.962 at tt, so the code step is not the cause; the difference was not traced further. The former deck with only the centre-tap
@@ -398,7 +415,9 @@ DAC gate line and the launch at 30 ns the same figures were 1.3 to 3.7 % and 5 t
 The end of the run falls in the direct run, so the preamplifier current there carries the
 data's large swing.
 
-Peaking at each code (dB, gain at 8 GHz over gain at 10 MHz, pads to slicer input):
+Peaking at each code from the former AC deck, before the ``cal`` steering (dB, gain at 8 GHz
+over gain at 10 MHz, pads to slicer input; ngspice's AC reads the gain at 10 MHz 0.3 to
+0.7 dB low, see above):
 
 .. list-table::
    :header-rows: 1
@@ -542,14 +561,15 @@ Open points
 -----------
 
 - The pad capacitance is an estimate.
-- With the reworked slicer DACs neither ``ctle`` nor ``rl`` reaches an operating point at tt,
-  ss_hot or ss_cold (``doc/failures/frontend-op-slicer-dacs.rst``), so their figures there are
-  from before the rework.
+- The noise runs of ``ctle`` still need Newton's operating point, which converges at the four
+  corners only from nodesets at the held latches' balance point
+  (``doc/failures/frontend-cal-short.rst``).
 - ``fe`` and ``pulse`` start from zero supplies and launch at 12 ns, when ``vbdac`` is within
   1 % at tt but 2.3 % low at ss_hot. ``pulse`` costs 19 to 23 CPU-minutes a corner, against
   the 10 CPU-minutes planned for characterising and training a corner. Of each deck's 16.5
-  simulated ns, 12 come before the launch. The characterisation's pulse decks start from an
-  operating point instead and take 19 to 30 CPU-s a code (``doc/characterisation.rst``).
+  simulated ns, 12 come before the launch. The characterisation's pulse decks are the same
+  decks, codes 3 to 6, because a Newton operating point of them converges or fails by chance
+  (``doc/characterisation.rst``).
 - The slicer master and slave tails fall to 0.296 and 0.286 V Vce at ss_cold (``fe``), under
   the 0.3 V to which a tail holds its current.
 - The cursors from h2 on add up to 12 to 14 % of the main cursor at the chosen codes (written
@@ -557,7 +577,7 @@ Open points
   loss.
 - The trim switches sit on the pads with no series resistor, so their drain junctions see
   the ESD stress behind the primary diodes.
-- Code 7 peaks 8.16 dB at ff_cold, where the peaking is not held.
+- Code 7 peaks 7.85 dB at ff_cold, where the peaking is not held.
 - The outer level through the channel at the chosen code is 127 to 167 mV, inside the range
   of 100 to 250 mV but under the 150 mV aimed for at tt and ff_cold. Raising it needs more
   CTLE2 gain, which the CTLE2 Vce at ss_cold (1.54 V) has little room for.

@@ -45,7 +45,7 @@ one. A code of 0 turns every unit off and is sent with its sign low.
 Code           Bits   Range        Lane pins                  Effect
 =============  =====  ===========  =========================  ================================
 trim           4      0 .. 15      t0 .. t3                   termination, 2.5 % a step
-cal            1      0, 1         cal                        10 um switch across the pads
+cal            1      0, 1         cal                        CTLE1 input pair off, tails even
 ctle           3      0 .. 7       eq0 .. eq2                 CTLE peaking, code 0 the least
 pi             6      0 .. 63      w0 .. w15, qi, qq          sampling phase, 1.95 ps a step
 threshold[k]   8      -127 .. 127  <k>_th0 .. th6, <k>_ths    2 mV a step (1.993 mV at tt)
@@ -73,8 +73,8 @@ its symbols were sampled, and the logic bench adds that register, so the loop la
 RTL states includes it. ``Conditions`` holds what a bench case varies around the characterised
 lane: noise, random and sinusoidal jitter, a phase drift, the front-end gain, and each slicer's
 offset and DAC gain. With ``cal`` set the model passes the share ``cal_share`` of the input to
-the slicers, 0 unless a case sets it. The transistor front end passes about 94 % with ``cal``
-set (``doc/frontend.rst``).
+the slicers, 0 unless a case sets it. The transistor front end passes at most 2.47 % with
+``cal`` set (``doc/frontend.rst``).
 
 Model parameters
 ----------------

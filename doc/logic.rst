@@ -281,7 +281,7 @@ Results
 ~~~~~~~
 
 From ``SIGNOFF_DIR=build/logic-bench sh benches/logic/run.sh`` (logic bench on the model,
-characterised tt set ``tests/cases/model-tt``): 12 cases, 6 failures in two cases, 0 unknown
+characterised tt set ``tests/cases/model-tt``): 12 cases, 1 failure in one case, 0 unknown
 outputs after reset.
 
 ===============  =======================================================  ========================
@@ -330,21 +330,15 @@ cdr_histogram    the RTL's code in mission against the model's loop, both pass: 
 slicer_override  threshold and offset overrides of +43 and +10 on a1 and   pass: +89.95 and
                  -43 and -10 on b1 with the sequencer stopped, read from  -90.18 mV, as the
                  the sign and magnitude pins as the slicer reads them     codes give
-cal_far_end      the far end sends PRBS7 through offset calibration, and  listed miss: trims 15
-                 the slicers get 94.3 % of it while ``cal`` is set, as    to 42 steps from the
-                 from the transistor front end; added offsets of -3.7 to  offsets, thresholds up
-                 +3.0 mV                                                  to 21.4 mV off, 1065
-                                                                          bit errors in 4000
-                                                                          words
+cal_far_end      the far end sends PRBS7 through offset calibration, and  pass: trims within
+                 the slicers get 2.47 % of it while ``cal`` is set,       1.11 steps, thresholds
+                 the largest share of the transistor front end; added     within 1.98 mV, 0
+                 offsets of -3.7 to +3.0 mV                               errors in 4000 words
 ===============  =======================================================  ========================
 
-``cal_far_end`` fails because ``cal`` does not short the front end's input. With the far end
-sending, a slicer reads as many ones as zeros anywhere in the inner eye, so each offset search
-ends somewhere there instead of at the slicer's offset. With no input during calibration the
-case trims within 1.11 steps and holds every threshold within 2.0 mV, and with 2 % and 5 % of
-the data within 1.11 and 1.36 steps and 2.0 and 1.5 mV (the case alone, its share changed in a
-copy of the bench). It stays in the bench as a listed miss until the front end is repaired
-(``doc/failures/frontend-cal-short.rst``).
+``cal_far_end`` keeps the far end sending through offset calibration, so a front end that lets
+the data through while ``cal`` is set shows as trims far from the offsets and bit errors in
+mission (``doc/failures/frontend-cal-short.rst``).
 
 ``dac_gain`` fails by 0.30 mV and stays in the bench as a listed miss. It passed at 1.87 mV
 with the earlier loop on the same set. We expect the cause to be the narrower code histogram
@@ -390,7 +384,7 @@ bench's measurements (``tests/test_logic_bench.py``, ``tests/logic_measure_test.
 
 The fault ``mm_vote_sign`` (``tests/faults/mm_vote_sign.patch``) swaps the sign of the
 Mueller-Muller vote. Applied to a copy of the project, the whole bench on
-``tests/cases/model-tt`` printed ``failures = 22`` in 9 of the 12 cases, against 6 without it.
+``tests/cases/model-tt`` printed ``failures = 22`` in 9 of the 12 cases, against 1 without it.
 
 Not built yet
 -------------

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alster import characterise as ch
+from alster import characterise as ch, pulse
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -283,11 +283,14 @@ def values(tmp_path):
     return {"name": "tt", "vdd": 1.2, "vcc": 2.5, "header": tmp_path / "header.spice"}
 
 
-def test_pulse_deck_starts_from_an_operating_point(tmp_path):
+def test_pulse_deck_is_the_pulse_benchs_power_up(tmp_path):
     text = ch.pulse_deck(values(tmp_path), 5, 5)
-    assert "vthv thv 0 0" in text and "vthv thv vdd" not in text
-    assert " uic" not in text and ".options klu" in text
-    assert "vlinkp" not in text and "slinkp lkp rxp join 0 swjoin" in text
+    launch = pulse.launch_time()
+    assert launch == pytest.approx(12e-9, abs=1e-15)
+    assert text == pulse.deck(values(tmp_path), 5, 5, launch, launch + pulse.AFTER, ch.STEP_MAX)
+    assert " uic" in text and ".options klu" in text and "vlinkp lkp rxp 0" in text
+    assert "vvcc" not in text and "vcc vcc 0 pwl(0 0 0.5n 0 1.5n 2.5)" in text
+    assert "vthv thv vdd 0" in text and ".nodeset" not in text
     for line in ("veq0 eq0 vdd 0", "veq1 eq1 0 0", "veq2 eq2 vdd 0", "vt0 t0 vdd 0", "vt1 t1 0 0"):
         assert line in text
 

@@ -19,8 +19,8 @@ xdacbias ibdac vbdac vbcas vcc 0 dacbias
 * FRONT END
 xpadp rxp vcc 0 pad_esd
 xpadn rxn vcc 0 pad_esd
-xterm rxp rxn t0 t1 t2 t3 cal vcc vdd 0 term
-xctle1 rxp rxn m1p m1n eq0 eq1 eq2 vbn vcc vdd 0 ctle1
+xterm rxp rxn t0 t1 t2 t3 vcc vdd 0 term
+xctle1 rxp rxn m1p m1n eq0 eq1 eq2 cal vbn vcc vdd 0 ctle1
 xctle2 m1p m1n oap oan obp obn eq0 eq1 eq2 vbn vcc vdd 0 ctle2
 
 * SLICER CLOCK

@@ -21,8 +21,8 @@ Xdacbias ibdac vbdac vbcas vcc vss dacbias
 * FRONT END
 Xpadp rxp vcc vss pad_esd
 Xpadn rxn vcc vss pad_esd
-Xterm rxp rxn t0 t1 t2 t3 cal vcc vdd vss term
-Xctle1 rxp rxn c1p c1n eq0 eq1 eq2 vbn vcc vdd vss ctle1
+Xterm rxp rxn t0 t1 t2 t3 vcc vdd vss term
+Xctle1 rxp rxn c1p c1n eq0 eq1 eq2 cal vbn vcc vdd vss ctle1
 Xctle2 c1p c1n sap san sbp sbn eq0 eq1 eq2 vbn vcc vdd vss ctle2
 
 * CLOCK PATH

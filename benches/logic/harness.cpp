@@ -654,9 +654,9 @@ void slicer_override_case(const alster::Parameters& parameters, Report& report, 
 }
 
 // (l) the far end sends PRBS7 through offset calibration, and the slicers get the share of the
-// data that the front end passes with cal set: 94.2 to 94.3 % from 0.1 to 8 GHz (AC from the
-// pads, copy of the ctle deck with cal set, schematic, tt, trim and CTLE code 5)
-constexpr double cal_share = 0.943;
+// data that the front end passes with cal set, the largest over the four corners from 0.1 to
+// 8 GHz (ctle, cal_share_pct, schematic, ss_hot: 2.47 %)
+constexpr double cal_share = 0.0247;
 
 void cal_far_end_case(const alster::Parameters& parameters, Report& report, const Options&)
 {

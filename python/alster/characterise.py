@@ -23,12 +23,10 @@ CTLE_CODES = (3, 4, 5, 6)
 PI_CODES = (0, 16, 32, 48)
 
 # PULSE DECKS
-# The decks start from a Newton operating point with every slicer at threshold code 0 and the
-# channel switched off the pads (doc/characterisation.rst). The join closes long before the
-# launch, which sits on a rising ck0 crossing of the lane's clock grid.
-PULSE_LAUNCH = 2 * PERIOD
+# The decks are the pulse bench's: power-up from zero supplies, the launch at the link
+# include's 12 ns. A Newton operating point of this circuit converges or fails by chance
+# from code to code and corner to corner (doc/characterisation.rst).
 PULSE_AFTER = pulse.AFTER
-JOIN = (10e-12, 11e-12)
 STEP_MAX = 2e-12
 
 # SAMPLING DECKS
@@ -115,62 +113,11 @@ def phase_delay(phase, start, period=PERIOD, edge=CLOCK_EDGE):
 
 # DECKS
 
-def pulse_deck(values, code, trim, launch=PULSE_LAUNCH, after=PULSE_AFTER, step_max=STEP_MAX):
-    vdd, vcc = values["vdd"], values["vcc"]
-    stop = launch + after
-    source_p, source_n = pwl.sources([pwl.OUTER, 0], t0=launch)
-    codes = [line for line in pulse.code_sources(trim, code) if not line.startswith("vthv")]
-    parts = [
-        f"* characterisation pulse at {values['name']}, CTLE code {code}, trim code {trim}",
-        f".include {values['header']}",
-        ".include cells.spice",
-        pulse.expand(pulse.LINK),
-        pulse.expand(pulse.FRONTEND),
-        "rpi vcc ibpi 2k",
-        "* SUPPLIES AND BIAS",
-        f"vdd vdd 0 {vdd}",
-        f"vcc vcc 0 {vcc}",
-        "iref vcc iref 100u",
-        "rref vcc iref 10meg",
-        "",
-        "* CODES",
-        "* every slicer at threshold code 0, whose operating point converges at every corner",
-        "vthv thv 0 0",
-        *codes,
-        "",
-        "* SLICER CLOCK",
-        "* clkbuf held from 50 ohm a side with ckp low, as in the pulse bench",
-        f"eckp ckip 0 vcc 0 {1 - 0.33 / vcc:.6f}",
-        f"eckn ckin 0 vcc 0 {1 - 0.03 / vcc:.6f}",
-        "rckp ckip pip 50",
-        "rckn ckin pin 50",
-        "",
-        "* TRANSMITTER",
-        f"vtxp txp tapl {source_p}",
-        f"vtxn txn tapl {source_n}",
-        "",
-        "* JOIN",
-        "* The channel's end meets the pads only once the transient runs. With it joined, the",
-        "* operating point fails at ss_hot, and at DC the coupling capacitors leave nothing on",
-        "* that side to hold, so the open switch changes no voltage.",
-        "slinkp lkp rxp join 0 swjoin",
-        "slinkn lkn rxn join 0 swjoin",
-        f"vjoin join 0 pwl(0 0 {JOIN[0]:.3e} 0 {JOIN[1]:.3e} 1)",
-        ".model swjoin sw vt=0.5 vh=0.1 ron=1m roff=1e9",
-        "",
-        ".save " + " ".join(pulse.PROBES[:4]),
-        ".options klu",
-        f".tran 1p {stop + pulse.END_MARGIN:.6e} 0 {step_max:.3e}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata pulse_c{code}_raw.txt {' '.join(pulse.PROBES[:4])}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(parts) + "\n"
+def pulse_deck(values, code, trim, after=PULSE_AFTER, step_max=STEP_MAX):
+    """The pulse bench's deck of one CTLE code: power-up from zero supplies and the launch at
+    the link include's time."""
+    launch = pulse.launch_time()
+    return pulse.deck(values, code, trim, launch, launch + after, step_max)
 
 
 def clock_sources(start, period=PERIOD, edge=CLOCK_EDGE, swing=CLOCK_SWING):
@@ -645,7 +592,8 @@ def read_pulse(path):
 
 # RUNS
 
-def measure_pulse(folder, code, launch=PULSE_LAUNCH, after=PULSE_AFTER):
+def measure_pulse(folder, code, launch=None, after=PULSE_AFTER):
+    launch = pulse.launch_time() if launch is None else launch
     raw = spice.read_columns(Path(folder) / f"pulse_c{code}_raw.txt")
     try:
         return pulse.measure(raw, launch, launch + after)

@@ -46,13 +46,13 @@ transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane
 | prbs_typical | lane.symbol_errors | 0 | 0 in 135 PRBS7 symbols | lane, tt | met |
 | prbs | lane.symbol_errors | 0 | 0 / 0 / 0 / 0 at the hand-found codes of benches/lane/codes.toml | lane, tt / ss_hot / ss_cold / ff_cold | open: the row asks for the codes that the logic finds, and at those codes the lane fails at ss_hot, ss_cold and ff_cold (lane_codes) |
 | prbs_symbols | lane.symbols_checked | at least 127 | 135 / 140 / 140 / 140 | lane, tt / ss_hot / ss_cold / ff_cold | met |
-| eye_height | lane.eye_height_mv | at least 40 mV | 75.6 / 79.7 mV | lane, ss_hot / ss_cold | met |
-| eye_width | lane.eye_width_ui | at least 0.35 UI | 0.563 / 0.578 UI | lane, ss_hot / ss_cold | met |
-| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.38 pJ/bit (223.2 mW lane, 12.9 mW 1:8s) | lane with des8_energy, tt | met |
-| return_loss | rl.sdd11_db | at most -10 dB | -13.7 / -12.8 / -13.1 / -14.5 dB | rl at ss_hot / ss_cold / ff_cold; tt from a scratch copy of rl | open at tt: rl's AC operating point fails there |
-| ctle_peaking_low | ctle.peaking_min_db | at most 2 dB | 1.18 / 1.02 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
-| ctle_peaking_high | ctle.peaking_max_db | at least 8 dB | 10.23 / 10.58 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
-| ctle_noise | ctle.noise_rms_mv | at most 1.5 mV | 0.83 / 0.92 / 0.83 / 0.77 mV | ctle with the slicer load at threshold code 0, tt / ss_hot / ss_cold / ff_cold | met |
+| eye_height | lane.eye_height_mv | at least 40 mV | 77.2 / 82.5 mV | lane, ss_hot / ss_cold | met |
+| eye_width | lane.eye_width_ui | at least 0.35 UI | 0.578 / 0.578 UI | lane, ss_hot / ss_cold | met |
+| energy | lane.energy_pj_per_bit | at most 10 pJ/bit | 7.38 pJ/bit (223.4 mW lane, 12.9 mW 1:8s) | lane with des8_energy, tt | met |
+| return_loss | rl.sdd11_db | at most -10 dB | -13.87 / -12.99 / -13.31 / -14.73 dB | rl, tt / ss_hot / ss_cold / ff_cold | met |
+| ctle_peaking_low | ctle.peaking_min_db | at most 2 dB | -0.28 / 0.19 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
+| ctle_peaking_high | ctle.peaking_max_db | at least 8 dB | 10.10 / 10.43 dB | ctle with the slicer load at threshold code 0, ss_hot / ss_cold | met |
+| ctle_noise | ctle.noise_rms_mv | at most 1.5 mV | 0.83 / 0.92 / 0.82 / 0.77 mV | ctle with the slicer load at threshold code 0, tt / ss_hot / ss_cold / ff_cold | met |
 | demux8_errors, demux8_bits | demux8.bit_errors, demux8.bits_checked | 0, at least 256 | 0 errors in 320 bits at every corner | demux8, tt / ss_hot / ss_cold / ff_cold | met |
 | pi_monotonic | pi.nonmonotonic_steps | 0 | 0 at every corner | pi, four corners | met |
 | pi_inl | pi.inl_deg | at most 14 deg | 2.31 / 2.86 / 2.61 / 4.04 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
@@ -66,7 +66,7 @@ transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane
 | model_margin | model.timing_margin_ui | at least 0.1 UI | 0.028 / 0.004 UI | model, ss_hot / ss_cold | open: lock point 0.14 and 0.19 UI from the eye centre, residual ISI 0.13 |
 | model_jitter, model_noise | model.jitter_rms_ui, model.noise_rms_mv | at least 0.01 UI, 1.5 mV | 0.01 UI, 1.5 mV | model, ss_hot / ss_cold | met |
 | sj_tolerance (stretch) | model.sj_tolerance_ui | at least 0.3 UI | 0.06 / 0.02 UI | model, ss_hot / ss_cold | not met, gates nothing |
-| logic_failures | logic.failures | 0 | 6 (dac_gain: b3 2.30 mV against 2 mV; cal_far_end: the far end sending during offset calibration, which the front end's calibration switch does not hold off) | logic, on the characterised tt set | open |
+| logic_failures | logic.failures | 0 | 1 (dac_gain: b3 2.30 mV against 2 mV) | logic, on the characterised tt set | open |
 | logic_cases, logic_reset | logic.cases, logic.unknown_outputs | at least 6, 0 | 12 cases, 0 unknown of 442 output bits | logic and its Icarus reset test | met |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and
@@ -92,7 +92,7 @@ The link model and its own C++ tests (both also run by `make test`):
 statistical figures, which is what the `model` bench does after characterising the corner.
 
 The link model's parameters at one corner (pulse responses, sampling instants and slicer
-steps, `doc/characterisation.rst`), 9 to 10 CPU-minutes in nine parallel decks:
+steps, `doc/characterisation.rst`), 17 to 19 CPU-minutes in nine parallel decks:
 
     signoff sim signoff/rx.toml characterise --corner tt --out build/sim/char-tt
 
@@ -158,22 +158,24 @@ Power-up).
 | codes: CTLE / interpolator / data and error thresholds | 5 / 25 / 43, 54 | 4 / 23 / 38, 47 | 4 / 27 / 38, 47 | 5 / 23 / 42, 53 |
 | symbol errors / symbols compared | 0 / 135 | 0 / 140 | 0 / 140 | 0 / 140 |
 | error streams' symbol phases (designed 5, 4) | 5, 4 | 5, 4 | 5, 4 | 5, 4 |
-| eye height at the slicer inputs (mV) | 74.3 | 75.6 | 79.7 | 65.6 |
-| eye width (UI) | 0.609 | 0.563 | 0.578 | 0.609 |
-| outer level at the slicer inputs (mV) | 129.5 | 139.3 | 150.0 | 125.8 |
+| eye height at the slicer inputs (mV) | 74.7 | 77.2 | 82.5 | 67.7 |
+| eye width (UI) | 0.609 | 0.578 | 0.578 | 0.609 |
+| outer level at the slicer inputs (mV) | 129.4 | 140.1 | 151.1 | 126.6 |
 | qbuf centre tap at the launch (V) | 1.500 | 1.405 | 1.298 | 1.612 |
 | interpolator / slicer clock swing (V) | 0.314 / 0.291 | 0.319 / 0.306 | 0.327 / 0.316 | 0.306 / 0.256 |
 | vbdac at the launch (V) | 0.911 | 0.920 | 0.966 | 0.877 |
-| error slicer's threshold current at the first compared symbol (%) | -1.18 | -0.76 | -0.54 | -0.64 |
+| error slicer's threshold current at the first compared symbol (%) | -1.18 | -0.76 | -0.54 | -0.65 |
 | largest HBT Vce from the launch on (V) | 1.45 | 1.34 | 1.36 | 1.58 |
-| lane power + 1:8s (mW) | 223.2 + 12.9 | 209.3 + 11.2 | 209.0 + 11.2 | 236.5 + 14.6 |
-| energy (pJ/bit) | 7.38 | 6.89 | 6.88 | 7.85 |
-| cost (CPU-s a simulated bit) | 0.88 | 0.83 | 1.02 | 1.04 |
+| lane power + 1:8s (mW) | 223.4 + 12.9 | 209.4 + 11.2 | 209.0 + 11.2 | 236.6 + 14.6 |
+| energy (pJ/bit) | 7.38 | 6.90 | 6.88 | 7.85 |
+| cost (CPU-s a simulated bit) | 1.00 | 0.96 | 1.17 | 1.18 |
 
 The threshold current at the first symbol is low by up to 1.2 %, because vbdac still rises
 slowly between 14 and 24 ns (lane, tt). The eye at ss_hot and ss_cold is narrower at
-CTLE code 4 (0.563 and 0.578 UI) than at code 5 (0.656 UI in the runs before), and taller
-(75.6 and 79.7 mV against 68.3 and 74.9 mV); code 4 is the one with the least residual ISI there.
+CTLE code 4 (0.578 UI at both) than at code 5 (0.656 UI in runs before the `cal` steering),
+and taller (77.2 and 82.5 mV against 68.3 and 74.9 mV); code 4 is the one with the least
+residual ISI there. The lane figures are from the circuit with the `cal` steering in ctle1, and
+the plot below from a run before it.
 
 ![Eye at the slicer inputs, tt](doc/plots/lane_eye_tt.png)
 
