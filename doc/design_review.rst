@@ -82,9 +82,10 @@ First review
      - model_ser, model_margin
      - The CTLE target is the statistical eye, with residual ISI beyond one UI near 3 %.
      - model bench at both ss corners
-     - open: residual ISI 0.132 and 0.128 of the main cursor at ss_hot and ss_cold against
-       the 3 % aim; ser_log10 -19.26 and -13.09 meet model_ser, but the margin does not
-       (``model``, on the characterisation of the schematic at each corner, CTLE code 4)
+     - open: residual ISI 0.123 and 0.125 of the main cursor at ss_hot and ss_cold against
+       the 3 % aim; ser_log10 -12.40 and -18.98 meet model_ser, but the margin does not
+       (``model``, on the characterisation of the schematic at each corner, CTLE codes 5
+       and 4)
    * - R7
      - DAC gain mismatch between slicers and quantisation push the worst threshold error to
        12 mV against 10.

@@ -240,8 +240,13 @@ Results
 The figures below are model figures on parameter sets from the schematic characterisation
 (``python -m alster.characterise``), from ``build/model/model figures --params DIR`` with the
 RTL's loop (D = 2, N = 3, vote threshold 8, 1024 words of fast start). The sets are
-``/work/params/tt`` and ``/work/params/ss_cold``, CTLE codes 3 to 6. No other corner's set was
-run. They are not committed, except the trimmed tt set ``tests/cases/model-tt``.
+``/work/params/tt`` and ``/work/params/ss_cold``, CTLE codes 3 to 6, characterised before the
+``cal`` steering in ``ctle1`` and with the pulse decks started from Newton's operating point.
+They are not committed, except the trimmed tt set ``tests/cases/model-tt``. The ``model`` bench
+of the clean-clone CI run of the ``cal`` steering, on pulse decks that power up, gave at ss_hot
+no lock at code 4 (the lock detector declares none in 3000 words), code 5 chosen, ser_log10
+-12.40, margin 0 (lock offset -0.246 UI); and at ss_cold code 4, ser_log10 -18.98, margin
+0.024 UI (lock offset +0.180 UI).
 
 =====================  ==============  ==============
 Figure                 tt              ss_cold

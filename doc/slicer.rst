@@ -411,14 +411,16 @@ With the kit's mismatch, the ``thdac_dnl`` row's five fixed-seed samples at tt g
    * - Figure
      - five samples, tt
    * - threshold DAC step (uA)
-     - 4.72 to 5.01
+     - 4.54 to 5.01
    * - threshold DAC INL / DNL (LSB)
-     - 0.70 to 0.91 / 0.15 to 0.74
+     - 0.63 to 0.86 / 0.15 to 0.25
    * - trim DAC INL / DNL (LSB)
-     - 0.23 to 0.42 / 0.22 to 0.56
+     - 0.16 to 0.32 / 0.21 to 0.36
 
-The largest DNL falls on the MSB transitions and misses the row's 0.5 LSB in one sample
-(``doc/failures/slicer-dac-matching.rst``). The step moves with the mismatch of the sense units
+These are from the clean-clone CI run of the ``cal`` steering. The same bench on the same cells
+gave 0.15 to 0.74 LSB of threshold DNL in earlier runs, and the commit of those runs gives 0.15
+to 0.25 LSB in a run now, so the fixed seeds draw other mismatch than they did; why was not
+traced (``doc/failures/slicer-dac-matching.rst``). The step moves with the mismatch of the sense units
 and the mirror in ``dacbias``, which is common to all slicers.
 
 Start-up

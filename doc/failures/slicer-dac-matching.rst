@@ -34,3 +34,14 @@ These attempts did not work (thdac bench, tt, mismatch samples):
 Scaling the third sample with the square root of the unit area, 0.5 LSB needs about 11 um2 a
 unit, a third of the earlier gate, which brings back line capacitance that the present
 follower current cannot settle in 10 ns.
+
+Status
+------
+
+The row is met, but its margin is not shown. In the clean-clone CI run of the ``cal`` steering
+the five fixed-seed samples give 0.15 to 0.25 LSB (third sample 0.23 LSB) with the cells and
+deck unchanged, and the commit that read 0.74 LSB gives the same 0.15 to 0.25 LSB in a run now
+(``signoff sim signoff/rx.toml thdac --corner tt`` on a worktree of 907c68b). The seeds draw
+other mismatch than they did, for a reason not traced. The units are still 2.2/2.2 um,
+and the earlier draws showed that 0.74 LSB is within their spread, so five samples that pass
+here do not show the margin of the row.

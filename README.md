@@ -55,17 +55,17 @@ transistor lane, pad to the eighteen CMOS streams, at the codes of `benches/lane
 | ctle_noise | ctle.noise_rms_mv | at most 1.5 mV | 0.83 / 0.92 / 0.82 / 0.77 mV | ctle with the slicer load at threshold code 0, tt / ss_hot / ss_cold / ff_cold | met |
 | demux8_errors, demux8_bits | demux8.bit_errors, demux8.bits_checked | 0, at least 256 | 0 errors in 320 bits at every corner | demux8, tt / ss_hot / ss_cold / ff_cold | met |
 | pi_monotonic | pi.nonmonotonic_steps | 0 | 0 at every corner | pi, four corners | met |
-| pi_inl | pi.inl_deg | at most 14 deg | 2.31 / 2.86 / 2.61 / 4.04 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
-| pi_swing | pi.swing_error_pct | at most 10 % | 4.0 / 5.6 / 1.7 / 5.8 % | pi, tt / ss_hot / ss_cold / ff_cold | met |
-| pi_boundary | pi.boundary_shift_deg | at most 1 deg | 0.015 / 0.197 / 0.016 / 0.005 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
+| pi_inl | pi.inl_deg | at most 14 deg | 2.31 / 2.87 / 2.61 / 4.08 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
+| pi_swing | pi.swing_error_pct | at most 10 % | 3.9 / 5.6 / 1.8 / 5.7 % | pi, tt / ss_hot / ss_cold / ff_cold | met |
+| pi_boundary | pi.boundary_shift_deg | at most 1 deg | 0.015 / 0.195 / 0.017 / 0.005 deg | pi, tt / ss_hot / ss_cold / ff_cold | met |
 | gray_decode (project row) | gray.wrong_outputs | 0 | 0 at every corner | gray, four corners | met |
 | hbt_vce (project row) | lane.hbt_vce_max_v | at most 1.6 V | 1.45 / 1.34 / 1.36 / 1.58 V | lane, tt / ss_hot / ss_cold / ff_cold | met (clkbuf XQpt at ff_cold) |
-| helper_current (project row) | powerup.bh_peak_ma | at most 2 mA | 0.964 / 1.085 mA | powerup, the larger of vdd at 0 and 1.14 V, ss_cold / ff_cold | met |
-| refoff_vce (project row) | powerup.hbt_vce_refoff_v | at most 1.6 V | 1.666 / 1.619 V | powerup, reference off, ss_cold / ff_cold | open: pi_core XQlt at the end of the ramp (ss_cold), clkbuf XQpt with the clocks running (ff_cold) |
-| model_ser | model.ser_log10 | at most -12 | -19.26 / -13.09 | model, ss_hot / ss_cold, characterised parameters | met (estimate with 1.5 mV rms noise and 0.01 UI rms jitter) |
-| model_margin | model.timing_margin_ui | at least 0.1 UI | 0.028 / 0.004 UI | model, ss_hot / ss_cold | open: lock point 0.14 and 0.19 UI from the eye centre, residual ISI 0.13 |
+| helper_current (project row) | powerup.bh_peak_ma | at most 2 mA | 0.964 / 1.089 mA | powerup, the larger of vdd at 0 and 1.14 V, ss_cold / ff_cold | met |
+| refoff_vce (project row) | powerup.hbt_vce_refoff_v | at most 1.6 V | 1.672 / 1.618 V | powerup, reference off, ss_cold / ff_cold | open: pi_core XQlt at the end of the ramp (ss_cold), clkbuf XQpt with the clocks running (ff_cold) |
+| model_ser | model.ser_log10 | at most -12 | -12.40 / -18.98 | model, ss_hot / ss_cold, characterised parameters | met (estimate with 1.5 mV rms noise and 0.01 UI rms jitter) |
+| model_margin | model.timing_margin_ui | at least 0.1 UI | 0 / 0.024 UI | model, ss_hot / ss_cold | open: lock point 0.25 and 0.18 UI from the eye centre, residual ISI 0.12; no lock at code 4 at ss_hot |
 | model_jitter, model_noise | model.jitter_rms_ui, model.noise_rms_mv | at least 0.01 UI, 1.5 mV | 0.01 UI, 1.5 mV | model, ss_hot / ss_cold | met |
-| sj_tolerance (stretch) | model.sj_tolerance_ui | at least 0.3 UI | 0.06 / 0.02 UI | model, ss_hot / ss_cold | not met, gates nothing |
+| sj_tolerance (stretch) | model.sj_tolerance_ui | at least 0.3 UI | 0 / 0.02 UI | model, ss_hot / ss_cold | not met, gates nothing |
 | logic_failures | logic.failures | 0 | 1 (dac_gain: b3 2.30 mV against 2 mV) | logic, on the characterised tt set | open |
 | logic_cases, logic_reset | logic.cases, logic.unknown_outputs | at least 6, 0 | 12 cases, 0 unknown of 442 output bits | logic and its Icarus reset test | met |
 
