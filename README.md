@@ -115,11 +115,17 @@ at ss_hot and ss_cold (556 and 635 CPU-s of characterisation in nine parallel de
 7 CPU-s of model) and the `logic` bench run beside the lanes, and the build and tests take
 about 2 minutes. The runs add up to about 200 CPU-minutes (lane about 48, powerup about 40, rl
 about 24, model about 20, pi about 20, demux8 about 16, ctle 5, thdac 3, logic and the faults
-about 4), so on 2 cores CI would take about 100 minutes. A later clean-clone run with the same lane
+about 4). A later clean-clone run with the same lane
 took 70.8 minutes on 8 cores with nothing else running, because each corner's lane took 1560
 to 1945 CPU-s, about 2.4 times the CPU time above, and the cause was not traced. The run after
 the calibration case took 31 minutes on 8 cores with nothing else running, its lanes 685 to
-880 CPU-s a corner. No run on 2 cores has been made (`ci_time` in `signoff/pending`). `make startup` runs the clock and dacbias benches, which time
+880 CPU-s a corner. With the `cal` steering in ctle1, the transient `ctle` and `rl` benches and
+the characterisation's power-up pulse decks, two clean-clone runs took 53 and 51.4 minutes on
+8 cores with nothing else running; the second used 354 CPU-minutes (GNU time over the whole
+run), so on 2 cores CI would take at least 177 minutes, over the 120 allowed. The sum of about
+200 CPU-minutes above was added up from single benches, not measured over a run, and is
+below what that run used. No run on 2
+cores has been made (`ci_time` in `signoff/pending`). `make startup` runs the clock and dacbias benches, which time
 the start-up of the interpolator loop and of the DAC gate lines, at the four corners.
 
 Tools
