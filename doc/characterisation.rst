@@ -177,9 +177,9 @@ Comparison with the full benches
 
 The pulse decks are the ``pulse`` bench's decks of codes 3 to 6, so the two give the same
 responses. Where a Newton operating point converges, the power-up agrees with it. Each cell
-gives the power-up first (``characterise``) and Newton's operating point second (a copy of
-the same deck started from Newton's operating point with the launch at 0.25 ns, as the decks
-were before, schematic):
+gives the power-up first (``characterise``) and Newton's operating point second (the former
+deck on the same cells: every slicer at threshold code 0, the channel joined to the pads at
+10 ps, the launch at 0.25 ns; schematic):
 
 ==========  ===============  ===========  =================  ===============
 Deck        main (mV)        time (ps)    h1                 h2
