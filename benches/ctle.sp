@@ -31,16 +31,14 @@ rsn sn rxn 50
 
 * FRONT END AND SLICER LOAD
 .include $ROOT/benches/include/frontend.spice
-* the interpolator's reference resistor (pi_core XRref) as the load of ibpi; with a 2 kohm ideal
-* resistor there, no operating point converged at tt
+* the interpolator's reference resistor (pi_core XRref) as the load of ibpi, as in
+* ctle_noise.sp, whose tt operating point did not converge with a 2 kohm ideal resistor there
 xrpi vcc ibpi 0 rppd w=1u l=11.27u
-* Every slicer at threshold code 0. With the lane's codes no operating point of this deck
-* converges at tt, ss_hot or ss_cold, and ngspice's transient operating point, which does
-* reach the state, leaves the ac and noise runs after it wrong (-32.7 dB at 10 MHz where
-* Newton's operating point gives -11.9 dB, in a scratch copy without the slicers;
-* doc/failures/frontend-op-slicer-dacs.rst). A
-* threshold moves the current between the two sides of each preamplifier pair and keeps
-* their sum, so the load on CTLE2 changes little.
+* Every slicer at threshold code 0, as in ctle_noise.sp, whose Newton operating point does not
+* converge with the lane's codes at tt, ss_hot or ss_cold
+* (doc/failures/frontend-op-slicer-dacs.rst). These transients need no operating point but
+* have not been run at the lane's codes. A threshold moves the current between the two sides
+* of each preamplifier pair and keeps their sum, so the load on CTLE2 changes little.
 vthv thv 0 0
 vt0 t0 vdd 0
 vt1 t1 0 0

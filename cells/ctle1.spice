@@ -69,7 +69,7 @@ xlxb xb vss vss rppd w=0.5u l=18.96u
 * leaves the input pair and splits evenly between the outputs, whatever the pads carry. Two devices on
 * each emitter node, one to each output, cancel what the input pair's capacitance couples in.
 * Out of cal the bases sit below the emitters.
-xqsp outp sb ep vss npn13G2 Nx=1
+xqsp outp sb ep vss npn13G2 Nx=1                ; Nx=1: two a node take the 3 mA tail, least junction load on the outputs
 xqsq outn sb ep vss npn13G2 Nx=1
 xqsn outp sb en vss npn13G2 Nx=1
 xqso outn sb en vss npn13G2 Nx=1
